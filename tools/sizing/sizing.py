@@ -1,0 +1,487 @@
+# ------------------------------------------------------------------------------
+# sizing.py  slow-corner sizing runs of the internal stages
+# ------------------------------------------------------------------------------
+
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+from string import Template
+
+ROOT      = Path(__file__).resolve().parents[2]
+TEMPLATE  = Path(__file__).with_name("bench.cir")
+BUILD     = ROOT / "build" / "sizing"
+REPORT    = ROOT / "reports" / "sizing.md"
+COMMAND   = "python tools/sizing/sizing.py"
+
+PDK       = "ihp-sg13g2"
+KIT       = Path(os.environ.get("PDK_ROOT", "")) / PDK
+MODELS    = KIT / "libs.tech/ngspice/models/cornerMOSlv.lib"
+SPICEINIT = KIT / "libs.tech/ngspice/.spiceinit"
+STDCELL   = KIT / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+# ==============================================================================
+# Corners, sizings and stimulus
+# ==============================================================================
+
+
+@dataclass(frozen=True)
+class Corner:
+    name:    str
+    section: str
+    vdd:     float
+    temp:    int
+
+
+CORNERS = (
+    Corner("slow_1p08V_125C", "mos_ss", 1.08, 125),
+    Corner("typ_1p20V_25C",   "mos_tt", 1.20,  25),
+)
+
+SIZINGS    = ((0.40, 0.74), (0.50, 0.74), (0.40, 1.00), (0.74, 1.12))
+BASELINE   = SIZINGS[0]
+
+SETTLE_NS  = 1.0
+STEP_NS    = 2.0
+EDGE_NS    = 0.05
+LOADS      = 4
+MAX_JOBS   = 3
+TIMEOUT_S  = 1800
+
+# ==============================================================================
+# Cells and kit mappings
+# ==============================================================================
+
+
+def majority(levels):
+    return int(sum(levels) >= 2)
+
+
+def parity(levels):
+    return sum(levels) % 2
+
+
+@dataclass(frozen=True)
+class Cell:
+    name:        str
+    ports:       tuple
+    inputs:      tuple
+    outputs:     dict
+    kit:         str
+    kit_cells:   str
+    kit_netlist: str
+
+
+CELLS = (
+    Cell("fa_mirror_x1", ("CO", "S", "A", "B", "CI", "VDD", "VSS"), ("A", "B", "CI"),
+         {"S": parity, "CO": majority}, "kit_fa", "2 xor2 + and2 + a21o", """\
+.SUBCKT kit_fa CO S A B CI VDD VSS
+XP  P  A  B     VDD VSS sg13g2_xor2_1
+XS  S  P  CI    VDD VSS sg13g2_xor2_1
+XG  G  A  B     VDD VSS sg13g2_and2_1
+XCO CO CI P  G  VDD VSS sg13g2_a21o_1
+.ENDS
+"""),
+    Cell("maj3_x1", ("X", "A", "B", "C", "VDD", "VSS"), ("A", "B", "C"),
+         {"X": majority}, "kit_maj", "2 nand2 + o21ai", """\
+.SUBCKT kit_maj X A B C VDD VSS
+XAB NAB A   B     VDD VSS sg13g2_nand2_1
+XC  NC  A   B  C  VDD VSS sg13g2_o21ai_1
+XX  X   NAB NC    VDD VSS sg13g2_nand2_1
+.ENDS
+"""),
+)
+
+
+@dataclass(frozen=True)
+class Run:
+    cell:   Cell
+    sizing: tuple | None
+    corner: Corner
+
+    @property
+    def name(self):
+        if self.sizing is None:
+            return f"{self.cell.kit}_{self.corner.name}"
+        wn, wp = self.sizing
+        return f"{self.cell.name}_n{wn:.2f}_p{wp:.2f}_{self.corner.name}".replace(".", "p")
+
+    @property
+    def label(self):
+        if self.sizing is None:
+            return f"kit {self.cell.kit_cells}"
+        return "{:.2f} / {:.2f}".format(*self.sizing)
+
+
+class SizingError(Exception):
+    pass
+
+
+# ==============================================================================
+# Netlists
+# ==============================================================================
+
+
+def variant(cell, wn, wp):
+    cdl = (ROOT / "cells" / cell.name / f"{cell.name}.cdl").read_text()
+    pininfo = re.search(r"^\*\.PININFO (.*)$", cdl, re.MULTILINE).group(1)
+    outputs = {pin.split(":")[0] for pin in pininfo.split() if pin.endswith(":O")}
+
+    lines, changed = [], 0
+    for line in cdl.splitlines():
+        fields = line.split()
+        if fields and fields[0][0] in "Mm" and fields[1] not in outputs:
+            width = wn if fields[5] == "sg13_lv_nmos" else wp
+            line = re.sub(r"\bw=\S+", f"w={width * 1000:.2f}n", line)
+            changed += 1
+        lines.append(line)
+    if not changed:
+        raise SizingError(f"{cell.name}: no internal devices found")
+    return "\n".join(lines) + "\n"
+
+
+def as_instances(cdl):
+    # The kit models sg13_lv_nmos and sg13_lv_pmos as subcircuits, which
+    # ngspice rejects behind an M prefix, so devices are called through X.
+    return re.sub(r"^([Mm])", r"X\1", cdl, flags=re.MULTILINE)
+
+
+def toggle_sequence(count):
+    # Euler circuit of the directed input cube: every input toggles once in
+    # each direction under every state of the others.
+    unused = {state: list(range(count)) for state in range(1 << count)}
+    stack, circuit = [(0, None)], []
+    while stack:
+        state, bit = stack[-1]
+        if unused[state]:
+            flip = unused[state].pop()
+            stack.append((state ^ (1 << flip), flip))
+        else:
+            circuit.append(stack.pop())
+    steps = [bit for _, bit in reversed(circuit)][1:]
+    assert len(steps) == count << count
+    return steps
+
+
+def bench(run, dut):
+    cell, corner = run.cell, run.corner
+    half = corner.vdd / 2
+    steps = toggle_sequence(len(cell.inputs))
+    tstop = SETTLE_NS + len(steps) * STEP_NS
+
+    # ramps and events
+    state = 0
+    ramps = {pin: ["0 0"] for pin in cell.inputs}
+    arcs, levels, measures = [], [], []
+    for index, bit in enumerate(steps):
+        start = SETTLE_NS + index * STEP_NS
+        pin = cell.inputs[bit]
+        before = [(state >> i) & 1 for i in range(len(cell.inputs))]
+        state ^= 1 << bit
+        after = [(state >> i) & 1 for i in range(len(cell.inputs))]
+        ramps[pin] += [f"{start:.3f}n {before[bit] * corner.vdd:g}",
+                          f"{start + EDGE_NS:.3f}n {after[bit] * corner.vdd:g}"]
+        input_edge = "rise" if after[bit] else "fall"
+
+        for output, function in cell.outputs.items():
+            node = output.lower()
+            if function(before) != function(after):
+                edge = "rise" if function(after) else "fall"
+                name = f"d{index:02d}_{node}"
+                arcs.append((name, output, edge))
+                measures.append(f"meas tran {name} trig v({pin.lower()}) val={half:g} {input_edge}=1 td={start:.3f}n"
+                                f" targ v({node}) val={half:g} {edge}=1 td={start:.3f}n")
+            name = f"l{index:02d}_{node}"
+            levels.append((name, output, function(after)))
+            measures.append(f"meas tran {name} find v({node}) at={start + STEP_NS - 0.1:.3f}n")
+    measures.append(f"meas tran charge integ i(VDUT) from=0 to={tstop:.3f}n")
+
+    # drivers, cell and loads
+    drivers = []
+    for pin, points in ramps.items():
+        node = pin.lower()
+        drivers.append(f"V{pin:<3} {node}_ramp 0 PWL({' '.join(points)})")
+        drivers.append(f"XBUF{pin:<3} {node} {node}_ramp vbench 0 sg13g2_buf_1")
+    supply = {"VDD": "vdut", "VSS": "0"}
+    nodes = " ".join(supply.get(port, port.lower()) for port in cell.ports)
+    subckt = cell.kit if run.sizing is None else cell.name
+    loads = [f"XLOAD{output}{i} {output.lower()}_load{i} {output.lower()} vbench 0 sg13g2_inv_1"
+             for output in cell.outputs for i in range(1, LOADS + 1)]
+
+    netlist = Template(TEMPLATE.read_text()).substitute(
+        models=MODELS, section=corner.section, stdcell=STDCELL, dut=dut,
+        temp=corner.temp, vdd=f"{corner.vdd:g}", tstop=f"{tstop:.3f}n",
+        drivers="\n".join(drivers), instance=f"XDUT {nodes} {subckt}",
+        loads="\n".join(loads), measures="\n".join(measures))
+    return netlist, arcs, levels
+
+
+# ==============================================================================
+# Simulation
+# ==============================================================================
+
+
+@dataclass
+class Result:
+    run:    Run
+    delays: dict
+    energy: float
+
+    def worst(self, output=None, edge=None):
+        outputs = [output] if output else self.delays
+        edges = [edge] if edge else ("rise", "fall")
+        return max(max(self.delays[o][e]) for o in outputs for e in edges)
+
+    def average(self, output=None):
+        outputs = [output] if output else self.delays
+        delays = [delay for o in outputs for edge in ("rise", "fall") for delay in self.delays[o][edge]]
+        return sum(delays) / len(delays)
+
+
+def simulate(run):
+    folder = BUILD / run.name
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir(parents=True)
+    shutil.copy(SPICEINIT, folder / ".spiceinit")
+
+    if run.sizing is None:
+        (folder / "dut.spice").write_text(run.cell.kit_netlist)
+    else:
+        cdl = variant(run.cell, *run.sizing)
+        (folder / f"{run.cell.name}.cdl").write_text(cdl)
+        (folder / "dut.spice").write_text(as_instances(cdl))
+    netlist, arcs, levels = bench(run, "dut.spice")
+    (folder / "bench.cir").write_text(netlist)
+
+    log = folder / "ngspice.log"
+    with log.open("w") as stream:
+        try:
+            process = subprocess.run(["ngspice", "-b", "bench.cir"], cwd=folder,
+                                     env=dict(os.environ, PDK=PDK), stdout=stream,
+                                     stderr=subprocess.STDOUT, timeout=TIMEOUT_S)
+        except subprocess.TimeoutExpired:
+            raise SizingError(f"{run.name}: ngspice timed out, see {log}")
+    text = log.read_text()
+    if process.returncode:
+        raise SizingError(f"{run.name}: ngspice exited with {process.returncode}, see {log}")
+    errors = [line.strip() for line in text.splitlines() if line.strip().lower().startswith("error")]
+    if errors:
+        raise SizingError(f"{run.name}: {errors[0]}, see {log}")
+
+    values = {}
+    for match in re.finditer(r"^(\w+)\s+=\s+(\S+)", text, re.MULTILINE):
+        try:
+            values[match.group(1).lower()] = float(match.group(2))
+        except ValueError:
+            pass
+
+    def value(name):
+        if name not in values:
+            raise SizingError(f"{run.name}: measurement {name} missing, see {log}")
+        return values[name]
+
+    # logic levels
+    vdd = run.corner.vdd
+    for name, output, expected in levels:
+        level = value(name)
+        if (level > 0.9 * vdd) != bool(expected) or 0.1 * vdd < level < 0.9 * vdd:
+            raise SizingError(f"{run.name}: {output} at {level:.3f} V in {name}, expected {expected}")
+
+    # delays and energy
+    delays = {output: {"rise": [], "fall": []} for output in run.cell.outputs}
+    for name, output, edge in arcs:
+        delay = value(name)
+        if not 0 < delay < STEP_NS * 1e-9:
+            raise SizingError(f"{run.name}: delay {name} of {delay:g} s out of range")
+        delays[output][edge].append(delay * 1e12)
+    energy = -value("charge") * vdd * 1e15
+    if energy <= 0:
+        raise SizingError(f"{run.name}: energy of {energy:g} fJ drawn from VDD")
+    return Result(run, delays, energy)
+
+
+# ==============================================================================
+# Report
+# ==============================================================================
+
+
+def markdown(head, rows, left):
+    widths = [max(len(line[i]) for line in [head] + rows) for i in range(len(head))]
+    aligns = ["-" if i in left else ":" for i in range(len(head))]
+    lines = ["| " + " | ".join(text.rjust(width) if align == ":" else text.ljust(width)
+                               for text, width, align in zip(line, widths, aligns)) + " |"
+             for line in [head] + rows]
+    rule = "|" + "|".join("-" * (width + 1) + align for width, align in zip(widths, aligns)) + "|"
+    return "\n".join([lines[0], rule] + lines[1:])
+
+
+def cell_table(results, cell):
+    head = ["Sizing Wn / Wp (um)", "Corner"]
+    for output in cell.outputs:
+        head += [f"Worst {output} rise (ps)", f"Worst {output} fall (ps)"]
+    head += [f"{output} average (ps)" for output in cell.outputs] + ["Energy (fJ)", "Run"]
+    rows = []
+    for result in results:
+        row = [result.run.label, result.run.corner.name]
+        for output in cell.outputs:
+            row += [f"{result.worst(output, 'rise'):.1f}", f"{result.worst(output, 'fall'):.1f}"]
+        row += [f"{result.average(output):.1f}" for output in cell.outputs]
+        row += [f"{result.energy:.1f}", f"`{result.run.name}`"]
+        rows.append(row)
+    return markdown(head, rows, left={0, 1, len(head) - 1})
+
+
+def change(value, base):
+    return 100 * (value / base - 1)
+
+
+def faster(value, base):
+    gain = 100 * (1 - value / base)
+    return f"{abs(gain):.0f} % {'faster' if gain >= 0 else 'slower'}"
+
+
+def comparison_table(slow):
+    head = ["Cell", "Sizing Wn / Wp (um)", "Worst arc (ps)", "Worst arc change",
+            "Average change", "Energy change", "Run"]
+    rows = []
+    for cell in CELLS:
+        base = slow[cell.name][BASELINE]
+        for sizing in SIZINGS[1:] + (None,):
+            result = slow[cell.name][sizing]
+            rows.append([cell.name, result.run.label, f"{result.worst():.1f}",
+                         f"{change(result.worst(), base.worst()):+.1f} %",
+                         f"{change(result.average(), base.average()):+.1f} %",
+                         f"{change(result.energy, base.energy):+.1f} %", f"`{result.run.name}`"])
+    return markdown(head, rows, left={0, 1, 6})
+
+
+def reading(slow):
+    fa, maj = (slow[cell.name] for cell in CELLS)
+    wide = SIZINGS[-1]
+    ratios = [cell[BASELINE].worst() / cell[None].worst() for cell in (fa, maj)]
+    gains = {(name, sizing): 100 * (1 - cell[sizing].worst() / cell[BASELINE].worst())
+             for name, cell in slow.items() for sizing in SIZINGS[1:]}
+    best = max(gains, key=gains.get)
+
+    sentences = [
+        f"At {CORNERS[0].name} the {wide[0]:.2f} / {wide[1]:.2f} internal stage is "
+        f"{faster(fa[wide].worst(), fa[BASELINE].worst())} on the worst arc of fa_mirror_x1 and "
+        f"{faster(maj[wide].worst(), maj[BASELINE].worst())} on that of maj3_x1 than 0.40 / 0.74, "
+        f"but it draws {change(fa[wide].energy, fa[BASELINE].energy):.0f} % and "
+        f"{change(maj[wide].energy, maj[BASELINE].energy):.0f} % more energy and its wider devices "
+        "give up the four-track gap between the diffusions.",
+
+        f"With 0.40 / 0.74 the worst slow-corner delay is {ratios[0]:.2f} times that of the kit "
+        f"mapping for fa_mirror_x1 and {ratios[1]:.2f} times for maj3_x1, while averaged over all "
+        f"arcs the kit mapping is {faster(fa[None].average(), fa[BASELINE].average())} and "
+        f"{faster(maj[None].average(), maj[BASELINE].average())} respectively.",
+    ]
+    if max(ratios) <= 1:
+        sentences.append(
+            "The figures therefore support 0.40 / 0.74 for the slow corner: it keeps the worst delay "
+            "of both cells at or below the kit mapping, and no wider sizing gains more than "
+            f"{gains[best]:.0f} % on the worst arc.")
+    else:
+        sentences.append(
+            "The figures support 0.40 / 0.74 for the slow corner only if a worst delay of "
+            f"{max(ratios):.2f} times the kit mapping is acceptable; otherwise "
+            f"{best[1][0]:.2f} / {best[1][1]:.2f} gains most, {gains[best]:.0f} % on the worst arc "
+            f"of {best[0]}.")
+    return " ".join(sentences)
+
+
+def report(results):
+    steps = len(toggle_sequence(3))
+    slow = {cell.name: {r.run.sizing: r for r in results
+                        if r.run.cell is cell and r.run.corner is CORNERS[0]} for cell in CELLS}
+    corners = markdown(["Corner", "Models", "VDD (V)", "Temperature (C)"],
+                       [[c.name, c.section, f"{c.vdd:.2f}", f"{c.temp}"] for c in CORNERS],
+                       left={0, 1})
+    lines = [
+        f"<!-- generated by {COMMAND}; rerun it rather than editing this file -->",
+        "",
+        "# wadsum internal-stage sizing",
+        "",
+        "## 1 Design",
+        "",
+        "fa_mirror_x1 is the 28-transistor mirror full adder, and maj3_x1 is its mirror carry "
+        "stage alone, followed by an output inverter. Their output inverters have the drive of sg13g2_inv_1 "
+        "(Wn 0.74 um, Wp 1.12 um) and are held fixed here. The internal stages are drawn at "
+        "Wn 0.40 um and Wp 0.74 um, which leaves room for four Metal1 tracks between the NMOS and "
+        "PMOS diffusion; this report sets that choice against three wider internal sizings and "
+        "against the kit's own gates for the same functions. All devices are sg13_lv_nmos and "
+        "sg13_lv_pmos at L 0.13 um.",
+        "",
+        "## 2 Bench",
+        "",
+        f"Every figure below comes from one invocation of `{COMMAND}`, pre-layout, on the "
+        "schematics without parasitics. Each row names its run folder under `build/sizing/`, which "
+        "holds the netlist, the CDL variant and the ngspice log. The runs use the following corners "
+        "of the kit's cornerMOSlv.lib.",
+        "",
+        corners,
+        "",
+        f"Each input is an ideal {EDGE_NS * 1000:.0f} ps ramp buffered by sg13g2_buf_1, and each "
+        f"output carries {LOADS} sg13g2_inv_1 inputs. Buffers and loads sit on a supply of their "
+        "own, so the energy is the charge the cell under test draws from VDD over the whole "
+        f"{SETTLE_NS + steps * STEP_NS:.0f} ns run, times VDD. One input toggles every "
+        f"{STEP_NS:.0f} ns, so that each input rises and falls once under every state of the other "
+        "two. Delays run from the input pin's 50 % crossing to the output's 50 % crossing for every "
+        "such transition that switches the output, and the output levels are checked at the end of "
+        "each step. The kit mapping of the full adder is two sg13g2_xor2_1, sg13g2_and2_1 and "
+        "sg13g2_a21o_1 with S = A ^ B ^ CI and CO = A.B + CI.(A ^ B); that of the majority is an "
+        "sg13g2_nand2_1 of A and B and an sg13g2_o21ai_1 of (A + B).C, joined by a second "
+        "sg13g2_nand2_1. Each run is one ngspice 45 process on one thread with a 10 ps maximum "
+        "time step.",
+    ]
+
+    for number, cell in enumerate(CELLS, start=3):
+        lines += ["", f"## {number} {cell.name}", "",
+                  f"The following table gives, for each internal sizing and for the kit mapping, the "
+                  f"worst rise and fall and the average delay of {' and '.join(cell.outputs)} and the "
+                  "energy of the run.", "",
+                  cell_table([r for r in results if r.run.cell is cell], cell)]
+
+    lines += ["", f"## {len(CELLS) + 3} Slow-corner reading", "",
+              f"The following table sets each sizing and the kit mapping against 0.40 / 0.74 at "
+              f"{CORNERS[0].name}, from the runs of sections 3 and 4; a negative change is faster or "
+              "lower.", "",
+              comparison_table(slow), "",
+              reading(slow), ""]
+    return "\n".join(lines)
+
+
+# ==============================================================================
+# Main
+# ==============================================================================
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Sizing runs of the wadsum internal stages.")
+    parser.add_argument("--jobs", type=int, default=MAX_JOBS, choices=range(1, MAX_JOBS + 1))
+    parser.add_argument("--report", type=Path, default=REPORT)
+    args = parser.parse_args()
+    if not MODELS.is_file():
+        sys.exit(f"sizing: no {MODELS}, set PDK_ROOT to the kit installation")
+
+    runs = [Run(cell, sizing, corner) for cell in CELLS for corner in CORNERS
+            for sizing in SIZINGS + (None,)]
+    try:
+        with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+            results = list(pool.map(simulate, runs))
+    except SizingError as error:
+        sys.exit(f"sizing: {error}")
+
+    for result in results:
+        print(f"{result.run.name:<44} worst {result.worst():7.1f} ps  energy {result.energy:7.1f} fJ")
+    args.report.parent.mkdir(parents=True, exist_ok=True)
+    args.report.write_text(report(results))
+
+
+if __name__ == "__main__":
+    main()
