@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 CELLS    := fa_mirror_x1 maj3_x1
+PDK_ROOT ?= /opt/pdk
 KIT      := $(PDK_ROOT)/ihp-sg13g2
 KLAYOUT_TECH := $(KIT)/libs.tech/klayout
 VENV     := .venv
@@ -15,7 +16,7 @@ export PDK := ihp-sg13g2
 GDS := $(CELLS:%=build/gds/%.gds)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 
-.PHONY: all venv row gds extract lef views check-row pytest signoff test clean
+.PHONY: all venv row gds extract lef views check-row sites pytest signoff test clean
 .DELETE_ON_ERROR:
 
 all: gds extract lef
@@ -53,6 +54,10 @@ build/gds/%.gds: cells/%/%.rb layout/*.rb tech/row.yaml
 check-row: venv $(GDS)
 	$(PY) -m wadsum.rowcheck --row tech/row.yaml $(GDS)
 
+# stands in for the width goals, which signoff cannot evaluate
+sites: venv $(GDS)
+	$(PY) -m wadsum.sites --limits signoff/wadsum.limits.toml $(GDS)
+
 # ==============================================================================
 # Extraction and views
 # ==============================================================================
@@ -81,9 +86,9 @@ pytest: venv
 signoff:
 	signoff run $(SIGNOFF)
 
-test: all check-row pytest signoff
+test: all check-row sites pytest signoff
 	@echo "---- signoff/pending"
-	@cat signoff/pending
+	@grep -v '^#' signoff/pending | grep .
 
 clean:
 	rm -rf build

@@ -27,6 +27,7 @@ module Wadsum
   GATE_OFFSET  = 0.34
   GATE_LENGTH  = 0.13
   GATE_ENDCAP  = 0.18
+  ACTIV_SPACE  = 0.21
 
   # Cont, Via1 and pad sizes
   CONT         = 0.16
@@ -110,6 +111,28 @@ module Wadsum
         @top.insert(RBA::CellInstArray.new(index, trans))
       end
       Chain.new(self, type, x, y, width, gates)
+    end
+
+    # Chains placed left to right from x, NMOS on a common bottom edge and PMOS
+    # on a common top edge. A segment shares its first column with its left
+    # neighbour only when it asks to and both have one width; unequal PCells
+    # overlapped at a column merge their contacts into shapes the deck rejects,
+    # so any other pair is parted by a diffusion break.
+    def chains(type, x, edge, segments)
+      placed = []
+      segments.each do |width, gates, share|
+        unless placed.empty?
+          last = placed.last
+          x = if share && (last.width - width).abs < 1e-9
+                last.right - COLUMN_WIDTH
+              else
+                last.right + ACTIV_SPACE
+              end
+        end
+        y = type == :nmos ? edge : (edge - width).round(3)
+        placed << chain(type, x, y, width, gates)
+      end
+      placed
     end
 
     # ==============================================================================

@@ -18,14 +18,10 @@ Wadsum.draw_row(cell)
 # S inverter. Each inverter sits beside the stage that drives it.
 carry = %w(A B CI B A)
 sum   = %w(A B CI con CI B A)
-n_co    = cell.chain(:nmos, 0.33, 0.48, 0.74, %w(con))
-p_co    = cell.chain(:pmos, 0.33, 2.18, 1.12, %w(con))
-n_carry = cell.chain(:nmos, 1.35, 0.48, 0.40, carry)
-p_carry = cell.chain(:pmos, 1.35, 2.58, 0.72, carry)
-n_sum   = cell.chain(:nmos, 4.41, 0.48, 0.40, sum)
-p_sum   = cell.chain(:pmos, 4.41, 2.58, 0.72, sum)
-n_s     = cell.chain(:nmos, 8.49, 0.48, 0.74, %w(sn))
-p_s     = cell.chain(:pmos, 8.49, 2.18, 1.12, %w(sn))
+n_co, n_carry, n_sum, n_s = cell.chains(:nmos, 0.33, 0.48,
+  [[0.74, %w(con)], [0.40, carry], [0.40, sum], [0.74, %w(sn)]])
+p_co, p_carry, p_sum, p_s = cell.chains(:pmos, 0.33, 3.30,
+  [[1.12, %w(con)], [0.72, carry], [0.72, sum], [1.12, %w(sn)]])
 
 [[n_co, p_co], [n_carry, p_carry], [n_sum, p_sum], [n_s, p_s]].each do |nchain, pchain|
   (0...nchain.gates.size).each { |i| Wadsum.gate_link(cell, nchain, pchain, i) }

@@ -16,10 +16,8 @@ Wadsum.draw_row(cell)
 # Carry stage as one Euler path (nc A VSS B nc C xn B nab A VSS), then a
 # diffusion break before the wider inverter.
 carry = %w(A B C B A)
-n_carry = cell.chain(:nmos, 0.12, 0.48, 0.40, carry)
-p_carry = cell.chain(:pmos, 0.12, 2.56, 0.74, carry)
-n_inv   = cell.chain(:nmos, 3.18, 0.48, 0.74, %w(xn))
-p_inv   = cell.chain(:pmos, 3.18, 2.18, 1.12, %w(xn))
+n_carry, n_inv = cell.chains(:nmos, 0.12, 0.48, [[0.40, carry], [0.74, %w(xn)]])
+p_carry, p_inv = cell.chains(:pmos, 0.12, 3.30, [[0.74, carry], [1.12, %w(xn)]])
 
 (0...carry.size).each { |i| Wadsum.gate_link(cell, n_carry, p_carry, i) }
 Wadsum.gate_link(cell, n_inv, p_inv, 0)
