@@ -18,6 +18,7 @@ EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 
 .PHONY: all venv row gds extract lef views check-row sites pytest signoff test clean
 .DELETE_ON_ERROR:
+.SECONDEXPANSION:
 
 all: gds extract lef
 
@@ -46,7 +47,7 @@ row: venv
 
 gds: $(GDS)
 
-build/gds/%.gds: cells/%/%.rb layout/*.rb tech/row.yaml
+build/gds/%.gds: cells/$$*/$$*.rb layout/cell.rb layout/row.rb tech/row.yaml
 	@mkdir -p build/gds
 	klayout -b -rm $(KLAYOUT_TECH)/tech/pymacros/autorun.lym -rd root=$(CURDIR) -rd out=$@ -r $<
 	@test -s $@
@@ -64,7 +65,7 @@ sites: venv $(GDS)
 
 extract: $(EXTRACTED)
 
-build/extracted/%.spice: build/gds/%.gds cells/%/%.cdl
+build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.cdl
 	signoff extract $(SIGNOFF) $*
 	@test -s $@
 

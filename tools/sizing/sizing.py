@@ -43,8 +43,8 @@ CORNERS = (
     Corner("typ_1p20V_25C",   "mos_tt", 1.20,  25),
 )
 
-SIZINGS    = ((0.40, 0.74), (0.50, 0.74), (0.40, 1.00), (0.74, 1.12))
-BASELINE   = SIZINGS[0]
+SIZINGS    = ((0.40, 0.72), (0.40, 0.74), (0.50, 0.74), (0.40, 1.00), (0.74, 1.12))
+WIDE       = SIZINGS[-1]
 
 SETTLE_NS  = 1.0
 STEP_NS    = 2.0
@@ -72,6 +72,7 @@ class Cell:
     ports:       tuple
     inputs:      tuple
     outputs:     dict
+    drawn:       tuple
     kit:         str
     kit_cells:   str
     kit_netlist: str
@@ -79,7 +80,7 @@ class Cell:
 
 CELLS = (
     Cell("fa_mirror_x1", ("CO", "S", "A", "B", "CI", "VDD", "VSS"), ("A", "B", "CI"),
-         {"S": parity, "CO": majority}, "kit_fa", "2 xor2 + and2 + a21o", """\
+         {"S": parity, "CO": majority}, (0.40, 0.72), "kit_fa", "2 xor2 + and2 + a21o", """\
 .SUBCKT kit_fa CO S A B CI VDD VSS
 XP  P  A  B     VDD VSS sg13g2_xor2_1
 XS  S  P  CI    VDD VSS sg13g2_xor2_1
@@ -88,7 +89,7 @@ XCO CO CI P  G  VDD VSS sg13g2_a21o_1
 .ENDS
 """),
     Cell("maj3_x1", ("X", "A", "B", "C", "VDD", "VSS"), ("A", "B", "C"),
-         {"X": majority}, "kit_maj", "2 nand2 + o21ai", """\
+         {"X": majority}, (0.40, 0.74), "kit_maj", "2 nand2 + o21ai", """\
 .SUBCKT kit_maj X A B C VDD VSS
 XAB NAB A   B     VDD VSS sg13g2_nand2_1
 XC  NC  A   B  C  VDD VSS sg13g2_o21ai_1
@@ -115,7 +116,11 @@ class Run:
     def label(self):
         if self.sizing is None:
             return f"kit {self.cell.kit_cells}"
-        return "{:.2f} / {:.2f}".format(*self.sizing)
+        return sizing_label(self.sizing)
+
+
+def sizing_label(sizing):
+    return "{:.2f} / {:.2f}".format(*sizing)
 
 
 class SizingError(Exception):
@@ -350,8 +355,10 @@ def comparison_table(slow):
             "Average change", "Energy change", "Run"]
     rows = []
     for cell in CELLS:
-        base = slow[cell.name][BASELINE]
-        for sizing in SIZINGS[1:] + (None,):
+        base = slow[cell.name][cell.drawn]
+        for sizing in SIZINGS + (None,):
+            if sizing == cell.drawn:
+                continue
             result = slow[cell.name][sizing]
             rows.append([cell.name, result.run.label, f"{result.worst():.1f}",
                          f"{change(result.worst(), base.worst()):+.1f} %",
@@ -360,38 +367,52 @@ def comparison_table(slow):
     return markdown(head, rows, left={0, 1, 6})
 
 
+def wider(sizing, drawn):
+    return sizing != drawn and sizing[0] >= drawn[0] and sizing[1] >= drawn[1]
+
+
 def reading(slow):
+    fa_cell, maj_cell = CELLS
     fa, maj = (slow[cell.name] for cell in CELLS)
-    wide = SIZINGS[-1]
-    ratios = [cell[BASELINE].worst() / cell[None].worst() for cell in (fa, maj)]
-    gains = {(name, sizing): 100 * (1 - cell[sizing].worst() / cell[BASELINE].worst())
-             for name, cell in slow.items() for sizing in SIZINGS[1:]}
+    fa_drawn, maj_drawn = fa_cell.drawn, maj_cell.drawn
+    ratios = [slow[cell.name][cell.drawn].worst() / slow[cell.name][None].worst() for cell in CELLS]
+    gains = {(cell.name, sizing): 100 * (1 - slow[cell.name][sizing].worst()
+                                         / slow[cell.name][cell.drawn].worst())
+             for cell in CELLS for sizing in SIZINGS if wider(sizing, cell.drawn)}
     best = max(gains, key=gains.get)
+    near = (fa_drawn[0], maj_drawn[1])
+    drawn = (f"{sizing_label(fa_drawn)} for {fa_cell.name} and {sizing_label(maj_drawn)} "
+             f"for {maj_cell.name}")
 
     sentences = [
-        f"At {CORNERS[0].name} the {wide[0]:.2f} / {wide[1]:.2f} internal stage is "
-        f"{faster(fa[wide].worst(), fa[BASELINE].worst())} on the worst arc of fa_mirror_x1 and "
-        f"{faster(maj[wide].worst(), maj[BASELINE].worst())} on that of maj3_x1 than 0.40 / 0.74, "
-        f"but it draws {change(fa[wide].energy, fa[BASELINE].energy):.0f} % and "
-        f"{change(maj[wide].energy, maj[BASELINE].energy):.0f} % more energy and its wider devices "
+        f"At {CORNERS[0].name} the {sizing_label(WIDE)} internal stage is "
+        f"{faster(fa[WIDE].worst(), fa[fa_drawn].worst())} on the worst arc of {fa_cell.name} than "
+        f"its drawn {sizing_label(fa_drawn)}, and {faster(maj[WIDE].worst(), maj[maj_drawn].worst())} "
+        f"on that of {maj_cell.name} than its drawn {sizing_label(maj_drawn)}. It draws "
+        f"{change(fa[WIDE].energy, fa[fa_drawn].energy):.0f} % and "
+        f"{change(maj[WIDE].energy, maj[maj_drawn].energy):.0f} % more energy, and its wider devices "
         "give up the four-track gap between the diffusions.",
 
-        f"With 0.40 / 0.74 the worst slow-corner delay is {ratios[0]:.2f} times that of the kit "
-        f"mapping for fa_mirror_x1 and {ratios[1]:.2f} times for maj3_x1, while averaged over all "
-        f"arcs the kit mapping is {faster(fa[None].average(), fa[BASELINE].average())} and "
-        f"{faster(maj[None].average(), maj[BASELINE].average())} respectively.",
+        f"Against {sizing_label(near)}, the 0.02 um narrower PMOS of {fa_cell.name} changes its worst "
+        f"slow-corner arc by {change(fa[fa_drawn].worst(), fa[near].worst()):+.1f} %, its average by "
+        f"{change(fa[fa_drawn].average(), fa[near].average()):+.1f} % and its energy by "
+        f"{change(fa[fa_drawn].energy, fa[near].energy):+.1f} %.",
+
+        f"With the drawn sizings the worst slow-corner delay is {ratios[0]:.2f} times that of the kit "
+        f"mapping for {fa_cell.name} and {ratios[1]:.2f} times for {maj_cell.name}, while averaged "
+        f"over all arcs the kit mapping is {faster(fa[None].average(), fa[fa_drawn].average())} and "
+        f"{faster(maj[None].average(), maj[maj_drawn].average())} respectively.",
     ]
     if max(ratios) <= 1:
         sentences.append(
-            "The figures therefore support 0.40 / 0.74 for the slow corner: it keeps the worst delay "
-            "of both cells at or below the kit mapping, and no wider sizing gains more than "
+            f"The figures therefore support {drawn} at the slow corner, because both keep the worst "
+            "delay at or below the kit mapping and no wider sizing gains more than "
             f"{gains[best]:.0f} % on the worst arc.")
     else:
         sentences.append(
-            "The figures support 0.40 / 0.74 for the slow corner only if a worst delay of "
-            f"{max(ratios):.2f} times the kit mapping is acceptable; otherwise "
-            f"{best[1][0]:.2f} / {best[1][1]:.2f} gains most, {gains[best]:.0f} % on the worst arc "
-            f"of {best[0]}.")
+            f"The figures support {drawn} at the slow corner only if a worst delay of "
+            f"{max(ratios):.2f} times the kit mapping is acceptable. Otherwise "
+            f"{sizing_label(best[1])} gains most, {gains[best]:.0f} % on the worst arc of {best[0]}.")
     return " ".join(sentences)
 
 
@@ -412,10 +433,12 @@ def report(results):
         "fa_mirror_x1 is the 28-transistor mirror full adder, and maj3_x1 is its mirror carry "
         "stage alone, followed by an output inverter. Their output inverters have the drive of sg13g2_inv_1 "
         "(Wn 0.74 um, Wp 1.12 um) and are held fixed here. The internal stages are drawn at "
-        "Wn 0.40 um and Wp 0.74 um, which leaves room for four Metal1 tracks between the NMOS and "
-        "PMOS diffusion; this report sets that choice against three wider internal sizings and "
-        "against the kit's own gates for the same functions. All devices are sg13_lv_nmos and "
-        "sg13_lv_pmos at L 0.13 um.",
+        "Wn 0.40 um, with Wp 0.72 um in fa_mirror_x1 and 0.74 um in maj3_x1, which leaves room for "
+        "four Metal1 tracks between the NMOS and PMOS diffusion. The full adder's PMOS is 0.02 um "
+        "narrower so that a Via1 landing for input A fits between track 3 and the PMOS diffusion at "
+        "the break between its carry and sum stages. This report sets the drawn sizings against "
+        "the other candidates and against the kit's own gates for the same functions. All devices "
+        "are sg13_lv_nmos and sg13_lv_pmos at L 0.13 um.",
         "",
         "## 2 Bench",
         "",
@@ -448,9 +471,9 @@ def report(results):
                   cell_table([r for r in results if r.run.cell is cell], cell)]
 
     lines += ["", f"## {len(CELLS) + 3} Slow-corner reading", "",
-              f"The following table sets each sizing and the kit mapping against 0.40 / 0.74 at "
-              f"{CORNERS[0].name}, from the runs of sections 3 and 4; a negative change is faster or "
-              "lower.", "",
+              f"The following table sets each sizing and the kit mapping against the drawn sizing of "
+              f"each cell at {CORNERS[0].name}, from the runs of sections 3 and 4. A negative change "
+              "is faster or lower.", "",
               comparison_table(slow), "",
               reading(slow), ""]
     return "\n".join(lines)

@@ -4,7 +4,7 @@
 
 ## 1 Design
 
-fa_mirror_x1 is the 28-transistor mirror full adder, and maj3_x1 is its mirror carry stage alone, followed by an output inverter. Their output inverters have the drive of sg13g2_inv_1 (Wn 0.74 um, Wp 1.12 um) and are held fixed here. The internal stages are drawn at Wn 0.40 um and Wp 0.74 um, which leaves room for four Metal1 tracks between the NMOS and PMOS diffusion; this report sets that choice against three wider internal sizings and against the kit's own gates for the same functions. All devices are sg13_lv_nmos and sg13_lv_pmos at L 0.13 um.
+fa_mirror_x1 is the 28-transistor mirror full adder, and maj3_x1 is its mirror carry stage alone, followed by an output inverter. Their output inverters have the drive of sg13g2_inv_1 (Wn 0.74 um, Wp 1.12 um) and are held fixed here. The internal stages are drawn at Wn 0.40 um, with Wp 0.72 um in fa_mirror_x1 and 0.74 um in maj3_x1, which leaves room for four Metal1 tracks between the NMOS and PMOS diffusion. The full adder's PMOS is 0.02 um narrower so that a Via1 landing for input A fits between track 3 and the PMOS diffusion at the break between its carry and sum stages. This report sets the drawn sizings against the other candidates and against the kit's own gates for the same functions. All devices are sg13_lv_nmos and sg13_lv_pmos at L 0.13 um.
 
 ## 2 Bench
 
@@ -23,11 +23,13 @@ The following table gives, for each internal sizing and for the kit mapping, the
 
 | Sizing Wn / Wp (um)      | Corner          | Worst S rise (ps) | Worst S fall (ps) | Worst CO rise (ps) | Worst CO fall (ps) | S average (ps) | CO average (ps) | Energy (fJ) | Run                                        |
 |--------------------------|-----------------|------------------:|------------------:|-------------------:|-------------------:|---------------:|----------------:|------------:|--------------------------------------------|
+| 0.40 / 0.72              | slow_1p08V_125C |             460.3 |             437.1 |              298.5 |              283.5 |          365.7 |           278.1 |       531.7 | `fa_mirror_x1_n0p40_p0p72_slow_1p08V_125C` |
 | 0.40 / 0.74              | slow_1p08V_125C |             459.7 |             437.6 |              301.6 |              280.4 |          364.9 |           277.9 |       533.5 | `fa_mirror_x1_n0p40_p0p74_slow_1p08V_125C` |
 | 0.50 / 0.74              | slow_1p08V_125C |             435.7 |             412.4 |              268.2 |              296.8 |          351.3 |           270.6 |       544.2 | `fa_mirror_x1_n0p50_p0p74_slow_1p08V_125C` |
 | 0.40 / 1.00              | slow_1p08V_125C |             462.4 |             452.4 |              342.2 |              253.6 |          363.2 |           280.6 |       556.5 | `fa_mirror_x1_n0p40_p1p00_slow_1p08V_125C` |
 | 0.74 / 1.12              | slow_1p08V_125C |             394.8 |             375.9 |              259.6 |              284.2 |          322.5 |           258.9 |       602.8 | `fa_mirror_x1_n0p74_p1p12_slow_1p08V_125C` |
 | kit 2 xor2 + and2 + a21o | slow_1p08V_125C |             469.4 |             402.0 |              448.9 |              410.2 |          320.1 |           300.9 |       705.5 | `kit_fa_slow_1p08V_125C`                   |
+| 0.40 / 0.72              | typ_1p20V_25C   |             289.9 |             272.6 |              185.6 |              181.8 |          229.4 |           175.7 |       681.5 | `fa_mirror_x1_n0p40_p0p72_typ_1p20V_25C`   |
 | 0.40 / 0.74              | typ_1p20V_25C   |             289.5 |             272.8 |              187.6 |              179.8 |          228.8 |           175.5 |       683.7 | `fa_mirror_x1_n0p40_p0p74_typ_1p20V_25C`   |
 | 0.50 / 0.74              | typ_1p20V_25C   |             276.1 |             259.8 |              168.7 |              191.2 |          221.7 |           172.0 |       696.9 | `fa_mirror_x1_n0p50_p0p74_typ_1p20V_25C`   |
 | 0.40 / 1.00              | typ_1p20V_25C   |             289.8 |             280.9 |              212.1 |              162.4 |          226.7 |           176.5 |       712.1 | `fa_mirror_x1_n0p40_p1p00_typ_1p20V_25C`   |
@@ -40,11 +42,13 @@ The following table gives, for each internal sizing and for the kit mapping, the
 
 | Sizing Wn / Wp (um) | Corner          | Worst X rise (ps) | Worst X fall (ps) | X average (ps) | Energy (fJ) | Run                                   |
 |---------------------|-----------------|------------------:|------------------:|---------------:|------------:|---------------------------------------|
+| 0.40 / 0.72         | slow_1p08V_125C |             252.9 |             238.6 |          233.9 |       173.3 | `maj3_x1_n0p40_p0p72_slow_1p08V_125C` |
 | 0.40 / 0.74         | slow_1p08V_125C |             255.2 |             235.8 |          233.4 |       173.8 | `maj3_x1_n0p40_p0p74_slow_1p08V_125C` |
 | 0.50 / 0.74         | slow_1p08V_125C |             224.5 |             247.3 |          225.5 |       176.9 | `maj3_x1_n0p50_p0p74_slow_1p08V_125C` |
 | 0.40 / 1.00         | slow_1p08V_125C |             286.1 |             210.5 |          232.0 |       180.7 | `maj3_x1_n0p40_p1p00_slow_1p08V_125C` |
 | 0.74 / 1.12         | slow_1p08V_125C |             210.0 |             229.3 |          208.3 |       193.8 | `maj3_x1_n0p74_p1p12_slow_1p08V_125C` |
 | kit 2 nand2 + o21ai | slow_1p08V_125C |             213.0 |             299.0 |          205.6 |       215.3 | `kit_maj_slow_1p08V_125C`             |
+| 0.40 / 0.72         | typ_1p20V_25C   |             157.2 |             152.6 |          147.4 |       221.1 | `maj3_x1_n0p40_p0p72_typ_1p20V_25C`   |
 | 0.40 / 0.74         | typ_1p20V_25C   |             158.6 |             150.7 |          147.0 |       221.8 | `maj3_x1_n0p40_p0p74_typ_1p20V_25C`   |
 | 0.50 / 0.74         | typ_1p20V_25C   |             140.9 |             158.5 |          142.8 |       225.5 | `maj3_x1_n0p50_p0p74_typ_1p20V_25C`   |
 | 0.40 / 1.00         | typ_1p20V_25C   |             177.2 |             134.2 |          145.6 |       230.2 | `maj3_x1_n0p40_p1p00_typ_1p20V_25C`   |
@@ -53,17 +57,19 @@ The following table gives, for each internal sizing and for the kit mapping, the
 
 ## 5 Slow-corner reading
 
-The following table sets each sizing and the kit mapping against 0.40 / 0.74 at slow_1p08V_125C, from the runs of sections 3 and 4; a negative change is faster or lower.
+The following table sets each sizing and the kit mapping against the drawn sizing of each cell at slow_1p08V_125C, from the runs of sections 3 and 4. A negative change is faster or lower.
 
 | Cell         | Sizing Wn / Wp (um)      | Worst arc (ps) | Worst arc change | Average change | Energy change | Run                                        |
 |--------------|--------------------------|---------------:|-----------------:|---------------:|--------------:|--------------------------------------------|
-| fa_mirror_x1 | 0.50 / 0.74              |          435.7 |           -5.2 % |         -3.4 % |        +2.0 % | `fa_mirror_x1_n0p50_p0p74_slow_1p08V_125C` |
-| fa_mirror_x1 | 0.40 / 1.00              |          462.4 |           +0.6 % |         -0.1 % |        +4.3 % | `fa_mirror_x1_n0p40_p1p00_slow_1p08V_125C` |
-| fa_mirror_x1 | 0.74 / 1.12              |          394.8 |          -14.1 % |        -10.3 % |       +13.0 % | `fa_mirror_x1_n0p74_p1p12_slow_1p08V_125C` |
-| fa_mirror_x1 | kit 2 xor2 + and2 + a21o |          469.4 |           +2.1 % |         -6.6 % |       +32.2 % | `kit_fa_slow_1p08V_125C`                   |
+| fa_mirror_x1 | 0.40 / 0.74              |          459.7 |           -0.1 % |         -0.2 % |        +0.3 % | `fa_mirror_x1_n0p40_p0p74_slow_1p08V_125C` |
+| fa_mirror_x1 | 0.50 / 0.74              |          435.7 |           -5.3 % |         -3.6 % |        +2.4 % | `fa_mirror_x1_n0p50_p0p74_slow_1p08V_125C` |
+| fa_mirror_x1 | 0.40 / 1.00              |          462.4 |           +0.4 % |         -0.3 % |        +4.7 % | `fa_mirror_x1_n0p40_p1p00_slow_1p08V_125C` |
+| fa_mirror_x1 | 0.74 / 1.12              |          394.8 |          -14.2 % |        -10.4 % |       +13.4 % | `fa_mirror_x1_n0p74_p1p12_slow_1p08V_125C` |
+| fa_mirror_x1 | kit 2 xor2 + and2 + a21o |          469.4 |           +2.0 % |         -6.8 % |       +32.7 % | `kit_fa_slow_1p08V_125C`                   |
+| maj3_x1      | 0.40 / 0.72              |          252.9 |           -0.9 % |         +0.2 % |        -0.3 % | `maj3_x1_n0p40_p0p72_slow_1p08V_125C`      |
 | maj3_x1      | 0.50 / 0.74              |          247.3 |           -3.1 % |         -3.4 % |        +1.8 % | `maj3_x1_n0p50_p0p74_slow_1p08V_125C`      |
 | maj3_x1      | 0.40 / 1.00              |          286.1 |          +12.1 % |         -0.6 % |        +3.9 % | `maj3_x1_n0p40_p1p00_slow_1p08V_125C`      |
 | maj3_x1      | 0.74 / 1.12              |          229.3 |          -10.2 % |        -10.7 % |       +11.5 % | `maj3_x1_n0p74_p1p12_slow_1p08V_125C`      |
 | maj3_x1      | kit 2 nand2 + o21ai      |          299.0 |          +17.2 % |        -11.9 % |       +23.9 % | `kit_maj_slow_1p08V_125C`                  |
 
-At slow_1p08V_125C the 0.74 / 1.12 internal stage is 14 % faster on the worst arc of fa_mirror_x1 and 10 % faster on that of maj3_x1 than 0.40 / 0.74, but it draws 13 % and 12 % more energy and its wider devices give up the four-track gap between the diffusions. With 0.40 / 0.74 the worst slow-corner delay is 0.98 times that of the kit mapping for fa_mirror_x1 and 0.85 times for maj3_x1, while averaged over all arcs the kit mapping is 7 % faster and 12 % faster respectively. The figures therefore support 0.40 / 0.74 for the slow corner: it keeps the worst delay of both cells at or below the kit mapping, and no wider sizing gains more than 14 % on the worst arc.
+At slow_1p08V_125C the 0.74 / 1.12 internal stage is 14 % faster on the worst arc of fa_mirror_x1 than its drawn 0.40 / 0.72, and 10 % faster on that of maj3_x1 than its drawn 0.40 / 0.74. It draws 13 % and 12 % more energy, and its wider devices give up the four-track gap between the diffusions. Against 0.40 / 0.74, the 0.02 um narrower PMOS of fa_mirror_x1 changes its worst slow-corner arc by +0.1 %, its average by +0.2 % and its energy by -0.3 %. With the drawn sizings the worst slow-corner delay is 0.98 times that of the kit mapping for fa_mirror_x1 and 0.85 times for maj3_x1, while averaged over all arcs the kit mapping is 7 % faster and 12 % faster respectively. The figures therefore support 0.40 / 0.72 for fa_mirror_x1 and 0.40 / 0.74 for maj3_x1 at the slow corner, because both keep the worst delay at or below the kit mapping and no wider sizing gains more than 14 % on the worst arc.
