@@ -15,13 +15,7 @@ import pytest
 REPO = Path(__file__).resolve().parent.parent
 KIT_LEF = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef"
 
-BOUNDARY     = (189, 4)
-METAL1       = (8, 0)
-METAL1_PIN   = (8, 2)
-METAL1_LABEL = (8, 25)
-METAL2       = (10, 0)
-METAL2_LABEL = (10, 25)
-VIA1         = (19, 0)
+from wadsum.layers import BOUNDARY, METAL1, METAL1_LABEL, METAL1_PIN, METAL2, METAL2_LABEL, VIA1
 
 ROW_HEIGHT = 3780
 

@@ -10,18 +10,12 @@ from pathlib import Path
 
 import klayout.db as db
 
+from wadsum.layers import (BOUNDARY, METAL1, METAL1_LABEL, METAL1_PIN, METAL2, METAL2_LABEL,
+                           METAL2_PIN, VIA1, region)
+
 # ==============================================================================
 # Layers and library conventions
 # ==============================================================================
-
-BOUNDARY     = (189, 4)
-METAL1       = (8, 0)
-METAL1_PIN   = (8, 2)
-METAL1_LABEL = (8, 25)
-METAL2       = (10, 0)
-METAL2_PIN   = (10, 2)
-METAL2_LABEL = (10, 25)
-VIA1         = (19, 0)
 
 GRID_NM       = 5
 SITE          = "CoreSite"
@@ -131,13 +125,6 @@ def load_top(path):
     return layout, layout.cell(name)
 
 
-def flat_region(layout, cell, spec):
-    layer = layout.find_layer(*spec)
-    if layer is None:
-        return db.Region()
-    return db.Region(cell.begin_shapes_rec(layer)).merged()
-
-
 def local_shapes(layout, cell, spec):
     layer = layout.find_layer(*spec)
     if layer is None:
@@ -172,7 +159,7 @@ def check_pin_shapes(layout, cell, where):
     # Fail on pin shapes off drawn metal: the abstract takes its geometry from the metal alone.
     for pin_spec, metal_spec, layer_name in ((METAL1_PIN, METAL1, "Metal1"), (METAL2_PIN, METAL2, "Metal2")):
         pins = db.Region([s.polygon for s in local_shapes(layout, cell, pin_spec) if s.polygon is not None])
-        stray = pins - flat_region(layout, cell, metal_spec)
+        stray = pins - region(layout, cell, metal_spec)
         if not stray.is_empty():
             corner = point_text(stray.bbox().p1, layout.dbu)
             raise LefError(f"{where}: {layer_name} pin shape not covered by {layer_name} near {corner}")
@@ -263,9 +250,9 @@ def read_macro(path, directions):
     check_pin_shapes(layout, cell, where)
     named = labels(layout, cell, where)
 
-    metal1 = list(flat_region(layout, cell, METAL1).each())
-    metal2 = list(flat_region(layout, cell, METAL2).each())
-    vias = list(flat_region(layout, cell, VIA1).each())
+    metal1 = list(region(layout, cell, METAL1).each())
+    metal2 = list(region(layout, cell, METAL2).each())
+    vias = list(region(layout, cell, VIA1).each())
     nets = connect(metal1, metal2, vias)
     shapes = [("Metal1", polygon) for polygon in metal1] + [("Metal2", polygon) for polygon in metal2]
 

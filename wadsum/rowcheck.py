@@ -11,14 +11,10 @@ from pathlib import Path
 import klayout.db as db
 import yaml
 
+from wadsum.layers import ACTIV, CONT, GATPOLY, METAL1, NWELL, PSD, full_width_band, region
+
 TOLERANCE_UM = 0.0005
 
-ACTIV   = (1, 0)
-GATPOLY = (5, 0)
-CONT    = (6, 0)
-METAL1  = (8, 0)
-PSD     = (14, 0)
-NWELL   = (31, 0)
 
 ROW_KEYS = {
     "site":      ("width", "height"),
@@ -89,13 +85,6 @@ def differ(measured, expected):
     return abs(measured - expected) > TOLERANCE_UM
 
 
-def region(layout, cell, layer):
-    index = layout.find_layer(*layer)
-    if index is None:
-        return db.Region()
-    return db.Region(cell.begin_shapes_rec(index)).merged()
-
-
 def uncovered(shapes, box, grid):
     core = box.enlarged(-grid.slack, -grid.slack)
     if core.empty():
@@ -103,24 +92,6 @@ def uncovered(shapes, box, grid):
     return not (db.Region(core) - shapes).is_empty()
 
 
-def full_width_band(shapes, x0, x1, y, reach):
-    """Return (bottom, top) of the band around y that spans x0..x1, or None."""
-    window = db.Box(x0, y - reach, x1, y + reach)
-    bottom, top = window.bottom, window.top
-    for gap in (db.Region(window) - shapes).each():
-        extent = gap.bbox()
-        if extent.bottom < y < extent.top:
-            return None
-        if extent.top <= y:
-            bottom = max(bottom, extent.top)
-        else:
-            top = min(top, extent.bottom)
-    return bottom, top
-
-
-# ==============================================================================
-# Checks
-# ==============================================================================
 
 def check_boundary(layout, cell, row, grid):
     layer = (row["boundary"]["layer"], row["boundary"]["datatype"])

@@ -10,8 +10,9 @@ from pathlib import Path
 
 import klayout.db as kdb
 
+from wadsum.layers import BOUNDARY
+
 SITE_UM = 0.48
-BOUNDARY = (189, 4)
 GOAL = re.compile(r"^\s*(\w+)\.width_um\s*/\s*0\.48\s*$")
 
 

@@ -4,12 +4,7 @@
 
 import klayout.db as db
 
-ACTIV    = (1, 0)
-GATPOLY  = (5, 0)
-CONT     = (6, 0)
-METAL1   = (8, 0)
-PSD      = (14, 0)
-NWELL    = (31, 0)
+from wadsum.layers import ACTIV, CONT, GATPOLY, METAL1, NWELL, PSD
 
 GATE_LENGTH = 0.13
 ACTIV_INSET = 0.30
