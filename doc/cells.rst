@@ -1,0 +1,304 @@
+..
+   -----------------------------------------------------------------------------
+   cells.rst  circuits and layouts of the wadsum cells
+   -----------------------------------------------------------------------------
+
+============
+wadsum cells
+============
+
+Every wadsum cell is a static CMOS circuit of sg13_lv_nmos and sg13_lv_pmos devices with
+L = 0.13 um, drawn on the 3.78 um row of sg13g2_stdcell. Input pins connect to
+transistor gates only, and every output is driven from the rails by a static CMOS
+stage. An x1 output stage has the drive of sg13g2_inv_1 (Wn 0.74 um, Wp 1.12 um). The
+CDL schematic of each cell is written from its topology and is never derived from the
+layout.
+
+1 Common layout
+===============
+
+Devices are SG13_dev PCell instances of one finger each, placed in chains at a gate
+pitch of 0.51 um. Neighbours in a chain share a source or drain column. Diffusion is
+shared only between fingers of one width, and unequal neighbours are parted by a
+0.21 um diffusion break. The layout generator enforces this, because unequal PCells
+overlapped at a column merge their contacts into shapes that the kit's DRC rejects.
+
+The NMOS diffusion starts at y = 0.48 um, not at the 0.39 um of the kit cells, because
+rule pSD.j requires 0.30 um from the tie pSD (top edge at 0.18 um) to NMOS diffusion.
+The PMOS diffusion ends at y = 3.30 um, because the PMOS PCell draws its own pSD
+0.30 um past its diffusion and that pSD must stop at the row's pSD top of 3.60 um.
+
+The PCells cover every contact column with Metal1, so the only full-length Metal1
+tracks lie in the gap between the two diffusions. The four tracks are listed below.
+
+======  ==============  ===========  =================================================
+Track   Centre y (um)   Width (um)   Use
+======  ==============  ===========  =================================================
+1       1.140           0.16         straps of internal nets, NMOS side
+2       1.505           0.21         inputs, wide enough to take Via1
+3       1.895           0.21         inputs, wide enough to take Via1
+4       2.300           0.16         straps of internal nets, PMOS side
+======  ==============  ===========  =================================================
+
+Pins are Metal1. Each pin offers at least two Via1 positions on the 0.48 um x grid
+that OpenROAD's tracks reach from the cell origin. Metal2 that belongs to an input is
+part of that pin's LEF port, and Metal2 of an internal net is written as OBS.
+
+2 fa_mirror_x1
+==============
+
+2.1 Function
+------------
+
+fa_mirror_x1 is the 28-transistor mirror full adder. Its carry stage forms
+con = !(A·B + CI·(A + B)) and its sum stage forms sn = !(A·B·CI + con·(A + B + CI)).
+Each stage drives an output inverter, so CO = A·B + CI·(A + B) and
+S = A xor B xor CI. The cell is 20 sites (9.60 um) wide, against 28 sites for the kit
+mapping (two sg13g2_xor2_1, sg13g2_a21o_1 and sg13g2_and2_1).
+
+The pins are listed below.
+
+=====  =========  ============================================================
+Pin    Direction  Shapes
+=====  =========  ============================================================
+A      input      Metal1 on track 2 at both ends of the cell, joined in Metal2
+B      input      Metal1 on track 3, Metal2 arch over the con gate
+CI     input      Metal1 on track 2, Metal2 arch over the con gate
+CO     output     Metal1 column of the CO inverter (x 0.375 to 0.585 um)
+S      output     Metal1 column of the S inverter (x 9.015 to 9.230 um)
+VDD    supply     Metal1 rail at y = 3.78 um, 0.44 um wide
+VSS    supply     Metal1 rail at y = 0, 0.44 um wide
+=====  =========  ============================================================
+
+2.2 Transistors
+---------------
+
+The table below gives every device of cells/fa_mirror_x1/fa_mirror_x1.cdl. The pull-up
+of each stage is the mirror of its pull-down, and every body is tied to its rail.
+
+======  =====  ======  ======  ======
+Device  Gate   Drain   Source  W (um)
+======  =====  ======  ======  ======
+MNA1    A      nab     VSS     0.40
+MNB1    B      con     nab     0.40
+MNC1    CI     con     nc      0.40
+MNA2    A      nc      VSS     0.40
+MNB2    B      nc      VSS     0.40
+MPA1    A      pab     VDD     0.72
+MPB1    B      con     pab     0.72
+MPC1    CI     con     pc      0.72
+MPA2    A      pc      VDD     0.72
+MPB2    B      pc      VDD     0.72
+MNA3    A      ns1     VSS     0.40
+MNB3    B      ns2     ns1     0.40
+MNC3    CI     sn      ns2     0.40
+MNK     con    sn      nq      0.40
+MNA4    A      nq      VSS     0.40
+MNB4    B      nq      VSS     0.40
+MNC4    CI     nq      VSS     0.40
+MPA3    A      ps1     VDD     0.72
+MPB3    B      ps2     ps1     0.72
+MPC3    CI     sn      ps2     0.72
+MPK     con    sn      pq      0.72
+MPA4    A      pq      VDD     0.72
+MPB4    B      pq      VDD     0.72
+MPC4    CI     pq      VDD     0.72
+MNCO    con    CO      VSS     0.74
+MPCO    con    CO      VDD     1.12
+MNS     sn     S       VSS     0.74
+MPS     sn     S       VDD     1.12
+======  =====  ======  ======  ======
+
+The internal PMOS is 0.72 um wide, 0.02 um narrower than in maj3_x1, so that a Via1
+landing for input A fits between track 3 and the PMOS diffusion at the break between
+the carry and sum stages.
+
+2.3 Layout
+----------
+
+The cell is built from four chains, each separated from the next by a diffusion break.
+The table below gives the NMOS columns and gates of each chain from left to right. The
+PMOS chain above follows the same order, with VDD, pab, pc, pq, ps1 and ps2 in place of
+VSS, nab, nc, nq, ns1 and ns2.
+
+============  ============  ==============  =====================================================
+Chain         Left x (um)   Wn / Wp (um)    NMOS columns and gates, left to right
+============  ============  ==============  =====================================================
+CO inverter   0.33          0.74 / 1.12     CO con VSS
+carry stage   1.35          0.40 / 0.72     VSS A nab B con CI nc B VSS A nc
+sum stage     4.41          0.40 / 0.72     VSS A nq B VSS CI nq con sn CI ns2 B ns1 A VSS
+S inverter    8.49          0.74 / 1.12     VSS sn S
+============  ============  ==============  =====================================================
+
+The nc and pc columns of the carry stage and the nq and pq columns of the sum stage are
+strapped on tracks 1 and 4. con joins its NMOS and PMOS columns at the left end of the
+carry stage, next to the CO inverter, and sn at the right end of the sum stage, next to
+the S inverter. Both inverter gates are contacted at y = 1.70 um.
+
+Each of A, B and CI has gates in both stages, and the sum stage's con gate sits between
+the two CI gates and the two B gates of that stage. With only tracks 2 and 3 free for
+inputs, a layout of Metal1 and poly alone cannot route three inputs that each reach
+both stages past the con gate. Metal2 is therefore used for the routes listed below.
+
+=====  ===============  ==================================================================  =====
+Net    Centre y (um)    Route                                                               LEF
+=====  ===============  ==================================================================  =====
+con    0.68             over the NMOS, from the CO inverter side (Via1 at x 1.10, y 1.70)   OBS
+                        to the sum stage's con gate
+CI     2.32             arch over the con gate, from the sum stage's first CI gate to its   port
+                        second
+B      2.74             arch over the con gate and the CI arch, from the sum stage's first  port
+                        B gate to its second
+A      3.16             over the PMOS, joining the carry stage's first A gate, the poly     port
+                        bridge and the sum stage's last A gate
+=====  ===============  ==================================================================  =====
+
+The carry stage's last A gate and the sum stage's first A gate are joined by a poly
+bridge across the break, contacted at y = 2.285 um. B runs on track 3 and CI on
+track 2 from the carry stage up to their first gates in the sum stage.
+
+The wiring capacitance extracted by signoff pex is 14.54 fF (`signoff run
+signoff/wadsum.toml --only drc,lvs,pex,lef,abutment,original`).
+
+2.4 Sizing
+----------
+
+The internal stages use Wn 0.40 um and Wp 0.72 um, which leave room for the four
+tracks. The figures below come from the pre-layout runs of
+`python tools/sizing/sizing.py` (reports/sizing.md) at slow_1p08V_125C, with four
+sg13g2_inv_1 loads on each output.
+
+=============================  ===============  ===============  ===========
+Sizing                         Worst arc (ps)   Energy (fJ)      Worst arc
+                                                                 against kit
+=============================  ===============  ===============  ===========
+0.40 / 0.72 um, drawn          460.3            531.7            0.98
+0.74 / 1.12 um                 394.8            602.8            0.84
+kit mapping                    469.4            705.5            1.00
+=============================  ===============  ===============  ===========
+
+The drawn sizing is 2 % faster than the kit mapping on the worst arc and draws 25 %
+less energy, while the kit mapping is 7 % faster averaged over all arcs. Widening every
+internal device to 0.74 / 1.12 um would gain 14 % on the worst arc for 13 % more energy
+and would close the track gap. Against 0.40 / 0.74 um, the 0.02 um narrower PMOS
+changes the worst arc by 0.1 %.
+
+3 maj3_x1
+=========
+
+3.1 Function
+------------
+
+maj3_x1 is the mirror carry stage of the full adder followed by an output inverter.
+The stage forms xn = !(A·B + C·(A + B)), so X = A·B + C·(A + B). The cell is 9 sites
+(4.32 um) wide, against 13 sites for the kit mapping (two sg13g2_nand2_1 and
+sg13g2_o21ai_1).
+
+The pins are listed below.
+
+=====  =========  ============================================================
+Pin    Direction  Shapes
+=====  =========  ============================================================
+A      input      two Metal1 pieces on track 2, joined by a Metal2 jumper
+B      input      Metal1 on track 3
+C      input      Metal1 on track 2, between the two pieces of A
+X      output     Metal1 column of the inverter (x 3.735 to 3.945 um)
+VDD    supply     Metal1 rail at y = 3.78 um, 0.44 um wide
+VSS    supply     Metal1 rail at y = 0, 0.44 um wide
+=====  =========  ============================================================
+
+3.2 Transistors
+---------------
+
+The table below gives every device of cells/maj3_x1/maj3_x1.cdl.
+
+======  =====  ======  ======  ======
+Device  Gate   Drain   Source  W (um)
+======  =====  ======  ======  ======
+MNA1    A      nab     VSS     0.40
+MNB1    B      xn      nab     0.40
+MNC     C      xn      nc      0.40
+MNA2    A      nc      VSS     0.40
+MNB2    B      nc      VSS     0.40
+MPA1    A      pab     VDD     0.74
+MPB1    B      xn      pab     0.74
+MPC     C      xn      pc      0.74
+MPA2    A      pc      VDD     0.74
+MPB2    B      pc      VDD     0.74
+MNX     xn     X       VSS     0.74
+MPX     xn     X       VDD     1.12
+======  =====  ======  ======  ======
+
+3.3 Layout
+----------
+
+The carry stage is one Euler path, and the inverter follows a diffusion break. The
+table below gives the NMOS columns and gates from left to right, and the PMOS follows
+with VDD, pab and pc in place of VSS, nab and nc.
+
+============  ============  ==============  ===========================================
+Chain         Left x (um)   Wn / Wp (um)    NMOS columns and gates, left to right
+============  ============  ==============  ===========================================
+carry stage   0.12          0.40 / 0.74     nc A VSS B nc C xn B nab A VSS
+inverter      3.18          0.74 / 1.12     VSS xn X
+============  ============  ==============  ===========================================
+
+nc and pc are strapped on tracks 1 and 4. xn runs on the same tracks from its columns
+to a link past the last input gate (x 2.97 um), which joins the two halves and reaches
+the inverter gate at y = 1.70 um. B is contacted on track 3 and C on track 2. C's
+contact lies between the two A gates on track 2, so A's two gates are joined by a
+Metal2 jumper, which is part of A's LEF port.
+
+The wiring capacitance extracted by signoff pex is 5.02 fF (`signoff run
+signoff/wadsum.toml --only drc,lvs,pex,lef,abutment,original`).
+
+3.4 Sizing
+----------
+
+The internal stage uses Wn 0.40 um and Wp 0.74 um. The figures below come from the
+pre-layout runs of `python tools/sizing/sizing.py` (reports/sizing.md) at
+slow_1p08V_125C, with four sg13g2_inv_1 loads on X.
+
+=============================  ===============  ===============  ===========
+Sizing                         Worst arc (ps)   Energy (fJ)      Worst arc
+                                                                 against kit
+=============================  ===============  ===============  ===========
+0.40 / 0.74 um, drawn          255.2            173.8            0.85
+0.74 / 1.12 um                 229.3            193.8            0.77
+kit mapping                    299.0            215.3            1.00
+=============================  ===============  ===============  ===========
+
+The drawn sizing is 15 % faster than the kit mapping on the worst arc and draws 19 %
+less energy, while the kit mapping is 12 % faster averaged over all arcs. Widening
+every internal device to 0.74 / 1.12 um would gain 10 % on the worst arc for 12 % more
+energy and would close the track gap.
+
+4 Cells not drawn yet
+=====================
+
+The cells below complete the library. Each will follow the rules above.
+
+============  ==================  =======  ============================================================
+Cell          Function            Outputs  Topology
+============  ==================  =======  ============================================================
+fa_cd1_x1     full adder          S, CO    three-block composition CD1
+fa_ab1_x1     full adder          S, CO    three-block composition AB1 (transmission function)
+ha_x1         half adder          S, CO    14T static CMOS (NAND2, OAI21, two inverters)
+fa_mirror_x2  full adder          S, CO    fa_mirror_x1 with output stages of sg13g2_inv_2 drive
+maj3_x2       majority            X        maj3_x1 with an output stage of sg13g2_inv_2 drive
+xor3_x1       three-input XOR     X        to be chosen, with a restored output
+xnor3_x1      three-input XNOR    X        to be chosen, with a restored output
+maji3_x1      inverted majority   XN       mirror carry stage alone
+============  ==================  =======  ============================================================
+
+fa_cd1_x1 and fa_ab1_x1 follow the three-block composition of "Performance and Power
+Consumption Analysis of Full Adders Designed in 32nm Technology", Section III. Block 1
+forms H = A xor B and its complement, block 2 forms S = H xor CI, and block 3 forms
+CO = H'·A + H·CI. The letters of each name choose the block variants. The figures of
+that paper are not available in its text, so the transistor networks chosen for each
+block will be given here with their reasons.
+
+In fa_cd1_x1 the node in front of each restoring stage is a single-polarity pass node.
+Such a node sits a threshold below a rail (about 84 % of VDD for an NMOS passing a
+high at the slow corner), and the restoring stage brings the pin to the rail. When
+fa_cd1_x1 is drawn, this document will state the polarity of each such node.

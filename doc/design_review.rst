@@ -1,0 +1,170 @@
+..
+   -----------------------------------------------------------------------------
+   design_review.rst  failing cases found in the library plan
+   -----------------------------------------------------------------------------
+
+====================
+wadsum design review
+====================
+
+The library plan was searched for concrete cases in which it would fail. This
+document keeps each case with its fix and with the test or run that must show the case
+gone. Severity is high where the library or its CI would fail, medium where a
+requirement would be missed and low otherwise.
+
+1 Plan review
+=============
+
+The plan review came before any cell was drawn, and its fixes are part of the
+plan. Its findings are listed below. A test that is not built yet is named with the
+part of the library that adds it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 28 20 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - R1
+     - NMOS PCells of 0.74, 0.50 and 0.74 um overlapped at their shared columns merge
+       their contacts into 0.16 x 0.26 um shapes, which the kit's DRC rejects (CntB.a1,
+       CntB.b2, CntB.h1, Gat.d).
+     - high
+     - Diffusion is shared only between fingers of one width and broken between
+       unequal neighbours. Wide devices are built from equal fingers, and the site
+       estimates count the breaks.
+     - tests/test_layout.py on tests/cases/unequal_neighbours.rb, where the generator
+       must insert a break, then signoff drc on every cell.
+     - passing for fa_mirror_x1 and maj3_x1
+   * - R2
+     - The ihp-sg13g2 platform of OpenROAD-flow-scripts ignores ADDITIONAL_LIBS, so
+       synthesis keeps the wadsum instances unmapped and stops at
+       ``check -assert -mapped``.
+     - high
+     - wadsum's Liberty is given through ADDITIONAL_TYP_LIBS, ADDITIONAL_SLOW_LIBS and
+       ADDITIONAL_FAST_LIBS.
+     - Block test that finds the wadsum cells in the synthesis report and an OpenSTA
+       path through a wadsum instance, added with the block.
+     - not built yet, listed in signoff/pending
+   * - R3
+     - The block as first planned never holds every row cell, so signoff's routed check
+       fails on a missing instance. ORFS lowers $alu before ADDER_MAP_FILE, one map
+       serves one full-adder topology, bit 0 becomes a full adder, no net drives five
+       loads, and ABC prefers xnor3_x1 and kit gates.
+     - high
+     - The techmap is passed by SYNTH_OPERATIONS_ARGS ``-extra-map``. Every row cell
+       that mapping would not place is instantiated by name under ``dont_touch``, and
+       each x2 cell drives at least five registers.
+     - Project test that fails unless the synthesised netlist holds every row cell,
+       then signoff routed, added with the block.
+     - not built yet, listed in signoff/pending
+   * - R4
+     - A Liberty fault that drops the ``when`` of one A-to-S group of four passes,
+       because signoff takes a group without ``when`` beside conditioned twins as the
+       default arc and holds it only to the span of the side states.
+     - high
+     - The planted fault drops the ``when`` of every A-to-S group of fa_mirror_x1, so
+       each group is held to the slowest side state.
+     - The [[fault]] entry, whose catch names the arcs item and the slowest side
+       state, added with the Liberty fault.
+     - not built yet, listed in signoff/pending
+   * - R5
+     - With conditional specify paths only, Icarus switches CO with no delay on the 8
+       multi-input transitions into 000 or 111, and without ``-gspecify`` it ignores
+       specify delays. A separate Verilog bench cannot replay the matrix bench's input
+       crossings.
+     - high
+     - Each pin pair gets a group without ``when`` for its slowest side state, carried
+       as an ``ifnone`` path. The model runs with ``-gspecify`` inside the matrix
+       bench, which replays the measured crossings. Single-input agreement rows stand
+       beside the all-transition rows, and misses are listed with their figures.
+     - pytest case in which 110 to 000 and 000 to 111 give a non-zero CO delay, then
+       the matrix bench at both corners, added with the Verilog ifnone paths.
+     - not built yet, listed in signoff/pending
+   * - R6
+     - Removing the inverter after a pass node inverts the output, so the levels bench
+       reads 0 % for a copy whose levels are good. After a transmission gate the
+       levels stay full and no DC check can fail.
+     - medium
+     - The patch swaps the complements that feed the last pass stage to keep the
+       function. The levels bench reports levels over the vectors where the truth
+       table expects them and counts function errors apart. fa_cd1_x1's restored nodes
+       are single-polarity pass nodes, and a fault that would need a weaker cell is
+       listed as not catchable.
+     - Fault log with a high level near 84 % of VDD and no function error at the slow
+       corner, added with the fa_cd1_x1 fault.
+     - not built yet, listed in signoff/pending
+   * - R7
+     - Views written in place leave [[rebuilt]] nothing separate to compare, so a
+       stale committed Liberty passes. The Liberty fault would also repeat the
+       12-minute characterisation.
+     - medium
+     - Characterisation tables are kept in build/char/. The writers produce build/lib,
+       build/lef and build/verilog, signoff judges those, and [[rebuilt]] compares them
+       with the committed copies.
+     - An edited committed Liberty value must fail rebuilt, and the fault's build log
+       must show seconds, added with the views split.
+     - LEF split in place, Liberty and Verilog not built yet, listed in
+       signoff/pending
+   * - R8
+     - The CI budget took 56 of the 60 minutes on 2 cores, 12 of them in the fault
+       rebuild.
+     - low
+     - The views split of R7 and a Liberty fault that fails one arcs item bring the
+       budget to 46 minutes.
+     - Step times of ``make test`` on 2 cores, printed by CI, added with the budget.
+     - not built yet, listed in signoff/pending
+
+2 Second review
+===============
+
+The cases below came from a reading of the plan, and nothing has been simulated for
+them yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 28 20 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - S1
+     - The all-transition agreement rows (least, average and worst error over all
+       transitions, 10 %) cannot be met by a Verilog model that holds single-input
+       Liberty delays only. Two inputs falling together can be 30 % faster than every
+       single-input arc, and the ``ifnone`` path holds the slowest side state, so the
+       least error is about 30 % or more. No release can be cut while the row stands
+       in signoff/pending.
+     - high
+     - The matrix bench characterises multi-input transitions, and the Verilog model
+       uses those measured delays when inputs move together. The Liberty arcs stay
+       single-input.
+     - All-transition agreement rows of the matrix bench at both corners.
+     - not built yet (matrix bench and Verilog model come later), listed in
+       signoff/pending
+   * - S2
+     - When S and CO switch on one edge, the A-to-S and A-to-CO internal power groups
+       each hold the whole supply energy, and OpenSTA adds the two output pins, so the
+       event counts twice. With equal energies the average power is 1.5 times too
+       high.
+     - medium
+     - The load energy is subtracted, and the remaining energy of each event is
+       divided between the S and CO groups so that it counts once.
+     - One edge that switches both outputs, compared in OpenSTA against ngspice.
+     - not built yet (the characteriser comes next), listed in signoff/pending
+   * - S3
+     - A Verilog model with rise and fall swapped in its slow-corner branch passes the
+       pooled single-input rows, because the pooled set of delays is unchanged, and
+       signoff's liberty check reads only the typical branch.
+     - medium
+     - Every single-input transition is compared with the model per output and edge
+       at both corners.
+     - Project test that fails when any such error exceeds 10 %.
+     - not built yet, listed in signoff/pending

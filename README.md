@@ -1,0 +1,74 @@
+# wadsum
+
+wadsum is a library of small-footprint adder cells for the IHP SG13G2 process
+(PDK ihp-sg13g2 0.3.0). The cells are 3.78 um tall on the 0.48 um CoreSite of
+sg13g2_stdcell and carry their own ties under the rails, so they abut kit cells in the
+same rows and a block can mix both. Every layout is generated from a KLayout macro on
+the kit's SG13_dev PCells, and every CDL schematic is written from the cell's topology.
+
+## Cells
+
+The cells built now are listed below. The kit mapping is the set of sg13g2_stdcell
+gates that Yosys chooses for the same function (`synth; abc -liberty` on the typical
+corner).
+
+| Cell         | Function   | Outputs | Transistors | Sites | Width (um) | Kit mapping (sites) |
+|--------------|------------|---------|------------:|------:|-----------:|--------------------:|
+| fa_mirror_x1 | full adder | S, CO   |          28 |    20 |       9.60 |                  28 |
+| maj3_x1      | majority   | X       |          12 |     9 |       4.32 |                  13 |
+
+The remaining cells of the library, and the circuits of these two, are described in
+doc/cells.rst. doc/datasheet.rst summarises the library and its views.
+
+## Requirements
+
+The project needs the following tools on the machine. `signoff` is installed on the
+machine's PATH (/usr/local/bin/signoff) and is not installed by the project.
+
+| Tool                                        | Source           | Used for                                                  |
+|---------------------------------------------|------------------|-----------------------------------------------------------|
+| signoff                                     | machine image    | extraction, DRC, LVS, parasitics, LEF and abutment checks |
+| KLayout 0.30 with the kit's SG13_dev PCells | machine image    | layout generation (`klayout -b`)                          |
+| Magic, Netgen                               | machine image    | extraction and LVS, run through signoff                   |
+| ngspice 45                                  | machine image    | sizing study (tools/sizing/)                              |
+| OpenROAD                                    | machine image    | one LEF test (tests/test_lef.py)                          |
+| GNU make                                    | machine image    | build                                                     |
+| Python 3.11                                 | machine image    | LEF writer, row and site checks, tests                    |
+| klayout, PyYAML, pytest                     | PyPI, into .venv | GDS access, row template, tests                           |
+
+The Python packages are installed into .venv by `make venv`, which every target that
+needs them calls. No package that the library plan names was refused here. The plan
+names no package beyond these, and liberty-parser, named for the Liberty work that
+comes next, is not used yet.
+
+## Build and test
+
+Two commands are used.
+
+| Command     | Result                                                                                                                                                           |
+|-------------|------------------------------------------------------------------------------------------------------------------------------------------------------------------|
+| `make`      | builds the library: layouts (build/gds/), extracted netlists (build/extracted/) and LEF (build/lef/wadsum.lef)                                                   |
+| `make test` | builds the library, checks every cell against the row template and its site goal, runs pytest, runs `signoff run signoff/wadsum.toml` and prints signoff/pending |
+
+Only a run whose last signoff line reads SIGNOFF PASS is signed off. A last line of
+SIGNOFF OPEN means that every failing item is listed, with its reason, in
+signoff/pending. CI runs .ci/run, which installs what it uses and calls `make test`.
+
+## Repository
+
+The folders below hold the sources. Everything under build/ is generated and never
+committed.
+
+| Folder        | Contents                                                 |
+|---------------|----------------------------------------------------------|
+| cells/CELL/   | CELL.cdl (schematic) and CELL.rb (layout macro)          |
+| layout/       | Ruby modules used by every layout macro                  |
+| tech/         | measure_kit.py and the row template it writes (row.yaml) |
+| wadsum/       | Python package: LEF writer, row and site checks          |
+| lef/          | committed copy of the generated LEF                      |
+| signoff/      | wadsum.toml, wadsum.limits.toml (locked), pending        |
+| tools/sizing/ | sizing study of the internal stages                      |
+| reports/      | generated reports, committed with their generator        |
+| doc/          | datasheet.rst, cells.rst, design_review.rst              |
+| tests/        | pytest, with inputs in cases/, fixtures/ and faults/     |
+| .ci/          | run, the CI entry point                                  |
