@@ -122,8 +122,10 @@ part of the library that adds it.
 2 Second review
 ===============
 
-The cases below came from a reading of the plan, and nothing has been simulated for
-them yet.
+The cases below came from a reading of the plan. S1 was then run on the extracted
+netlists of the two drawn cells at typ_1p20V_25C (``python tools/probes/multi_input.py``,
+reports/multi_input.md). S2 and S3 concern parts that are not built yet and have not
+been simulated.
 
 .. list-table::
    :header-rows: 1
@@ -146,9 +148,11 @@ them yet.
      - The matrix bench characterises multi-input transitions, and the Verilog model
        uses those measured delays when inputs move together. The Liberty arcs stay
        single-input.
-     - All-transition agreement rows of the matrix bench at both corners.
-     - not built yet (matrix bench and Verilog model come later), listed in
-       signoff/pending
+     - All-transition agreement rows of the matrix bench at both corners. The probe
+       run found the fastest multi-input transition 32 to 40 % below the fastest
+       single-input arc on X of maj3_x1 and CO of fa_mirror_x1 (S stays within 10 %).
+     - the case holds; still open until the matrix bench and the Verilog model are
+       built, listed in signoff/pending
    * - S2
      - When S and CO switch on one edge, the A-to-S and A-to-CO internal power groups
        each hold the whole supply energy, and OpenSTA adds the two output pins, so the
