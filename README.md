@@ -30,7 +30,7 @@ machine's PATH (/usr/local/bin/signoff) and is not installed by the project.
 | signoff                                     | machine image    | extraction, DRC, LVS, parasitics, LEF and abutment checks |
 | KLayout 0.30 with the kit's SG13_dev PCells | machine image    | layout generation (`klayout -b`)                          |
 | Magic, Netgen                               | machine image    | extraction and LVS, run through signoff                   |
-| ngspice 45                                  | machine image    | sizing study (tools/sizing/)                              |
+| ngspice 45                                  | machine image    | sizing study and probes (tools/)                          |
 | OpenROAD                                    | machine image    | one LEF test (tests/test_lef.py)                          |
 | GNU make                                    | machine image    | build                                                     |
 | Python 3.11                                 | machine image    | LEF writer, row and site checks, tests                    |
@@ -68,6 +68,7 @@ committed.
 | lef/          | committed copy of the generated LEF                      |
 | signoff/      | wadsum.toml, wadsum.limits.toml (locked), pending        |
 | tools/sizing/ | sizing study of the internal stages                      |
+| tools/probes/ | probe of multi-input transitions on extracted netlists   |
 | reports/      | generated reports, committed with their generator        |
 | doc/          | datasheet.rst, cells.rst, design_review.rst              |
 | tests/        | pytest, with inputs in cases/, fixtures/ and faults/     |
