@@ -16,7 +16,7 @@ export PDK := ihp-sg13g2
 GDS := $(CELLS:%=build/gds/%.gds)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 
-.PHONY: all venv row gds extract lef views check-row sites pytest signoff test clean
+.PHONY: all venv row gds extract lef views check-row pin-access pytest signoff test clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -55,10 +55,6 @@ build/gds/%.gds: cells/$$*/$$*.rb layout/cell.rb layout/row.rb tech/row.yaml
 check-row: venv $(GDS)
 	$(PY) -m wadsum.rowcheck --row tech/row.yaml $(GDS)
 
-# stands in for the width goals, which signoff cannot evaluate
-sites: venv $(GDS)
-	$(PY) -m wadsum.sites --limits signoff/wadsum.limits.toml $(GDS)
-
 # ==============================================================================
 # Extraction and views
 # ==============================================================================
@@ -77,6 +73,9 @@ build/lef/wadsum.lef: $(GDS) wadsum/lef.py | venv
 
 views: lef
 
+pin-access: build/lef/wadsum.lef | venv
+	$(PY) -m wadsum.pinaccess --lef $< --folder build/pinaccess
+
 # ==============================================================================
 # Tests and sign-off
 # ==============================================================================
@@ -87,7 +86,7 @@ pytest: venv
 signoff:
 	signoff run $(SIGNOFF)
 
-test: all check-row sites pytest signoff
+test: all check-row pin-access pytest signoff
 	@echo "---- signoff/pending"
 	@grep -v '^#' signoff/pending | grep .
 

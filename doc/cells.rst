@@ -42,7 +42,11 @@ Track   Centre y (um)   Width (um)   Use
 
 Pins are Metal1. Each pin offers at least two Via1 positions on the 0.48 um x grid
 that OpenROAD's tracks reach from the cell origin. Metal2 that belongs to an input is
-part of that pin's LEF port, and Metal2 of an internal net is written as OBS.
+part of that pin's LEF port, and Metal2 of an internal net is written as OBS. Metal2
+inside a cell must leave every input at least one Via1 whose Metal2 landing clears
+the cell's other Metal2, at each of the seven offsets between the 0.48 um sites and
+the 0.42 um Metal2 tracks and in every orientation. ``make pin-access``
+(``python -m wadsum.pinaccess``) places every cell so and runs OpenROAD's pin access.
 
 2 fa_mirror_x1
 ==============
@@ -199,7 +203,7 @@ The pins are listed below.
 =====  =========  ============================================================
 Pin    Direction  Shapes
 =====  =========  ============================================================
-A      input      two Metal1 pieces on track 2, joined by a Metal2 jumper
+A      input      two Metal1 pieces on track 2, joined in Metal2 over the PMOS
 B      input      Metal1 on track 3
 C      input      Metal1 on track 2, between the two pieces of A
 X      output     Metal1 column of the inverter (x 3.735 to 3.945 um)
@@ -246,8 +250,10 @@ inverter      3.18          0.74 / 1.12     VSS xn X
 nc and pc are strapped on tracks 1 and 4. xn runs on the same tracks from its columns
 to a link past the last input gate (x 2.97 um), which joins the two halves and reaches
 the inverter gate at y = 1.70 um. B is contacted on track 3 and C on track 2. C's
-contact lies between the two A gates on track 2, so A's two gates are joined by a
-Metal2 jumper, which is part of A's LEF port.
+contact lies between the two A gates on track 2, so A's two gates are joined in
+Metal2 (rising from each gate's Via1 to y = 3.16 um over the PMOS), which is part of
+A's LEF port. A first jumper along track 2 covered the Via1 positions of B and C, and
+OpenROAD found no access point for them (doc/design_review.rst, case L1).
 
 The wiring capacitance extracted by signoff pex is 5.02 fF (`signoff run
 signoff/wadsum.toml --only drc,lvs,pex,lef,abutment,original`).

@@ -74,6 +74,6 @@ simulation.
 
 Every item of the library that is not met yet is listed, with its reason, in
 signoff/pending. The list includes the cells not drawn yet, the spec rows whose benches
-are not built and the site goals of fa_mirror_x1 and maj3_x1, which signoff cannot
-evaluate because its run measures no cell width. tests/test_sites.py checks those two
-widths against the locked goals instead.
+are not built and the locked site goals of fa_mirror_x1 and maj3_x1, which signoff
+cannot evaluate because its run measures no cell width. Goals on the boundary area in
+signoff/wadsum.toml bound the same widths and pass.

@@ -172,3 +172,72 @@ been simulated.
        at both corners.
      - Project test that fails when any such error exceeds 10 %.
      - not built yet, listed in signoff/pending
+
+3 Layout review
+===============
+
+The first two layouts depart from the plan in their use of Metal2 inside the cell, in
+their device heights, in how the macros pass PCell parameters and in the width goals
+that signoff can read. A separate review ran OpenROAD on the committed LEF (pin access
+of every cell at the seven offsets between the 0.48 um sites and the 0.42 um Metal2
+tracks in all four orientations, and routed 4x4 and 8x8 array multipliers of
+fa_mirror_x1) and read the signoff report. Its cases are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 28 20 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - L1
+     - maj3_x1 as first drawn joined its two A gates with a Metal2 jumper along
+       track 2, which covered C's Metal1 and came 0.185 um from any Via1 landing on
+       B. OpenROAD reported DRT-0073 (no access point) for B or C on all 28
+       placements, and a 4x4 multiplier holding maj3_x1 stopped in detailed_route.
+       signoff's drc, lvs, lef and abutment checks pass such a cell.
+     - high
+     - A's Metal2 rises from each A gate to y = 3.16 um over the PMOS, as in
+       fa_mirror_x1.
+     - ``make pin-access`` on every built cell (no access failure on 56 placements),
+       and tests/test_pin_access.py, where the first LEF (tests/cases/
+       maj3_x1_blocked.lef) must fail.
+     - fixed
+   * - L2
+     - fa_mirror_x1's Metal2 leaves about 4.6 of the 22.9 vertical Metal2 tracks over
+       the cell free. An 8x8 array at 80 % utilisation still routed with no
+       violation, but with 11 % more wire, 31 % more vias and 1394 um of Metal4
+       against the same netlist with the cell Metal2 removed.
+     - medium
+     - None yet. Metal2 inside cells is kept to arches near one side, and con's 6 um
+       run at y = 0.68 um is the first candidate to move. The block comparison will
+       report wire length and vias beside the kit-only run.
+     - Block comparison of the 8-bit adder and 4x4 multiplier, added with the block.
+     - open, listed in signoff/pending
+   * - L3
+     - Nothing checked that pins can be reached, so the plan's grid rule (two Via1
+       positions on the 0.48 um x grid) passed a cell whose input Via1 positions were
+       covered by its own Metal2.
+     - medium
+     - A pin-access check in OpenROAD at every grid offset and orientation stands
+       beside the grid rule (doc/cells.rst, section 1).
+     - ``make pin-access`` in ``make test``.
+     - fixed
+   * - L4
+     - The locked width goals name CELL.width_um, which signoff never measures, so
+       they stay open and a release can never pass. CELL.area_um2 is the boundary
+       area.
+     - high
+     - Goals on CELL.area_um2 / 3.78 / 0.48 in signoff/wadsum.toml let signoff judge
+       the same widths (20 and 9 sites). The locked goals stay in signoff/pending
+       with a reason starting with 'tool:'.
+     - ``signoff run signoff/wadsum.toml``, goals item.
+     - open (tool), listed in signoff/pending
+
+The review also ran cases that held: fa_mirror_x1 reached every pin on all 28
+placements and its arrays routed with no violation at 60 and 80 % utilisation, and
+the positional PCell parameters match the kit's nmos and pmos code, with a swapped
+width and length caught by the macro's diffusion check.

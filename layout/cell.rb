@@ -171,6 +171,14 @@ module Wadsum
       box(:m2, x1, y - height / 2.0, x2, y + height / 2.0)
     end
 
+    # Metal2 rising from each (x, y) landing to one horizontal at height
+    def m2_comb(landings, height)
+      half = TRACK_WIDTH / 2.0
+      landings.each { |x, y| box(:m2, x - half, y, x + half, height + half) }
+      xs = landings.map(&:first)
+      m2_horizontal(xs.min - half, xs.max + half, height)
+    end
+
     def pin(name, x1, y1, x2, y2)
       box(:m1pin, x1, y1, x2, y2)
       label(:m1text, name, (x1 + x2) / 2.0, (y1 + y2) / 2.0)

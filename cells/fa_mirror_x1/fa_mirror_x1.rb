@@ -114,9 +114,7 @@ cell.box(:m2, k - track / 2, low - track / 2, k + track / 2, t3)
   cell.m1_horizontal(far - 0.145, far + reach, y, track)
   cell.via1(near, y)
   cell.via1(far, y)
-  cell.box(:m2, near - track / 2, y, near + track / 2, arch + track / 2)
-  cell.box(:m2, far - track / 2, y, far + track / 2, arch + track / 2)
-  cell.m2_horizontal(near - track / 2, far + track / 2, arch)
+  cell.m2_comb([[near, y], [far, y]], arch)
 end
 
 # A: the carry stage's last A gate and the sum stage's first share a poly
@@ -141,10 +139,7 @@ cell.m1_horizontal(a_first - 0.145, a_first + 0.32, t2, track)
 cell.m1_horizontal(a_last - 0.34, a_last + 0.145, t2, track)
 cell.via1(a_first, t2)
 cell.via1(a_last, t2)
-[[a_first, t2], [bridge, bridge_y], [a_last, t2]].each do |x, y|
-  cell.box(:m2, x - track / 2, y, x + track / 2, high + track / 2)
-end
-cell.m2_horizontal(a_first - track / 2, a_last + track / 2, high)
+cell.m2_comb([[a_first, t2], [bridge, bridge_y], [a_last, t2]], high)
 cell.pin("A", a_first - 0.145, t2 - track / 2, a_first + 0.32, t2 + track / 2)
 cell.pin("A", a_last - 0.34, t2 - track / 2, a_last + 0.145, t2 + track / 2)
 

@@ -65,7 +65,8 @@ cell.m1_vertical(n_carry.column_x(4), n_carry.bottom, n_carry.top, 0.24)
 # Inputs
 # ==============================================================================
 
-# A joins its two gates through a Metal2 jumper above track 2
+# A joins its two gates through Metal2 over the PMOS, clear of the Via1
+# positions of B and C on tracks 2 and 3
 track = Wadsum::TRACK_WIDTH
 cell.poly_contact(n_carry.gate_x(0), t2)
 cell.poly_contact(n_carry.gate_x(4), t2)
@@ -73,7 +74,7 @@ cell.m1_horizontal(0.335, 1.105, t2, track)
 cell.m1_horizontal(2.245, 2.71, t2, track)
 cell.via1(n_carry.gate_x(0), t2)
 cell.via1(n_carry.gate_x(4), t2)
-cell.m2_horizontal(n_carry.gate_x(0) - 0.145, n_carry.gate_x(4) + 0.145, t2)
+cell.m2_comb([[n_carry.gate_x(0), t2], [n_carry.gate_x(4), t2]], 3.16)
 cell.pin("A", 0.335, t2 - track / 2, 1.105, t2 + track / 2)
 
 cell.poly_contact(n_carry.gate_x(1), t3)

@@ -48,7 +48,7 @@ Two commands are used.
 | Command     | Result                                                                                                                                                           |
 |-------------|------------------------------------------------------------------------------------------------------------------------------------------------------------------|
 | `make`      | builds the library: layouts (build/gds/), extracted netlists (build/extracted/) and LEF (build/lef/wadsum.lef)                                                   |
-| `make test` | builds the library, checks every cell against the row template and its site goal, runs pytest, runs `signoff run signoff/wadsum.toml` and prints signoff/pending |
+| `make test` | builds the library, checks every cell against the row template and OpenROAD pin access, runs pytest, runs `signoff run signoff/wadsum.toml` and prints signoff/pending |
 
 Only a run whose last signoff line reads SIGNOFF PASS is signed off. A last line of
 SIGNOFF OPEN means that every failing item is listed, with its reason, in
