@@ -4,6 +4,7 @@
 
 CELLS    := fa_mirror_x1 maj3_x1
 PDK_ROOT ?= /opt/pdk
+FLOW_HOME ?= /opt/orfs/flow
 KIT      := $(PDK_ROOT)/ihp-sg13g2
 KLAYOUT_TECH := $(KIT)/libs.tech/klayout
 VENV     := .venv
@@ -12,6 +13,7 @@ SIGNOFF  := signoff/wadsum.toml
 
 export KLAYOUT_PATH := $(KLAYOUT_TECH)
 export PDK := ihp-sg13g2
+export PDK_ROOT FLOW_HOME
 
 GDS := $(CELLS:%=build/gds/%.gds)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)

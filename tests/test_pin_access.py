@@ -80,3 +80,9 @@ def test_cut_off_log_fails():
 def test_macros_without_access_fail():
     with pytest.raises(pinaccess.PinAccessError):
         pinaccess.judge(FINISHED.replace("= 0", "= 2"))
+
+
+def test_relative_folder_runs(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    macros, blocked = pinaccess.run(BLOCKED, "run", phases=(0,), orients=("R0",))
+    assert blocked

@@ -113,7 +113,7 @@ def run(lef, folder, phases=PHASES, orients=ORIENTS, threads=2, timeout=900):
     macros = read_macros(lef.read_text())
     slots = len(macros) * len(phases) * len(orients)
     die = 20 + 80 * ((slots + 3) // 4)
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "top.v").write_text(netlist(macros, phases, orients))
     script = SCRIPT.format(threads=threads, lef=lef, netlist=folder / "top.v", die=die, core=die - 10)
