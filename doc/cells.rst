@@ -162,7 +162,7 @@ bridge across the break, contacted at y = 2.285 um. B runs on track 3 and CI on
 track 2 from the carry stage up to their first gates in the sum stage.
 
 The wiring capacitance extracted by signoff pex is 14.54 fF (`signoff run
-signoff/wadsum.toml --only drc,lvs,pex,lef,abutment,original`).
+signoff/wadsum.toml` in `make test`).
 
 2.4 Sizing
 ----------
@@ -255,8 +255,8 @@ Metal2 (rising from each gate's Via1 to y = 3.16 um over the PMOS), which is par
 A's LEF port. A first jumper along track 2 covered the Via1 positions of B and C, and
 OpenROAD found no access point for them (doc/design_review.rst, case L1).
 
-The wiring capacitance extracted by signoff pex is 5.02 fF (`signoff run
-signoff/wadsum.toml --only drc,lvs,pex,lef,abutment,original`).
+The wiring capacitance extracted by signoff pex is 5.31 fF (`signoff run
+signoff/wadsum.toml` in `make test`).
 
 3.4 Sizing
 ----------
