@@ -15,7 +15,6 @@ module Wadsum
     m1pin:  [8, 2],
     m1text: [8, 25],
     m2:     [10, 0],
-    m2pin:  [10, 2],
     psd:    [14, 0],
     via1:   [19, 0],
     nwell:  [31, 0],
@@ -45,13 +44,11 @@ module Wadsum
     attr_reader :layout, :top, :row, :width
 
     def initialize(name, sites, root)
-      @root = root
       @row = YAML.load_file(File.join(root, "tech", "row.yaml"))
       @layout = RBA::Layout.new
       @layout.dbu = 0.001
       @layout.technology_name = "sg13g2"
       @top = @layout.create_cell(name)
-      @name = name
       @width = (sites * @row["site"]["width"]).round(3)
       @library = RBA::Library.library_by_name("SG13_dev")
       raise "SG13_dev PCell library is not loaded" unless @library

@@ -14,7 +14,7 @@ from pathlib import Path
 from string import Template
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "sizing"))
-import sizing  # noqa: E402
+import sizing
 
 BUILD     = sizing.ROOT / "build" / "probes"
 EXTRACTED = sizing.ROOT / "build" / "extracted"
