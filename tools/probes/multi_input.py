@@ -133,10 +133,19 @@ def simulate(cell):
 
     # waveforms
     rows = (folder / "waves.txt").read_text().split("\n")
-    header = [column.lower() for column in rows[0].split()]
-    columns = list(zip(*(map(float, row.split()) for row in rows[1:] if row.strip())))
-    times = list(columns[0])
-    waves = {pin: columns[header.index(f"v({pin.lower()})")] for pin in cell.inputs + tuple(cell.outputs)}
+    try:
+        header = [column.lower() for column in rows[0].split()]
+        table = [[float(value) for value in row.split()] for row in rows[1:] if row.strip()]
+        if any(len(row) != len(header) for row in table):
+            raise ValueError("a row of waves.txt has the wrong column count")
+        columns = list(zip(*table))
+        times = list(columns[0])
+        waves = {pin: columns[header.index(f"v({pin.lower()})")] for pin in cell.inputs + tuple(cell.outputs)}
+    except (IndexError, ValueError) as problem:
+        raise ProbeError(f"{name}: waves.txt cannot be read ({problem}), see {log}") from problem
+    end = (SETTLE_NS + (len(vectors) - 1) * STEP_NS) * 1e-9
+    if times[-1] < end * (1 - 1e-6):
+        raise ProbeError(f"{name}: waves.txt ends at {times[-1] * 1e9:.2f} ns, before {end * 1e9:.2f} ns")
 
     # crossings per step
     half, count = CORNER.vdd / 2, len(cell.inputs)

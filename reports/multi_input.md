@@ -12,8 +12,8 @@ The following table gives, for each output edge of maj3_x1, the single-input del
 
 | Output | Edge | Least single (ps) | Slowest single (ps) | Least multi (ps) | Transition (A B C) | Against least single (%) | Against slowest single (%) | All-transition least (%) |
 |--------|------|------------------:|--------------------:|-----------------:|--------------------|-------------------------:|---------------------------:|-------------------------:|
-| X      | rise |             131.4 |               152.6 |             89.3 | 010 → 111          |                    -32.0 |                      -41.4 |                    -32.0 |
-| X      | fall |             132.3 |               149.8 |             84.0 | 011 → 000          |                    -36.5 |                      -43.9 |                    -36.5 |
+| X      | rise |             131.8 |               154.1 |             89.7 | 010 → 111          |                    -32.0 |                      -41.8 |                    -32.0 |
+| X      | fall |             132.8 |               151.3 |             84.3 | 011 → 000          |                    -36.5 |                      -44.3 |                    -36.5 |
 
 ## 3 fa_mirror_x1
 
