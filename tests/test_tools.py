@@ -353,20 +353,11 @@ def test_probe_missing_waves_fails(monkeypatch, probe_folder, maj3_probe):
         multi_input.simulate(MAJ)
 
 
-def test_probe_waves_cut_at_step_fails(monkeypatch, probe_folder, maj3_probe):
+@pytest.mark.parametrize("steps", [20, 20.5])
+def test_probe_waves_cut_short_fails(monkeypatch, probe_folder, maj3_probe, steps):
     _, log, waves = maj3_probe
     rows = waves.split("\n")
-    cut = (multi_input.SETTLE_NS + 20 * multi_input.STEP_NS) * 1e-9
-    kept = [rows[0]] + [row for row in rows[1:] if row.strip() and float(row.split()[0]) <= cut]
-    fake_ngspice(monkeypatch, log, files={"waves.txt": "\n".join(kept)})
-    with pytest.raises(multi_input.ProbeError, match="ends at"):
-        multi_input.simulate(MAJ)
-
-
-def test_probe_waves_cut_within_step_fails(monkeypatch, probe_folder, maj3_probe):
-    _, log, waves = maj3_probe
-    rows = waves.split("\n")
-    cut = (multi_input.SETTLE_NS + 20.5 * multi_input.STEP_NS) * 1e-9
+    cut = (multi_input.SETTLE_NS + steps * multi_input.STEP_NS) * 1e-9
     kept = [rows[0]] + [row for row in rows[1:] if row.strip() and float(row.split()[0]) <= cut]
     fake_ngspice(monkeypatch, log, files={"waves.txt": "\n".join(kept)})
     with pytest.raises(multi_input.ProbeError, match="ends at"):
