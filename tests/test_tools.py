@@ -364,18 +364,19 @@ def test_probe_waves_cut_short_fails(monkeypatch, probe_folder, maj3_probe, step
         multi_input.simulate(MAJ)
 
 
-def test_probe_garbled_waves_fails(monkeypatch, probe_folder, maj3_probe):
-    _, log, waves = maj3_probe
-    rows = waves.split("\n")
-    rows[len(rows) // 2] = rows[len(rows) // 2].replace("e", "x", 1)
-    fake_ngspice(monkeypatch, log, files={"waves.txt": "\n".join(rows)})
-    with pytest.raises(multi_input.ProbeError, match="cannot be read"):
-        multi_input.simulate(MAJ)
+def garble_number(rows):
+    middle = len(rows) // 2
+    return rows[:middle] + [rows[middle].replace("e", "x", 1)] + rows[middle + 1:]
 
 
-def test_probe_missing_column_fails(monkeypatch, probe_folder, maj3_probe):
+def drop_columns(rows):
+    return [" ".join(row.split()[:-2]) for row in rows]
+
+
+@pytest.mark.parametrize("damage", [garble_number, drop_columns])
+def test_probe_unreadable_waves_fail(monkeypatch, probe_folder, maj3_probe, damage):
     _, log, waves = maj3_probe
-    rows = [" ".join(row.split()[:-2]) for row in waves.split("\n")]
+    rows = damage(waves.split("\n"))
     fake_ngspice(monkeypatch, log, files={"waves.txt": "\n".join(rows)})
     with pytest.raises(multi_input.ProbeError, match="cannot be read"):
         multi_input.simulate(MAJ)

@@ -24,7 +24,7 @@ read_lef $kit/sg13g2_stdcell.lef
 read_lef {lef}
 read_verilog {netlist}
 link_design top
-initialize_floorplan -die_area {{0 0 {die} {die}}} -core_area {{10 10 {core} {core}}} -site CoreSite
+initialize_floorplan -die_area {{0 0 {width} {height}}} -core_area {{10 10 {core_x} {core_y}}} -site CoreSite
 source $::env(FLOW_HOME)/platforms/ihp-sg13g2/make_tracks.tcl
 
 # one cell per slot, 40 sites apart; flipped orientations go on flipped rows
@@ -111,12 +111,14 @@ def run(lef, folder, phases=PHASES, orients=ORIENTS, threads=2, timeout=900):
             raise PinAccessError(f"{variable} is not set")
 
     macros = read_macros(lef.read_text())
+    # four 40-site slots across, and two rows for each four slots
     slots = len(macros) * len(phases) * len(orients)
-    die = 20 + 80 * ((slots + 3) // 4)
+    width, height = 100, 20 + 8 * ((slots + 3) // 4)
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "top.v").write_text(netlist(macros, phases, orients))
-    script = SCRIPT.format(threads=threads, lef=lef, netlist=folder / "top.v", die=die, core=die - 10)
+    script = SCRIPT.format(threads=threads, lef=lef, netlist=folder / "top.v",
+                           width=width, height=height, core_x=width - 10, core_y=height - 10)
     (folder / "pin_access.tcl").write_text(script)
 
     try:

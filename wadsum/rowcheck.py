@@ -15,7 +15,6 @@ from wadsum.layers import ACTIV, CONT, GATPOLY, METAL1, NWELL, PSD, full_width_b
 
 TOLERANCE_UM = 0.0005
 
-
 ROW_KEYS = {
     "site":      ("width", "height"),
     "rail":      ("width", "vss_y", "vdd_y"),
@@ -92,6 +91,9 @@ def uncovered(shapes, box, grid):
     return not (db.Region(core) - shapes).is_empty()
 
 
+# ==============================================================================
+# Checks
+# ==============================================================================
 
 def check_boundary(layout, cell, row, grid):
     layer = (row["boundary"]["layer"], row["boundary"]["datatype"])
