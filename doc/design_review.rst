@@ -227,15 +227,14 @@ fa_mirror_x1) and read the signoff report. Its cases are listed below.
      - ``make pin-access`` in ``make test``.
      - fixed
    * - L4
-     - The locked width goals name CELL.width_um, which signoff never measures, so
-       they stay open and a release can never pass. CELL.area_um2 is the boundary
-       area.
+     - The locked width goals named CELL.width_um, which signoff does not report to
+       goals, so they could never pass. The fault was in the limits file.
      - high
-     - Goals on CELL.area_um2 / 3.78 / 0.48 in signoff/wadsum.toml let signoff judge
-       the same widths (20 and 9 sites). The locked goals stay in signoff/pending
-       with a reason starting with 'tool:'.
-     - ``signoff run signoff/wadsum.toml``, goals item.
-     - open (tool), listed in signoff/pending
+     - The locked file now reads CELL.area_um2 / 3.78 / 0.48, the boundary area over
+       the row and the site, with each bound half a site under the kit mapping.
+       signoff/wadsum.limits.toml is a copy of it.
+     - ``signoff run signoff/wadsum.toml``, lock and goals items (20 and 9 sites).
+     - fixed
 
 The review also ran cases that held: fa_mirror_x1 reached every pin on all 28
 placements and its arrays routed with no violation at 60 and 80 % utilisation, and
