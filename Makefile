@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 CELLS    := fa_mirror_x1 maj3_x1
+CORNERS  := typ_1p20V_25C slow_1p08V_125C
 PDK_ROOT ?= /opt/pdk
 FLOW_HOME ?= /opt/orfs/flow
 KIT      := $(PDK_ROOT)/ihp-sg13g2
@@ -10,6 +11,12 @@ KLAYOUT_TECH := $(KIT)/libs.tech/klayout
 VENV     := .venv
 PY       := $(VENV)/bin/python
 SIGNOFF  := signoff/wadsum.toml
+LIMITS   := signoff/wadsum.limits.toml
+
+# Verilog delays are read at the matrix bench's drive: an sg13g2_buf_1 edge
+# into the pin, and four sg13g2_inv_1 inputs (2.87 fF each) on every output.
+VERILOG_SLEW_NS := 0.05
+VERILOG_LOAD_PF := 0.0115
 
 export KLAYOUT_PATH := $(KLAYOUT_TECH)
 export PDK := ihp-sg13g2
@@ -17,12 +24,15 @@ export PDK_ROOT FLOW_HOME
 
 GDS := $(CELLS:%=build/gds/%.gds)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+TABLES    := $(foreach corner,$(CORNERS),$(CELLS:%=build/char/%_$(corner).json))
+LIBERTY   := $(CORNERS:%=build/lib/wadsum_%.lib)
+VERILOG   := build/verilog/wadsum.v
 
-.PHONY: all venv row gds extract lef views check-row pin-access pytest signoff test clean
+.PHONY: all venv row gds extract lef char liberty verilog views liberty-writer check-row pin-access pytest signoff test clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
-all: gds extract lef
+all: gds extract lef char views
 
 # ==============================================================================
 # Python environment
@@ -73,7 +83,36 @@ build/lef/wadsum.lef: $(GDS) wadsum/lef.py | venv
 	@mkdir -p build/lef
 	$(PY) -m wadsum.lef --out $@ $(GDS)
 
-views: lef
+# ==============================================================================
+# Characterisation and timing views
+# ==============================================================================
+
+char: $(TABLES)
+
+define characterise
+build/char/$(1)_$(2).json: build/extracted/$(1).spice wadsum/characterise.py wadsum/catalogue.py $(LIMITS) | venv
+	$$(PY) -m wadsum.characterise $(1) --corner $(2) --out $$@
+endef
+$(foreach cell,$(CELLS),$(foreach corner,$(CORNERS),$(eval $(call characterise,$(cell),$(corner)))))
+
+liberty: $(LIBERTY)
+
+build/lib/wadsum_%.lib: $$(foreach cell,$(CELLS),build/char/$$(cell)_$$*.json) build/lef/wadsum.lef wadsum/liberty.py | venv
+	@mkdir -p build/lib
+	$(PY) -m wadsum.liberty --lef build/lef/wadsum.lef --out $@ $(filter %.json,$^)
+
+verilog: $(VERILOG)
+
+$(VERILOG): $(LIBERTY) wadsum/verilog.py | venv
+	@mkdir -p build/verilog
+	$(PY) -m wadsum.verilog --slew $(VERILOG_SLEW_NS) --load $(VERILOG_LOAD_PF) --out $@ $(LIBERTY)
+
+views: lef liberty verilog
+
+# The planted Liberty fault rewrites the libraries from the stored tables
+# alone, so a patched writer never waits on characterisation.
+liberty-writer: | venv
+	$(foreach corner,$(CORNERS),$(PY) -m wadsum.liberty --lef build/lef/wadsum.lef --out build/lib/wadsum_$(corner).lib $(CELLS:%=build/char/%_$(corner).json) &&) true
 
 pin-access: build/lef/wadsum.lef | venv
 	$(PY) -m wadsum.pinaccess --lef $< --folder build/pinaccess

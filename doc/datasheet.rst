@@ -26,7 +26,7 @@ Rails                  Metal1, 0.44 um wide, VSS at y = 0 and VDD at y = 3.78 um
 Pins                   Metal1, at least two Via1 positions on the 0.48 um x grid
 =====================  ==========================================================
 
-The cells will be characterised at the two corners below, which match two Liberty
+The cells are characterised at the two corners below, which match two Liberty
 corners of sg13g2_stdcell.
 
 =================  =======  ========  ===============
@@ -55,21 +55,99 @@ maj3_x1       majority    9      4.32        13
 
 The views available now are listed below.
 
-=============  =====================  ====================================================
-View           Location               Notes
-=============  =====================  ====================================================
-GDS            build/gds/CELL.gds     built from cells/CELL/CELL.rb by ``make``, never
-                                      committed
-Netlist        build/extracted/       extracted by ``signoff extract``
-LEF            lef/wadsum.lef         committed copy of build/lef/wadsum.lef, held
-                                      equal to it by signoff's rebuilt check
-=============  =====================  ====================================================
+=============  ===============================  ==========================================
+View           Location                         Notes
+=============  ===============================  ==========================================
+GDS            build/gds/CELL.gds               built from cells/CELL/CELL.rb by
+                                                ``make``, never committed
+Netlist        build/extracted/CELL.spice       extracted by ``signoff extract``
+Tables         build/char/CELL_CORNER.json      written by wadsum.characterise, never
+                                                committed
+LEF            lef/wadsum.lef                   committed copy of build/lef/wadsum.lef
+Liberty        lib/wadsum_CORNER.lib            committed copy of build/lib/, written by
+                                                wadsum.liberty from the tables
+Verilog        verilog/wadsum.v                 committed copy of build/verilog/wadsum.v,
+                                                written by wadsum.verilog from the Liberty
+=============  ===============================  ==========================================
 
-There is no Liberty view and no Verilog model yet. Until they are written, the cells
-have no timing or power data for synthesis or static timing, and no model for logic
-simulation.
+signoff's rebuilt check holds every committed copy equal to the view just built.
 
-4 Open items
+4 Characterisation
+==================
+
+4.1 Method
+----------
+
+Every cell is characterised on the netlist that ``signoff extract`` writes, with the
+kit's sg13_lv models of the corner, in one single-threaded ngspice run per cell and
+corner. Each input is driven by a straight ramp and each output carries a plain
+capacitor. An input is taken through a rise and a fall under every state of the other
+inputs in which it switches an output, at every point of the grid below. All outputs
+carry the same load in a run.
+
+=======================  ===================================  =====================
+Item                     Value                                Liberty attribute
+=======================  ===================================  =====================
+Input slew (20 to 80 %)  0.02, 0.05, 0.15, 0.4, 1.2 ns        index_1
+Output load              0.001, 0.004, 0.012, 0.03, 0.06 pF   index_2
+Delay threshold          50 % of VDD at input and output      input/output_threshold
+Slew thresholds          20 and 80 % of VDD                   slew_lower/upper
+Largest time step        25 ps, trtol 0.5, gear               none
+=======================  ===================================  =====================
+
+The Liberty file gives each arc as one timing group per side state, with its ``when``,
+its ``sdf_cond`` and its own sense, as sg13g2_xor2_1 does. Beside them, each input and
+output pair has one group without ``when`` that holds the element-wise maximum over the
+side states. A full adder input therefore has four conditional S groups and two CO
+groups, and maj3_x1 has two per input. The Verilog model carries each conditional
+group as an ``if`` path and the group without ``when`` as an ``ifnone`` path, so that an
+input change that no condition covers still has a delay.
+
+Internal energy is the charge drawn from VDD during an input edge, less the standing
+current, times VDD, less the C V\ :sup:`2` that charges each rising output's load. An
+edge that switches S and CO is counted once and shared equally between their two
+groups. Pin capacitance is the charge that the input source delivers over its swing, at
+0.05 ns and the lightest load, averaged over the side states, per edge. Leakage is the
+DC power of all sources at each input state, and the cell's figure is their mean.
+
+The Verilog model takes every delay from the Liberty groups at an input slew of
+0.05 ns and a load of 0.0115 pF, the load of four sg13g2_inv_1 inputs. The typical
+corner is the default branch, and the macro slow_1p08V_125C (``-Dslow_1p08V_125C`` in
+Icarus) selects the slow one.
+Icarus Verilog applies the delays only with ``-gspecify``.
+
+4.2 Figures
+-----------
+
+The table below is read from build/char/CELL_CORNER.json as written by ``make char``
+on this commit. Delays are at 0.05 ns input slew and 0.012 pF load, over all arcs and
+both edges of each output.
+
+============  ======  ===============  ================  ===============  =========
+Cell          Output  typ delay (ps)   slow delay (ps)   typ slew max     Leakage
+                                                         (ps)             typ (pW)
+============  ======  ===============  ================  ===============  =========
+fa_mirror_x1  CO      182 to 201       291 to 317        75               313
+fa_mirror_x1  S       163 to 301       252 to 475        77               313
+maj3_x1       X       144 to 161       223 to 256        68               145
+============  ======  ===============  ================  ===============  =========
+
+The input capacitances at the typical corner are given below, each as the mean of its
+rise and fall figures.
+
+============  ======  ======  ======
+Cell          A (fF)  B (fF)  CI or
+                              C (fF)
+============  ======  ======  ======
+fa_mirror_x1  8.86    9.16    7.24
+maj3_x1       4.37    3.80    2.07
+============  ======  ======  ======
+
+Delays of transitions that move two or three inputs at once are not in these views
+yet. Such a transition is up to 40 % faster than the fastest single-input arc
+(reports/multi_input.md), and the Verilog model gives it a single-input delay.
+
+5 Open items
 ============
 
 Every item of the library that is not met yet is listed, with its reason, in

@@ -69,9 +69,10 @@ part of the library that adds it.
      - high
      - The planted fault drops the ``when`` of every A-to-S group of fa_mirror_x1, so
        each group is held to the slowest side state.
-     - The [[fault]] entry, whose catch names the arcs item and the slowest side
-       state, added with the Liberty fault.
-     - not built yet, listed in signoff/pending
+     - [[fault]] a_to_s_when (tests/faults/a_to_s_when.patch), which must fail
+       arcs item fa_mirror_x1/typ_1p20V_25C/delay/A-S~pos/fall.
+     - caught: ``signoff run`` names the slowest side state, 179.4 ps in the table
+       against 220.6 ps in ngspice
    * - R5
      - With conditional specify paths only, Icarus switches CO with no delay on the 8
        multi-input transitions into 000 or 111, and without ``-gspecify`` it ignores
@@ -82,9 +83,10 @@ part of the library that adds it.
        as an ``ifnone`` path. The model runs with ``-gspecify`` inside the matrix
        bench, which replays the measured crossings. Single-input agreement rows stand
        beside the all-transition rows, and misses are listed with their figures.
-     - pytest case in which 110 to 000 and 000 to 111 give a non-zero CO delay, then
-       the matrix bench at both corners, added with the Verilog ifnone paths.
-     - not built yet, listed in signoff/pending
+     - tests/test_views.py, where 110 to 000 and 000 to 111 must give CO its
+       ``ifnone`` delay in Icarus with ``-gspecify``, then the matrix bench at both
+       corners, added with the benches.
+     - Icarus case passing; matrix bench not built yet, listed in signoff/pending
    * - R6
      - Removing the inverter after a pass node inverts the output, so the levels bench
        reads 0 % for a copy whose levels are good. After a transmission gate the
@@ -106,26 +108,27 @@ part of the library that adds it.
      - Characterisation tables are kept in build/char/. The writers produce build/lib,
        build/lef and build/verilog, signoff judges those, and [[rebuilt]] compares them
        with the committed copies.
-     - An edited committed Liberty value must fail rebuilt, and the fault's build log
-       must show seconds, added with the views split.
-     - LEF split in place, Liberty and Verilog not built yet, listed in
-       signoff/pending
+     - signoff's rebuilt check on lef/, lib/ and verilog/, and the a_to_s_when build
+       (``make liberty-writer``), which rewrites both Liberty files from build/char/
+       in seconds.
+     - passing
    * - R8
      - The CI budget took 56 of the 60 minutes on 2 cores, 12 of them in the fault
        rebuild.
      - low
      - The views split of R7 and a Liberty fault that fails one arcs item bring the
        budget to 46 minutes.
-     - Step times of ``make test`` on 2 cores, printed by CI, added with the budget.
-     - not built yet, listed in signoff/pending
+     - Step times of .ci/run on 2 cores. Characterisation of the two drawn cells at
+       both corners took 2 min 8 s with ``make -j2`` on this machine.
+     - open until the block runs in CI, listed in signoff/pending
 
 2 Second review
 ===============
 
 The cases below came from a reading of the plan. S1 was then run on the extracted
 netlists of the two drawn cells at typ_1p20V_25C (``python tools/probes/multi_input.py``,
-reports/multi_input.md). S2 and S3 concern parts that are not built yet and have not
-been simulated.
+reports/multi_input.md). S2 and S3 were read from the plan and have not been
+simulated.
 
 .. list-table::
    :header-rows: 1
@@ -162,7 +165,10 @@ been simulated.
      - The load energy is subtracted, and the remaining energy of each event is
        divided between the S and CO groups so that it counts once.
      - One edge that switches both outputs, compared in OpenSTA against ngspice.
-     - not built yet (the characteriser comes next), listed in signoff/pending
+       signoff's arcs energy items, which accept an energy shared between the
+       outputs, pass at both corners.
+     - characteriser shares the energy; the OpenSTA comparison is not written yet,
+       listed in signoff/pending
    * - S3
      - A Verilog model with rise and fall swapped in its slow-corner branch passes the
        pooled single-input rows, because the pooled set of delays is unchanged, and

@@ -1,0 +1,732 @@
+# ------------------------------------------------------------------------------
+# test_views.py  Liberty and Verilog writers on synthetic results
+# ------------------------------------------------------------------------------
+
+import json
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+from liberty.parser import parse_liberty
+
+from wadsum import catalogue, liberty, verilog
+
+REPO = Path(__file__).resolve().parent.parent
+LEF = REPO / "tests/cases/adders.lef"
+
+SLEWS = [0.02, 0.06, 0.18, 0.5, 1.2]
+LOADS = [0.001, 0.0035, 0.01, 0.025, 0.06]
+
+CORNERS = {
+    "typ_1p20V_25C":   {"name": "typ_1p20V_25C",   "process": "tt", "vdd": 1.2,  "temp": 25.0},
+    "slow_1p08V_125C": {"name": "slow_1p08V_125C", "process": "ss", "vdd": 1.08, "temp": 125.0},
+    "fast_1p32V_m40C": {"name": "fast_1p32V_m40C", "process": "ff", "vdd": 1.32, "temp": -40.0},
+}
+
+# Rise over fall and overall scale per corner, so a swapped branch or edge shows.
+RISE_OVER_FALL = {"typ_1p20V_25C": 1.3, "slow_1p08V_125C": 2.0, "fast_1p32V_m40C": 0.8}
+SCALE          = {"typ_1p20V_25C": 1.0, "slow_1p08V_125C": 1.6, "fast_1p32V_m40C": 0.7}
+
+
+# ==============================================================================
+# Synthetic characterisation
+# ==============================================================================
+
+def grid(base, per_slew=0.5, per_load=4.0):
+    return [[base + per_slew * slew + per_load * load for load in LOADS] for slew in SLEWS]
+
+
+def arc(output, related, when, sense, fall, rise):
+    return {
+        "output": output, "related": related, "when": when, "sense": sense,
+        "cell_rise": rise, "rise_transition": [[2 * v for v in row] for row in rise],
+        "cell_fall": fall, "fall_transition": [[2 * v for v in row] for row in fall],
+        "rise_power": grid(0.004, 0.001, 0.01), "fall_power": grid(0.003, 0.001, 0.01),
+    }
+
+
+def characterisation(name, corner="typ_1p20V_25C"):
+    """Results shaped as wadsum.characterise writes them; every arc's base delay is its own."""
+    cell = catalogue.cell(name)
+    ratio, scale = RISE_OVER_FALL[corner], SCALE[corner]
+    arcs = []
+    for position, output in enumerate(cell.outputs):
+        for index, related in enumerate(cell.inputs):
+            side = [pin for pin in cell.inputs if pin != related]
+            for value in range(2 ** len(side)):
+                when = {pin: (value >> (len(side) - 1 - bit)) & 1 for bit, pin in enumerate(side)}
+                low = cell.evaluate(output, {**when, related: 0})
+                high = cell.evaluate(output, {**when, related: 1})
+                if low == high:
+                    continue
+                base = scale * (0.03 + 0.02 * position + 0.01 * index + 0.004 * value)
+                fall = grid(base)
+                rise = [[ratio * v for v in row] for row in fall]
+                arcs.append(arc(output, related, when, "positive_unate" if high else "negative_unate", fall, rise))
+
+    return {
+        "generator": "wadsum.characterise",
+        "cell": name,
+        "corner": dict(CORNERS[corner]),
+        "netlist": f"build/extracted/{name}.spice",
+        "inputs": list(cell.inputs),
+        "outputs": dict(cell.outputs),
+        "slews": list(SLEWS),
+        "loads": list(LOADS),
+        "arcs": arcs,
+        "capacitance": {pin: {"rise": 0.0021 + 0.0001 * i, "fall": 0.0019 + 0.0001 * i}
+                        for i, pin in enumerate(cell.inputs)},
+        "leakage": [{"when": state, "value": 30.0 + 2 * i} for i, state in enumerate(cell.vectors())],
+    }
+
+
+def save(folder, data, stem=None):
+    path = Path(folder) / f"{stem or data['cell'] + '_' + data['corner']['name']}.json"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(data, indent=1))
+    return path
+
+
+# ==============================================================================
+# Running the writers
+# ==============================================================================
+
+def run_liberty(capsys, out, *paths, lef=LEF):
+    code = liberty.main(["--lef", str(lef), "--out", str(out), *map(str, paths)])
+    return code, capsys.readouterr().err
+
+
+def run_verilog(capsys, out, *libraries, slew=0.04, load=0.0115):
+    code = verilog.main(["--slew", str(slew), "--load", str(load), "--out", str(out), *map(str, libraries)])
+    return code, capsys.readouterr().err
+
+
+def write_library(capsys, folder, corner="typ_1p20V_25C", cells=("fa_mirror_x1", "maj3_x1")):
+    folder = Path(folder)
+    paths = [save(folder, characterisation(name, corner)) for name in cells]
+    out = folder / f"wadsum_{corner}.lib"
+    code, error = run_liberty(capsys, out, *paths)
+    assert code == 0, error
+    return out
+
+
+def library_cell(path, name):
+    return parse_liberty(Path(path).read_text()).get_groups("cell", name)[0]
+
+
+def timing_groups(cell, output, related):
+    pin = cell.get_groups("pin", output)[0]
+    return [t for t in pin.get_groups("timing") if t["related_pin"].value == related]
+
+
+def default_group(cell, output, related):
+    groups = [t for t in timing_groups(cell, output, related) if "when" not in t]
+    assert len(groups) == 1
+    return groups[0]
+
+
+def values(group, name):
+    return group.get_groups(name)[0].get_array("values")
+
+
+def expect_failure(code, error, message):
+    assert code != 0
+    assert message in error, error
+    assert len(error.strip().splitlines()) == 1, error
+
+
+# ==============================================================================
+# Liberty: library and cells
+# ==============================================================================
+
+def test_library_header_and_units(capsys, tmp_path):
+    out = write_library(capsys, tmp_path)
+    text = out.read_text()
+    library = parse_liberty(text)
+
+    assert library.args == ["wadsum_typ_1p20V_25C"]
+    assert text.startswith("/*\n * wadsum_typ_1p20V_25C, written by wadsum.liberty from\n"
+                           f" *   {tmp_path}/fa_mirror_x1_typ_1p20V_25C.json\n"
+                           f" *   {tmp_path}/maj3_x1_typ_1p20V_25C.json\n */\n")
+    for key, value in (("delay_model", "table_lookup"), ("time_unit", "1ns"), ("voltage_unit", "1V"),
+                       ("current_unit", "1uA"), ("leakage_power_unit", "1pW"),
+                       ("pulling_resistance_unit", "1kohm"), ("default_operating_conditions", "typ_1p20V_25C")):
+        assert str(library[key]).strip('"') == value
+    assert "capacitive_load_unit (1,pf);" in text
+    assert library["nom_voltage"] == 1.2 and library["nom_temperature"] == 25 and library["nom_process"] == 1
+    assert library["default_max_transition"] == 1.2
+    for key in ("input_threshold_pct", "output_threshold_pct"):
+        assert library[f"{key}_rise"] == library[f"{key}_fall"] == 50
+    assert library["slew_lower_threshold_pct_rise"] == 20 and library["slew_upper_threshold_pct_fall"] == 80
+    assert "voltage_map (VDD, 1.2);" in text and "voltage_map (VSS, 0);" in text
+
+    delay = library.get_groups("lu_table_template")[0]
+    power = library.get_groups("power_lut_template")[0]
+    assert delay["variable_1"] == "input_net_transition"
+    assert power["variable_1"] == "input_transition_time"
+    for template in (delay, power):
+        assert template["variable_2"] == "total_output_net_capacitance"
+        assert template.get_array("index_1").ravel().tolist() == SLEWS
+        assert template.get_array("index_2").ravel().tolist() == LOADS
+
+
+def test_cell_area_pins_and_leakage(capsys, tmp_path):
+    cell = library_cell(write_library(capsys, tmp_path), "maj3_x1")
+
+    assert cell["area"] == pytest.approx(4.32 * 3.78)
+    leakage = cell.get_groups("leakage_power")
+    assert [g["when"].value for g in leakage][:3] == ["!A&!B&!C", "!A&!B&C", "!A&B&!C"]
+    assert [g["value"] for g in leakage] == [30.0 + 2 * i for i in range(8)]
+    assert cell["cell_leakage_power"] == pytest.approx(37.0)
+    assert {g.args[0]: g["pg_type"] for g in cell.get_groups("pg_pin")} == {
+        "VDD": "primary_power", "VSS": "primary_ground"}
+
+    assert [p.args[0] for p in cell.get_groups("pin")] == ["X", "A", "B", "C"]
+    pin = cell.get_groups("pin", "B")[0]
+    assert pin["direction"].value == "input"
+    assert (pin["rise_capacitance"], pin["fall_capacitance"]) == (0.0022, 0.002)
+    assert pin["capacitance"] == pytest.approx(0.0021)
+    assert pin["max_transition"] == 1.2
+    assert pin["related_power_pin"].value == "VDD" and pin["related_ground_pin"].value == "VSS"
+    output = cell.get_groups("pin", "X")[0]
+    assert output["function"].value == "((A&B)|(A&C)|(B&C))"
+    assert (output["min_capacitance"], output["max_capacitance"]) == (0.001, 0.06)
+
+
+def test_timing_and_power_groups(capsys, tmp_path):
+    cell = library_cell(write_library(capsys, tmp_path), "fa_mirror_x1")
+    pin = cell.get_groups("pin", "S")[0]
+
+    order = [(t["related_pin"].value, t["when"].value if "when" in t else None) for t in pin.get_groups("timing")]
+    assert order[:5] == [("A", None), ("A", "!B&!CI"), ("A", "!B&CI"), ("A", "B&!CI"), ("A", "B&CI")]
+    assert [related for related, _ in order] == ["A"] * 5 + ["B"] * 5 + ["CI"] * 5
+
+    group = timing_groups(cell, "S", "B")[2]
+    assert group["when"].value == "!A&CI"
+    assert group["sdf_cond"].value == "A == 1'b0 && CI == 1'b1"
+    assert group["timing_sense"] == "negative_unate" and group["timing_type"] == "combinational"
+    assert values(group, "cell_rise") == pytest.approx(1.3 * values(group, "cell_fall"))
+
+    power = pin.get_groups("internal_power")
+    assert len(power) == 12 and all("when" in g for g in power)
+    assert [g["related_pin"].value for g in power] == ["A"] * 4 + ["B"] * 4 + ["CI"] * 4
+    assert values(power[0], "rise_power")[0][0] == pytest.approx(0.004 + 0.001 * 0.02 + 0.01 * 0.001)
+    assert [len(timing_groups(cell, "CO", pin)) for pin in ("A", "B", "CI")] == [3, 3, 3]
+
+
+def test_output_is_repeatable(capsys, tmp_path):
+    first = write_library(capsys, tmp_path).read_bytes()
+    second = write_library(capsys, tmp_path).read_bytes()
+    assert first == second
+    assert "date" not in first.decode().lower()
+
+
+# ==============================================================================
+# Liberty: slowest side state
+# ==============================================================================
+
+CROSSING = (grid(0.10, per_slew=0.5), grid(0.12, per_slew=0.3))
+
+
+def majority_with(first_sense, second_sense, reverse):
+    data = characterisation("maj3_x1")
+    pair = [a for a in data["arcs"] if a["output"] == "X" and a["related"] == "A"]
+    assert [a["when"] for a in pair] == [{"B": 0, "C": 1}, {"B": 1, "C": 0}]
+    for entry, table, sense in zip(pair, CROSSING, (first_sense, second_sense)):
+        entry.update(cell_fall=table, cell_rise=[[3 * v for v in row] for row in table], sense=sense)
+    if reverse:
+        data["arcs"].reverse()
+    return data
+
+
+@pytest.mark.parametrize("reverse", [False, True], ids=["ascending", "descending"])
+def test_slowest_state_is_elementwise_maximum(capsys, tmp_path, reverse):
+    path = save(tmp_path, majority_with("positive_unate", "positive_unate", reverse))
+    code, error = run_liberty(capsys, tmp_path / "out.lib", path)
+    assert code == 0, error
+    cell = library_cell(tmp_path / "out.lib", "maj3_x1")
+
+    expected = np.maximum(*CROSSING)
+    assert (expected > CROSSING[0]).any() and (expected > CROSSING[1]).any()
+    group = default_group(cell, "X", "A")
+    assert values(group, "cell_fall") == pytest.approx(expected)
+    assert values(group, "cell_rise") == pytest.approx(3 * expected)
+    assert group["timing_sense"] == "positive_unate"
+    assert [t["when"].value for t in timing_groups(cell, "X", "A")[1:]] == ["!B&C", "B&!C"]
+
+
+@pytest.mark.parametrize("senses", [("positive_unate", "negative_unate"), ("negative_unate", "positive_unate")])
+def test_mixed_senses_give_non_unate(capsys, tmp_path, senses):
+    path = save(tmp_path, majority_with(*senses, reverse=False))
+    code, error = run_liberty(capsys, tmp_path / "out.lib", path)
+    assert code == 0, error
+    cell = library_cell(tmp_path / "out.lib", "maj3_x1")
+    assert default_group(cell, "X", "A")["timing_sense"] == "non_unate"
+    assert default_group(cell, "X", "B")["timing_sense"] == "positive_unate"
+
+
+def test_arc_order_does_not_change_library(capsys, tmp_path):
+    texts = []
+    for reverse in (False, True):
+        path = save(tmp_path, majority_with("positive_unate", "negative_unate", reverse), stem="maj3_x1")
+        code, error = run_liberty(capsys, tmp_path / "out.lib", path)
+        assert code == 0, error
+        texts.append((tmp_path / "out.lib").read_text())
+    assert texts[0] == texts[1]
+
+
+# ==============================================================================
+# Liberty: bad input
+# ==============================================================================
+
+def truncated(folder):
+    path = save(folder, characterisation("maj3_x1"))
+    text = path.read_text()
+    path.write_text(text[:len(text) // 2])
+    return [path]
+
+
+def missing_file(folder):
+    return [save(folder, characterisation("maj3_x1")), Path(folder) / "fa_mirror_x1_typ_1p20V_25C.json"]
+
+
+def missing_key(folder):
+    data = characterisation("maj3_x1")
+    del data["arcs"][3]["fall_transition"]
+    return [save(folder, data)]
+
+
+def missing_corner_key(folder):
+    data = characterisation("maj3_x1")
+    del data["corner"]["vdd"]
+    return [save(folder, data)]
+
+
+def short_table(folder):
+    data = characterisation("maj3_x1")
+    data["arcs"][0]["cell_rise"].pop()
+    return [save(folder, data)]
+
+
+def ragged_table(folder):
+    data = characterisation("maj3_x1")
+    data["arcs"][0]["rise_power"][2].append(0.1)
+    return [save(folder, data)]
+
+
+def text_in_table(folder):
+    data = characterisation("maj3_x1")
+    data["arcs"][0]["cell_fall"][1][1] = "0.2"
+    return [save(folder, data)]
+
+
+def unsorted_slews(folder):
+    data = characterisation("maj3_x1")
+    data["slews"][3], data["slews"][4] = data["slews"][4], data["slews"][3]
+    return [save(folder, data)]
+
+
+def mixed_corners(folder):
+    return [save(folder, characterisation("maj3_x1")), save(folder, characterisation("fa_mirror_x1", "slow_1p08V_125C"))]
+
+
+def absent_from_lef(folder):
+    data = characterisation("maj3_x1")
+    data["cell"] = "maj3_x2"
+    return [save(folder, data)]
+
+
+def missing_leakage_state(folder):
+    data = characterisation("maj3_x1")
+    data["leakage"].pop(5)
+    return [save(folder, data)]
+
+
+def side_state_off_pins(folder):
+    data = characterisation("maj3_x1")
+    data["arcs"][0]["when"] = {"B": 0, "D": 1}
+    return [save(folder, data)]
+
+
+def repeated_arc(folder):
+    data = characterisation("maj3_x1")
+    data["arcs"].append(data["arcs"][0])
+    return [save(folder, data)]
+
+
+def repeated_cell(folder):
+    path = save(folder, characterisation("maj3_x1"))
+    return [path, path]
+
+
+def unknown_sense(folder):
+    data = characterisation("maj3_x1")
+    data["arcs"][0]["sense"] = "non_unate"
+    return [save(folder, data)]
+
+
+JSON_FAULTS = [
+    (truncated,             "not valid JSON"),
+    (missing_file,          "fa_mirror_x1_typ_1p20V_25C.json: no such file"),
+    (missing_key,           "arc B -> X when A&!C: no key 'fall_transition'"),
+    (missing_corner_key,    "corner: no key 'vdd'"),
+    (short_table,           "cell_rise is 4 x 5, expected 5 x 5 (slews x loads)"),
+    (ragged_table,          "rise_power is 5 x 5/6, expected 5 x 5"),
+    (text_in_table,         "'0.2' is not a number"),
+    (unsorted_slews,        "slews must be positive and strictly increasing"),
+    (mixed_corners,         "mixed corners"),
+    (absent_from_lef,       "cell maj3_x2 is not a macro of"),
+    (missing_leakage_state, "no leakage for A&!B&C"),
+    (side_state_off_pins,   "arc A -> X: state over B, D, expected B, C"),
+    (repeated_arc,          "given twice for one state"),
+    (repeated_cell,         "cell maj3_x1 given twice"),
+    (unknown_sense,         "sense 'non_unate' is not"),
+]
+
+
+@pytest.mark.parametrize("builder, message", JSON_FAULTS, ids=[f[0].__name__ for f in JSON_FAULTS])
+def test_bad_characterisation_fails(capsys, tmp_path, builder, message):
+    out = tmp_path / "out.lib"
+    expect_failure(*run_liberty(capsys, out, *builder(tmp_path)), message)
+    assert not out.exists()
+
+
+def test_missing_lef_fails(capsys, tmp_path):
+    path = save(tmp_path, characterisation("maj3_x1"))
+    expect_failure(*run_liberty(capsys, tmp_path / "out.lib", path, lef=tmp_path / "none.lef"), "no such LEF file")
+
+
+def test_command_line_failure_exits_non_zero(tmp_path):
+    command = [sys.executable, "-m", "wadsum.liberty", "--lef", str(LEF), "--out", str(tmp_path / "out.lib"),
+               *map(str, truncated(tmp_path))]
+    result = subprocess.run(command, cwd=REPO, capture_output=True, text=True)
+    assert result.returncode == 1
+    assert result.stderr.startswith("liberty: error: ") and "not valid JSON" in result.stderr
+
+
+# ==============================================================================
+# Liberty: other readers
+# ==============================================================================
+
+@pytest.mark.skipif(shutil.which("sta") is None, reason="sta not on PATH")
+def test_opensta_reads_library(capsys, tmp_path):
+    out = write_library(capsys, tmp_path)
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {out}\n"
+                      "puts \"CELLS [llength [get_lib_cells */*]]\"\n")
+    result = subprocess.run(["sta", "-no_init", "-exit", str(script)], cwd=tmp_path,
+                            capture_output=True, text=True, timeout=60)
+    log = result.stdout + result.stderr
+    assert result.returncode == 0, log
+    assert "CELLS 2" in log, log
+    assert not re.search(r"warning|error", log, re.I), log
+
+
+@pytest.mark.skipif(shutil.which("yosys") is None, reason="yosys not on PATH")
+def test_yosys_reads_library(capsys, tmp_path):
+    out = write_library(capsys, tmp_path)
+    result = subprocess.run(["yosys", "-p", f"read_liberty -lib {out}"], cwd=tmp_path,
+                            capture_output=True, text=True, timeout=60)
+    log = result.stdout + result.stderr
+    assert result.returncode == 0, log
+    assert "ERROR" not in log and "Warning" not in log, log
+    assert "Imported 2 cell types from liberty file." in log, log
+
+
+# ==============================================================================
+# Verilog: interpolation
+# ==============================================================================
+
+HAND_SLEWS  = [0.1, 0.3]
+HAND_LOADS  = [0.01, 0.02, 0.04]
+HAND_VALUES = [[1.0, 2.0, 4.0],
+               [3.0, 5.0, 9.0]]
+
+
+@pytest.mark.parametrize("slew, load, expected", [
+    (0.1,  0.01,  1.0),
+    (0.3,  0.04,  9.0),
+    (0.3,  0.02,  5.0),
+    (0.2,  0.03,  5.0),    # (2 + 4) / 2 and (5 + 9) / 2, then halfway
+    (0.15, 0.015, 2.125),  # 1.5 at slew 0.1, 4 at slew 0.3, a quarter of the way
+])
+def test_bilinear_by_hand(slew, load, expected):
+    assert verilog.interpolate(HAND_SLEWS, HAND_LOADS, HAND_VALUES, slew, load) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("slew, load", [(0.0999, 0.02), (0.3001, 0.02), (0.2, 0.00999), (0.2, 0.0401)])
+def test_bilinear_outside_fails(slew, load):
+    with pytest.raises(verilog.VerilogError, match="outside the table"):
+        verilog.interpolate(HAND_SLEWS, HAND_LOADS, HAND_VALUES, slew, load)
+
+
+def specify_paths(text, module):
+    """(branch, condition, related, output) -> (rise, fall) for one module; branch None without corners."""
+    body = re.search(rf"module {module} \(.*?endmodule", text, re.S).group(0)
+    paths, branch = {}, None
+    for line in body.splitlines():
+        line = line.strip()
+        if line.startswith(("`ifdef", "`elsif")):
+            branch = line.split()[1]
+        elif line == "`else":
+            branch = "default"
+        elif line == "`endif":
+            branch = None
+        match = re.match(r"(?:if \((.*)\)|ifnone) \((\w+) => (\w+)\) = \(([^,]+), ([^)]+)\);", line)
+        if match:
+            condition, related, output, rise, fall = match.groups()
+            paths[branch, condition, related, output] = (float(rise), float(fall))
+    return paths
+
+
+def liberty_delays(cell, output, related, condition):
+    groups = [t for t in timing_groups(cell, output, related)
+              if (t["sdf_cond"].value if "sdf_cond" in t else None) == condition]
+    assert len(groups) == 1
+    return values(groups[0], "cell_rise"), values(groups[0], "cell_fall")
+
+
+def test_grid_point_gives_table_value(capsys, tmp_path):
+    library = write_library(capsys, tmp_path, cells=("maj3_x1",))
+    code, error = run_verilog(capsys, tmp_path / "out.v", library, slew=SLEWS[2], load=LOADS[3])
+    assert code == 0, error
+    cell = library_cell(library, "maj3_x1")
+
+    paths = specify_paths((tmp_path / "out.v").read_text(), "maj3_x1")
+    assert len(paths) == 9
+    for (_, condition, related, output), (rise, fall) in paths.items():
+        rise_table, fall_table = liberty_delays(cell, output, related, condition)
+        assert rise == pytest.approx(rise_table[2][3], rel=1e-5)
+        assert fall == pytest.approx(fall_table[2][3], rel=1e-5)
+
+
+def test_point_between_gives_bilinear_value(capsys, tmp_path):
+    library = write_library(capsys, tmp_path, cells=("maj3_x1",))
+    slew, load = 0.04, 0.0115
+    code, error = run_verilog(capsys, tmp_path / "out.v", library, slew=slew, load=load)
+    assert code == 0, error
+    cell = library_cell(library, "maj3_x1")
+
+    # 0.04 ns is halfway from 0.02 to 0.06; 0.0115 pF a tenth of the way from 0.01 to 0.025
+    paths = specify_paths((tmp_path / "out.v").read_text(), "maj3_x1")
+    for (_, condition, related, output), delays in paths.items():
+        for table, delay in zip(liberty_delays(cell, output, related, condition), delays):
+            low = 0.9 * table[0][2] + 0.1 * table[0][3]
+            high = 0.9 * table[1][2] + 0.1 * table[1][3]
+            assert delay == pytest.approx(0.5 * low + 0.5 * high, rel=1e-3)
+
+
+@pytest.mark.parametrize("slew, load", [(0.0199, 0.01), (1.2001, 0.01), (0.1, 0.00099), (0.1, 0.0601)],
+                         ids=["slew_low", "slew_high", "load_low", "load_high"])
+def test_stated_point_outside_index_fails(capsys, tmp_path, slew, load):
+    library = write_library(capsys, tmp_path, cells=("maj3_x1",))
+    expect_failure(*run_verilog(capsys, tmp_path / "out.v", library, slew=slew, load=load), "outside the table")
+    assert not (tmp_path / "out.v").exists()
+
+
+@pytest.mark.parametrize("slew, load", [(0.02, 0.001), (1.2, 0.06)], ids=["lowest", "highest"])
+def test_stated_point_on_index_edge_passes(capsys, tmp_path, slew, load):
+    library = write_library(capsys, tmp_path, cells=("maj3_x1",))
+    code, error = run_verilog(capsys, tmp_path / "out.v", library, slew=slew, load=load)
+    assert code == 0, error
+
+
+# ==============================================================================
+# Verilog: corners
+# ==============================================================================
+
+def test_module_text(capsys, tmp_path):
+    library = write_library(capsys, tmp_path, cells=("fa_mirror_x1",))
+    code, error = run_verilog(capsys, tmp_path / "out.v", library)
+    assert code == 0, error
+    text = (tmp_path / "out.v").read_text()
+
+    assert text.startswith("// Written by wadsum.verilog")
+    assert f"//   {library}  (typ_1p20V_25C, default)\n" in text
+    assert "input slew 0.04 ns and load 0.0115 pF" in text
+    assert "`timescale 1ns/10fs\n" in text
+    assert "`celldefine\nmodule fa_mirror_x1 (CO, S, A, B, CI);\n  output CO, S;\n  input A, B, CI;\n" in text
+    assert "  assign CO = ((A&B)|(A&CI)|(B&CI));\n  assign S = (A^B^CI);\n" in text
+    assert "`ifdef" not in text and text.endswith("endmodule\n`endcelldefine\n")
+    assert "    if (B == 1'b0 && CI == 1'b1) (A => CO) = (" in text
+
+
+def test_function_translation():
+    assert verilog.verilog_function("(!A&B)|(C*!(A+B))", ["A", "B", "C"], "x") == "(~A&B)|(C&~(A|B))"
+    with pytest.raises(verilog.VerilogError, match="implicit AND"):
+        verilog.verilog_function("A B", ["A", "B"], "x")
+
+
+def test_branches_keep_their_own_numbers(capsys, tmp_path):
+    libraries = {corner: write_library(capsys, tmp_path / corner, corner)
+                 for corner in ("typ_1p20V_25C", "slow_1p08V_125C")}
+    out = tmp_path / "out.v"
+    code, error = run_verilog(capsys, out, libraries["typ_1p20V_25C"], libraries["slow_1p08V_125C"],
+                              slew=SLEWS[1], load=LOADS[1])
+    assert code == 0, error
+    text = out.read_text()
+    assert f"//   {libraries['slow_1p08V_125C']}  (slow_1p08V_125C, `ifdef slow_1p08V_125C)" in text
+
+    for module in ("fa_mirror_x1", "maj3_x1"):
+        paths = specify_paths(text, module)
+        assert {branch for branch, *_ in paths} == {"slow_1p08V_125C", "default"}
+        cells = {"default": library_cell(libraries["typ_1p20V_25C"], module),
+                 "slow_1p08V_125C": library_cell(libraries["slow_1p08V_125C"], module)}
+        for (branch, condition, related, output), (rise, fall) in paths.items():
+            rise_table, fall_table = liberty_delays(cells[branch], output, related, condition)
+            assert rise == pytest.approx(rise_table[1][1], rel=0.01)
+            assert fall == pytest.approx(fall_table[1][1], rel=0.01)
+            ratio = 2.0 if branch == "slow_1p08V_125C" else 1.3
+            assert rise / fall == pytest.approx(ratio, rel=0.01)
+
+
+def test_three_corners_chain(capsys, tmp_path):
+    corners = ("typ_1p20V_25C", "slow_1p08V_125C", "fast_1p32V_m40C")
+    libraries = [write_library(capsys, tmp_path / c, c, cells=("maj3_x1",)) for c in corners]
+    code, error = run_verilog(capsys, tmp_path / "out.v", *libraries)
+    assert code == 0, error
+    lines = (tmp_path / "out.v").read_text().splitlines()
+    marks = [line for line in lines if line.startswith("`") and not line.startswith("`timescale")]
+    assert marks == ["`celldefine", "`ifdef slow_1p08V_125C", "`elsif fast_1p32V_m40C", "`else", "`endif",
+                     "`endcelldefine"]
+
+
+# ==============================================================================
+# Verilog: simulation in Icarus
+# ==============================================================================
+
+BENCH = """\
+`timescale 1ns/10fs
+module bench;
+  reg A, B, CI;
+  wire CO, S;
+  realtime start;
+  fa_mirror_x1 adder (CO, S, A, B, CI);
+  always @(CO) $display("CO %b %.6f", CO, $realtime - start);
+  initial begin
+    start = 0; {A, B, CI} = 3'b110; #5;
+    start = $realtime; {A, B, CI} = 3'b000; #5;
+    start = $realtime; {A, B, CI} = 3'b111; #5;
+    start = $realtime; {A, B, CI} = 3'b001; #5;
+    start = $realtime; A = 1'b1; #5;
+    $finish;
+  end
+endmodule
+"""
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog not on PATH")
+def test_icarus_takes_ifnone_and_if_paths(capsys, tmp_path):
+    library = write_library(capsys, tmp_path, cells=("fa_mirror_x1",))
+    model = tmp_path / "wadsum.v"
+    code, error = run_verilog(capsys, model, library)
+    assert code == 0, error
+    (tmp_path / "bench.v").write_text(BENCH)
+
+    build = subprocess.run(["iverilog", "-gspecify", "-g2012", "-o", "bench.vvp", "wadsum.v", "bench.v"],
+                           cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    assert build.returncode == 0, build.stdout + build.stderr
+    run = subprocess.run(["vvp", "-n", "bench.vvp"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    changes = [line.split()[1:] for line in run.stdout.splitlines() if line.startswith("CO ")]
+    assert [level for level, _ in changes] == ["1", "0", "1", "0", "1"], run.stdout
+    measured = [float(delay) for _, delay in changes]
+
+    # Icarus takes the shortest of the paths whose inputs changed together.
+    paths = specify_paths(model.read_text(), "fa_mirror_x1")
+    ifnone = {related: delays for (_, condition, related, output), delays in paths.items()
+              if condition is None and output == "CO"}
+    assert measured[1] > 0 and measured[1] == pytest.approx(min(ifnone["A"][1], ifnone["B"][1]), rel=0.01)
+    assert measured[2] > 0 and measured[2] == pytest.approx(min(d[0] for d in ifnone.values()), rel=0.01)
+
+    # 001 to 101: only A moves, with B low and CI high
+    taken = paths[None, "B == 1'b0 && CI == 1'b1", "A", "CO"][0]
+    assert taken < 0.99 * ifnone["A"][0]
+    assert measured[4] == pytest.approx(taken, rel=0.01)
+
+
+# ==============================================================================
+# Verilog: bad input
+# ==============================================================================
+
+def drop_table(text, name):
+    start = text.index(f"        {name} (")
+    end = text.index("        }\n", start) + len("        }\n")
+    return text[:start] + text[end:]
+
+
+def test_missing_liberty_fails(capsys, tmp_path):
+    library = write_library(capsys, tmp_path, cells=("maj3_x1",))
+    expect_failure(*run_verilog(capsys, tmp_path / "out.v", library, tmp_path / "absent.lib"),
+                   "absent.lib: no such Liberty file")
+
+
+def cut_in_half(text):
+    return text[:len(text) // 2]
+
+
+def cut_before_end(text):
+    return text[:-40]
+
+
+def letter_in_table(text):
+    return text.replace('"0.0936, ', '"0.09x36, ', 1)
+
+
+def short_row(text):
+    return text.replace('"0.0936, ', '"', 1)
+
+
+GARBLES = [
+    (cut_in_half,     "not a readable Liberty library"),
+    (cut_before_end,  "not a readable Liberty library"),
+    (letter_in_table, "cell_rise: values is not a table of numbers"),
+    (short_row,       "cell_rise: values is not a table of numbers"),
+]
+
+
+@pytest.mark.parametrize("garble, message", GARBLES, ids=[g[0].__name__ for g in GARBLES])
+def test_garbled_liberty_fails(capsys, tmp_path, garble, message):
+    library = write_library(capsys, tmp_path, cells=("maj3_x1",))
+    text = library.read_text()
+    assert '"0.0936, ' in text
+    library.write_text(garble(text))
+    expect_failure(*run_verilog(capsys, tmp_path / "out.v", library), message)
+
+
+def test_binary_noise_fails(capsys, tmp_path):
+    library = tmp_path / "noise.lib"
+    library.write_bytes(bytes(range(256)) * 8)
+    expect_failure(*run_verilog(capsys, tmp_path / "out.v", library), "noise.lib")
+
+
+@pytest.mark.parametrize("name", ["cell_rise", "cell_fall"])
+def test_timing_without_delay_table_fails(capsys, tmp_path, name):
+    library = write_library(capsys, tmp_path, cells=("maj3_x1",))
+    library.write_text(drop_table(library.read_text(), name))
+    expect_failure(*run_verilog(capsys, tmp_path / "out.v", library), f"0 {name} tables, expected one")
+
+
+@pytest.mark.parametrize("order", ["full_first", "full_second"])
+def test_cell_missing_from_a_corner_fails(capsys, tmp_path, order):
+    full = write_library(capsys, tmp_path / "full", "typ_1p20V_25C")
+    part = write_library(capsys, tmp_path / "part", "slow_1p08V_125C", cells=("maj3_x1",))
+    libraries = (full, part) if order == "full_first" else (part, full)
+    expect_failure(*run_verilog(capsys, tmp_path / "out.v", *libraries), "cell fa_mirror_x1 is in")
+
+
+def test_repeated_corner_fails(capsys, tmp_path):
+    library = write_library(capsys, tmp_path, cells=("maj3_x1",))
+    expect_failure(*run_verilog(capsys, tmp_path / "out.v", library, library), "corner typ_1p20V_25C is also")
+
+
+def test_verilog_command_line(tmp_path, capsys):
+    library = write_library(capsys, tmp_path, cells=("maj3_x1",))
+    command = [sys.executable, "-m", "wadsum.verilog", "--slew", "0.04", "--load", "0.0115",
+               "--out", str(tmp_path / "out.v"), str(library), str(tmp_path / "absent.lib")]
+    result = subprocess.run(command, cwd=REPO, capture_output=True, text=True)
+    assert result.returncode == 1
+    assert result.stderr.startswith("verilog: error: ") and "no such Liberty file" in result.stderr

@@ -1,0 +1,496 @@
+# ------------------------------------------------------------------------------
+# characterise.py  timing, power and capacitance tables from ngspice
+# ------------------------------------------------------------------------------
+
+import argparse
+import json
+import math
+import os
+import shutil
+import subprocess
+import sys
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from wadsum.catalogue import CatalogueError, cell as find_cell
+
+# ==============================================================================
+# Grid, thresholds and simulator settings
+# ==============================================================================
+
+SLEWS_NS  = (0.02, 0.05, 0.15, 0.4, 1.2)
+LOADS_PF  = (0.001, 0.004, 0.012, 0.03, 0.06)
+
+LOWER     = 0.2
+MIDDLE    = 0.5
+UPPER     = 0.8
+
+CAP_SLEW  = 1                # slew index of the capacitance runs
+CAP_LOAD  = 0                # load index of the capacitance runs
+LEAD_NS   = 0.05             # quiet time before the first ramp
+SETTLED   = 0.02             # share of VDD an output may sit off its rail
+STEP_PS   = 25               # largest transient step
+
+# trtol well under ngspice's default of 7 keeps enough points on each output
+# edge for its 20 to 80 % time; with the default, light-load slews read up to
+# 14 % long against a 1 ps step.
+PDK       = "ihp-sg13g2"
+OPTIONS   = "method=gear reltol=1e-3 abstol=1e-12 chgtol=1e-16 trtol=0.5"
+
+
+class CharacteriseError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name:    str
+    process: str
+    vdd:     float
+    temp:    float
+
+
+def read_corner(limits, name):
+    try:
+        entries = tomllib.loads(Path(limits).read_text()).get("corner", [])
+    except (OSError, tomllib.TOMLDecodeError) as problem:
+        raise CharacteriseError(f"cannot read corners from {limits}: {problem}") from problem
+    for entry in entries:
+        if entry.get("name") == name:
+            try:
+                return Corner(name, entry["process"], float(entry["vdd"]), float(entry["temp"]))
+            except (KeyError, TypeError, ValueError) as problem:
+                raise CharacteriseError(f"corner {name} in {limits} lacks {problem}") from problem
+    raise CharacteriseError(f"{limits} has no corner {name}")
+
+
+# ==============================================================================
+# Arcs of a cell
+# ==============================================================================
+
+
+def side_states(cell, pin):
+    """States of the other inputs, in ascending binary order."""
+    others = [other for other in cell.inputs if other != pin]
+    return [{other: (number >> (len(others) - 1 - place)) & 1 for place, other in enumerate(others)}
+            for number in range(1 << len(others))]
+
+
+def senses(cell, pin, side):
+    """{output: positive_unate or negative_unate} of the outputs that pin switches in this state."""
+    found = {}
+    for output in cell.outputs:
+        low, high = (cell.evaluate(output, side | {pin: level}) for level in (0, 1))
+        if low != high:
+            found[output] = "positive_unate" if high else "negative_unate"
+    return found
+
+
+@dataclass(frozen=True)
+class Run:
+    pin:   str
+    side:  tuple
+    slew:  int
+    load:  int
+
+    @property
+    def levels(self):
+        return dict(self.side)
+
+
+def runs(cell):
+    """One run per input, side state and grid point: the input rises, then falls.
+
+    A state in which the input switches no output is run at the capacitance
+    point alone, since it has no arc.
+    """
+    return [Run(pin, tuple(side.items()), slew, load)
+            for pin in cell.inputs for side in side_states(cell, pin)
+            for slew in range(len(SLEWS_NS)) for load in range(len(LOADS_PF))
+            if senses(cell, pin, side) or (slew, load) == (CAP_SLEW, CAP_LOAD)]
+
+
+# ==============================================================================
+# Stimulus
+# ==============================================================================
+
+
+def ramp_ns(slew_ns):
+    """Full length of a straight ramp whose 20 to 80 % time is the slew."""
+    return slew_ns / (UPPER - LOWER)
+
+
+def window_ns(slew_ns, load_pf, corner):
+    # Wide enough for the slow corner at the heaviest load; measure() fails
+    # on any output that has not settled by its end.
+    scale = 1.6 if corner.process == "ss" else 1.0
+    return ramp_ns(slew_ns) + scale * (0.5 + 30.0 * load_pf)
+
+
+@dataclass(frozen=True)
+class Schedule:
+    rise:  float             # 50 % crossing of the rising input, ns
+    fall:  float             # 50 % crossing of the falling input, ns
+    ramp:  float
+    stop:  float
+
+
+def schedule(run, corner):
+    slew, load = SLEWS_NS[run.slew], LOADS_PF[run.load]
+    ramp, window = ramp_ns(slew), window_ns(slew, load, corner)
+    rise = LEAD_NS + ramp / 2
+    return Schedule(rise, rise + window, ramp, rise + 2 * window)
+
+
+def pwl(points):
+    return " ".join(f"{time * 1e-9:.9g} {volts:.6g}" for time, volts in points)
+
+
+def input_points(cell, run, corner):
+    timing, vdd = schedule(run, corner), corner.vdd
+    half = timing.ramp / 2
+    points = {}
+    for pin in cell.inputs:
+        if pin == run.pin:
+            points[pin] = [(0, 0), (timing.rise - half, 0), (timing.rise + half, vdd),
+                           (timing.fall - half, vdd), (timing.fall + half, 0), (timing.stop + 1, 0)]
+        else:
+            level = run.levels[pin] * vdd
+            points[pin] = [(0, level), (timing.stop + 1, level)]
+    return points
+
+
+# ==============================================================================
+# Deck
+# ==============================================================================
+
+
+def node(port):
+    return port.lower()
+
+
+def probes(cell):
+    return ([f"v({node(pin)})" for pin in (*cell.inputs, *cell.outputs)]
+            + [f"i(v{node(pin)})" for pin in (*cell.inputs, "VDD")])
+
+
+def deck(cell, corner, netlist, models, batch):
+    ports = " ".join(node(port) for port in cell.ports)
+    first = input_points(cell, batch[0], corner)
+    lines = [f"* {cell.name} at {corner.name}",
+             f".lib {models} mos_{corner.process}",
+             f".include {netlist}",
+             f".temp {corner.temp:g}",
+             f".option {OPTIONS}",
+             "",
+             f"vvdd vdd 0 {corner.vdd:g}",
+             "vvss vss 0 0",
+             *(f"v{node(pin)} {node(pin)} 0 pwl({pwl(first[pin])})" for pin in cell.inputs),
+             f"xdut {ports} {cell.name}",
+             *(f"cload_{node(output)} {node(output)} 0 1f" for output in cell.outputs),
+             "",
+             ".control",
+             "set num_threads=1",
+             "set wr_singlescale",
+             "set wr_vecnames",
+             f"save {' '.join(probes(cell))}"]
+
+    # transient runs
+    for index, run in enumerate(batch):
+        timing, points = schedule(run, corner), input_points(cell, run, corner)
+        lines += [f"alter @v{node(pin)}[pwl] = [ {pwl(points[pin])} ]" for pin in cell.inputs]
+        lines += [f"alter cload_{node(output)} = {LOADS_PF[run.load] * 1e-12:.6g}" for output in cell.outputs]
+        lines += [f"tran 1p {timing.stop:.9g}n 0 {STEP_PS}p",
+                  f"wrdata run{index}.txt {' '.join(probes(cell))}",
+                  "destroy all"]
+
+    # leakage
+    for index, levels in enumerate(cell.vectors()):
+        lines += [f"alter @v{node(pin)}[pwl] = [ 0 {levels[pin] * corner.vdd:g} 1 {levels[pin] * corner.vdd:g} ]"
+                  for pin in cell.inputs]
+        lines += ["op", f"print {' '.join(f'i(v{node(port)})' for port in (*cell.inputs, 'VDD'))} > leak{index}.txt",
+                  "destroy all"]
+    lines += ["quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+# ==============================================================================
+# Waveforms and measurements
+# ==============================================================================
+
+
+def read_waves(path, columns, stop_ns):
+    """{column: [values]} of a wrdata file, with its time column as 'time'."""
+    try:
+        rows = Path(path).read_text().split("\n")
+    except OSError as problem:
+        raise CharacteriseError(f"no waveform {path}: {problem.strerror}") from problem
+    header = rows[0].split() if rows else []
+    if header[1:] != columns:
+        raise CharacteriseError(f"{path}: columns {header[1:]} where {columns} were saved")
+    table = []
+    for number, row in enumerate(rows[1:], start=2):
+        if not row.strip():
+            continue
+        try:
+            values = [float(value) for value in row.split()]
+        except ValueError as problem:
+            raise CharacteriseError(f"{path} line {number}: {problem}") from problem
+        if len(values) != len(header) or not all(map(math.isfinite, values)):
+            raise CharacteriseError(f"{path} line {number}: {len(values)} values where {len(header)} were expected")
+        table.append(values)
+    if len(table) < 2:
+        raise CharacteriseError(f"{path}: no waveform")
+    waves = dict(zip(["time", *columns], map(list, zip(*table))))
+    if waves["time"][-1] < stop_ns * 1e-9 * (1 - 1e-6):
+        raise CharacteriseError(f"{path}: ends at {waves['time'][-1] * 1e9:.4g} ns, before {stop_ns:.4g} ns")
+    return waves
+
+
+def crossings(times, values, level, rising, start, stop):
+    """Times in [start, stop] at which values pass level in one direction."""
+    found = []
+    for index in range(1, len(times)):
+        before, after = values[index - 1] - level, values[index] - level
+        if (before < 0 <= after) if rising else (before > 0 >= after):
+            time = times[index - 1] + (times[index] - times[index - 1]) * before / (before - after)
+            if start <= time <= stop:
+                found.append(time)
+    return found
+
+
+def crossing(times, values, level, rising, start, stop, what):
+    found = crossings(times, values, level, rising, start, stop)
+    if len(found) != 1:
+        edge = "rises" if rising else "falls"
+        raise CharacteriseError(f"{what} {edge} through {level:.4g} V {len(found)} times "
+                                f"between {start * 1e9:.4g} and {stop * 1e9:.4g} ns")
+    return found[0]
+
+
+def edge(times, values, vdd, rising, start, stop, what):
+    """(50 % time, 20 to 80 % slew) of one edge."""
+    lower, middle, upper = (crossing(times, values, share * vdd, rising, start, stop, what)
+                            for share in (LOWER, MIDDLE, UPPER))
+    return middle, abs(upper - lower)
+
+
+def charge(times, amperes, start, stop):
+    """Charge that a source delivers in [start, stop], less its current at stop."""
+    standing = interpolate(times, amperes, stop)
+    total = 0.0
+    for index in range(1, len(times)):
+        left, right = max(times[index - 1], start), min(times[index], stop)
+        if right > left:
+            a = interpolate(times, amperes, left) - standing
+            b = interpolate(times, amperes, right) - standing
+            total += (a + b) / 2 * (right - left)
+    return -total
+
+
+def interpolate(times, values, time):
+    if time <= times[0]:
+        return values[0]
+    for index in range(1, len(times)):
+        if times[index] >= time:
+            share = (time - times[index - 1]) / (times[index] - times[index - 1])
+            return values[index - 1] + share * (values[index] - values[index - 1])
+    return values[-1]
+
+
+def settled(cell, waves, levels, vdd, time, what):
+    for output in cell.outputs:
+        expected = cell.evaluate(output, levels) * vdd
+        volts = interpolate(waves["time"], waves[f"v({node(output)})"], time)
+        if abs(volts - expected) > SETTLED * vdd:
+            raise CharacteriseError(f"{what}: {output} at {volts:.4g} V at {time * 1e9:.4g} ns, "
+                                    f"{expected:.4g} V expected")
+
+
+def measure(cell, run, corner, waves):
+    """{input edge: {'switched': {output: (rising, delay, slew)}, 'energy', 'charge'}}, SI units."""
+    timing, vdd, times = schedule(run, corner), corner.vdd, waves["time"]
+    load = LOADS_PF[run.load] * 1e-12
+    found = {}
+    for rising, centre, end in ((True, timing.rise, timing.fall - timing.ramp / 2),
+                                (False, timing.fall, timing.stop)):
+        start = (centre - timing.ramp / 2) * 1e-9
+        end *= 1e-9
+        levels = run.levels | {run.pin: int(rising)}
+        what = f"{cell.name} {run.pin} {'rise' if rising else 'fall'} with {run.levels}, slew {SLEWS_NS[run.slew]} ns, load {LOADS_PF[run.load]} pF"
+        settled(cell, waves, levels, vdd, end, what)
+        reference, _ = edge(times, waves[f"v({node(run.pin)})"], vdd, rising, start, end, f"{what}: {run.pin}")
+
+        switched, charged = {}, 0.0
+        for output, sense in senses(cell, run.pin, run.levels).items():
+            out_rising = rising == (sense == "positive_unate")
+            middle, slew = edge(times, waves[f"v({node(output)})"], vdd, out_rising, start, end, f"{what}: {output}")
+            switched[output] = (out_rising, middle - reference, slew)
+            charged += load * vdd * out_rising
+        drawn = charge(times, waves["i(vvdd)"], start, end)
+        found[rising] = {"switched": switched,
+                         "energy":   (drawn - charged) * vdd,
+                         "charge":   abs(charge(times, waves[f"i(v{node(run.pin)})"], start, end))}
+    return found
+
+
+def read_leakage(path, cell, levels, vdd):
+    """Power from all sources at one DC state, in watts."""
+    try:
+        text = Path(path).read_text()
+    except OSError as problem:
+        raise CharacteriseError(f"no operating point {path}: {problem.strerror}") from problem
+    currents = {}
+    for line in text.split("\n"):
+        if "=" in line:
+            name, _, value = line.partition("=")
+            try:
+                currents[name.strip().lower()] = float(value.split()[0])
+            except (ValueError, IndexError) as problem:
+                raise CharacteriseError(f"{path}: cannot read {line.strip()!r}") from problem
+    volts = {pin: levels[pin] * vdd for pin in cell.inputs} | {"VDD": vdd}
+    missing = [port for port in volts if f"i(v{node(port)})" not in currents]
+    if missing:
+        raise CharacteriseError(f"{path}: no current of {', '.join(missing)}")
+    return sum(-volts[port] * currents[f"i(v{node(port)})"] for port in volts)
+
+
+# ==============================================================================
+# Tables
+# ==============================================================================
+
+
+def grid():
+    return [[None] * len(LOADS_PF) for _ in SLEWS_NS]
+
+
+def when_text(side):
+    return "&".join(name if level else f"!{name}" for name, level in side.items())
+
+
+def tables(cell, corner, measured, leakage):
+    """The characterisation record, in Liberty units (ns, pF, pJ, pW)."""
+    arcs, capacitance = {}, {pin: {"rise": [], "fall": []} for pin in cell.inputs}
+    for run, events in measured:
+        for rising, event in events.items():
+            count = max(len(event["switched"]), 1)
+            for output, (out_rising, delay, slew) in event["switched"].items():
+                key = (output, run.pin, run.side)
+                arc = arcs.setdefault(key, {"output": output, "related": run.pin, "when": dict(run.side),
+                                            "sense": senses(cell, run.pin, run.levels)[output],
+                                            **{name: grid() for name in ("cell_rise", "rise_transition", "cell_fall",
+                                                                          "fall_transition", "rise_power", "fall_power")}})
+                word = "rise" if out_rising else "fall"
+                arc[f"cell_{word}"][run.slew][run.load] = round(delay * 1e9, 7)
+                arc[f"{word}_transition"][run.slew][run.load] = round(slew * 1e9, 7)
+                arc[f"{word}_power"][run.slew][run.load] = round(event["energy"] / count * 1e12, 9)
+            if (run.slew, run.load) == (CAP_SLEW, CAP_LOAD):
+                capacitance[run.pin]["rise" if rising else "fall"].append(event["charge"] / corner.vdd)
+
+    for arc in arcs.values():
+        for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition", "rise_power", "fall_power"):
+            if any(value is None for row in arc[name] for value in row):
+                raise CharacteriseError(f"{cell.name} {arc['related']} to {arc['output']} when {when_text(arc['when'])}: "
+                                        f"{name} has points that were not simulated")
+    for pin, edges in capacitance.items():
+        if not edges["rise"] or not edges["fall"]:
+            raise CharacteriseError(f"{cell.name} {pin}: no capacitance run")
+
+    order = {(output, pin, tuple(side.items())): index
+             for index, (output, pin, side) in enumerate((output, pin, side) for output in cell.outputs
+                                                          for pin in cell.inputs for side in side_states(cell, pin))}
+    return {
+        "generator":   "wadsum.characterise",
+        "cell":        cell.name,
+        "corner":      {"name": corner.name, "process": corner.process, "vdd": corner.vdd, "temp": corner.temp},
+        "inputs":      list(cell.inputs),
+        "outputs":     dict(cell.outputs),
+        "slews":       list(SLEWS_NS),
+        "loads":       list(LOADS_PF),
+        "arcs":        [arcs[key] for key in sorted(arcs, key=order.get)],
+        "capacitance": {pin: {edge: round(sum(values) / len(values) * 1e12, 9) for edge, values in edges.items()}
+                        for pin, edges in capacitance.items()},
+        "leakage":     [{"when": levels, "value": round(watts * 1e12, 6)} for levels, watts in leakage],
+    }
+
+
+# ==============================================================================
+# Simulation
+# ==============================================================================
+
+
+def kit_paths():
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / PDK
+    models = kit / "libs.tech/ngspice/models/cornerMOSlv.lib"
+    spiceinit = kit / "libs.tech/ngspice/.spiceinit"
+    for path in (models, spiceinit):
+        if not path.is_file():
+            raise CharacteriseError(f"no {path}; set PDK_ROOT to the kit installation")
+    return models, spiceinit
+
+
+def simulate(cell, corner, netlist, folder):
+    netlist = Path(netlist).resolve()
+    if not netlist.is_file():
+        raise CharacteriseError(f"no extracted netlist {netlist}; run make extract")
+    models, spiceinit = kit_paths()
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir(parents=True)
+    shutil.copy(spiceinit, folder / ".spiceinit")
+
+    batch = runs(cell)
+    (folder / "deck.cir").write_text(deck(cell, corner, netlist, models, batch))
+    log = folder / "ngspice.log"
+    with log.open("w") as stream:
+        process = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=folder, stdout=stream,
+                                 stderr=subprocess.STDOUT, env=dict(os.environ, PDK=PDK))
+    problems = [line.strip() for line in log.read_text(errors="replace").split("\n")
+                if line.strip().lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()
+                or "aborted" in line.lower()]
+    if process.returncode or problems:
+        raise CharacteriseError(f"{cell.name} at {corner.name}: "
+                                f"{problems[0] if problems else f'ngspice exit {process.returncode}'}; see {log}")
+
+    columns = probes(cell)
+    measured = []
+    for index, run in enumerate(batch):
+        waves = read_waves(folder / f"run{index}.txt", columns, schedule(run, corner).stop)
+        measured.append((run, measure(cell, run, corner, waves)))
+    leakage = [(levels, read_leakage(folder / f"leak{index}.txt", cell, levels, corner.vdd))
+               for index, levels in enumerate(cell.vectors())]
+    return tables(cell, corner, measured, leakage)
+
+
+# ==============================================================================
+# Main
+# ==============================================================================
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Characterise one extracted cell at one corner.")
+    parser.add_argument("cell")
+    parser.add_argument("--corner", required=True)
+    parser.add_argument("--limits", type=Path, default=Path("signoff/wadsum.limits.toml"))
+    parser.add_argument("--netlist", type=Path)
+    parser.add_argument("--folder", type=Path, help="run folder (default build/char/CELL_CORNER)")
+    parser.add_argument("--out", type=Path, required=True)
+    args = parser.parse_args(argv)
+
+    try:
+        cell = find_cell(args.cell)
+        corner = read_corner(args.limits, args.corner)
+        netlist = args.netlist or Path("build/extracted") / f"{cell.name}.spice"
+        folder = args.folder or Path("build/char") / f"{cell.name}_{corner.name}"
+        record = simulate(cell, corner, netlist, folder)
+    except (CharacteriseError, CatalogueError) as problem:
+        sys.exit(f"characterise: {problem}")
+
+    record["netlist"] = str(netlist)
+    args.out.parent.mkdir(parents=True, exist_ok=True)
+    args.out.write_text(json.dumps(record, indent=1) + "\n")
+    print(f"characterise: {cell.name} at {corner.name}, {len(record['arcs'])} arcs written to {args.out}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,483 @@
+# ------------------------------------------------------------------------------
+# liberty.py  Liberty library from characterisation results
+# ------------------------------------------------------------------------------
+
+import argparse
+import json
+import math
+import os
+import re
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+GENERATOR = "wadsum.liberty"
+
+TIMING_TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+POWER_TABLES  = ("rise_power", "fall_power")
+SENSES        = ("positive_unate", "negative_unate")
+
+POWER_PIN  = "VDD"
+GROUND_PIN = "VSS"
+
+
+class LibertyError(Exception):
+    pass
+
+
+@dataclass
+class Arc:
+    output:  str
+    related: str
+    side:    tuple
+    sense:   str
+    tables:  dict
+
+
+@dataclass
+class Characterisation:
+    path:        str
+    cell:        str
+    corner:      dict
+    inputs:      list
+    outputs:     dict
+    slews:       list
+    loads:       list
+    arcs:        list
+    capacitance: dict
+    leakage:     list
+
+
+# ==============================================================================
+# Characterisation input
+# ==============================================================================
+
+def need(mapping, key, where):
+    if not isinstance(mapping, dict):
+        raise LibertyError(f"{where}: expected an object, found {type(mapping).__name__}")
+    if key not in mapping:
+        raise LibertyError(f"{where}: no key '{key}'")
+    return mapping[key]
+
+
+def number(value, where):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise LibertyError(f"{where}: {value!r} is not a number")
+    return float(value)
+
+
+def axis(data, key, where):
+    values = need(data, key, where)
+    if not isinstance(values, list) or not values:
+        raise LibertyError(f"{where}: {key} is not a list of numbers")
+    values = [number(v, f"{where}: {key}") for v in values]
+    if values[0] <= 0 or any(b <= a for a, b in zip(values, values[1:])):
+        raise LibertyError(f"{where}: {key} must be positive and strictly increasing")
+    return values
+
+
+def table(arc, name, rows, columns, where):
+    values = need(arc, name, where)
+    if not isinstance(values, list) or not all(isinstance(row, list) for row in values):
+        raise LibertyError(f"{where}: {name} is not a 2-D list")
+    shape = f"{len(values)} x {'/'.join(sorted({str(len(row)) for row in values})) or 0}"
+    if len(values) != rows or any(len(row) != columns for row in values):
+        raise LibertyError(f"{where}: {name} is {shape}, expected {rows} x {columns} (slews x loads)")
+    return [[number(v, f"{where}: {name}") for v in row] for row in values]
+
+
+def levels(state, names, where):
+    if not isinstance(state, dict) or set(state) != set(names):
+        found = ", ".join(sorted(state)) if isinstance(state, dict) else repr(state)
+        raise LibertyError(f"{where}: state over {found or 'nothing'}, expected {', '.join(names)}")
+    if any(state[name] not in (0, 1) or isinstance(state[name], bool) for name in names):
+        raise LibertyError(f"{where}: state levels must be 0 or 1")
+    return tuple(int(state[name]) for name in names)
+
+
+def read_arc(entry, data, index):
+    where = f"{data.path}: arcs[{index}]"
+    output = need(entry, "output", where)
+    related = need(entry, "related", where)
+    if output not in data.outputs:
+        raise LibertyError(f"{where}: output {output} is not an output of {data.cell}")
+    if related not in data.inputs:
+        raise LibertyError(f"{where}: related pin {related} is not an input of {data.cell}")
+    where = f"{data.path}: arc {related} -> {output}"
+
+    side_names = [name for name in data.inputs if name != related]
+    side = levels(need(entry, "when", where), side_names, where)
+    where += f" when {condition(side_names, side)}"
+    sense = need(entry, "sense", where)
+    if sense not in SENSES:
+        raise LibertyError(f"{where}: sense {sense!r} is not {' or '.join(SENSES)}")
+
+    rows, columns = len(data.slews), len(data.loads)
+    tables = {name: table(entry, name, rows, columns, where) for name in TIMING_TABLES + POWER_TABLES}
+    return Arc(output, related, side, sense, tables)
+
+
+def read_characterisation(path):
+    where = str(path)
+    try:
+        text = Path(path).read_text()
+    except FileNotFoundError:
+        raise LibertyError(f"{where}: no such file")
+    except OSError as error:
+        raise LibertyError(f"{where}: cannot read: {error.strerror}")
+    try:
+        raw = json.loads(text)
+    except json.JSONDecodeError as error:
+        raise LibertyError(f"{where}: not valid JSON: {error.msg} at line {error.lineno}")
+
+    corner = need(raw, "corner", where)
+    corner = {
+        "name": str(need(corner, "name", f"{where}: corner")),
+        "vdd":  number(need(corner, "vdd", f"{where}: corner"), f"{where}: corner vdd"),
+        "temp": number(need(corner, "temp", f"{where}: corner"), f"{where}: corner temp"),
+    }
+    inputs = need(raw, "inputs", where)
+    outputs = need(raw, "outputs", where)
+    if not isinstance(inputs, list) or not inputs or not all(isinstance(n, str) for n in inputs):
+        raise LibertyError(f"{where}: inputs is not a list of pin names")
+    if not isinstance(outputs, dict) or not outputs:
+        raise LibertyError(f"{where}: outputs is not an object of functions")
+
+    data = Characterisation(
+        path=where, cell=str(need(raw, "cell", where)), corner=corner, inputs=inputs, outputs=outputs,
+        slews=axis(raw, "slews", where), loads=axis(raw, "loads", where),
+        arcs=[], capacitance={}, leakage=[])
+
+    # Arcs
+    entries = need(raw, "arcs", where)
+    if not isinstance(entries, list):
+        raise LibertyError(f"{where}: arcs is not a list")
+    seen = set()
+    for index, entry in enumerate(entries):
+        arc = read_arc(entry, data, index)
+        key = (arc.output, arc.related, arc.side)
+        if key in seen:
+            raise LibertyError(f"{where}: arc {arc.related} -> {arc.output} given twice for one state")
+        seen.add(key)
+        data.arcs.append(arc)
+
+    # Pin capacitance
+    capacitance = need(raw, "capacitance", where)
+    for name in inputs:
+        pin = need(capacitance, name, f"{where}: capacitance")
+        data.capacitance[name] = {edge: number(need(pin, edge, f"{where}: capacitance {name}"),
+                                               f"{where}: capacitance {name} {edge}")
+                                  for edge in ("rise", "fall")}
+
+    # Leakage, one entry per input state
+    entries = need(raw, "leakage", where)
+    if not isinstance(entries, list):
+        raise LibertyError(f"{where}: leakage is not a list")
+    states = {}
+    for index, entry in enumerate(entries):
+        at = f"{where}: leakage[{index}]"
+        state = levels(need(entry, "when", at), inputs, at)
+        if state in states:
+            raise LibertyError(f"{at}: state {condition(inputs, state)} given twice")
+        states[state] = number(need(entry, "value", at), f"{at}: value")
+    missing = [condition(inputs, s) for s in binary_states(len(inputs)) if s not in states]
+    if missing:
+        raise LibertyError(f"{where}: no leakage for {', '.join(missing)}")
+    data.leakage = sorted(states.items())
+    return data
+
+
+def binary_states(count):
+    return [tuple((value >> (count - 1 - bit)) & 1 for bit in range(count)) for value in range(2 ** count)]
+
+
+# ==============================================================================
+# LEF sizes
+# ==============================================================================
+
+MACRO = re.compile(r"^\s*MACRO\s+(\S+)\s*$(.*?)^\s*END\s+\1\s*$", re.S | re.M)
+SIZE = re.compile(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", re.M)
+
+
+def macro_areas(path):
+    try:
+        text = Path(path).read_text()
+    except FileNotFoundError:
+        raise LibertyError(f"{path}: no such LEF file")
+    except OSError as error:
+        raise LibertyError(f"{path}: cannot read: {error.strerror}")
+
+    areas = {}
+    for match in MACRO.finditer(text):
+        size = SIZE.search(match.group(2))
+        if size is None:
+            raise LibertyError(f"{path}: macro {match.group(1)} has no SIZE")
+        try:
+            width, height = float(size.group(1)), float(size.group(2))
+        except ValueError:
+            raise LibertyError(f"{path}: macro {match.group(1)} has a bad SIZE")
+        areas[match.group(1)] = width * height
+    return areas
+
+
+# ==============================================================================
+# Liberty text
+# ==============================================================================
+
+def text(value):
+    written = f"{value:.6g}"
+    return "0" if written == "-0" else written
+
+
+def index_text(values):
+    return f'("{", ".join(text(v) for v in values)}")'
+
+
+def condition(names, state):
+    return "&".join(name if level else f"!{name}" for name, level in zip(names, state))
+
+
+def sdf_condition(names, state):
+    return " && ".join(f"{name} == 1'b{level}" for name, level in zip(names, state))
+
+
+def template_names(slews, loads):
+    size = f"{len(slews)}x{len(loads)}"
+    return f"delay_{size}", f"power_{size}"
+
+
+def table_lines(name, template, values, slews, loads):
+    rows = [f'"{", ".join(text(v) for v in row)}"' for row in values]
+    return [
+        f"{name} ({template}) {{",
+        f"  index_1 {index_text(slews)};",
+        f"  index_2 {index_text(loads)};",
+        "  values ( \\",
+        *(f"    {row}, \\" for row in rows[:-1]),
+        f"    {rows[-1]} \\",
+        "  );",
+        "}",
+    ]
+
+
+def indented(lines, depth):
+    return [" " * depth + line if line else line for line in lines]
+
+
+def slowest(arcs):
+    """Default group over the side states: element-wise maximum, common sense or non_unate."""
+    tables = {}
+    for name in TIMING_TABLES:
+        stack = [arc.tables[name] for arc in arcs]
+        tables[name] = [[max(cells) for cells in zip(*rows)] for rows in zip(*stack)]
+    senses = {arc.sense for arc in arcs}
+    sense = senses.pop() if len(senses) == 1 else "non_unate"
+    return sense, tables
+
+
+def timing_lines(related, side_names, arc_side, sense, tables, delay, slews, loads):
+    lines = [f'related_pin : "{related}";']
+    if arc_side is not None:
+        lines.append(f'sdf_cond : "{sdf_condition(side_names, arc_side)}";')
+    lines += [f"timing_sense : {sense};", "timing_type : combinational;"]
+    if arc_side is not None:
+        lines.append(f'when : "{condition(side_names, arc_side)}";')
+    for name in TIMING_TABLES:
+        lines += table_lines(name, delay, tables[name], slews, loads)
+    return ["timing () {", *indented(lines, 2), "}"]
+
+
+def power_lines(arc, side_names, power, slews, loads):
+    lines = [f'related_pin : "{arc.related}";', f'when : "{condition(side_names, arc.side)}";']
+    for name in POWER_TABLES:
+        lines += table_lines(name, power, arc.tables[name], slews, loads)
+    return ["internal_power () {", *indented(lines, 2), "}"]
+
+
+def output_pin_lines(data, output, delay, power):
+    slews, loads = data.slews, data.loads
+    lines = [
+        'direction : "output";',
+        f'function : "{data.outputs[output]}";',
+        f'related_power_pin : "{POWER_PIN}";',
+        f'related_ground_pin : "{GROUND_PIN}";',
+        f"max_capacitance : {text(max(loads))};",
+        f"min_capacitance : {text(min(loads))};",
+    ]
+
+    arcs = sorted((arc for arc in data.arcs if arc.output == output),
+                  key=lambda arc: (data.inputs.index(arc.related), arc.side))
+    for related in data.inputs:
+        group = [arc for arc in arcs if arc.related == related]
+        if not group:
+            continue
+        side_names = [name for name in data.inputs if name != related]
+        sense, tables = slowest(group)
+        lines += timing_lines(related, side_names, None, sense, tables, delay, slews, loads)
+        for arc in group:
+            lines += timing_lines(related, side_names, arc.side, arc.sense, arc.tables, delay, slews, loads)
+
+    for arc in arcs:
+        side_names = [name for name in data.inputs if name != arc.related]
+        lines += power_lines(arc, side_names, power, slews, loads)
+    return [f"pin ({output}) {{", *indented(lines, 2), "}"]
+
+
+def input_pin_lines(data, name):
+    rise, fall = data.capacitance[name]["rise"], data.capacitance[name]["fall"]
+    lines = [
+        'direction : "input";',
+        f'related_power_pin : "{POWER_PIN}";',
+        f'related_ground_pin : "{GROUND_PIN}";',
+        f"capacitance : {text((rise + fall) / 2)};",
+        f"rise_capacitance : {text(rise)};",
+        f"fall_capacitance : {text(fall)};",
+        f"max_transition : {text(max(data.slews))};",
+    ]
+    return [f"pin ({name}) {{", *indented(lines, 2), "}"]
+
+
+def cell_lines(data, area, delay, power):
+    values = [value for _, value in data.leakage]
+    lines = [
+        f"area : {text(area)};",
+        f"cell_leakage_power : {text(sum(values) / len(values))};",
+    ]
+    for state, value in data.leakage:
+        lines += ["leakage_power () {", f"  value : {text(value)};",
+                  f'  when : "{condition(data.inputs, state)}";', "}"]
+    lines += [
+        f"pg_pin ({POWER_PIN}) {{", f'  voltage_name : "{POWER_PIN}";', "  pg_type : primary_power;", "}",
+        f"pg_pin ({GROUND_PIN}) {{", f'  voltage_name : "{GROUND_PIN}";', "  pg_type : primary_ground;", "}",
+    ]
+    for output in data.outputs:
+        lines += output_pin_lines(data, output, delay, power)
+    for name in data.inputs:
+        lines += input_pin_lines(data, name)
+    return [f"cell ({data.cell}) {{", *indented(lines, 2), "}"]
+
+
+def library_text(characterisations, areas):
+    first = characterisations[0]
+    corner, slews, loads = first.corner, first.slews, first.loads
+    delay, power = template_names(slews, loads)
+
+    header = [
+        "/*",
+        f" * wadsum_{corner['name']}, written by {GENERATOR} from",
+        *(f" *   {data.path}" for data in characterisations),
+        " */",
+        "",
+    ]
+
+    # Units and thresholds as in sg13g2_stdcell
+    lines = [
+        "delay_model : table_lookup;",
+        "time_unit : \"1ns\";",
+        "capacitive_load_unit (1,pf);",
+        "voltage_unit : \"1V\";",
+        "current_unit : \"1uA\";",
+        "leakage_power_unit : \"1pW\";",
+        "pulling_resistance_unit : \"1kohm\";",
+        f"default_max_transition : {text(max(slews))};",
+        "input_threshold_pct_fall : 50;",
+        "input_threshold_pct_rise : 50;",
+        "output_threshold_pct_fall : 50;",
+        "output_threshold_pct_rise : 50;",
+        "slew_derate_from_library : 1;",
+        "slew_lower_threshold_pct_fall : 20;",
+        "slew_lower_threshold_pct_rise : 20;",
+        "slew_upper_threshold_pct_fall : 80;",
+        "slew_upper_threshold_pct_rise : 80;",
+        "nom_process : 1;",
+        f"nom_temperature : {text(corner['temp'])};",
+        f"nom_voltage : {text(corner['vdd'])};",
+        f"voltage_map ({POWER_PIN}, {text(corner['vdd'])});",
+        f"voltage_map ({GROUND_PIN}, 0);",
+        f"operating_conditions ({corner['name']}) {{",
+        "  process : 1;",
+        f"  temperature : {text(corner['temp'])};",
+        f"  voltage : {text(corner['vdd'])};",
+        "}",
+        f"default_operating_conditions : {corner['name']};",
+    ]
+
+    # Templates
+    lines += [
+        f"lu_table_template ({delay}) {{",
+        "  variable_1 : input_net_transition;",
+        "  variable_2 : total_output_net_capacitance;",
+        f"  index_1 {index_text(slews)};",
+        f"  index_2 {index_text(loads)};",
+        "}",
+        f"power_lut_template ({power}) {{",
+        "  variable_1 : input_transition_time;",
+        "  variable_2 : total_output_net_capacitance;",
+        f"  index_1 {index_text(slews)};",
+        f"  index_2 {index_text(loads)};",
+        "}",
+    ]
+
+    for data in characterisations:
+        lines += cell_lines(data, areas[data.cell], delay, power)
+
+    body = [f"library (wadsum_{corner['name']}) {{", *indented(lines, 2), "}"]
+    return "\n".join(header + body) + "\n"
+
+
+# ==============================================================================
+# Checks across files
+# ==============================================================================
+
+def check_together(characterisations, areas, lef):
+    first = characterisations[0]
+    cells = {}
+    for data in characterisations:
+        if data.corner != first.corner:
+            raise LibertyError(
+                f"mixed corners: {data.path} is {data.corner['name']} "
+                f"({text(data.corner['vdd'])} V, {text(data.corner['temp'])} C), "
+                f"{first.path} is {first.corner['name']} "
+                f"({text(first.corner['vdd'])} V, {text(first.corner['temp'])} C)")
+        if data.slews != first.slews or data.loads != first.loads:
+            raise LibertyError(f"{data.path}: slews or loads differ from {first.path}; one template serves all cells")
+        if data.cell in cells:
+            raise LibertyError(f"cell {data.cell} given twice: {cells[data.cell]} and {data.path}")
+        cells[data.cell] = data.path
+        if data.cell not in areas:
+            raise LibertyError(f"{data.path}: cell {data.cell} is not a macro of {lef}")
+
+
+# ==============================================================================
+# Command line
+# ==============================================================================
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog=f"python -m {GENERATOR}",
+                                     description="Write the Liberty library of one corner.")
+    parser.add_argument("--lef", required=True, type=Path, help="LEF with the cell sizes")
+    parser.add_argument("--out", required=True, type=Path, help="Liberty file to write")
+    parser.add_argument("json", nargs="+", help="characterisation results, one corner")
+    args = parser.parse_args(argv)
+
+    try:
+        characterisations = [read_characterisation(path) for path in args.json]
+        areas = macro_areas(args.lef)
+        check_together(characterisations, areas, args.lef)
+        text_out = library_text(characterisations, areas)
+    except LibertyError as error:
+        print(f"liberty: error: {error}", file=sys.stderr)
+        return 1
+
+    # Write through a temporary file so a failed run leaves no partial library.
+    args.out.parent.mkdir(parents=True, exist_ok=True)
+    partial = args.out.with_name(args.out.name + ".partial")
+    partial.write_text(text_out, encoding="ascii", newline="\n")
+    os.replace(partial, args.out)
+    corner = characterisations[0].corner["name"]
+    print(f"liberty: {len(characterisations)} cells of {corner} written to {args.out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

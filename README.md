@@ -30,16 +30,15 @@ machine's PATH (/usr/local/bin/signoff) and is not installed by the project.
 | signoff                                     | machine image    | extraction, DRC, LVS, parasitics, LEF and abutment checks |
 | KLayout 0.30 with the kit's SG13_dev PCells | machine image    | layout generation (`klayout -b`)                          |
 | Magic, Netgen                               | machine image    | extraction and LVS, run through signoff                   |
-| ngspice 45                                  | machine image    | sizing study and probes (tools/)                          |
-| OpenROAD                                    | machine image    | one LEF test (tests/test_lef.py)                          |
+| ngspice 45                                  | machine image    | characterisation, sizing study and probes                 |
+| OpenROAD, OpenSTA, Yosys                    | machine image    | pin access, and reading the LEF and Liberty in tests      |
+| Icarus Verilog 13                           | machine image    | simulating the Verilog model in tests                     |
 | GNU make                                    | machine image    | build                                                     |
 | Python 3.11                                 | machine image    | LEF writer, row and site checks, tests                    |
-| klayout, PyYAML, pytest                     | PyPI, into .venv | GDS access, row template, tests                           |
+| klayout, PyYAML, liberty-parser, pytest     | PyPI, into .venv | GDS access, row template, reading Liberty, tests          |
 
 The Python packages are installed into .venv by `make venv`, which every target that
-needs them calls. No package that the library plan names was refused here. The plan
-names no package beyond these, and liberty-parser, named for the Liberty work that
-comes next, is not used yet.
+needs them calls. No package that the library plan names was refused here.
 
 ## Build and test
 
@@ -47,8 +46,12 @@ Two commands are used.
 
 | Command     | Result                                                                                                                                                           |
 |-------------|------------------------------------------------------------------------------------------------------------------------------------------------------------------|
-| `make`      | builds the library: layouts (build/gds/), extracted netlists (build/extracted/) and LEF (build/lef/wadsum.lef)                                                   |
+| `make`      | builds the library: layouts (build/gds/), extracted netlists (build/extracted/), characterisation tables (build/char/), LEF, Liberty and Verilog (build/lef/, build/lib/, build/verilog/) |
 | `make test` | builds the library, checks every cell against the row template and OpenROAD pin access, runs pytest, runs `signoff run signoff/wadsum.toml` and prints signoff/pending |
+
+Characterisation runs one single-threaded ngspice process for each cell and corner, so
+`make -jN` shares N cores among them. The README's commands work without `-j`, and CI
+passes the machine's core count to the characterisation step.
 
 Only a run whose last signoff line reads SIGNOFF PASS is signed off. A last line of
 SIGNOFF OPEN means that every failing item is listed, with its reason, in
@@ -64,8 +67,10 @@ committed.
 | cells/CELL/   | CELL.cdl (schematic) and CELL.rb (layout macro)          |
 | layout/       | Ruby modules used by every layout macro                  |
 | tech/         | measure_kit.py and the row template it writes (row.yaml) |
-| wadsum/       | Python package: LEF writer, row and site checks          |
+| wadsum/       | Python package: characteriser, LEF, Liberty and Verilog writers, row and site checks |
 | lef/          | committed copy of the generated LEF                      |
+| lib/          | committed copies of the generated Liberty, one per corner |
+| verilog/      | committed copy of the generated Verilog model            |
 | signoff/      | wadsum.toml, wadsum.limits.toml (locked), pending        |
 | tools/sizing/ | sizing study of the internal stages                      |
 | tools/probes/ | probe of multi-input transitions on extracted netlists   |
