@@ -106,7 +106,9 @@ input change that no condition covers still has a delay.
 Internal energy is the charge drawn from VDD during an input edge, less the standing
 current, times VDD, less the C V\ :sup:`2` that charges each rising output's load. An
 edge that switches S and CO is counted once and shared equally between their two
-groups. Pin capacitance is the charge that the input source delivers over its swing, at
+groups. With A toggling, B high and CI low at 0.05 ns and 0.012 pF, OpenSTA gives
+67.3 fJ of internal and switching energy per cycle of fa_mirror_x1 against 68.1 fJ
+drawn from VDD in ngspice (tests/test_power.py at typ_1p20V_25C). Pin capacitance is the charge that the input source delivers over its swing, at
 0.05 ns and the lightest load, averaged over the side states, per edge. Leakage is the
 DC power of all sources at each input state, and the cell's figure is their mean.
 

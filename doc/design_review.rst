@@ -164,11 +164,10 @@ simulated.
      - medium
      - The load energy is subtracted, and the remaining energy of each event is
        divided between the S and CO groups so that it counts once.
-     - One edge that switches both outputs, compared in OpenSTA against ngspice.
-       signoff's arcs energy items, which accept an energy shared between the
-       outputs, pass at both corners.
-     - characteriser shares the energy; the OpenSTA comparison is not written yet,
-       listed in signoff/pending
+     - tests/test_power.py: A toggling with B high and CI low, so that every edge
+       switches S and CO. OpenSTA's internal and switching energy over one cycle is
+       67.3 fJ against 68.1 fJ from VDD in ngspice, and the test fails above 8 %.
+     - passing
    * - S3
      - A Verilog model with rise and fall swapped in its slow-corner branch passes the
        pooled single-input rows, because the pooled set of delays is unchanged, and
