@@ -412,25 +412,23 @@ def test_command_line_failure_exits_non_zero(tmp_path):
 # Liberty: other readers
 # ==============================================================================
 
-@pytest.mark.skipif(shutil.which("sta") is None, reason="sta not on PATH")
 def test_opensta_reads_library(capsys, tmp_path):
     out = write_library(capsys, tmp_path)
     script = tmp_path / "read.tcl"
     script.write_text(f"read_liberty {out}\n"
                       "puts \"CELLS [llength [get_lib_cells */*]]\"\n")
     result = subprocess.run(["sta", "-no_init", "-exit", str(script)], cwd=tmp_path,
-                            capture_output=True, text=True, timeout=60)
+                            capture_output=True, text=True)
     log = result.stdout + result.stderr
     assert result.returncode == 0, log
     assert "CELLS 2" in log, log
     assert not re.search(r"warning|error", log, re.I), log
 
 
-@pytest.mark.skipif(shutil.which("yosys") is None, reason="yosys not on PATH")
 def test_yosys_reads_library(capsys, tmp_path):
     out = write_library(capsys, tmp_path)
     result = subprocess.run(["yosys", "-p", f"read_liberty -lib {out}"], cwd=tmp_path,
-                            capture_output=True, text=True, timeout=60)
+                            capture_output=True, text=True)
     log = result.stdout + result.stderr
     assert result.returncode == 0, log
     assert "ERROR" not in log and "Warning" not in log, log
@@ -619,7 +617,6 @@ endmodule
 """
 
 
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog not on PATH")
 def test_icarus_takes_ifnone_and_if_paths(capsys, tmp_path):
     library = write_library(capsys, tmp_path, cells=("fa_mirror_x1",))
     model = tmp_path / "wadsum.v"
@@ -628,9 +625,9 @@ def test_icarus_takes_ifnone_and_if_paths(capsys, tmp_path):
     (tmp_path / "bench.v").write_text(BENCH)
 
     build = subprocess.run(["iverilog", "-gspecify", "-g2012", "-o", "bench.vvp", "wadsum.v", "bench.v"],
-                           cwd=tmp_path, capture_output=True, text=True, timeout=60)
+                           cwd=tmp_path, capture_output=True, text=True)
     assert build.returncode == 0, build.stdout + build.stderr
-    run = subprocess.run(["vvp", "-n", "bench.vvp"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    run = subprocess.run(["vvp", "-n", "bench.vvp"], cwd=tmp_path, capture_output=True, text=True)
     changes = [line.split()[1:] for line in run.stdout.splitlines() if line.startswith("CO ")]
     assert [level for level, _ in changes] == ["1", "0", "1", "0", "1"], run.stdout
     measured = [float(delay) for _, delay in changes]
@@ -646,6 +643,21 @@ def test_icarus_takes_ifnone_and_if_paths(capsys, tmp_path):
     taken = paths[None, "B == 1'b0 && CI == 1'b1", "A", "CO"][0]
     assert taken < 0.99 * ifnone["A"][0]
     assert measured[4] == pytest.approx(taken, rel=0.01)
+
+
+@pytest.mark.parametrize("defines", [[], ["-Dslow_1p08V_125C"]])
+def test_built_model_gives_carry_a_delay(tmp_path, defines):
+    # R5 on the model that make writes, at both compiled corners
+    built = REPO / "build/verilog/wadsum.v"
+    assert built.is_file(), f"{built} is written by make before the tests"
+    (tmp_path / "bench.v").write_text(BENCH)
+    build = subprocess.run(["iverilog", "-gspecify", "-g2012", *defines, "-o", "bench.vvp", str(built), "bench.v"],
+                           cwd=tmp_path, capture_output=True, text=True)
+    assert build.returncode == 0, build.stdout + build.stderr
+    run = subprocess.run(["vvp", "-n", "bench.vvp"], cwd=tmp_path, capture_output=True, text=True)
+    changes = [line.split()[1:] for line in run.stdout.splitlines() if line.startswith("CO ")]
+    assert [level for level, _ in changes] == ["1", "0", "1", "0", "1"], run.stdout
+    assert all(float(delay) > 0.1 for _, delay in changes[1:]), run.stdout
 
 
 # ==============================================================================
