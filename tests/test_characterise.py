@@ -204,6 +204,18 @@ def test_command_line_failure_exits_non_zero(tmp_path):
     assert not (tmp_path / "out.json").exists()
 
 
+@pytest.mark.parametrize("share, settles", [(0.019, True), (0.021, False)])
+def test_settled_limit(share, settles):
+    cell = catalogue.cell("maj3_x1")
+    waves = {"time": [0.0, 1e-9], "v(x)": [1.2, 1.2 * (1 - share)]}
+    levels = {"A": 1, "B": 1, "C": 0}
+    if settles:
+        characterise.settled(cell, waves, levels, 1.2, 1e-9, "X")
+    else:
+        with pytest.raises(CharacteriseError, match="1.2 V expected"):
+            characterise.settled(cell, waves, levels, 1.2, 1e-9, "X")
+
+
 def test_unsettled_output_fails(monkeypatch, tmp_path):
     # A window far shorter than the output edge leaves the output between the rails.
     monkeypatch.setattr(characterise, "window_ns", lambda slew, load, corner: characterise.ramp_ns(slew) + 0.005)
