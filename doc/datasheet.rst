@@ -81,9 +81,11 @@ signoff's rebuilt check holds every committed copy equal to the view just built.
 Every cell is characterised on the netlist that ``signoff extract`` writes, with the
 kit's sg13_lv models of the corner, in one single-threaded ngspice run per cell and
 corner. Each input is driven by a straight ramp and each output carries a plain
-capacitor. An input is taken through a rise and a fall under every state of the other
-inputs in which it switches an output, at every point of the grid below. All outputs
-carry the same load in a run.
+capacitor. Every edge of an input is simulated under every state of the other inputs
+in which it switches an output, at every point of the grid below. Each edge is a run of
+its own and starts from the DC operating point of the state before it, because the
+floating stack nodes of the mirror stages keep the charge of an earlier edge for tens
+of nanoseconds. All outputs carry the same load in a run.
 
 =======================  ===================================  =====================
 Item                     Value                                Liberty attribute
@@ -107,7 +109,7 @@ Internal energy is the charge drawn from VDD during an input edge, less the stan
 current, times VDD, less the C V\ :sup:`2` that charges each rising output's load. An
 edge that switches S and CO is counted once and shared equally between their two
 groups. With A toggling, B high and CI low at 0.05 ns and 0.012 pF, OpenSTA gives
-67.3 fJ of internal and switching energy per cycle of fa_mirror_x1 against 68.1 fJ
+68.0 fJ of internal and switching energy per cycle of fa_mirror_x1 against 68.1 fJ
 drawn from VDD in ngspice (tests/test_power.py at typ_1p20V_25C). Pin capacitance is the charge that the input source delivers over its swing, at
 0.05 ns and the lightest load, averaged over the side states, per edge. Leakage is the
 DC power of all sources at each input state, and the cell's figure is their mean.
@@ -116,7 +118,12 @@ The Verilog model takes every delay from the Liberty groups at an input slew of
 0.05 ns and a load of 0.0115 pF, the load of four sg13g2_inv_1 inputs. The typical
 corner is the default branch, and the macro slow_1p08V_125C (``-Dslow_1p08V_125C`` in
 Icarus) selects the slow one.
-Icarus Verilog applies the delays only with ``-gspecify``.
+Icarus Verilog applies the delays only with ``-gspecify``. An SDF written by OpenSTA
+holds the group without ``when`` as an IOPATH without COND, and Icarus 13 ignores COND,
+so after SDF annotation every path takes its slowest side state. In the run of review
+case H2 (doc/design_review.rst), 000 to 100 gave S its rise in 470.8 ps against
+268.7 ps from the slow branch. For conditional delays, simulate without SDF at a
+compiled corner.
 
 4.2 Figures
 -----------
@@ -129,9 +136,9 @@ both edges of each output.
 Cell          Output  typ delay (ps)   slow delay (ps)   typ slew max     Leakage
                                                          (ps)             typ (pW)
 ============  ======  ===============  ================  ===============  =========
-fa_mirror_x1  CO      182 to 201       291 to 317        75               313
-fa_mirror_x1  S       163 to 301       252 to 475        77               313
-maj3_x1       X       144 to 161       223 to 256        68               145
+fa_mirror_x1  CO      182 to 204       291 to 317        75               313
+fa_mirror_x1  S       165 to 308       261 to 485        77               313
+maj3_x1       X       144 to 162       223 to 256        68               145
 ============  ======  ===============  ================  ===============  =========
 
 The input capacitances at the typical corner are given below, each as the mean of its
@@ -141,8 +148,8 @@ rise and fall figures.
 Cell          A (fF)  B (fF)  CI or
                               C (fF)
 ============  ======  ======  ======
-fa_mirror_x1  8.86    9.16    7.24
-maj3_x1       4.37    3.80    2.07
+fa_mirror_x1  8.92    9.18    7.21
+maj3_x1       4.40    3.81    2.05
 ============  ======  ======  ======
 
 Delays of transitions that move two or three inputs at once are not in these views

@@ -71,7 +71,7 @@ part of the library that adds it.
        each group is held to the slowest side state.
      - [[fault]] a_to_s_when (tests/faults/a_to_s_when.patch), which must fail
        arcs item fa_mirror_x1/typ_1p20V_25C/delay/A-S~pos/fall.
-     - caught: ``signoff run`` names the slowest side state, 179.4 ps in the table
+     - caught: ``signoff run`` names the slowest side state, 184.5 ps in the table
        against 220.6 ps in ngspice
    * - R5
      - With conditional specify paths only, Icarus switches CO with no delay on the 8
@@ -119,7 +119,9 @@ part of the library that adds it.
      - The views split of R7 and a Liberty fault that fails one arcs item bring the
        budget to 46 minutes.
      - Step times of .ci/run on 2 cores. Characterisation of the two drawn cells at
-       both corners took 2 min 8 s with ``make -j2`` on this machine.
+       both corners took 2 min 45 s with ``make -j2`` on an 8-core machine, and
+       2 min 24 s in .ci/run held to two cores before each edge got a run of its
+       own.
      - open until the block runs in CI, listed in signoff/pending
 
 2 Second review
@@ -166,7 +168,7 @@ simulated.
        divided between the S and CO groups so that it counts once.
      - tests/test_power.py: A toggling with B high and CI low, so that every edge
        switches S and CO. OpenSTA's internal and switching energy over one cycle is
-       67.3 fJ against 68.1 fJ from VDD in ngspice, and the test fails above 8 %.
+       68.0 fJ against 68.1 fJ from VDD in ngspice, and the test fails above 8 %.
      - passing
    * - S3
      - A Verilog model with rise and fall swapped in its slow-corner branch passes the
@@ -245,3 +247,80 @@ The review also ran cases that held: fa_mirror_x1 reached every pin on all 28
 placements and its arrays routed with no violation at 60 and 80 % utilisation, and
 the positional PCell parameters match the kit's nmos and pmos code, with a swapped
 width and length caught by the macro's diffusion check.
+
+4 Characterisation review
+=========================
+
+The characteriser and the view writers depart from the plan in five ways. Each
+conditional group carries the sense of its own side state, as sg13g2_xor2_1 does,
+rather than non_unate. The group without ``when`` holds the element-wise maximum of
+the side states. No internal power group without ``when`` is written, and none on
+input pins. pg_pin groups and a voltage map are written. One ngspice process serves
+each cell and corner. A separate review rebuilt the views in its own clone and ran
+OpenSTA, Yosys, OpenROAD, Icarus and ngspice on them. Its cases are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 28 20 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - H1
+     - Each fall was measured right after the same input's rise, and floating stack
+       nodes keep that edge's charge for tens of nanoseconds. fa_mirror_x1 CI to S
+       fall when A&B read 108.5 ps against 118.9 ps from the settled state (typ,
+       20 ps, 1 fF), and 18 grid points of the two cells missed 5 % or 2 ps.
+     - medium
+     - Every edge is a run of its own, started from the DC operating point of the
+       state before it.
+     - tests/test_characterise.py compares that fall, and one maj3_x1 rise and fall,
+       with a plain ngspice deck from the settled state within 2 % (delay) and 3 %
+       (slew).
+     - fixed
+   * - H2
+     - OpenSTA's write_sdf gives the group without ``when`` as an IOPATH without
+       COND, and Icarus 13 ignores COND. After annotation of a slow-corner SDF,
+       000 to 100 gives S its rise in 470.8 ps against 268.7 ps from the
+       ``slow_1p08V_125C`` branch.
+     - medium
+     - The datasheet states that SDF annotation in Icarus gives every path its
+       slowest side state, and that the corner branches hold the conditional delays.
+     - The SDF test of review case M4, added with the multi-input paths.
+     - datasheet states it; test not built yet, listed in signoff/pending
+   * - H3
+     - A 25 ps largest step with trtol 0.5 reads output slews long at 0.4 to 1.2 ns
+       input slews, by up to 2.8 ps against a 1 ps step with trtol 0.15. That is
+       0.44 of the arcs tolerance. Delays move by less than 0.4 ps.
+     - low
+     - None. trtol 0.15 would add about 40 % to the characterisation time, and the
+       worst case stays inside the tolerance.
+     - signoff arcs at both corners.
+     - accepted
+   * - H4
+     - The non_unate group without ``when`` pairs its cell_rise with both input
+       edges, so OpenSTA without case analysis gives A rise to S rise 298 ps where the
+       states of that sense give at most 214 ps.
+     - low
+     - None. This is the kit's own form for sg13g2_xor2_1, and the pessimism costs a
+       path only where the rise and fall arrivals of the input differ.
+     - None.
+     - accepted
+   * - H5
+     - sg13g2_xor2_1 has an internal power group without ``when`` for each related
+       pin beside its conditional ones, and wadsum writes none.
+     - low
+     - None. OpenSTA weights each group by the Boolean difference of its input, and
+       its power for an edge that switches S and CO agrees with ngspice without one.
+     - tests/test_power.py, within 8 % of ngspice.
+     - accepted
+
+The review also ran cases that held. A rebuild from source gave lib/ and verilog/
+equal to the committed copies. The a_to_s_when fault was caught through its named item
+and for its stated reason. OpenSTA counted an edge that switches S and CO once, to
+within 1 ppm of the hand sum of the tables. Yosys's abc placed maj3_x1 in mapped
+logic, and OpenROAD read the kit's and wadsum's views together without a warning. The
+input ramp and thresholds match signoff's own decks.

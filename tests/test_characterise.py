@@ -64,7 +64,7 @@ def test_full_adder_arcs():
 def test_quiet_states_run_at_the_capacitance_point_only():
     cell = catalogue.cell("maj3_x1")
     grid = len(characterise.SLEWS_NS) * len(characterise.LOADS_PF)
-    assert len(characterise.runs(cell)) == 3 * (2 * grid + 2)
+    assert len(characterise.runs(cell)) == 3 * (2 * grid + 2) * 2
 
 
 def test_ramp_gives_the_slew_between_thresholds():
@@ -219,7 +219,7 @@ def test_settled_limit(share, settles):
 def test_unsettled_output_fails(monkeypatch, tmp_path):
     # A window far shorter than the output edge leaves the output between the rails.
     monkeypatch.setattr(characterise, "window_ns", lambda slew, load, corner: characterise.ramp_ns(slew) + 0.005)
-    monkeypatch.setattr(characterise, "runs", lambda cell: [characterise.Run("A", (("B", 0), ("C", 1)), 0, 4)])
+    monkeypatch.setattr(characterise, "runs", lambda cell: [characterise.Run("A", (("B", 0), ("C", 1)), 0, 4, True)])
     with pytest.raises(CharacteriseError, match="expected"):
         characterise.simulate(catalogue.cell("maj3_x1"), TYP, IDEAL, tmp_path / "run")
 
@@ -264,29 +264,49 @@ def test_delay_rises_with_load(ideal):
 # ==============================================================================
 
 SECOND = """\
-* second simulation of maj3_x1 A to X with B low and C high
+* second simulation of one edge from its settled state
 .lib {models} mos_tt
 .include {netlist}
 .temp 25
 .option method=gear reltol=1e-4
 vvdd vdd 0 1.2
 vvss vss 0 0
-va a 0 pwl(0 0 {start}n 0 {end}n 1.2 {back}n 1.2 {down}n 0)
-vb b 0 0
-vc c 0 1.2
-xdut x a b c vdd vss maj3_x1
-cload x 0 {load}p
+{sources}
+xdut {ports} {cell}
+{loads}
 .control
 set num_threads=1
-tran 0.1p {stop}n 0 1p
-meas tran rise_delay trig v(a) val=0.6 rise=1 targ v(x) val=0.6 rise=1
-meas tran rise_slew  trig v(x) val=0.24 rise=1 targ v(x) val=0.96 rise=1
-meas tran fall_delay trig v(a) val=0.6 fall=1 targ v(x) val=0.6 fall=1
-meas tran fall_slew  trig v(x) val=0.96 fall=1 targ v(x) val=0.24 fall=1
+tran 0.1p 4n 0 1p
+meas tran delay trig v({pin}) val=0.6 {edge}=1 targ v({output}) val=0.6 {out_edge}=1
+meas tran slew trig v({output}) val={first} {out_edge}=1 targ v({output}) val={second} {out_edge}=1
 quit
 .endc
 .end
 """
+
+
+def second_simulation(folder, cell_name, netlist, pin, side, output, rising, slew_index, load_index):
+    """(delay, slew) in ns of one edge, from a plain ngspice deck with .meas."""
+    cell = catalogue.cell(cell_name)
+    ramp, vdd = characterise.ramp_ns(characterise.SLEWS_NS[slew_index]), 1.2
+    before, after = (0, vdd) if rising else (vdd, 0)
+    sources = [f"v{pin.lower()} {pin.lower()} 0 pwl(0 {before} {1 - ramp / 2}n {before} {1 + ramp / 2}n {after})"]
+    sources += [f"v{name.lower()} {name.lower()} 0 {level * vdd}" for name, level in side.items()]
+    out_rising = cell.evaluate(output, side | {pin: int(rising)}) == 1
+    low, high = 0.2 * vdd, 0.8 * vdd
+    models, spiceinit = characterise.kit_paths()
+    shutil.copy(spiceinit, folder / ".spiceinit")
+    (folder / "second.cir").write_text(SECOND.format(
+        models=models, netlist=netlist, cell=cell.name, ports=" ".join(port.lower() for port in cell.ports),
+        sources="\n".join(sources), pin=pin.lower(), output=output.lower(),
+        loads="\n".join(f"c{name.lower()} {name.lower()} 0 {characterise.LOADS_PF[load_index]}p" for name in cell.outputs),
+        edge="rise" if rising else "fall", out_edge="rise" if out_rising else "fall",
+        first=low if out_rising else high, second=high if out_rising else low))
+    done = subprocess.run(["ngspice", "-b", "second.cir"], cwd=folder, capture_output=True, text=True,
+                          env=dict(os.environ, PDK="ihp-sg13g2"))
+    measured = dict(re.findall(r"^(delay|slew)\s*=\s*(\S+)", done.stdout, re.M))
+    assert set(measured) == {"delay", "slew"}, done.stdout[-2000:]
+    return float(measured["delay"]) * 1e9, float(measured["slew"]) * 1e9
 
 
 def liberty_arc(path, cell, pin, related, when):
@@ -303,33 +323,36 @@ def liberty_arc(path, cell, pin, related, when):
     raise AssertionError(f"{path} has no {cell} {related} to {pin} when {when}")
 
 
-def test_liberty_against_second_simulation(tmp_path):
-    built = REPO / "build/lib/wadsum_typ_1p20V_25C.lib"
-    netlist = REPO / "build/extracted/maj3_x1.spice"
-    for path in (built, netlist):
+BUILT = REPO / "build/lib/wadsum_typ_1p20V_25C.lib"
+
+
+@pytest.mark.parametrize("cell, pin, side, output, slew_index, load_index, apart", [
+    # rise and fall slews differ by 25 % here, so a swapped edge misses
+    ("maj3_x1",      "A",  {"B": 0, "C": 1}, "X", 2, 3, True),
+    # a fall that reads 9 % fast when it follows a rise of the same input
+    ("fa_mirror_x1", "CI", {"A": 1, "B": 1}, "S", 0, 0, False),
+])
+def test_liberty_against_second_simulation(tmp_path, cell, pin, side, output, slew_index, load_index, apart):
+    netlist = REPO / f"build/extracted/{cell}.spice"
+    for path in (BUILT, netlist):
         assert path.is_file(), f"{path} is built by make before the tests"
-    slew_index, load_index = 2, 3
-    slew, load = characterise.SLEWS_NS[slew_index], characterise.LOADS_PF[load_index]
-    ramp = characterise.ramp_ns(slew)
+    when = "&".join(name if level else f"!{name}" for name, level in side.items())
+    timing = liberty_arc(BUILT, cell, output, pin, when)
+    sense = str(timing["timing_sense"])
 
-    models, spiceinit = characterise.kit_paths()
-    shutil.copy(spiceinit, tmp_path / ".spiceinit")
-    (tmp_path / "second.cir").write_text(SECOND.format(
-        models=models, netlist=netlist, load=load, start=1.0 - ramp / 2, end=1.0 + ramp / 2,
-        back=4.0 - ramp / 2, down=4.0 + ramp / 2, stop=7.0))
-    done = subprocess.run(["ngspice", "-b", "second.cir"], cwd=tmp_path, capture_output=True, text=True,
-                          env=dict(os.environ, PDK="ihp-sg13g2"))
-    measured = {name: float(value) * 1e9 for name, value in
-                re.findall(r"^(rise_delay|rise_slew|fall_delay|fall_slew)\s*=\s*(\S+)", done.stdout, re.M)}
-    assert len(measured) == 4, done.stdout[-2000:]
+    measured = {}
+    for rising in (True, False):
+        folder = tmp_path / ("rise" if rising else "fall")
+        folder.mkdir()
+        out_rising = rising == (sense == "positive_unate")
+        measured["rise" if out_rising else "fall"] = second_simulation(
+            folder, cell, netlist, pin, side, output, rising, slew_index, load_index)
 
-    timing = liberty_arc(built, "maj3_x1", "X", "A", "!B&C")
     table = {name: timing.get_group(name).get_array("values")[slew_index][load_index]
              for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition")}
-    assert table["cell_rise"] == pytest.approx(measured["rise_delay"], rel=0.02)
-    assert table["rise_transition"] == pytest.approx(measured["rise_slew"], rel=0.03)
-    assert table["cell_fall"] == pytest.approx(measured["fall_delay"], rel=0.02)
-    assert table["fall_transition"] == pytest.approx(measured["fall_slew"], rel=0.03)
-
-    # the point is chosen so that a swapped edge would miss
-    assert abs(measured["rise_slew"] / measured["fall_slew"] - 1) > 0.06
+    for word in ("rise", "fall"):
+        delay, slew = measured[word]
+        assert table[f"cell_{word}"] == pytest.approx(delay, rel=0.02, abs=0.001)
+        assert table[f"{word}_transition"] == pytest.approx(slew, rel=0.03, abs=0.001)
+    if apart:
+        assert abs(measured["rise"][1] / measured["fall"][1] - 1) > 0.06

@@ -89,10 +89,11 @@ def senses(cell, pin, side):
 
 @dataclass(frozen=True)
 class Run:
-    pin:   str
-    side:  tuple
-    slew:  int
-    load:  int
+    pin:    str
+    side:   tuple
+    slew:   int
+    load:   int
+    rising: bool
 
     @property
     def levels(self):
@@ -100,14 +101,16 @@ class Run:
 
 
 def runs(cell):
-    """One run per input, side state and grid point: the input rises, then falls.
+    """One run per input edge, side state and grid point.
 
-    A state in which the input switches no output is run at the capacitance
-    point alone, since it has no arc.
+    Every edge starts from the operating point of the state before it, because
+    floating stack nodes remember an earlier edge for tens of nanoseconds. A
+    state in which the input switches no output is run at the capacitance point
+    alone, since it has no arc.
     """
-    return [Run(pin, tuple(side.items()), slew, load)
+    return [Run(pin, tuple(side.items()), slew, load, rising)
             for pin in cell.inputs for side in side_states(cell, pin)
-            for slew in range(len(SLEWS_NS)) for load in range(len(LOADS_PF))
+            for slew in range(len(SLEWS_NS)) for load in range(len(LOADS_PF)) for rising in (True, False)
             if senses(cell, pin, side) or (slew, load) == (CAP_SLEW, CAP_LOAD)]
 
 
@@ -130,17 +133,16 @@ def window_ns(slew_ns, load_pf, corner):
 
 @dataclass(frozen=True)
 class Schedule:
-    rise:  float             # 50 % crossing of the rising input, ns
-    fall:  float             # 50 % crossing of the falling input, ns
-    ramp:  float
-    stop:  float
+    middle: float            # 50 % crossing of the input, ns
+    ramp:   float
+    stop:   float
 
 
 def schedule(run, corner):
     slew, load = SLEWS_NS[run.slew], LOADS_PF[run.load]
-    ramp, window = ramp_ns(slew), window_ns(slew, load, corner)
-    rise = LEAD_NS + ramp / 2
-    return Schedule(rise, rise + window, ramp, rise + 2 * window)
+    ramp = ramp_ns(slew)
+    middle = LEAD_NS + ramp / 2
+    return Schedule(middle, ramp, middle + window_ns(slew, load, corner))
 
 
 def pwl(points):
@@ -150,11 +152,12 @@ def pwl(points):
 def input_points(cell, run, corner):
     timing, vdd = schedule(run, corner), corner.vdd
     half = timing.ramp / 2
+    before, after = (0, vdd) if run.rising else (vdd, 0)
     points = {}
     for pin in cell.inputs:
         if pin == run.pin:
-            points[pin] = [(0, 0), (timing.rise - half, 0), (timing.rise + half, vdd),
-                           (timing.fall - half, vdd), (timing.fall + half, 0), (timing.stop + 1, 0)]
+            points[pin] = [(0, before), (timing.middle - half, before), (timing.middle + half, after),
+                           (timing.stop + 1, after)]
         else:
             level = run.levels[pin] * vdd
             points[pin] = [(0, level), (timing.stop + 1, level)]
@@ -309,30 +312,25 @@ def settled(cell, waves, levels, vdd, time, what):
 
 
 def measure(cell, run, corner, waves):
-    """{input edge: {'switched': {output: (rising, delay, slew)}, 'energy', 'charge'}}, SI units."""
+    """{'switched': {output: (rising, delay, slew)}, 'energy', 'charge'} of one edge, SI units."""
     timing, vdd, times = schedule(run, corner), corner.vdd, waves["time"]
     load = LOADS_PF[run.load] * 1e-12
-    found = {}
-    for rising, centre, end in ((True, timing.rise, timing.fall - timing.ramp / 2),
-                                (False, timing.fall, timing.stop)):
-        start = (centre - timing.ramp / 2) * 1e-9
-        end *= 1e-9
-        levels = run.levels | {run.pin: int(rising)}
-        what = f"{cell.name} {run.pin} {'rise' if rising else 'fall'} with {run.levels}, slew {SLEWS_NS[run.slew]} ns, load {LOADS_PF[run.load]} pF"
-        settled(cell, waves, levels, vdd, end, what)
-        reference, _ = edge(times, waves[f"v({node(run.pin)})"], vdd, rising, start, end, f"{what}: {run.pin}")
+    start, end = (timing.middle - timing.ramp / 2) * 1e-9, timing.stop * 1e-9
+    what = (f"{cell.name} {run.pin} {'rise' if run.rising else 'fall'} with {run.levels}, "
+            f"slew {SLEWS_NS[run.slew]} ns, load {LOADS_PF[run.load]} pF")
+    settled(cell, waves, run.levels | {run.pin: int(run.rising)}, vdd, end, what)
+    reference, _ = edge(times, waves[f"v({node(run.pin)})"], vdd, run.rising, start, end, f"{what}: {run.pin}")
 
-        switched, charged = {}, 0.0
-        for output, sense in senses(cell, run.pin, run.levels).items():
-            out_rising = rising == (sense == "positive_unate")
-            middle, slew = edge(times, waves[f"v({node(output)})"], vdd, out_rising, start, end, f"{what}: {output}")
-            switched[output] = (out_rising, middle - reference, slew)
-            charged += load * vdd * out_rising
-        drawn = charge(times, waves["i(vvdd)"], start, end)
-        found[rising] = {"switched": switched,
-                         "energy":   (drawn - charged) * vdd,
-                         "charge":   abs(charge(times, waves[f"i(v{node(run.pin)})"], start, end))}
-    return found
+    switched, charged = {}, 0.0
+    for output, sense in senses(cell, run.pin, run.levels).items():
+        out_rising = run.rising == (sense == "positive_unate")
+        middle, slew = edge(times, waves[f"v({node(output)})"], vdd, out_rising, start, end, f"{what}: {output}")
+        switched[output] = (out_rising, middle - reference, slew)
+        charged += load * vdd * out_rising
+    drawn = charge(times, waves["i(vvdd)"], start, end)
+    return {"switched": switched,
+            "energy":   (drawn - charged) * vdd,
+            "charge":   abs(charge(times, waves[f"i(v{node(run.pin)})"], start, end))}
 
 
 def read_leakage(path, cell, levels, vdd):
@@ -372,21 +370,20 @@ def when_text(side):
 def tables(cell, corner, measured, leakage):
     """The characterisation record, in Liberty units (ns, pF, pJ, pW)."""
     arcs, capacitance = {}, {pin: {"rise": [], "fall": []} for pin in cell.inputs}
-    for run, events in measured:
-        for rising, event in events.items():
-            count = max(len(event["switched"]), 1)
-            for output, (out_rising, delay, slew) in event["switched"].items():
-                key = (output, run.pin, run.side)
-                arc = arcs.setdefault(key, {"output": output, "related": run.pin, "when": dict(run.side),
-                                            "sense": senses(cell, run.pin, run.levels)[output],
-                                            **{name: grid() for name in ("cell_rise", "rise_transition", "cell_fall",
-                                                                          "fall_transition", "rise_power", "fall_power")}})
-                word = "rise" if out_rising else "fall"
-                arc[f"cell_{word}"][run.slew][run.load] = round(delay * 1e9, 7)
-                arc[f"{word}_transition"][run.slew][run.load] = round(slew * 1e9, 7)
-                arc[f"{word}_power"][run.slew][run.load] = round(event["energy"] / count * 1e12, 9)
-            if (run.slew, run.load) == (CAP_SLEW, CAP_LOAD):
-                capacitance[run.pin]["rise" if rising else "fall"].append(event["charge"] / corner.vdd)
+    for run, event in measured:
+        count = max(len(event["switched"]), 1)
+        for output, (out_rising, delay, slew) in event["switched"].items():
+            key = (output, run.pin, run.side)
+            arc = arcs.setdefault(key, {"output": output, "related": run.pin, "when": dict(run.side),
+                                        "sense": senses(cell, run.pin, run.levels)[output],
+                                        **{name: grid() for name in ("cell_rise", "rise_transition", "cell_fall",
+                                                                      "fall_transition", "rise_power", "fall_power")}})
+            word = "rise" if out_rising else "fall"
+            arc[f"cell_{word}"][run.slew][run.load] = round(delay * 1e9, 7)
+            arc[f"{word}_transition"][run.slew][run.load] = round(slew * 1e9, 7)
+            arc[f"{word}_power"][run.slew][run.load] = round(event["energy"] / count * 1e12, 9)
+        if (run.slew, run.load) == (CAP_SLEW, CAP_LOAD):
+            capacitance[run.pin]["rise" if run.rising else "fall"].append(event["charge"] / corner.vdd)
 
     for arc in arcs.values():
         for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition", "rise_power", "fall_power"):
