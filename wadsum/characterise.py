@@ -28,14 +28,15 @@ UPPER     = 0.8
 
 CAP_SLEW  = 1                # slew index of the capacitance runs
 CAP_LOAD  = 0                # load index of the capacitance runs
-LEAD_NS   = 0.05             # quiet time before the first ramp
+LEAD_NS   = 0.05             # quiet time before the ramp
 SETTLED   = 0.02             # share of VDD an output may sit off its rail
 STEP_PS   = 25               # largest transient step
+
+PDK       = "ihp-sg13g2"
 
 # trtol well under ngspice's default of 7 keeps enough points on each output
 # edge for its 20 to 80 % time; with the default, light-load slews read up to
 # 14 % long against a 1 ps step.
-PDK       = "ihp-sg13g2"
 OPTIONS   = "method=gear reltol=1e-3 abstol=1e-12 chgtol=1e-16 trtol=0.5"
 
 
