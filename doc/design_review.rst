@@ -118,10 +118,9 @@ part of the library that adds it.
      - low
      - The views split of R7 and a Liberty fault that fails one arcs item bring the
        budget to 46 minutes.
-     - Step times of .ci/run on 2 cores. Characterisation of the two drawn cells at
-       both corners took 2 min 45 s with ``make -j2`` on an 8-core machine, and
-       2 min 24 s in .ci/run held to two cores before each edge got a run of its
-       own.
+     - Step times of .ci/run on 2 cores. Held to two cores with taskset, a whole
+       .ci/run on a fresh clone took 7 min, of which characterisation of the two
+       drawn cells at both corners took 146 s.
      - open until the block runs in CI, listed in signoff/pending
 
 2 Second review
