@@ -117,14 +117,18 @@ def read_arc(entry, data, index):
     return Arc(output, related, side, sense, tables)
 
 
+def read_file(path, kind="file"):
+    try:
+        return Path(path).read_text()
+    except FileNotFoundError:
+        raise LibertyError(f"{path}: no such {kind}")
+    except OSError as error:
+        raise LibertyError(f"{path}: cannot read: {error.strerror}")
+
+
 def read_characterisation(path):
     where = str(path)
-    try:
-        text = Path(path).read_text()
-    except FileNotFoundError:
-        raise LibertyError(f"{where}: no such file")
-    except OSError as error:
-        raise LibertyError(f"{where}: cannot read: {error.strerror}")
+    text = read_file(path)
     try:
         raw = json.loads(text)
     except json.JSONDecodeError as error:
@@ -200,13 +204,7 @@ SIZE = re.compile(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", re.M)
 
 
 def macro_areas(path):
-    try:
-        text = Path(path).read_text()
-    except FileNotFoundError:
-        raise LibertyError(f"{path}: no such LEF file")
-    except OSError as error:
-        raise LibertyError(f"{path}: cannot read: {error.strerror}")
-
+    text = read_file(path, "LEF file")
     areas = {}
     for match in MACRO.finditer(text):
         size = SIZE.search(match.group(2))
