@@ -3,13 +3,13 @@
 # ------------------------------------------------------------------------------
 
 import argparse
-import os
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import klayout.db as db
 
+from wadsum.files import replace_text
 from wadsum.layers import (BOUNDARY, METAL1, METAL1_LABEL, METAL1_PIN, METAL2, METAL2_LABEL,
                            METAL2_PIN, VIA1, region)
 
@@ -399,11 +399,7 @@ def main(argv=None):
         print(f"lef: error: {error}", file=sys.stderr)
         return 1
 
-    # Write through a temporary file so a failed run leaves no partial LEF.
-    args.out.parent.mkdir(parents=True, exist_ok=True)
-    partial = args.out.with_name(args.out.name + ".partial")
-    partial.write_text(text, encoding="ascii", newline="\n")
-    os.replace(partial, args.out)
+    replace_text(args.out, text)
     print(f"lef: {len(macros)} macros written to {args.out}")
     return 0
 

@@ -5,11 +5,12 @@
 import argparse
 import json
 import math
-import os
 import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
+
+from wadsum.files import replace_text
 
 GENERATOR = "wadsum.liberty"
 
@@ -467,11 +468,7 @@ def main(argv=None):
         print(f"liberty: error: {error}", file=sys.stderr)
         return 1
 
-    # Write through a temporary file so a failed run leaves no partial library.
-    args.out.parent.mkdir(parents=True, exist_ok=True)
-    partial = args.out.with_name(args.out.name + ".partial")
-    partial.write_text(text_out, encoding="ascii", newline="\n")
-    os.replace(partial, args.out)
+    replace_text(args.out, text_out)
     corner = characterisations[0].corner["name"]
     print(f"liberty: {len(characterisations)} cells of {corner} written to {args.out}")
     return 0

@@ -3,7 +3,6 @@
 # ------------------------------------------------------------------------------
 
 import argparse
-import os
 import re
 import sys
 from bisect import bisect_right
@@ -13,6 +12,8 @@ from pathlib import Path
 from liberty.parser import ExceptionWithLineNum, parse_liberty
 from liberty.tokenized import UnexpectedEndOfFile, UnexpectedToken
 from liberty.types import EscapedString
+
+from wadsum.files import replace_text
 
 GENERATOR = "wadsum.verilog"
 
@@ -388,11 +389,7 @@ def main(argv=None):
         print(f"verilog: error: {error}", file=sys.stderr)
         return 1
 
-    # Write through a temporary file so a failed run leaves no partial model.
-    args.out.parent.mkdir(parents=True, exist_ok=True)
-    partial = args.out.with_name(args.out.name + ".partial")
-    partial.write_text(text, encoding="ascii", newline="\n")
-    os.replace(partial, args.out)
+    replace_text(args.out, text)
     print(f"verilog: {len(corners[0][1])} modules over {len(corners)} corners written to {args.out}")
     return 0
 
