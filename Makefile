@@ -32,7 +32,7 @@ VERILOG   := build/verilog/wadsum.v
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
-all: gds extract lef char views
+all: gds extract lef area char views
 
 # ==============================================================================
 # Python environment
@@ -82,6 +82,19 @@ lef: build/lef/wadsum.lef
 build/lef/wadsum.lef: $(GDS) wadsum/lef.py | venv
 	@mkdir -p build/lef
 	$(PY) -m wadsum.lef --out $@ $(GDS)
+
+# ==============================================================================
+# Area against the kit mapping
+# ==============================================================================
+
+.PHONY: area
+area: build/reports/area.md
+
+build/reports/area.md: build/lef/wadsum.lef wadsum/area.py wadsum/catalogue.py wadsum/verilog.py | venv
+	@mkdir -p build/reports
+	TMPDIR=/tmp $(PY) -m wadsum.area --lef $< --out $@ \
+	  --liberty $(KIT)/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib \
+	  --kit-lef $(KIT)/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef
 
 # ==============================================================================
 # Characterisation and timing views
