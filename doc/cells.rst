@@ -57,8 +57,10 @@ the 0.42 um Metal2 tracks and in every orientation. ``make pin-access``
 fa_mirror_x1 is the 28-transistor mirror full adder. Its carry stage forms
 con = !(A·B + CI·(A + B)) and its sum stage forms sn = !(A·B·CI + con·(A + B + CI)).
 Each stage drives an output inverter, so CO = A·B + CI·(A + B) and
-S = A xor B xor CI. The cell is 20 sites (9.60 um) wide, against 28 sites for the kit
-mapping (two sg13g2_xor2_1, sg13g2_a21o_1 and sg13g2_and2_1).
+S = A xor B xor CI. The cell is 20 sites (9.60 um) wide, against 27 sites for the kit
+mapping in reports/area.md. The sizing study below uses the 28-site mapping of two
+sg13g2_xor2_1, sg13g2_a21o_1 and sg13g2_and2_1, which Yosys chooses when CO is written
+as A·B + CI·(A xor B).
 
 The pins are listed below.
 

@@ -40,13 +40,14 @@ slow_1p08V_125C    ss       1.08      125
 =======
 
 The cells built now are listed below. The kit mapping is the set of sg13g2_stdcell
-gates that Yosys chooses for the same function. doc/cells.rst gives the circuits,
-layouts and sizing of these cells and the topologies of the cells not drawn yet.
+gates that Yosys chooses for the same function (section 5). doc/cells.rst gives the
+circuits, layouts and sizing of these cells and the topologies of the cells not drawn
+yet.
 
 ============  ==========  =====  ==========  ===================
 Cell          Function    Sites  Width (um)  Kit mapping (sites)
 ============  ==========  =====  ==========  ===================
-fa_mirror_x1  full adder  20     9.60        28
+fa_mirror_x1  full adder  20     9.60        27
 maj3_x1       majority    9      4.32        13
 ============  ==========  =====  ==========  ===================
 
@@ -156,7 +157,38 @@ Delays of transitions that move two or three inputs at once are not in these vie
 yet. Such a transition is up to 40 % faster than the fastest single-input arc
 (reports/multi_input.md), and the Verilog model gives it a single-input delay.
 
-5 Open items
+5 Area
+======
+
+Every cell of the LEF is compared with its kit mapping by ``make area``, which runs
+``python -m wadsum.area`` and writes build/reports/area.md, committed as
+reports/area.md. A Verilog module is written from each cell's Liberty functions in
+wadsum/catalogue.py and mapped by Yosys with ``synth`` and ``abc -liberty`` on
+sg13g2_stdcell_typ_1p20V_25C.lib. The widths of the chosen gates are read from the
+kit LEF.
+
+The table below is from the run of ``make area`` on this commit (Yosys 0.69, kit
+Liberty revision 0.1.4). Widths are in 0.48 um sites.
+
+============  =====  ========================================  =========  =====
+Cell          Sites  Kit gates chosen by Yosys                 Kit sites  Ratio
+============  =====  ========================================  =========  =====
+fa_mirror_x1  20     sg13g2_a21oi_1, sg13g2_a22oi_1,           27         0.74
+                     sg13g2_inv_1, sg13g2_nand3_1,
+                     2 x sg13g2_nor2_1
+maj3_x1       9      2 x sg13g2_nand2_1, sg13g2_o21ai_1        13         0.69
+============  =====  ========================================  =========  =====
+
+Both cells are smaller than their kit mappings. The mapping depends on how the
+function is written. The catalogue gives CO of the full adder as a majority, and
+written as A·B + CI·(A xor B) the same function maps to two sg13g2_xor2_1,
+sg13g2_a21o_1 and sg13g2_and2_1 (28 sites, a separate Yosys 0.69 run of the same
+commands, outside ``make area``). The sizing study in doc/cells.rst uses that 28-site
+mapping. For context, the CMOS full adder of Table I of "Performance and Power
+Consumption Analysis of Full Adders Designed in 32nm Technology", the topology of
+fa_mirror_x1, has 28 transistors.
+
+6 Open items
 ============
 
 Every item of the library that is not met yet is listed, with its reason, in

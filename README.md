@@ -10,11 +10,12 @@ the kit's SG13_dev PCells, and every CDL schematic is written from the cell's to
 
 The cells built now are listed below. The kit mapping is the set of sg13g2_stdcell
 gates that Yosys chooses for the same function (`synth; abc -liberty` on the typical
-corner).
+corner). Sites and kit mappings are from reports/area.md, written by `make area` on this
+commit.
 
 | Cell         | Function   | Outputs | Transistors | Sites | Width (um) | Kit mapping (sites) |
 |--------------|------------|---------|------------:|------:|-----------:|--------------------:|
-| fa_mirror_x1 | full adder | S, CO   |          28 |    20 |       9.60 |                  28 |
+| fa_mirror_x1 | full adder | S, CO   |          28 |    20 |       9.60 |                  27 |
 | maj3_x1      | majority   | X       |          12 |     9 |       4.32 |                  13 |
 
 The remaining cells of the library, and the circuits of these two, are described in
@@ -46,7 +47,7 @@ Two commands are used.
 
 | Command     | Result                                                                                                                                                           |
 |-------------|------------------------------------------------------------------------------------------------------------------------------------------------------------------|
-| `make`      | builds the library: layouts (build/gds/), extracted netlists (build/extracted/), characterisation tables (build/char/), LEF, Liberty and Verilog (build/lef/, build/lib/, build/verilog/) |
+| `make`      | builds the library: layouts (build/gds/), extracted netlists (build/extracted/), characterisation tables (build/char/), LEF, Liberty and Verilog (build/lef/, build/lib/, build/verilog/), area report (build/reports/area.md) |
 | `make test` | builds the library, checks every cell against the row template and OpenROAD pin access, runs pytest, runs `signoff run signoff/wadsum.toml` and prints signoff/pending |
 
 Characterisation runs one single-threaded ngspice process for each cell and corner, so
@@ -67,14 +68,14 @@ committed.
 | cells/CELL/   | CELL.cdl (schematic) and CELL.rb (layout macro)          |
 | layout/       | Ruby modules used by every layout macro                  |
 | tech/         | measure_kit.py and the row template it writes (row.yaml) |
-| wadsum/       | Python package: characteriser, LEF, Liberty and Verilog writers, row and site checks |
+| wadsum/       | Python package: characteriser, LEF, Liberty and Verilog writers, area report, row and site checks |
 | lef/          | committed copy of the generated LEF                      |
 | lib/          | committed copies of the generated Liberty, one per corner |
 | verilog/      | committed copy of the generated Verilog model            |
 | signoff/      | wadsum.toml, wadsum.limits.toml (locked), pending        |
 | tools/sizing/ | sizing study of the internal stages                      |
 | tools/probes/ | probe of multi-input transitions on extracted netlists   |
-| reports/      | generated reports, committed with their generator        |
+| reports/      | generated reports (area, sizing, multi-input probe), committed with their generator |
 | doc/          | datasheet.rst, cells.rst, design_review.rst              |
 | tests/        | pytest, with inputs in cases/, fixtures/ and faults/     |
 | .ci/          | run, the CI entry point                                  |
