@@ -15,6 +15,7 @@ from pathlib import Path
 
 from wadsum import catalogue
 from wadsum.files import replace_text
+from wadsum.liberty import MACRO, SIZE
 from wadsum.verilog import VerilogError, verilog_function
 
 GENERATOR = "wadsum.area"
@@ -88,10 +89,6 @@ def shown(path):
 # ==============================================================================
 # LEF sizes
 # ==============================================================================
-
-MACRO = re.compile(r"^\s*MACRO\s+(\S+)\s*$(.*?)^\s*END\s+\1\s*$", re.S | re.M)
-SIZE  = re.compile(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", re.M)
-
 
 def nanometres(text, where):
     try:
