@@ -84,7 +84,7 @@ def test_compare_in_both_orders(order):
     assert area.not_smaller(area.compare(sizes, mappings)) == ["equal_x1", "over_x1"]
 
 
-def test_smaller_cells_list_none(capsys, tmp_path, majority_cells):
+def test_all_smaller_lists_none(capsys, tmp_path, majority_cells):
     lef = tmp_path / "under.lef"
     text = (CASES / "area_sizes.lef").read_text()
     lef.write_text(text.replace("6.240 BY", "5.280 BY").replace("6.720 BY", "0.480 BY"))
