@@ -29,6 +29,7 @@ multi_input = load("multi_input", "tools/probes/multi_input.py")
 
 FA = next(cell for cell in sizing.CELLS if cell.name == "fa_mirror_x1")
 MAJ = next(cell for cell in sizing.CELLS if cell.name == "maj3_x1")
+HA = next(cell for cell in sizing.CELLS if cell.name == "ha_x1")
 Transition = multi_input.Transition
 
 
@@ -216,6 +217,32 @@ def test_sizing_cdl_without_devices_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(sizing, "ROOT", tmp_path)
     with pytest.raises(sizing.SizingError, match="no internal devices"):
         sizing.variant(MAJ, *MAJ.drawn)
+
+
+def device_widths(cdl):
+    return {fields[0]: fields[7] for fields in map(str.split, cdl.splitlines())
+            if fields and fields[0].startswith("M")}
+
+
+def test_sizing_stages_take_their_own_widths():
+    widths = device_widths(sizing.variant(HA, (0.60, 0.90), (0.30, 0.50)))
+    assert {widths[name] for name in ("MNA1", "MNB1")} == {"w=600.00n"}
+    assert {widths[name] for name in ("MPA1", "MPB1")} == {"w=900.00n"}
+    assert {widths[name] for name in ("MNK", "MNA2", "MNB2")} == {"w=300.00n"}
+    assert {widths[name] for name in ("MPK", "MPA2", "MPB2")} == {"w=500.00n"}
+    assert widths["MNCO"] == widths["MNS"] == "w=740.00n"
+    assert sizing.Run(HA, ((0.60, 0.90), (0.30, 0.50)), sizing.CORNERS[0]).name == \
+        "ha_x1_n0p60_p0p90_n0p30_p0p50_slow_1p08V_125C"
+
+
+def test_sizing_device_outside_every_stage_fails(monkeypatch, tmp_path):
+    folder = tmp_path / "cells" / HA.name
+    folder.mkdir(parents=True)
+    cdl = (sizing.ROOT / "cells" / HA.name / f"{HA.name}.cdl").read_text()
+    (folder / f"{HA.name}.cdl").write_text(cdl.replace("MNK ", "MNX "))
+    monkeypatch.setattr(sizing, "ROOT", tmp_path)
+    with pytest.raises(sizing.SizingError, match="MNX belongs to no stage"):
+        sizing.variant(HA, *HA.drawn)
 
 
 # ==============================================================================

@@ -46,6 +46,14 @@ CORNERS = (
 SIZINGS    = ((0.40, 0.72), (0.40, 0.74), (0.50, 0.74), (0.40, 1.00), (0.74, 1.12))
 WIDE       = SIZINGS[-1]
 
+# ha_x1 is sized per stage, NAND2 first and OAI21 second
+NAND2      = frozenset({"MNA1", "MNB1", "MPA1", "MPB1"})
+OAI21      = frozenset({"MNK", "MNA2", "MNB2", "MPK", "MPA2", "MPB2"})
+HA_DRAWN   = ((0.74, 1.12), (0.40, 0.72))
+HA_UNIFORM = ((0.40, 0.72), (0.40, 0.72))
+HA_SIZINGS = (((0.30, 0.50), (0.30, 0.50)), HA_UNIFORM, ((0.74, 1.12), (0.30, 0.50)),
+              HA_DRAWN, ((0.74, 1.12), (0.50, 0.74)), ((0.74, 1.12), (0.74, 1.12)))
+
 SETTLE_NS  = 1.0
 STEP_NS    = 2.0
 EDGE_NS    = 0.05
@@ -66,6 +74,10 @@ def parity(levels):
     return sum(levels) % 2
 
 
+def conjunction(levels):
+    return int(all(levels))
+
+
 @dataclass(frozen=True)
 class Cell:
     name:        str
@@ -76,6 +88,12 @@ class Cell:
     kit:         str
     kit_cells:   str
     kit_netlist: str
+    sizings:     tuple = SIZINGS
+    stages:      tuple = ()
+
+    def pairs(self, sizing):
+        """(Wn, Wp) of each stage, or of the whole internal stage."""
+        return sizing if self.stages else (sizing,)
 
 
 CELLS = (
@@ -96,6 +114,13 @@ XC  NC  A   B  C  VDD VSS sg13g2_o21ai_1
 XX  X   NAB NC    VDD VSS sg13g2_nand2_1
 .ENDS
 """),
+    Cell("ha_x1", ("CO", "S", "A", "B", "VDD", "VSS"), ("A", "B"),
+         {"S": parity, "CO": conjunction}, HA_DRAWN, "kit_ha", "xor2 + and2", """\
+.SUBCKT kit_ha CO S A B VDD VSS
+XS  S  A  B  VDD VSS sg13g2_xor2_1
+XCO CO A  B  VDD VSS sg13g2_and2_1
+.ENDS
+""", HA_SIZINGS, (("NAND2", NAND2), ("OAI21", OAI21))),
 )
 
 
@@ -109,8 +134,8 @@ class Run:
     def name(self):
         if self.sizing is None:
             return f"{self.cell.kit}_{self.corner.name}"
-        wn, wp = self.sizing
-        return f"{self.cell.name}_n{wn:.2f}_p{wp:.2f}_{self.corner.name}".replace(".", "p")
+        widths = "_".join(f"n{wn:.2f}_p{wp:.2f}" for wn, wp in self.cell.pairs(self.sizing))
+        return f"{self.cell.name}_{widths}_{self.corner.name}".replace(".", "p")
 
     @property
     def label(self):
@@ -120,6 +145,8 @@ class Run:
 
 
 def sizing_label(sizing):
+    if isinstance(sizing[0], tuple):
+        return " + ".join(sizing_label(pair) for pair in sizing)
     return "{:.2f} / {:.2f}".format(*sizing)
 
 
@@ -132,15 +159,20 @@ class SizingError(Exception):
 # ==============================================================================
 
 
-def variant(cell, wn, wp):
+def variant(cell, *sizing):
     cdl = (ROOT / "cells" / cell.name / f"{cell.name}.cdl").read_text()
     pininfo = re.search(r"^\*\.PININFO (.*)$", cdl, re.MULTILINE).group(1)
     outputs = {pin.split(":")[0] for pin in pininfo.split() if pin.endswith(":O")}
+    pairs = cell.pairs(sizing)
+    stage = {device: index for index, (_, devices) in enumerate(cell.stages) for device in devices}
 
     lines, changed = [], 0
     for line in cdl.splitlines():
         fields = line.split()
         if fields and fields[0][0] in "Mm" and fields[1] not in outputs:
+            if cell.stages and fields[0] not in stage:
+                raise SizingError(f"{cell.name}: {fields[0]} belongs to no stage")
+            wn, wp = pairs[stage.get(fields[0], 0)]
             width = wn if fields[5] == "sg13_lv_nmos" else wp
             line = re.sub(r"\bw=\S+", f"w={width * 1000:.2f}n", line)
             changed += 1
@@ -326,7 +358,8 @@ def markdown(head, rows, left):
 
 
 def cell_table(results, cell):
-    head = ["Sizing Wn / Wp (um)", "Corner"]
+    stages = " + ".join(name for name, _ in cell.stages)
+    head = [f"Sizing {stages + ' ' if stages else ''}Wn / Wp (um)", "Corner"]
     for output in cell.outputs:
         head += [f"Worst {output} rise (ps)", f"Worst {output} fall (ps)"]
     head += [f"{output} average (ps)" for output in cell.outputs] + ["Energy (fJ)", "Run"]
@@ -350,13 +383,18 @@ def faster(value, base):
     return f"{abs(gain):.0f} % {'faster' if gain >= 0 else 'slower'}"
 
 
+def more(value, base):
+    rise = change(value, base)
+    return f"{abs(rise):.0f} % {'more' if rise >= 0 else 'less'}"
+
+
 def comparison_table(slow):
     head = ["Cell", "Sizing Wn / Wp (um)", "Worst arc (ps)", "Worst arc change",
             "Average change", "Energy change", "Run"]
     rows = []
     for cell in CELLS:
         base = slow[cell.name][cell.drawn]
-        for sizing in SIZINGS + (None,):
+        for sizing in cell.sizings + (None,):
             if sizing == cell.drawn:
                 continue
             result = slow[cell.name][sizing]
@@ -367,18 +405,28 @@ def comparison_table(slow):
     return markdown(head, rows, left={0, 1, 6})
 
 
+def flat(sizing):
+    return tuple(width for pair in (sizing if isinstance(sizing[0], tuple) else (sizing,))
+                 for width in pair)
+
+
 def wider(sizing, drawn):
-    return sizing != drawn and sizing[0] >= drawn[0] and sizing[1] >= drawn[1]
+    return sizing != drawn and all(a >= b for a, b in zip(flat(sizing), flat(drawn)))
 
 
-def reading(slow):
-    fa_cell, maj_cell = CELLS
-    fa, maj = (slow[cell.name] for cell in CELLS)
+def cell_named(name):
+    return next(cell for cell in CELLS if cell.name == name)
+
+
+def mirror_reading(slow):
+    mirror = [cell_named("fa_mirror_x1"), cell_named("maj3_x1")]
+    fa_cell, maj_cell = mirror
+    fa, maj = (slow[cell.name] for cell in mirror)
     fa_drawn, maj_drawn = fa_cell.drawn, maj_cell.drawn
-    ratios = [slow[cell.name][cell.drawn].worst() / slow[cell.name][None].worst() for cell in CELLS]
+    ratios = [slow[cell.name][cell.drawn].worst() / slow[cell.name][None].worst() for cell in mirror]
     gains = {(cell.name, sizing): 100 * (1 - slow[cell.name][sizing].worst()
                                          / slow[cell.name][cell.drawn].worst())
-             for cell in CELLS for sizing in SIZINGS if wider(sizing, cell.drawn)}
+             for cell in mirror for sizing in cell.sizings if wider(sizing, cell.drawn)}
     best = max(gains, key=gains.get)
     near = (fa_drawn[0], maj_drawn[1])
     drawn = (f"{sizing_label(fa_drawn)} for {fa_cell.name} and {sizing_label(maj_drawn)} "
@@ -416,13 +464,63 @@ def reading(slow):
     return " ".join(sentences)
 
 
+def half_adder_reading(slow):
+    cell = cell_named("ha_x1")
+    ha, drawn = slow[cell.name], cell.drawn
+    widest = max(cell.sizings, key=lambda sizing: sum(flat(sizing)))
+    larger = [sizing for sizing in cell.sizings if wider(sizing, drawn)]
+    smaller = [sizing for sizing in cell.sizings if wider(drawn, sizing)]
+    kit = ha[None]
+
+    def listed(items):
+        return items[0] if len(items) == 1 else ", ".join(items[:-1]) + " and " + items[-1]
+
+    sentences = [
+        f"For {cell.name} each sizing gives the NAND2 first and the OAI21 second. Widening the "
+        f"NAND2 from {sizing_label(HA_UNIFORM[0])} to {sizing_label(drawn[0])}, the widths of "
+        f"sg13g2_nand2_1, makes the worst slow-corner arc "
+        f"{faster(ha[drawn].worst(), ha[HA_UNIFORM].worst())} and the CO rise "
+        f"{faster(ha[drawn].worst('CO', 'rise'), ha[HA_UNIFORM].worst('CO', 'rise'))}, for "
+        f"{more(ha[drawn].energy, ha[HA_UNIFORM].energy)} energy.",
+
+        "A wider OAI21 gains "
+        + listed([f"{-change(ha[sizing].worst(), ha[drawn].worst()):.0f} % at {sizing_label(sizing[1])}"
+                  for sizing in larger])
+        + " on the worst arc, for "
+        + listed([f"{change(ha[sizing].energy, ha[drawn].energy):.0f} %" for sizing in larger])
+        + " more energy, but it closes the four-track gap over the OAI21, where track 1 carries "
+        "nq and track 4 the landing for A.",
+
+        "Every narrower sizing is slower on the worst arc, by "
+        + listed([f"{change(ha[sizing].worst(), ha[drawn].worst()):.0f} % for {sizing_label(sizing)}"
+                  for sizing in smaller]) + ".",
+
+        f"With the drawn sizing the worst slow-corner delay is "
+        f"{ha[drawn].worst() / kit.worst():.2f} times that of the kit mapping, and the cell draws "
+        f"{more(ha[drawn].energy, kit.energy)} energy. The slowest S edges of {cell.name} pass the "
+        "NAND2, the OAI21 and the inverter, while sg13g2_xor2_1 drives S from its second stage.",
+    ]
+    if ha[widest].worst() > kit.worst():
+        sentences.append(
+            f"No sizing of this topology reaches the kit mapping on the worst arc (the widest is "
+            f"{ha[widest].worst() / kit.worst():.2f} times), so the figures support "
+            f"{sizing_label(drawn)} as the fastest sizing that keeps the four tracks of the OAI21.")
+    else:
+        sentences.append(
+            f"The widest sizing reaches the kit mapping on the worst arc, so the drawn "
+            f"{sizing_label(drawn)} trades {change(ha[drawn].worst(), ha[widest].worst()):.0f} % "
+            "of worst delay for the four tracks of the OAI21.")
+    return " ".join(sentences)
+
+
 def report(results):
-    steps = len(toggle_sequence(3))
     slow = {cell.name: {r.run.sizing: r for r in results
                         if r.run.cell is cell and r.run.corner is CORNERS[0]} for cell in CELLS}
     corners = markdown(["Corner", "Models", "VDD (V)", "Temperature (C)"],
                        [[c.name, c.section, f"{c.vdd:.2f}", f"{c.temp}"] for c in CORNERS],
                        left={0, 1})
+    length = {len(cell.inputs): SETTLE_NS + len(toggle_sequence(len(cell.inputs))) * STEP_NS
+              for cell in CELLS}
     lines = [
         f"<!-- generated by {COMMAND}; rerun it rather than editing this file -->",
         "",
@@ -431,14 +529,17 @@ def report(results):
         "## 1 Design",
         "",
         "fa_mirror_x1 is the 28-transistor mirror full adder, and maj3_x1 is its mirror carry "
-        "stage alone, followed by an output inverter. Their output inverters have the drive of sg13g2_inv_1 "
-        "(Wn 0.74 um, Wp 1.12 um) and are held fixed here. The internal stages are drawn at "
-        "Wn 0.40 um, with Wp 0.72 um in fa_mirror_x1 and 0.74 um in maj3_x1, which leaves room for "
-        "four Metal1 tracks between the NMOS and PMOS diffusion. The full adder's PMOS is 0.02 um "
-        "narrower so that a Via1 landing for input A fits between track 3 and the PMOS diffusion at "
-        "the break between its carry and sum stages. This report sets the drawn sizings against "
-        "the other candidates and against the kit's own gates for the same functions. All devices "
-        "are sg13_lv_nmos and sg13_lv_pmos at L 0.13 um.",
+        "stage alone, followed by an output inverter. ha_x1 is the 14-transistor half adder, a "
+        "NAND2 and an OAI21, each followed by an output inverter. The output inverters have the "
+        "drive of sg13g2_inv_1 (Wn 0.74 um, Wp 1.12 um) and are held fixed here. The internal "
+        "stages of the mirror cells are drawn at Wn 0.40 um, with Wp 0.72 um in fa_mirror_x1 and "
+        "0.74 um in maj3_x1, which leaves room for four Metal1 tracks between the NMOS and PMOS "
+        "diffusion. The full adder's PMOS is 0.02 um narrower so that a Via1 landing for input A "
+        "fits between track 3 and the PMOS diffusion at the break between its carry and sum "
+        "stages. ha_x1 is sized per stage, with its NAND2 at 0.74 / 1.12 um and its OAI21 at "
+        "0.40 / 0.72 um, because only the OAI21 needs all four tracks. This report sets the drawn "
+        "sizings against the other candidates and against the kit's own gates for the same "
+        "functions. All devices are sg13_lv_nmos and sg13_lv_pmos at L 0.13 um.",
         "",
         "## 2 Bench",
         "",
@@ -451,16 +552,17 @@ def report(results):
         "",
         f"Each input is an ideal {EDGE_NS * 1000:.0f} ps ramp buffered by sg13g2_buf_1, and each "
         f"output carries {LOADS} sg13g2_inv_1 inputs. Buffers and loads sit on a supply of their "
-        "own, so the energy is the charge the cell under test draws from VDD over the whole "
-        f"{SETTLE_NS + steps * STEP_NS:.0f} ns run, times VDD. One input toggles every "
-        f"{STEP_NS:.0f} ns, so that each input rises and falls once under every state of the other "
-        "two. Delays run from the input pin's 50 % crossing to the output's 50 % crossing for every "
-        "such transition that switches the output, and the output levels are checked at the end of "
-        "each step. The kit mapping of the full adder is two sg13g2_xor2_1, sg13g2_and2_1 and "
-        "sg13g2_a21o_1 with S = A ^ B ^ CI and CO = A.B + CI.(A ^ B); that of the majority is an "
-        "sg13g2_nand2_1 of A and B and an sg13g2_o21ai_1 of (A + B).C, joined by a second "
-        "sg13g2_nand2_1. Each run is one ngspice 45 process on one thread with a 10 ps maximum "
-        "time step.",
+        "own, so the energy is the charge the cell under test draws from VDD over the whole run, "
+        f"times VDD. The run lasts {length[3]:.0f} ns for the three-input cells and "
+        f"{length[2]:.0f} ns for ha_x1. One input toggles every {STEP_NS:.0f} ns, so that each "
+        "input rises and falls once under every state of the others. Delays run from the input "
+        "pin's 50 % crossing to the output's 50 % crossing for every such transition that "
+        "switches the output, and the output levels are checked at the end of each step. The kit "
+        "mapping of the full adder is two sg13g2_xor2_1, sg13g2_and2_1 and sg13g2_a21o_1 with "
+        "S = A ^ B ^ CI and CO = A.B + CI.(A ^ B). That of the majority is an sg13g2_nand2_1 of A "
+        "and B and an sg13g2_o21ai_1 of (A + B).C, joined by a second sg13g2_nand2_1, and that of "
+        "the half adder is an sg13g2_xor2_1 for S beside an sg13g2_and2_1 for CO. Each run is one "
+        "ngspice 45 process on one thread with a 10 ps maximum time step.",
     ]
 
     for number, cell in enumerate(CELLS, start=3):
@@ -472,10 +574,11 @@ def report(results):
 
     lines += ["", f"## {len(CELLS) + 3} Slow-corner reading", "",
               f"The following table sets each sizing and the kit mapping against the drawn sizing of "
-              f"each cell at {CORNERS[0].name}, from the runs of sections 3 and 4. A negative change "
-              "is faster or lower.", "",
+              f"each cell at {CORNERS[0].name}, from the runs of sections 3 to {len(CELLS) + 2}. A "
+              "negative change is faster or lower.", "",
               comparison_table(slow), "",
-              reading(slow), ""]
+              mirror_reading(slow), "",
+              half_adder_reading(slow), ""]
     return "\n".join(lines)
 
 
@@ -493,7 +596,7 @@ def main():
         sys.exit(f"sizing: no {MODELS}, set PDK_ROOT to the kit installation")
 
     runs = [Run(cell, sizing, corner) for cell in CELLS for corner in CORNERS
-            for sizing in SIZINGS + (None,)]
+            for sizing in cell.sizings + (None,)]
     try:
         with ThreadPoolExecutor(max_workers=args.jobs) as pool:
             results = list(pool.map(simulate, runs))

@@ -4,7 +4,7 @@
 
 ## 1 Design
 
-fa_mirror_x1 is the 28-transistor mirror full adder, and maj3_x1 is its mirror carry stage alone, followed by an output inverter. Their output inverters have the drive of sg13g2_inv_1 (Wn 0.74 um, Wp 1.12 um) and are held fixed here. The internal stages are drawn at Wn 0.40 um, with Wp 0.72 um in fa_mirror_x1 and 0.74 um in maj3_x1, which leaves room for four Metal1 tracks between the NMOS and PMOS diffusion. The full adder's PMOS is 0.02 um narrower so that a Via1 landing for input A fits between track 3 and the PMOS diffusion at the break between its carry and sum stages. This report sets the drawn sizings against the other candidates and against the kit's own gates for the same functions. All devices are sg13_lv_nmos and sg13_lv_pmos at L 0.13 um.
+fa_mirror_x1 is the 28-transistor mirror full adder, and maj3_x1 is its mirror carry stage alone, followed by an output inverter. ha_x1 is the 14-transistor half adder, a NAND2 and an OAI21, each followed by an output inverter. The output inverters have the drive of sg13g2_inv_1 (Wn 0.74 um, Wp 1.12 um) and are held fixed here. The internal stages of the mirror cells are drawn at Wn 0.40 um, with Wp 0.72 um in fa_mirror_x1 and 0.74 um in maj3_x1, which leaves room for four Metal1 tracks between the NMOS and PMOS diffusion. The full adder's PMOS is 0.02 um narrower so that a Via1 landing for input A fits between track 3 and the PMOS diffusion at the break between its carry and sum stages. ha_x1 is sized per stage, with its NAND2 at 0.74 / 1.12 um and its OAI21 at 0.40 / 0.72 um, because only the OAI21 needs all four tracks. This report sets the drawn sizings against the other candidates and against the kit's own gates for the same functions. All devices are sg13_lv_nmos and sg13_lv_pmos at L 0.13 um.
 
 ## 2 Bench
 
@@ -15,7 +15,7 @@ Every figure below comes from one invocation of `python tools/sizing/sizing.py`,
 | slow_1p08V_125C | mos_ss |    1.08 |             125 |
 | typ_1p20V_25C   | mos_tt |    1.20 |              25 |
 
-Each input is an ideal 50 ps ramp buffered by sg13g2_buf_1, and each output carries 4 sg13g2_inv_1 inputs. Buffers and loads sit on a supply of their own, so the energy is the charge the cell under test draws from VDD over the whole 49 ns run, times VDD. One input toggles every 2 ns, so that each input rises and falls once under every state of the other two. Delays run from the input pin's 50 % crossing to the output's 50 % crossing for every such transition that switches the output, and the output levels are checked at the end of each step. The kit mapping of the full adder is two sg13g2_xor2_1, sg13g2_and2_1 and sg13g2_a21o_1 with S = A ^ B ^ CI and CO = A.B + CI.(A ^ B); that of the majority is an sg13g2_nand2_1 of A and B and an sg13g2_o21ai_1 of (A + B).C, joined by a second sg13g2_nand2_1. Each run is one ngspice 45 process on one thread with a 10 ps maximum time step.
+Each input is an ideal 50 ps ramp buffered by sg13g2_buf_1, and each output carries 4 sg13g2_inv_1 inputs. Buffers and loads sit on a supply of their own, so the energy is the charge the cell under test draws from VDD over the whole run, times VDD. The run lasts 49 ns for the three-input cells and 17 ns for ha_x1. One input toggles every 2 ns, so that each input rises and falls once under every state of the others. Delays run from the input pin's 50 % crossing to the output's 50 % crossing for every such transition that switches the output, and the output levels are checked at the end of each step. The kit mapping of the full adder is two sg13g2_xor2_1, sg13g2_and2_1 and sg13g2_a21o_1 with S = A ^ B ^ CI and CO = A.B + CI.(A ^ B). That of the majority is an sg13g2_nand2_1 of A and B and an sg13g2_o21ai_1 of (A + B).C, joined by a second sg13g2_nand2_1, and that of the half adder is an sg13g2_xor2_1 for S beside an sg13g2_and2_1 for CO. Each run is one ngspice 45 process on one thread with a 10 ps maximum time step.
 
 ## 3 fa_mirror_x1
 
@@ -55,21 +55,50 @@ The following table gives, for each internal sizing and for the kit mapping, the
 | 0.74 / 1.12         | typ_1p20V_25C   |             133.4 |             145.9 |          132.3 |       246.5 | `maj3_x1_n0p74_p1p12_typ_1p20V_25C`   |
 | kit 2 nand2 + o21ai | typ_1p20V_25C   |             133.9 |             192.0 |          130.8 |       272.7 | `kit_maj_typ_1p20V_25C`               |
 
-## 5 Slow-corner reading
+## 5 ha_x1
 
-The following table sets each sizing and the kit mapping against the drawn sizing of each cell at slow_1p08V_125C, from the runs of sections 3 and 4. A negative change is faster or lower.
+The following table gives, for each internal sizing and for the kit mapping, the worst rise and fall and the average delay of S and CO and the energy of the run.
 
-| Cell         | Sizing Wn / Wp (um)      | Worst arc (ps) | Worst arc change | Average change | Energy change | Run                                        |
-|--------------|--------------------------|---------------:|-----------------:|---------------:|--------------:|--------------------------------------------|
-| fa_mirror_x1 | 0.40 / 0.74              |          459.7 |           -0.1 % |         -0.2 % |        +0.3 % | `fa_mirror_x1_n0p40_p0p74_slow_1p08V_125C` |
-| fa_mirror_x1 | 0.50 / 0.74              |          435.7 |           -5.3 % |         -3.6 % |        +2.4 % | `fa_mirror_x1_n0p50_p0p74_slow_1p08V_125C` |
-| fa_mirror_x1 | 0.40 / 1.00              |          462.4 |           +0.4 % |         -0.3 % |        +4.7 % | `fa_mirror_x1_n0p40_p1p00_slow_1p08V_125C` |
-| fa_mirror_x1 | 0.74 / 1.12              |          394.8 |          -14.2 % |        -10.4 % |       +13.4 % | `fa_mirror_x1_n0p74_p1p12_slow_1p08V_125C` |
-| fa_mirror_x1 | kit 2 xor2 + and2 + a21o |          469.4 |           +2.0 % |         -6.8 % |       +32.7 % | `kit_fa_slow_1p08V_125C`                   |
-| maj3_x1      | 0.40 / 0.72              |          252.9 |           -0.9 % |         +0.2 % |        -0.3 % | `maj3_x1_n0p40_p0p72_slow_1p08V_125C`      |
-| maj3_x1      | 0.50 / 0.74              |          247.3 |           -3.1 % |         -3.4 % |        +1.8 % | `maj3_x1_n0p50_p0p74_slow_1p08V_125C`      |
-| maj3_x1      | 0.40 / 1.00              |          286.1 |          +12.1 % |         -0.6 % |        +3.9 % | `maj3_x1_n0p40_p1p00_slow_1p08V_125C`      |
-| maj3_x1      | 0.74 / 1.12              |          229.3 |          -10.2 % |        -10.7 % |       +11.5 % | `maj3_x1_n0p74_p1p12_slow_1p08V_125C`      |
-| maj3_x1      | kit 2 nand2 + o21ai      |          299.0 |          +17.2 % |        -11.9 % |       +23.9 % | `kit_maj_slow_1p08V_125C`                  |
+| Sizing NAND2 + OAI21 Wn / Wp (um) | Corner          | Worst S rise (ps) | Worst S fall (ps) | Worst CO rise (ps) | Worst CO fall (ps) | S average (ps) | CO average (ps) | Energy (fJ) | Run                                             |
+|-----------------------------------|-----------------|------------------:|------------------:|-------------------:|-------------------:|---------------:|----------------:|------------:|-------------------------------------------------|
+| 0.30 / 0.50 + 0.30 / 0.50         | slow_1p08V_125C |             334.9 |             336.8 |              260.2 |              176.5 |          289.1 |           213.9 |       159.6 | `ha_x1_n0p30_p0p50_n0p30_p0p50_slow_1p08V_125C` |
+| 0.40 / 0.72 + 0.40 / 0.72         | slow_1p08V_125C |             301.4 |             301.8 |              248.8 |              162.6 |          260.3 |           201.1 |       166.9 | `ha_x1_n0p40_p0p72_n0p40_p0p72_slow_1p08V_125C` |
+| 0.74 / 1.12 + 0.30 / 0.50         | slow_1p08V_125C |             296.4 |             262.2 |              186.9 |              143.9 |          262.1 |           160.4 |       165.5 | `ha_x1_n0p74_p1p12_n0p30_p0p50_slow_1p08V_125C` |
+| 0.74 / 1.12 + 0.40 / 0.72         | slow_1p08V_125C |             284.4 |             248.9 |              194.6 |              149.3 |          244.2 |           166.8 |       171.0 | `ha_x1_n0p74_p1p12_n0p40_p0p72_slow_1p08V_125C` |
+| 0.74 / 1.12 + 0.50 / 0.74         | slow_1p08V_125C |             261.5 |             252.4 |              197.7 |              151.6 |          235.7 |           169.5 |       173.1 | `ha_x1_n0p74_p1p12_n0p50_p0p74_slow_1p08V_125C` |
+| 0.74 / 1.12 + 0.74 / 1.12         | slow_1p08V_125C |             250.8 |             251.3 |              212.8 |              162.8 |          223.5 |           182.3 |       183.5 | `ha_x1_n0p74_p1p12_n0p74_p1p12_slow_1p08V_125C` |
+| kit xor2 + and2                   | slow_1p08V_125C |             229.2 |             196.6 |              182.8 |              151.2 |          190.9 |           163.9 |       162.3 | `kit_ha_slow_1p08V_125C`                        |
+| 0.30 / 0.50 + 0.30 / 0.50         | typ_1p20V_25C   |             209.4 |             207.0 |              160.4 |              113.9 |          180.4 |           134.3 |       205.1 | `ha_x1_n0p30_p0p50_n0p30_p0p50_typ_1p20V_25C`   |
+| 0.40 / 0.72 + 0.40 / 0.72         | typ_1p20V_25C   |             189.6 |             187.1 |              155.0 |              105.0 |          163.5 |           127.0 |       214.1 | `ha_x1_n0p40_p0p72_n0p40_p0p72_typ_1p20V_25C`   |
+| 0.74 / 1.12 + 0.30 / 0.50         | typ_1p20V_25C   |             184.2 |             167.7 |              118.7 |               92.2 |          164.5 |           102.2 |       212.1 | `ha_x1_n0p74_p1p12_n0p30_p0p50_typ_1p20V_25C`   |
+| 0.74 / 1.12 + 0.40 / 0.72         | typ_1p20V_25C   |             178.2 |             156.7 |              123.6 |               95.5 |          153.9 |           106.4 |       219.1 | `ha_x1_n0p74_p1p12_n0p40_p0p72_typ_1p20V_25C`   |
+| 0.74 / 1.12 + 0.50 / 0.74         | typ_1p20V_25C   |             165.2 |             158.6 |              125.5 |               97.1 |          149.2 |           108.1 |       221.7 | `ha_x1_n0p74_p1p12_n0p50_p0p74_typ_1p20V_25C`   |
+| 0.74 / 1.12 + 0.74 / 1.12         | typ_1p20V_25C   |             159.9 |             157.6 |              134.8 |              104.4 |          141.8 |           116.2 |       234.7 | `ha_x1_n0p74_p1p12_n0p74_p1p12_typ_1p20V_25C`   |
+| kit xor2 + and2                   | typ_1p20V_25C   |             148.9 |             125.2 |              115.8 |               96.6 |          123.0 |           104.4 |       207.4 | `kit_ha_typ_1p20V_25C`                          |
+
+## 6 Slow-corner reading
+
+The following table sets each sizing and the kit mapping against the drawn sizing of each cell at slow_1p08V_125C, from the runs of sections 3 to 5. A negative change is faster or lower.
+
+| Cell         | Sizing Wn / Wp (um)       | Worst arc (ps) | Worst arc change | Average change | Energy change | Run                                             |
+|--------------|---------------------------|---------------:|-----------------:|---------------:|--------------:|-------------------------------------------------|
+| fa_mirror_x1 | 0.40 / 0.74               |          459.7 |           -0.1 % |         -0.2 % |        +0.3 % | `fa_mirror_x1_n0p40_p0p74_slow_1p08V_125C`      |
+| fa_mirror_x1 | 0.50 / 0.74               |          435.7 |           -5.3 % |         -3.6 % |        +2.4 % | `fa_mirror_x1_n0p50_p0p74_slow_1p08V_125C`      |
+| fa_mirror_x1 | 0.40 / 1.00               |          462.4 |           +0.4 % |         -0.3 % |        +4.7 % | `fa_mirror_x1_n0p40_p1p00_slow_1p08V_125C`      |
+| fa_mirror_x1 | 0.74 / 1.12               |          394.8 |          -14.2 % |        -10.4 % |       +13.4 % | `fa_mirror_x1_n0p74_p1p12_slow_1p08V_125C`      |
+| fa_mirror_x1 | kit 2 xor2 + and2 + a21o  |          469.4 |           +2.0 % |         -6.8 % |       +32.7 % | `kit_fa_slow_1p08V_125C`                        |
+| maj3_x1      | 0.40 / 0.72               |          252.9 |           -0.9 % |         +0.2 % |        -0.3 % | `maj3_x1_n0p40_p0p72_slow_1p08V_125C`           |
+| maj3_x1      | 0.50 / 0.74               |          247.3 |           -3.1 % |         -3.4 % |        +1.8 % | `maj3_x1_n0p50_p0p74_slow_1p08V_125C`           |
+| maj3_x1      | 0.40 / 1.00               |          286.1 |          +12.1 % |         -0.6 % |        +3.9 % | `maj3_x1_n0p40_p1p00_slow_1p08V_125C`           |
+| maj3_x1      | 0.74 / 1.12               |          229.3 |          -10.2 % |        -10.7 % |       +11.5 % | `maj3_x1_n0p74_p1p12_slow_1p08V_125C`           |
+| maj3_x1      | kit 2 nand2 + o21ai       |          299.0 |          +17.2 % |        -11.9 % |       +23.9 % | `kit_maj_slow_1p08V_125C`                       |
+| ha_x1        | 0.30 / 0.50 + 0.30 / 0.50 |          336.8 |          +18.4 % |        +20.9 % |        -6.7 % | `ha_x1_n0p30_p0p50_n0p30_p0p50_slow_1p08V_125C` |
+| ha_x1        | 0.40 / 0.72 + 0.40 / 0.72 |          301.8 |           +6.1 % |        +10.2 % |        -2.4 % | `ha_x1_n0p40_p0p72_n0p40_p0p72_slow_1p08V_125C` |
+| ha_x1        | 0.74 / 1.12 + 0.30 / 0.50 |          296.4 |           +4.2 % |         +4.5 % |        -3.2 % | `ha_x1_n0p74_p1p12_n0p30_p0p50_slow_1p08V_125C` |
+| ha_x1        | 0.74 / 1.12 + 0.50 / 0.74 |          261.5 |           -8.1 % |         -2.2 % |        +1.2 % | `ha_x1_n0p74_p1p12_n0p50_p0p74_slow_1p08V_125C` |
+| ha_x1        | 0.74 / 1.12 + 0.74 / 1.12 |          251.3 |          -11.6 % |         -3.9 % |        +7.3 % | `ha_x1_n0p74_p1p12_n0p74_p1p12_slow_1p08V_125C` |
+| ha_x1        | kit xor2 + and2           |          229.2 |          -19.4 % |        -16.7 % |        -5.1 % | `kit_ha_slow_1p08V_125C`                        |
 
 At slow_1p08V_125C the 0.74 / 1.12 internal stage is 14 % faster on the worst arc of fa_mirror_x1 than its drawn 0.40 / 0.72, and 10 % faster on that of maj3_x1 than its drawn 0.40 / 0.74. It draws 13 % and 12 % more energy, and its wider devices give up the four-track gap between the diffusions. Against 0.40 / 0.74, the 0.02 um narrower PMOS of fa_mirror_x1 changes its worst slow-corner arc by +0.1 %, its average by +0.2 % and its energy by -0.3 %. With the drawn sizings the worst slow-corner delay is 0.98 times that of the kit mapping for fa_mirror_x1 and 0.85 times for maj3_x1, while averaged over all arcs the kit mapping is 7 % faster and 12 % faster respectively. The figures therefore support 0.40 / 0.72 for fa_mirror_x1 and 0.40 / 0.74 for maj3_x1 at the slow corner, because both keep the worst delay at or below the kit mapping and no wider sizing gains more than 14 % on the worst arc.
+
+For ha_x1 each sizing gives the NAND2 first and the OAI21 second. Widening the NAND2 from 0.40 / 0.72 to 0.74 / 1.12, the widths of sg13g2_nand2_1, makes the worst slow-corner arc 6 % faster and the CO rise 22 % faster, for 2 % more energy. A wider OAI21 gains 8 % at 0.50 / 0.74 and 12 % at 0.74 / 1.12 on the worst arc, for 1 % and 7 % more energy, but it closes the four-track gap over the OAI21, where track 1 carries nq and track 4 the landing for A. Every narrower sizing is slower on the worst arc, by 18 % for 0.30 / 0.50 + 0.30 / 0.50, 6 % for 0.40 / 0.72 + 0.40 / 0.72 and 4 % for 0.74 / 1.12 + 0.30 / 0.50. With the drawn sizing the worst slow-corner delay is 1.24 times that of the kit mapping, and the cell draws 5 % more energy. The slowest S edges of ha_x1 pass the NAND2, the OAI21 and the inverter, while sg13g2_xor2_1 drives S from its second stage. No sizing of this topology reaches the kit mapping on the worst arc (the widest is 1.10 times), so the figures support 0.74 / 1.12 + 0.40 / 0.72 as the fastest sizing that keeps the four tracks of the OAI21.
