@@ -38,6 +38,8 @@ CELLS = {
                          {"CO": "((A&B)|(A&CI)|(B&CI))", "S": "(A^B^CI)"}),
     "maj3_x1":      Cell("maj3_x1", ("A", "B", "C"),
                          {"X": "((A&B)|(A&C)|(B&C))"}),
+    "ha_x1":        Cell("ha_x1", ("A", "B"),
+                         {"CO": "(A&B)", "S": "(A^B)"}),
 }
 
 
