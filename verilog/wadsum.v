@@ -101,3 +101,39 @@ module maj3_x1 (X, A, B, C);
   endspecify
 endmodule
 `endcelldefine
+
+`celldefine
+module ha_x1 (CO, S, A, B);
+  output CO, S;
+  input A, B;
+
+  assign CO = (A&B);
+  assign S = (A^B);
+
+  specify
+`ifdef slow_1p08V_125C
+    ifnone (A => CO) = (0.195205, 0.153631);
+    if (B == 1'b1) (A => CO) = (0.195205, 0.153631);
+    ifnone (B => CO) = (0.191277, 0.150071);
+    if (A == 1'b1) (B => CO) = (0.191277, 0.150071);
+    ifnone (A => S) = (0.274742, 0.247306);
+    if (B == 1'b0) (A => S) = (0.232291, 0.228731);
+    if (B == 1'b1) (A => S) = (0.274742, 0.247306);
+    ifnone (B => S) = (0.283894, 0.243124);
+    if (A == 1'b0) (B => S) = (0.220867, 0.221621);
+    if (A == 1'b1) (B => S) = (0.283894, 0.243124);
+`else
+    ifnone (A => CO) = (0.126652, 0.103269);
+    if (B == 1'b1) (A => CO) = (0.126652, 0.103269);
+    ifnone (B => CO) = (0.12457, 0.100691);
+    if (A == 1'b1) (B => CO) = (0.12457, 0.100691);
+    ifnone (A => S) = (0.177097, 0.158053);
+    if (B == 1'b0) (A => S) = (0.14828, 0.149448);
+    if (B == 1'b1) (A => S) = (0.177097, 0.158053);
+    ifnone (B => S) = (0.181874, 0.155774);
+    if (A == 1'b0) (B => S) = (0.14138, 0.144935);
+    if (A == 1'b1) (B => S) = (0.181874, 0.155774);
+`endif
+  endspecify
+endmodule
+`endcelldefine
