@@ -331,6 +331,8 @@ BUILT = REPO / "build/lib/wadsum_typ_1p20V_25C.lib"
     ("maj3_x1",      "A",  {"B": 0, "C": 1}, "X", 2, 3, True),
     # a fall that reads 9 % fast when it follows a rise of the same input
     ("fa_mirror_x1", "CI", {"A": 1, "B": 1}, "S", 0, 0, False),
+    # S through the NAND2, the OAI21 and the inverter
+    ("ha_x1",        "A",  {"B": 1},         "S", 1, 2, False),
 ])
 def test_liberty_against_second_simulation(tmp_path, cell, pin, side, output, slew_index, load_index, apart):
     netlist = REPO / f"build/extracted/{cell}.spice"
