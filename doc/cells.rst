@@ -281,7 +281,145 @@ less energy, while the kit mapping is 12 % faster averaged over all arcs. Wideni
 every internal device to 0.74 / 1.12 um would gain 10 % on the worst arc for 12 % more
 energy and would close the track gap.
 
-4 Cells not drawn yet
+4 ha_x1
+=======
+
+4.1 Function
+------------
+
+ha_x1 is the 14-transistor static CMOS half adder. A NAND2 forms con = !(A·B), and an
+OAI21 forms sn = !((A + B)·con), which is the complement of A xor B. Each drives an
+output inverter, so CO = A·B and S = A xor B. The cell is 12 sites (5.76 um) wide,
+against 13 sites for the kit mapping (sg13g2_xor2_1 and sg13g2_and2_1).
+
+The pins are listed below.
+
+=====  =========  =================================================================
+Pin    Direction  Shapes
+=====  =========  =================================================================
+A      input      Metal1 landing between track 3 and the OAI21 PMOS (x 2.570 to
+                  3.580 um, y 2.185 to 2.395 um)
+B      input      Metal1 on track 2 (x 1.400 to 3.730 um)
+CO     output     Metal1 column of the CO inverter (x 0.165 to 0.375 um), widened to
+                  x 0.625 um between y 1.40 and 2.00 um
+S      output     Metal1 column of the S inverter (x 5.265 to 5.475 um), widened to
+                  x 5.135 um between y 1.40 and 2.00 um
+VDD    supply     Metal1 rail at y = 3.78 um, 0.44 um wide
+VSS    supply     Metal1 rail at y = 0, 0.44 um wide
+=====  =========  =================================================================
+
+4.2 Transistors
+---------------
+
+The table below gives every device of cells/ha_x1/ha_x1.cdl. In the OAI21 the con
+device sits next to sn in the pull-down and parallel to the A and B series pair in the
+pull-up.
+
+======  =====  ======  ======  ======
+Device  Gate   Drain   Source  W (um)
+======  =====  ======  ======  ======
+MNB1    B      con     nab     0.74
+MNA1    A      nab     VSS     0.74
+MPB1    B      con     VDD     1.12
+MPA1    A      con     VDD     1.12
+MNK     con    sn      nq      0.40
+MNA2    A      nq      VSS     0.40
+MNB2    B      nq      VSS     0.40
+MPA2    A      pab     VDD     0.72
+MPB2    B      sn      pab     0.72
+MPK     con    sn      VDD     0.72
+MNCO    con    CO      VSS     0.74
+MPCO    con    CO      VDD     1.12
+MNS     sn     S       VSS     0.74
+MPS     sn     S       VDD     1.12
+======  =====  ======  ======  ======
+
+4.3 Layout
+----------
+
+The cell is built from four chains, each separated from the next by a diffusion break.
+The table below gives the NMOS columns and gates of each chain from left to right. The
+PMOS columns are CO and VDD in the CO inverter, VDD, con and VDD in the NAND2, VDD,
+pab, sn and VDD in the OAI21, and VDD and S in the S inverter.
+
+============  ============  ==============  ====================================
+Chain         Left x (um)   Wn / Wp (um)    NMOS columns and gates, left to right
+============  ============  ==============  ====================================
+CO inverter   0.12          0.74 / 1.12     CO con VSS
+NAND2         1.14          0.74 / 1.12     con B nab A VSS
+OAI21         2.67          0.40 / 0.72     nq A VSS B nq con sn
+S inverter    4.71          0.74 / 1.12     VSS sn S
+============  ============  ==============  ====================================
+
+The gap tracks of section 1 are used as follows. Tracks 1 and 4 exist only over the
+OAI21, because the wide diffusions of the NAND2 leave room for tracks 2 and 3 alone.
+
+=====  ==================================================================================
+Track  Use
+=====  ==================================================================================
+1      nq strap of the OAI21, and sn from its NMOS column to the link at x = 4.50 um
+2      B, contacted on the B gates of the NAND2 and the OAI21
+3      con, from the link at x = 1.14 um to the OAI21's con gate
+4      sn from its PMOS column to the link, and the landing of A (0.21 um wide at
+       y = 2.29 um)
+=====  ==================================================================================
+
+con rises from the NAND2 NMOS column into the link left of the NAND2, and the NAND2's
+PMOS con column drops straight onto track 3. sn joins its NMOS and PMOS columns at the
+link right of the OAI21. The A gate of the NAND2 and the A gate of the OAI21 beside it
+are joined by a poly bridge under track 3 (y 1.89 to 2.04 um), and A is contacted on
+the OAI21 gate at y = 2.29 um. The landing for A fits because the OAI21 PMOS is 0.72 um
+wide and so ends at y = 2.58 um.
+
+Each inverter gate is reached by a poly strip from a contact at y = 1.70 um next to its
+link (x 0.90 and 4.86 um). This keeps the contact clear of the output column, which
+widens across the gate until a Via1 position falls on the 0.48 um grid (x 0.48 and
+5.28 um). The CO column itself would lie on the grid only with a left margin of
+0.33 um, which leaves 0.03 um beside the S inverter.
+
+The cell is one site wider than the estimate of 11 sites. That estimate shared one
+diffusion chain between the NAND2 and the OAI21, and such a chain needs the con device
+of the OAI21 pull-down next to VSS. The chain then reads con nab VSS nq sn nq on the
+NMOS side, the nq strap closes over the sn column, and sn can leave only through
+Metal2. The NAND2 cannot share the chain of the CO inverter either, because con would
+then rise between the NAND2 gates and the OAI21 and cut the way of A and B. With four
+chains the cell is Metal1 only.
+
+The wiring capacitance extracted by signoff pex is 6.13 fF (`signoff run
+signoff/wadsum.toml`).
+
+4.4 Sizing
+----------
+
+The NAND2 has the widths of sg13g2_nand2_1 and the OAI21 uses Wn 0.40 um and Wp
+0.72 um. The figures below come from the pre-layout runs of
+`python tools/sizing/sizing.py` (reports/sizing.md) at slow_1p08V_125C, with four
+sg13g2_inv_1 loads on each output. Each sizing gives the NAND2 first and the OAI21
+second.
+
+=============================  ===============  ===============  ===========
+Sizing                         Worst arc (ps)   Energy (fJ)      Worst arc
+                                                                 against kit
+=============================  ===============  ===============  ===========
+0.74 / 1.12 + 0.40 / 0.72 um,  284.4            171.0            1.24
+drawn
+0.40 / 0.72 + 0.40 / 0.72 um   301.8            166.9            1.32
+0.74 / 1.12 + 0.74 / 1.12 um   251.3            183.5            1.10
+kit mapping                    229.2            162.3            1.00
+=============================  ===============  ===============  ===========
+
+The NAND2 can be as wide as the inverters because its region needs only tracks 2 and
+3. Against 0.40 / 0.72 um it makes CO rise 22 % faster and the worst arc 6 % faster, for
+2 % more energy. The OAI21 keeps 0.40 / 0.72 um, the widest sizing that leaves track 1
+for nq and the landing for A on track 4. A 0.74 / 1.12 um OAI21 would gain a further
+12 % on the worst arc for 7 % more energy.
+
+The drawn cell is 24 % slower than the kit mapping on the worst arc and draws 5 % more
+energy. Its slowest S edges pass the NAND2, the OAI21 and the S inverter, while
+sg13g2_xor2_1 drives S from its second stage, so no sizing of this topology reaches the
+kit mapping. ha_x1 saves one site against the kit mapping.
+
+5 Cells not drawn yet
 =====================
 
 The cells below complete the library. Each will follow the rules above.
@@ -291,7 +429,6 @@ Cell          Function            Outputs  Topology
 ============  ==================  =======  ============================================================
 fa_cd1_x1     full adder          S, CO    three-block composition CD1
 fa_ab1_x1     full adder          S, CO    three-block composition AB1 (transmission function)
-ha_x1         half adder          S, CO    14T static CMOS (NAND2, OAI21, two inverters)
 fa_mirror_x2  full adder          S, CO    fa_mirror_x1 with output stages of sg13g2_inv_2 drive
 maj3_x2       majority            X        maj3_x1 with an output stage of sg13g2_inv_2 drive
 xor3_x1       three-input XOR     X        to be chosen, with a restored output
