@@ -49,6 +49,7 @@ Cell          Function    Sites  Width (um)  Kit mapping (sites)
 ============  ==========  =====  ==========  ===================
 fa_mirror_x1  full adder  20     9.60        27
 maj3_x1       majority    9      4.32        13
+ha_x1         half adder  12     5.76        13
 ============  ==========  =====  ==========  ===================
 
 3 Views
@@ -102,7 +103,8 @@ The Liberty file gives each arc as one timing group per side state, with its ``w
 its ``sdf_cond`` and its own sense, as sg13g2_xor2_1 does. Beside them, each input and
 output pair has one group without ``when`` that holds the element-wise maximum over the
 side states. A full adder input therefore has four conditional S groups and two CO
-groups, and maj3_x1 has two per input. The Verilog model carries each conditional
+groups, maj3_x1 has two per input, and an ha_x1 input has two S groups and one CO
+group. The Verilog model carries each conditional
 group as an ``if`` path and the group without ``when`` as an ``ifnone`` path, so that an
 input change that no condition covers still has a delay.
 
@@ -140,6 +142,8 @@ Cell          Output  typ delay (ps)   slow delay (ps)   typ slew max     Leakag
 fa_mirror_x1  CO      182 to 204       291 to 317        75               313
 fa_mirror_x1  S       165 to 308       261 to 485        77               313
 maj3_x1       X       144 to 162       223 to 256        68               145
+ha_x1         CO      102 to 128       152 to 198        63               269
+ha_x1         S       143 to 183       223 to 286        65               269
 ============  ======  ===============  ================  ===============  =========
 
 The input capacitances at the typical corner are given below, each as the mean of its
@@ -151,6 +155,7 @@ Cell          A (fF)  B (fF)  CI or
 ============  ======  ======  ======
 fa_mirror_x1  8.92    9.18    7.21
 maj3_x1       4.40    3.81    2.05
+ha_x1         4.74    5.19    none
 ============  ======  ======  ======
 
 Delays of transitions that move two or three inputs at once are not in these views
@@ -176,10 +181,11 @@ Cell          Sites  Kit gates chosen by Yosys                 Kit sites  Ratio
 fa_mirror_x1  20     sg13g2_a21oi_1, sg13g2_a22oi_1,           27         0.74
                      sg13g2_inv_1, sg13g2_nand3_1,
                      2 x sg13g2_nor2_1
+ha_x1         12     sg13g2_and2_1, sg13g2_xor2_1              13         0.92
 maj3_x1       9      2 x sg13g2_nand2_1, sg13g2_o21ai_1        13         0.69
 ============  =====  ========================================  =========  =====
 
-Both cells are smaller than their kit mappings. The mapping depends on how the
+Every cell is smaller than its kit mapping. The mapping depends on how the
 function is written. The catalogue gives CO of the full adder as a majority, and
 written as A·B + CI·(A xor B) the same function maps to two sg13g2_xor2_1,
 sg13g2_a21o_1 and sg13g2_and2_1 (28 sites, a separate Yosys 0.69 run of the same
@@ -193,5 +199,6 @@ fa_mirror_x1, has 28 transistors.
 
 Every item of the library that is not met yet is listed, with its reason, in
 signoff/pending. The list includes the cells not drawn yet and the spec rows whose
-benches are not built. The site goals of fa_mirror_x1 (20 sites) and maj3_x1 (9 sites)
-pass, judged on the boundary area that signoff's lvs check reports.
+benches are not built. The site goals of fa_mirror_x1 (20 sites), maj3_x1 (9 sites)
+and ha_x1 (12 sites) pass, judged on the boundary area that signoff's lvs check
+reports.

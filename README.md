@@ -17,8 +17,9 @@ commit.
 |--------------|------------|---------|------------:|------:|-----------:|--------------------:|
 | fa_mirror_x1 | full adder | S, CO   |          28 |    20 |       9.60 |                  27 |
 | maj3_x1      | majority   | X       |          12 |     9 |       4.32 |                  13 |
+| ha_x1        | half adder | S, CO   |          14 |    12 |       5.76 |                  13 |
 
-The remaining cells of the library, and the circuits of these two, are described in
+The remaining cells of the library, and the circuits of these three, are described in
 doc/cells.rst. doc/datasheet.rst summarises the library and its views.
 
 ## Requirements
