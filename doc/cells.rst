@@ -290,7 +290,8 @@ energy and would close the track gap.
 ha_x1 is the 14-transistor static CMOS half adder. A NAND2 forms con = !(A·B), and an
 OAI21 forms sn = !((A + B)·con), which is the complement of A xor B. Each drives an
 output inverter, so CO = A·B and S = A xor B. The cell is 12 sites (5.76 um) wide,
-against 13 sites for the kit mapping (sg13g2_xor2_1 and sg13g2_and2_1).
+against 13 sites for the kit mapping in reports/area.md (sg13g2_xor2_1 and
+sg13g2_and2_1), which the sizing study below uses too.
 
 The pins are listed below.
 
