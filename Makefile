@@ -28,7 +28,7 @@ TABLES    := $(foreach corner,$(CORNERS),$(CELLS:%=build/char/%_$(corner).json))
 LIBERTY   := $(CORNERS:%=build/lib/wadsum_%.lib)
 VERILOG   := build/verilog/wadsum.v
 
-.PHONY: all venv row gds extract lef char liberty verilog views liberty-writer check-row pin-access pytest signoff test clean
+.PHONY: all venv row gds extract lef char liberty verilog views liberty-writer check-row pin-access blocks block-report pytest signoff test clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -131,6 +131,53 @@ pin-access: build/lef/wadsum.lef | venv
 	$(PY) -m wadsum.pinaccess --lef $< --folder build/pinaccess
 
 # ==============================================================================
+# Blocks
+# ==============================================================================
+
+# Each run is a design and a mapping: wadsum cells through the techmap, or the
+# platform's own synthesis with kit cells only. Runs start from an empty
+# folder, because the flow's own make does not see the wadsum views change.
+# The flow's make is held to one job, as its steps fail when run in parallel,
+# and its tools use BLOCK_CORES threads instead.
+BLOCK_RUNS    := datapath_wadsum ripple8_wadsum ripple8_kit mul4x4_wadsum mul4x4_kit
+BLOCK_SOURCES := $(filter-out block/figures.tcl,$(wildcard block/*.mk block/*.tcl block/*.sdc block/*/*.v block/*/config.mk))
+BLOCK_WORK    := build/block
+BLOCK_CORES   := 2
+PLATFORM_LIB  := $(FLOW_HOME)/platforms/ihp-sg13g2/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+ORFS          := $(MAKE) -j1 --no-print-directory -f $(FLOW_HOME)/Makefile WORK_HOME=$(CURDIR)/$(BLOCK_WORK) NUM_CORES=$(BLOCK_CORES) WADSUM_CELLS="$(CELLS)"
+
+blocks: $(BLOCK_RUNS:%=$(BLOCK_WORK)/%.figures)
+
+# block design, mapping
+define block_run
+$(BLOCK_WORK)/$(1)_$(2).done: $(BLOCK_SOURCES) $(if $(filter wadsum,$(2)),$(GDS) build/lef/wadsum.lef $(LIBERTY)) | venv
+	rm -rf $(foreach folder,logs objects reports results,$(BLOCK_WORK)/$(folder)/ihp-sg13g2/$(1)/$(2)) $$@
+	@mkdir -p $(BLOCK_WORK)
+	@echo "flow $(1) $(2): log in $(BLOCK_WORK)/$(1)_$(2).log"
+	@$(ORFS) DESIGN_CONFIG=$(CURDIR)/block/$(1)/config.mk FLOW_VARIANT=$(2) MAPPING=$(2) synth > $(BLOCK_WORK)/$(1)_$(2).log 2>&1 \
+	  || { tail -n 40 $(BLOCK_WORK)/$(1)_$(2).log; exit 1; }
+	$(if $(filter datapath_wadsum,$(1)_$(2)),$(PY) -m wadsum.blockcells --config $(SIGNOFF) $(BLOCK_WORK)/results/ihp-sg13g2/$(1)/$(2)/1_2_yosys.v)
+	@$(ORFS) DESIGN_CONFIG=$(CURDIR)/block/$(1)/config.mk FLOW_VARIANT=$(2) MAPPING=$(2) finish >> $(BLOCK_WORK)/$(1)_$(2).log 2>&1 \
+	  || { tail -n 40 $(BLOCK_WORK)/$(1)_$(2).log; exit 1; }
+	touch $$@
+
+$(BLOCK_WORK)/$(1)_$(2).figures: $(BLOCK_WORK)/$(1)_$(2).done block/figures.tcl
+	RESULTS=$(BLOCK_WORK)/results/ihp-sg13g2/$(1)/$(2) ROUTE_LOG=$(BLOCK_WORK)/logs/ihp-sg13g2/$(1)/$(2)/5_2_route.log \
+	  OUT=$$@.tmp WADSUM_CELLS="$(CELLS)" \
+	  LIBS="$(PLATFORM_LIB) $(if $(filter wadsum,$(2)),build/lib/wadsum_typ_1p20V_25C.lib)" \
+	  openroad -no_init -exit block/figures.tcl > $(BLOCK_WORK)/$(1)_$(2).figures.log 2>&1 \
+	  || { cat $(BLOCK_WORK)/$(1)_$(2).figures.log; exit 1; }
+	mv $$@.tmp $$@
+endef
+$(foreach run,$(BLOCK_RUNS),$(eval $(call block_run,$(word 1,$(subst _, ,$(run))),$(word 2,$(subst _, ,$(run))))))
+
+block-report: build/reports/block.md
+
+build/reports/block.md: $(BLOCK_RUNS:%=$(BLOCK_WORK)/%.figures) wadsum/blockreport.py | venv
+	@mkdir -p build/reports
+	$(PY) -m wadsum.blockreport --out $@ $(filter %.figures,$^)
+
+# ==============================================================================
 # Tests and sign-off
 # ==============================================================================
 
@@ -140,7 +187,7 @@ pytest: venv
 signoff:
 	signoff run $(SIGNOFF)
 
-test: all check-row pin-access pytest signoff
+test: all check-row pin-access blocks block-report pytest signoff
 	@echo "---- signoff/pending"
 	@grep -v '^#' signoff/pending | grep .
 
