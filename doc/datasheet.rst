@@ -194,7 +194,54 @@ mapping. For context, the CMOS full adder of Table I of "Performance and Power
 Consumption Analysis of Full Adders Designed in 32nm Technology", the topology of
 fa_mirror_x1, has 28 transistors.
 
-6 Open items
+6 Blocks
+========
+
+The cells are placed and routed in small blocks through OpenROAD-flow-scripts on the
+ihp-sg13g2 platform. Each block registers its inputs and outputs with kit flip-flops.
+The adder techmap in block/techmap is given to Yosys in two parts. wadsum_map.v goes in
+through SYNTH_OPERATIONS_ARGS (``-extra-map``) and turns every bit of a $fa or $alu
+into an adder slot. wadsum_cells.v goes in as ADDER_MAP_FILE, which the flow applies
+after constants are folded and extract_fa has run, and turns each slot into
+fa_mirror_x1, or into ha_x1 where one input is tied low. The Liberty files enter
+through ADDITIONAL_TYP_LIBS and ADDITIONAL_SLOW_LIBS, and every wadsum instance is
+kept from the resizer by ``dont_touch``.
+
+The blocks are listed below.
+
+============  ======================================  ==========================
+Block         Contents                                wadsum cells (routed)
+============  ======================================  ==========================
+datapath      8-bit adder, 4x4 multiplier, 8-bit      19 fa_mirror_x1, 8 ha_x1,
+              comparator (a >= b)                     8 maj3_x1
+ripple8       8-bit adder                             7 fa_mirror_x1, 1 ha_x1
+mul4x4        4x4 multiplier                          12 fa_mirror_x1, 7 ha_x1
+============  ======================================  ==========================
+
+The comparator is a chain of maj3_x1 instances placed by name, because ABC maps a
+majority to kit gates. datapath is the block of signoff's routed check, which passes
+with DRC and LVS clean (2268 devices). ripple8 and mul4x4 are also run with kit cells
+only, through the platform's own synthesis. The figures below are from
+reports/block.md, written by ``make block-report`` from those runs at the typical
+corner with a 4.0 ns clock.
+
+===============================  ========  ========  ========  ========
+Figure                           ripple8   ripple8   mul4x4    mul4x4
+                                 wadsum    kit only  wadsum    kit only
+===============================  ========  ========  ========  ========
+Cell area (um2)                  1952.3    2229.9    1828.9    2041.2
+Routed wire length (um)          1614      2147      1567      2602
+Worst path (ns)                  1.439     0.716     1.746     1.239
+Power, combinational cells (uW)  101.2     152.9     231.9     236.2
+===============================  ========  ========  ========  ========
+
+The worst path runs from a register's clock pin to the next register's data pin. The
+wadsum blocks are 10 to 12 % smaller in cell area and need less wire, but their worst
+paths are 1.4 to 2.0 times longer. The kit-only adder is a parallel prefix
+adder (the platform's Kogge-Stone map), and the wadsum adder is a ripple chain of x1
+cells.
+
+7 Open items
 ============
 
 Every item of the library that is not met yet is listed, with its reason, in

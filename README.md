@@ -33,7 +33,8 @@ machine's PATH (/usr/local/bin/signoff) and is not installed by the project.
 | KLayout 0.30 with the kit's SG13_dev PCells | machine image    | layout generation (`klayout -b`)                          |
 | Magic, Netgen                               | machine image    | extraction and LVS, run through signoff                   |
 | ngspice 45                                  | machine image    | characterisation, sizing study and probes                 |
-| OpenROAD, OpenSTA, Yosys                    | machine image    | pin access, and reading the LEF and Liberty in tests      |
+| OpenROAD, OpenSTA, Yosys                    | machine image    | pin access, the blocks, and reading the LEF and Liberty in tests |
+| OpenROAD-flow-scripts ($FLOW_HOME)          | machine image    | placing and routing the blocks on the ihp-sg13g2 platform |
 | Icarus Verilog 13                           | machine image    | simulating the Verilog model in tests                     |
 | GNU make                                    | machine image    | build                                                     |
 | Python 3.11                                 | machine image    | LEF writer, row and site checks, tests                    |
@@ -49,10 +50,11 @@ Two commands are used.
 | Command     | Result                                                                                                                                                           |
 |-------------|------------------------------------------------------------------------------------------------------------------------------------------------------------------|
 | `make`      | builds the library: layouts (build/gds/), extracted netlists (build/extracted/), characterisation tables (build/char/), LEF, Liberty and Verilog (build/lef/, build/lib/, build/verilog/), area report (build/reports/area.md) |
-| `make test` | builds the library, checks every cell against the row template and OpenROAD pin access, runs pytest, runs `signoff run signoff/wadsum.toml` and prints signoff/pending |
+| `make test` | builds the library, checks every cell against the row template and OpenROAD pin access, routes the blocks and writes their report (build/block/, build/reports/block.md), runs pytest, runs `signoff run signoff/wadsum.toml` and prints signoff/pending |
 
 Characterisation runs one single-threaded ngspice process for each cell and corner, so
-`make -jN` shares N cores among them. The README's commands work without `-j`, and CI
+`make -jN` shares N cores among them. Each block run uses two threads, so `make -jN`
+runs about N/2 of them at once. The README's commands work without `-j`, and CI
 passes the machine's core count to the characterisation step.
 
 Only a run whose last signoff line reads SIGNOFF PASS is signed off. A last line of
@@ -69,14 +71,15 @@ committed.
 | cells/CELL/   | CELL.cdl (schematic) and CELL.rb (layout macro)          |
 | layout/       | Ruby modules used by every layout macro                  |
 | tech/         | measure_kit.py and the row template it writes (row.yaml) |
-| wadsum/       | Python package: characteriser, LEF, Liberty and Verilog writers, area report, row and site checks |
+| wadsum/       | Python package: characteriser, LEF, Liberty and Verilog writers, area and block reports, row and site checks |
 | lef/          | committed copy of the generated LEF                      |
 | lib/          | committed copies of the generated Liberty, one per corner |
 | verilog/      | committed copy of the generated Verilog model            |
 | signoff/      | wadsum.toml, wadsum.limits.toml (locked), pending        |
+| block/        | RTL, adder techmap, flow settings and SDC of the routed blocks |
 | tools/sizing/ | sizing study of the internal stages                      |
 | tools/probes/ | probe of multi-input transitions on extracted netlists   |
-| reports/      | generated reports (area, sizing, multi-input probe), committed with their generator |
+| reports/      | generated reports (area, blocks, sizing, multi-input probe), committed with their generator |
 | doc/          | datasheet.rst, cells.rst, design_review.rst              |
 | tests/        | pytest, with inputs in cases/, fixtures/ and faults/     |
 | .ci/          | run, the CI entry point                                  |
