@@ -75,33 +75,43 @@ figure wire_length_um [lindex $lengths end]
 figure vias [lindex $vias end]
 
 # ==============================================================================
-# Worst register-to-register path
+# Worst paths
 # ==============================================================================
 
-# The path delay runs from the launching clock pin to the data pin, so the
-# clock tree's insertion delay is left out. Times come in the Liberty unit.
+# A path's points start at the launching register's Q pin, so its delay is
+# taken from the arrival at that register's clock pin, which leaves the clock
+# tree's insertion delay out and keeps clock-to-Q in. A path from a port starts
+# at its input delay. Times come in the Liberty unit.
 if { abs([sta::unit_scale time] - 1e-9) > 1e-15 } { fail "time unit is not 1 ns" }
+
+# Every property of the path is read before other queries, which can free it.
+proc path_figures { name path } {
+  set points [get_property $path points]
+  set slack [get_property $path slack]
+  set inst [[get_property $path startpoint] instance]
+  set start [get_property [lindex $points 0] arrival]
+  set end [get_property [lindex $points end] arrival]
+  set cells {}
+  foreach point $points {
+    set owner [[get_property $point pin] instance]
+    if { $owner != "NULL" } { lappend cells [get_property $owner ref_name] }
+  }
+  if { $inst != "NULL" } {
+    set clocks [get_pins -of_objects $inst -filter "is_register_clock == 1"]
+    if { [llength $clocks] != 1 } { fail "$name starts at [get_full_name $inst], which has no single clock pin" }
+    set start [get_property [lindex $clocks 0] arrival_max_rise]
+  }
+  figure ${name}_ns [format %.4f [expr {$end - $start}]]
+  figure ${name}_slack_ns [format %.4f $slack]
+  figure ${name}_cells [join [lsort -unique $cells] " "]
+}
+
+figure clock_period_ns [format %.4f [get_property [lindex [all_clocks] 0] period]]
+
 set paths [find_timing_paths -path_delay max -group_path_count 1 \
              -from [all_registers -clock_pins] -to [all_registers -data_pins]]
 if { [llength $paths] == 0 } { fail "no register-to-register path" }
-set points [get_property [lindex $paths 0] points]
-set launch [get_property [lindex $points 0] arrival]
-set arrival [get_property [lindex $points end] arrival]
-set cells {}
-foreach point $points {
-  set inst [[get_property $point pin] instance]
-  if { $inst != "NULL" } {
-    lappend cells [get_property $inst ref_name]
-  }
-}
-figure clock_period_ns [format %.4f [get_property [lindex [all_clocks] 0] period]]
-figure worst_path_ns [format %.4f [expr {$arrival - $launch}]]
-figure worst_path_slack_ns [format %.4f [get_property [lindex $paths 0] slack]]
-figure worst_path_cells [join [lsort -unique $cells] " "]
-
-# ==============================================================================
-# Worst path through a wadsum cell
-# ==============================================================================
+path_figures worst_path [lindex $paths 0]
 
 set wadsum_outputs {}
 foreach inst [get_cells *] {
@@ -114,14 +124,7 @@ foreach inst [get_cells *] {
 if { [llength $wadsum_outputs] > 0 } {
   set paths [find_timing_paths -path_delay max -group_path_count 1 -through $wadsum_outputs]
   if { [llength $paths] == 0 } { fail "no timed path through a wadsum cell" }
-  set points [get_property [lindex $paths 0] points]
-  set cells {}
-  foreach point $points {
-    set inst [[get_property $point pin] instance]
-    if { $inst != "NULL" } { lappend cells [get_property $inst ref_name] }
-  }
-  figure wadsum_path_ns [format %.4f [expr {[get_property [lindex $points end] arrival] - [get_property [lindex $points 0] arrival]}]]
-  figure wadsum_path_cells [join [lsort -unique $cells] " "]
+  path_figures wadsum_path [lindex $paths 0]
 }
 
 # ==============================================================================

@@ -231,15 +231,15 @@ Figure                           ripple8   ripple8   mul4x4    mul4x4
 ===============================  ========  ========  ========  ========
 Cell area (um2)                  1952.3    2229.9    1828.9    2041.2
 Routed wire length (um)          1614      2147      1567      2602
-Worst path (ns)                  1.439     0.716     1.746     1.239
+Worst path (ns)                  1.616     0.919     1.944     1.473
 Power, combinational cells (uW)  101.2     152.9     231.9     236.2
 ===============================  ========  ========  ========  ========
 
-The worst path runs from a register's clock pin to the next register's data pin. The
-wadsum blocks are 10 to 12 % smaller in cell area and need less wire, but their worst
-paths are 1.4 to 2.0 times longer. The kit-only adder is a parallel prefix
-adder (the platform's Kogge-Stone map), and the wadsum adder is a ripple chain of x1
-cells.
+The worst path runs from a register's clock pin to the next register's data pin, so
+it holds clock to Q but not the clock tree. The wadsum blocks are 10 to 12 % smaller
+in cell area and need less wire, but their worst paths are 1.3 to 1.8 times longer.
+The kit-only adder is a parallel prefix adder (the platform's Kogge-Stone map), and
+the wadsum adder is a ripple chain of x1 cells.
 
 7 Open items
 ============

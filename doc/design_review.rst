@@ -47,9 +47,10 @@ part of the library that adds it.
      - high
      - wadsum's Liberty is given through ADDITIONAL_TYP_LIBS, ADDITIONAL_SLOW_LIBS and
        ADDITIONAL_FAST_LIBS.
-     - Block test that finds the wadsum cells in the synthesis report and an OpenSTA
-       path through a wadsum instance, added with the block.
-     - not built yet, listed in signoff/pending
+     - tests/test_block.py reads the synthesis report of block/datapath and finds each
+       wadsum cell with its Liberty area, and block/figures.tcl times a path through a
+       wadsum instance in OpenSTA.
+     - fixed
    * - R3
      - The block as first planned never holds every row cell, so signoff's routed check
        fails on a missing instance. ORFS lowers $alu before ADDER_MAP_FILE, one map
@@ -59,9 +60,11 @@ part of the library that adds it.
      - The techmap is passed by SYNTH_OPERATIONS_ARGS ``-extra-map``. Every row cell
        that mapping would not place is instantiated by name under ``dont_touch``, and
        each x2 cell drives at least five registers.
-     - Project test that fails unless the synthesised netlist holds every row cell,
-       then signoff routed, added with the block.
-     - not built yet, listed in signoff/pending
+     - ``python -m wadsum.blockcells`` stops the datapath run between synthesis and
+       floorplan unless every row cell is present, tests/test_block.py repeats it, and
+       signoff routed passes on block/datapath.
+     - fixed for fa_mirror_x1, ha_x1 and maj3_x1. The cells not drawn yet are
+       listed in signoff/pending.
    * - R4
      - A Liberty fault that drops the ``when`` of one A-to-S group of four passes,
        because signoff takes a group without ``when`` beside conditioned twins as the
@@ -219,10 +222,14 @@ fa_mirror_x1) and read the signoff report. Its cases are listed below.
        against the same netlist with the cell Metal2 removed.
      - medium
      - None yet. Metal2 inside cells is kept to arches near one side, and con's 6 um
-       run at y = 0.68 um is the first candidate to move. The block comparison will
-       report wire length and vias beside the kit-only run.
-     - Block comparison of the 8-bit adder and 4x4 multiplier, added with the block.
-     - open, listed in signoff/pending
+       run at y = 0.68 um is the first candidate to move. The block comparison reports
+       wire length and vias beside the kit-only run.
+     - reports/block.md gives routed wire length and vias of ripple8 and mul4x4 beside
+       their kit-only runs.
+     - The wadsum runs need 0.60 to 0.75 of the kit-only wire and 0.54 to 0.61 of its
+       vias, because they hold fewer cells. Both routed with no violation. These blocks
+       are sparse (about 40 % of the core is cells), so the Metal2 cost at high density is
+       only known from the 8x8 array above.
    * - L3
      - Nothing checked that pins can be reached, so the plan's grid rule (two Via1
        positions on the 0.48 um x grid) passed a cell whose input Via1 positions were

@@ -8,7 +8,9 @@ import subprocess
 import tomllib
 from pathlib import Path
 
+import numpy as np
 import pytest
+from liberty.parser import parse_liberty
 
 from wadsum import blockcells, blockreport
 
@@ -127,3 +129,78 @@ def test_swapped_adder_outputs_are_seen(kit_models, tmp_path):
     netlist.write_text(text[:start] + cell + text[end:])
     checked, errors = simulate(netlist, kit_models, tmp_path)
     assert checked == 65536 and errors > 0
+
+
+# ==============================================================================
+# Block figures against second calculations
+# ==============================================================================
+
+def test_core_area_is_the_sum_of_the_rows():
+    text = (RESULTS / "ripple8/wadsum/6_final.def").read_text()
+    units = int(re.search(r"^UNITS DISTANCE MICRONS (\d+) ;", text, re.M).group(1))
+    rows = re.findall(r"^ROW \S+ CoreSite \d+ \d+ \S+ DO (\d+) BY 1 STEP (\d+) 0 ;", text, re.M)
+    assert rows
+    area = sum(int(count) * int(step) / units * 3.78 for count, step in rows)
+    assert area == pytest.approx(figures("ripple8_wadsum")["core_area_um2"], abs=0.05)
+
+
+def liberty_cell(library, name):
+    return next(cell for cell in library.get_groups("cell") if cell.args[0] == name)
+
+
+def liberty_pin(cell, name):
+    return next(pin for pin in cell.get_groups("pin") if pin.args[0] == name)
+
+
+def lookup(table, slew, load):
+    slews = np.array(table.get_array("index_1")).ravel()
+    loads = np.array(table.get_array("index_2")).ravel()
+    values = np.array(table.get_array("values"))
+    by_slew = [np.interp(load, loads, row) for row in values]
+    return float(np.interp(slew, slews, by_slew))
+
+
+def arc_delay(library, cell, output, related, slew, load):
+    """Mean of rise and fall of the group without `when`."""
+    pin = liberty_pin(liberty_cell(library, cell), output)
+    timing = next(group for group in pin.get_groups("timing")
+                  if group["related_pin"] == related and group.get("when") is None)
+    return np.mean([lookup(timing.get_groups(kind)[0], slew, load) for kind in ("cell_rise", "cell_fall")])
+
+
+def test_worst_path_of_ripple8_is_its_carry_chain():
+    """Clock to Q, the half adder's carry, six full-adder carries and the last sum,
+    each read from Liberty at a 50 ps input slew and the next pin's load plus 1 fF.
+    Leaving out clock to Q reads 9 % short, and a factor of two shows at once."""
+    kit = parse_liberty((PLATFORM / "lib/sg13g2_stdcell_typ_1p20V_25C.lib").read_text())
+    wadsum = parse_liberty(WADSUM_LIB.read_text())
+    wire = 0.001
+    carry_load = float(liberty_pin(liberty_cell(wadsum, "fa_mirror_x1"), "CI")["capacitance"]) + wire
+    register_load = float(liberty_pin(liberty_cell(kit, "sg13g2_dfrbpq_1"), "D")["capacitance"]) + wire
+    half_load = float(liberty_pin(liberty_cell(wadsum, "ha_x1"), "A")["capacitance"]) + wire
+
+    chain = (arc_delay(kit, "sg13g2_dfrbpq_1", "Q", "CLK", 0.04, half_load)
+             + arc_delay(wadsum, "ha_x1", "CO", "A", 0.05, carry_load)
+             + 6 * arc_delay(wadsum, "fa_mirror_x1", "CO", "CI", 0.05, carry_load)
+             + arc_delay(wadsum, "fa_mirror_x1", "S", "CI", 0.05, register_load))
+    assert figures("ripple8_wadsum")["worst_path_ns"] == pytest.approx(chain, rel=0.06)
+
+
+def test_power_figures_match_the_text_report(tmp_path):
+    results = RESULTS / "ripple8/wadsum"
+    script = tmp_path / "power.tcl"
+    script.write_text("\n".join([
+        f"read_db {results}/6_final.odb",
+        f"read_liberty {PLATFORM}/lib/sg13g2_stdcell_typ_1p20V_25C.lib",
+        f"read_liberty {WADSUM_LIB}",
+        f"read_sdc {results}/6_final.sdc",
+        f"read_spef {results}/6_final.spef",
+        "set_power_activity -input -activity 0.5",
+        "report_power -digits 6",
+    ]) + "\n")
+    result = subprocess.run(["openroad", "-no_init", "-exit", str(script)], capture_output=True, text=True, check=True)
+    rows = {match.group(1): float(match.group(2)) * 1e6
+            for match in re.finditer(r"^(Combinational|Total)\s+\S+\s+\S+\s+\S+\s+(\S+)", result.stdout, re.M)}
+    values = figures("ripple8_wadsum")
+    assert rows["Total"] == pytest.approx(values["power_total_uw"], rel=1e-3)
+    assert rows["Combinational"] == pytest.approx(values["power_combinational_uw"], rel=1e-3)

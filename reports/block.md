@@ -4,7 +4,7 @@
 
 ## 1 Design
 
-Each block registers its inputs and outputs with kit flip-flops and runs through OpenROAD-flow-scripts on the ihp-sg13g2 platform. The wadsum run maps adders with block/techmap onto wadsum cells, and the kit-only run leaves every operator to the platform's own synthesis. The figures are read by block/figures.tcl from each run's 6_final.odb with its 6_final.spef, at the typical corner (typ_1p20V_25C) and a clock period of 4.0 ns. Cell area leaves out fill cells. The worst path runs from the launching register's clock pin to the capturing register's data pin, so clock insertion delay is excluded. Power is OpenSTA's report with every data input toggling on half of the clock cycles.
+Each block registers its inputs and outputs with kit flip-flops and runs through OpenROAD-flow-scripts on the ihp-sg13g2 platform. The wadsum run maps adders with block/techmap onto wadsum cells, and the kit-only run leaves every operator to the platform's own synthesis. The figures are read by block/figures.tcl from each run's 6_final.odb with its 6_final.spef, at the typical corner (typ_1p20V_25C) and a clock period of 4.0 ns. Cell area leaves out fill cells. The worst path runs from the launching register's clock pin to the capturing register's data pin, so it holds clock to Q but not the clock tree's insertion delay. Power is OpenSTA's report with every data input toggling on half of the clock cycles.
 
 ## 2 mul4x4
 
@@ -17,7 +17,7 @@ The following table sets the mul4x4 run through the techmap beside its kit-only 
 | Instances, fill excluded             |     89 |      146 |         0.61 |
 | Routed wire length (um)              |   1567 |     2602 |         0.60 |
 | Vias                                 |    426 |      792 |         0.54 |
-| Worst register-to-register path (ns) |  1.746 |    1.239 |         1.41 |
+| Worst register-to-register path (ns) |  1.944 |    1.473 |         1.32 |
 | Power, total (uW)                    |  646.8 |    635.3 |         1.02 |
 | Power, combinational cells (uW)      |  231.9 |    236.2 |         0.98 |
 
@@ -32,7 +32,7 @@ The following table sets the ripple8 run through the techmap beside its kit-only
 | Instances, fill excluded             |     91 |      136 |         0.67 |
 | Routed wire length (um)              |   1614 |     2147 |         0.75 |
 | Vias                                 |    363 |      593 |         0.61 |
-| Worst register-to-register path (ns) |  1.439 |    0.716 |         2.01 |
+| Worst register-to-register path (ns) |  1.616 |    0.919 |         1.76 |
 | Power, total (uW)                    |  682.0 |    744.2 |         0.92 |
 | Power, combinational cells (uW)      |  101.2 |    152.9 |         0.66 |
 
