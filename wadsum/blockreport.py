@@ -147,9 +147,9 @@ def render(runs):
         "platform's own synthesis. The figures are read by block/figures.tcl from each run's "
         "6_final.odb with its 6_final.spef, at the typical corner (typ_1p20V_25C) and a clock "
         f"period of {period:.1f} ns. Cell area leaves out fill cells. The worst path runs from "
-        "the launching register's clock pin to the capturing register's data pin, so it holds "
-        "clock to Q but not the clock tree's insertion delay. Power is OpenSTA's report with every data input toggling on "
-        "half of the clock cycles.",
+        "the launching register's clock pin to the capturing register's data pin, so it "
+        "holds clock to Q but not the clock tree's insertion delay. Power is OpenSTA's "
+        "report with every data input toggling on half of the clock cycles.",
         "",
     ]
 
