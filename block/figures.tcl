@@ -40,13 +40,16 @@ proc figure { name value } {
 
 # Fill cells are left out, so the figure is the logic the netlist needs.
 set cell_area 0.0
+set register_area 0.0
 set instances 0
 set wadsum_count [dict create]
 foreach cell [split $::env(WADSUM_CELLS)] { dict set wadsum_count $cell 0 }
 foreach inst [$block getInsts] {
   set master [$inst getMaster]
   if { [$master getType] == "CORE_SPACER" } { continue }
-  set cell_area [expr {$cell_area + [$master getWidth] * [$master getHeight] / $dbu / $dbu}]
+  set area [expr {[$master getWidth] * [$master getHeight] / $dbu / $dbu}]
+  set cell_area [expr {$cell_area + $area}]
+  if { [$master isSequential] } { set register_area [expr {$register_area + $area}] }
   incr instances
   if { [dict exists $wadsum_count [$master getName]] } {
     dict incr wadsum_count [$master getName]
@@ -56,6 +59,7 @@ set core [$block getCoreArea]
 set core_area [expr {[$core dx] * [$core dy] / $dbu / $dbu}]
 
 figure cell_area_um2 [format %.2f $cell_area]
+figure logic_area_um2 [format %.2f [expr {$cell_area - $register_area}]]
 figure core_area_um2 [format %.2f $core_area]
 figure instances $instances
 dict for {cell count} $wadsum_count { figure "count.$cell" $count }
@@ -75,43 +79,54 @@ figure wire_length_um [lindex $lengths end]
 figure vias [lindex $vias end]
 
 # ==============================================================================
-# Worst paths
+# Register-to-register paths
 # ==============================================================================
 
 # A path's points start at the launching register's Q pin, so its delay is
 # taken from the arrival at that register's clock pin, which leaves the clock
-# tree's insertion delay out and keeps clock-to-Q in. A path from a port starts
+# tree's insertion delay out and keeps clock to Q in. A path from a port starts
 # at its input delay. Times come in the Liberty unit.
 if { abs([sta::unit_scale time] - 1e-9) > 1e-15 } { fail "time unit is not 1 ns" }
 
-# Every property of the path is read before other queries, which can free it.
-proc path_figures { name path } {
-  set points [get_property $path points]
-  set slack [get_property $path slack]
-  set inst [[get_property $path startpoint] instance]
-  set start [get_property [lindex $points 0] arrival]
-  set end [get_property [lindex $points end] arrival]
-  set cells {}
-  foreach point $points {
-    set owner [[get_property $point pin] instance]
-    if { $owner != "NULL" } { lappend cells [get_property $owner ref_name] }
+# Every property of a path is read before other queries, which can free it.
+proc path_ends { paths } {
+  set ends {}
+  foreach path $paths {
+    set points [get_property $path points]
+    lappend ends [list [[get_property $path startpoint] instance] \
+                    [get_property [lindex $points 0] arrival] \
+                    [get_property [lindex $points end] arrival] \
+                    [lmap point $points { [get_property $point pin] instance }]]
   }
+  return $ends
+}
+
+proc path_delay { end } {
+  lassign $end inst start arrival
   if { $inst != "NULL" } {
     set clocks [get_pins -of_objects $inst -filter "is_register_clock == 1"]
-    if { [llength $clocks] != 1 } { fail "$name starts at [get_full_name $inst], which has no single clock pin" }
+    if { [llength $clocks] != 1 } { fail "a path starts at [get_full_name $inst], which has no single clock pin" }
     set start [get_property [lindex $clocks 0] arrival_max_rise]
   }
-  figure ${name}_ns [format %.4f [expr {$end - $start}]]
-  figure ${name}_slack_ns [format %.4f $slack]
-  figure ${name}_cells [join [lsort -unique $cells] " "]
+  return [format %.4f [expr {$arrival - $start}]]
+}
+
+proc path_cells { end } {
+  set cells {}
+  foreach inst [lindex $end 3] {
+    if { $inst != "NULL" } { lappend cells [get_property $inst ref_name] }
+  }
+  return [join [lsort -unique $cells] " "]
 }
 
 figure clock_period_ns [format %.4f [get_property [lindex [all_clocks] 0] period]]
 
-set paths [find_timing_paths -path_delay max -group_path_count 1 \
-             -from [all_registers -clock_pins] -to [all_registers -data_pins]]
-if { [llength $paths] == 0 } { fail "no register-to-register path" }
-path_figures worst_path [lindex $paths 0]
+# One path to each register, so the report can take the longest delay rather
+# than the least slack, which clock skew would decide.
+set ends [path_ends [find_timing_paths -path_delay max -group_path_count 100000 -endpoint_path_count 1 \
+                       -from [all_registers -clock_pins] -to [all_registers -data_pins]]]
+if { [llength $ends] == 0 } { fail "no register-to-register path" }
+figure register_paths_ns [join [lmap end $ends { path_delay $end }] " "]
 
 set wadsum_outputs {}
 foreach inst [get_cells *] {
@@ -122,9 +137,10 @@ foreach inst [get_cells *] {
   }
 }
 if { [llength $wadsum_outputs] > 0 } {
-  set paths [find_timing_paths -path_delay max -group_path_count 1 -through $wadsum_outputs]
-  if { [llength $paths] == 0 } { fail "no timed path through a wadsum cell" }
-  path_figures wadsum_path [lindex $paths 0]
+  set ends [path_ends [find_timing_paths -path_delay max -group_path_count 1 -through $wadsum_outputs]]
+  if { [llength $ends] == 0 } { fail "no timed path through a wadsum cell" }
+  figure wadsum_path_ns [path_delay [lindex $ends 0]]
+  figure wadsum_path_cells [path_cells [lindex $ends 0]]
 }
 
 # ==============================================================================

@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------------------
 
 # MAPPING=wadsum maps adders onto the wadsum cells named in WADSUM_CELLS,
-# and MAPPING=kit leaves every operator to the platform's own synthesis.
+# and MAPPING=kit onto kit gates.
 
 BLOCK_HOME    := $(dir $(lastword $(MAKEFILE_LIST)))
 WADSUM_HOME   := $(abspath $(BLOCK_HOME)/..)
@@ -27,8 +27,12 @@ export OR_SEED          = 1
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
 # ==============================================================================
-# wadsum views
+# Adder mapping
 # ==============================================================================
+
+# Both mappings share the techmap's adder structure. Its slots become wadsum
+# cells in one and kit gates in the other, so only the cells differ.
+export SYNTH_OPERATIONS_ARGS = -extra-map $(WADSUM_HOME)/block/techmap/wadsum_map.v
 
 ifeq ($(MAPPING),wadsum)
 export WADSUM_CELLS
@@ -36,9 +40,10 @@ export ADDITIONAL_LEFS      = $(WADSUM_HOME)/build/lef/wadsum.lef
 export ADDITIONAL_GDS       = $(WADSUM_CELLS:%=$(WADSUM_HOME)/build/gds/%.gds)
 export ADDITIONAL_TYP_LIBS  = $(WADSUM_HOME)/build/lib/wadsum_typ_1p20V_25C.lib
 export ADDITIONAL_SLOW_LIBS = $(WADSUM_HOME)/build/lib/wadsum_slow_1p08V_125C.lib
-export SYNTH_OPERATIONS_ARGS = -extra-map $(WADSUM_HOME)/block/techmap/wadsum_map.v
 export ADDER_MAP_FILE       = $(WADSUM_HOME)/block/techmap/wadsum_cells.v
 export PRE_FLOORPLAN_TCL    = $(WADSUM_HOME)/block/dont_touch.tcl
-else ifneq ($(MAPPING),kit)
+else ifeq ($(MAPPING),kit)
+export ADDER_MAP_FILE       = $(WADSUM_HOME)/block/techmap/kit_cells.v
+else
 $(error MAPPING must be wadsum or kit, not $(MAPPING))
 endif

@@ -202,44 +202,48 @@ ihp-sg13g2 platform. Each block registers its inputs and outputs with kit flip-f
 The adder techmap in block/techmap is given to Yosys in two parts. wadsum_map.v goes in
 through SYNTH_OPERATIONS_ARGS (``-extra-map``) and turns every bit of a $fa or $alu
 into an adder slot. wadsum_cells.v goes in as ADDER_MAP_FILE, which the flow applies
-after constants are folded and extract_fa has run, and turns each slot into
-fa_mirror_x1, or into ha_x1 where one input is tied low. The Liberty files enter
-through ADDITIONAL_TYP_LIBS and ADDITIONAL_SLOW_LIBS, and every wadsum instance is
-kept from the resizer by ``dont_touch``.
+after constants are folded and extract_fa has run. It turns each slot into
+fa_mirror_x1, into ha_x1 where one input is tied low, or into plain connections where
+more inputs are constant. The Liberty files enter through ADDITIONAL_TYP_LIBS and
+ADDITIONAL_SLOW_LIBS, and every wadsum instance is kept from the resizer by
+``dont_touch``.
 
 The blocks are listed below.
 
 ============  ======================================  ==========================
 Block         Contents                                wadsum cells (routed)
 ============  ======================================  ==========================
-datapath      8-bit adder, 4x4 multiplier, 8-bit      19 fa_mirror_x1, 8 ha_x1,
+datapath      8-bit adder, 4x4 multiplier, 8-bit      14 fa_mirror_x1, 10 ha_x1,
               comparator (a >= b)                     8 maj3_x1
 ripple8       8-bit adder                             7 fa_mirror_x1, 1 ha_x1
-mul4x4        4x4 multiplier                          12 fa_mirror_x1, 7 ha_x1
+mul4x4        4x4 multiplier                          7 fa_mirror_x1, 9 ha_x1
 ============  ======================================  ==========================
 
-The comparator is a chain of maj3_x1 instances placed by name, because ABC maps a
-majority to kit gates. datapath is the block of signoff's routed check, which passes
-with DRC and LVS clean (2268 devices). ripple8 and mul4x4 are also run with kit cells
-only, through the platform's own synthesis. The figures below are from
-reports/block.md, written by ``make block-report`` from those runs at the typical
-corner with a 4.0 ns clock.
+A comparison written in RTL maps to full adders whose S is left open, so the
+comparator is a chain of maj3_x1 instances placed by name. datapath is the block of
+signoff's routed check, which passes with DRC and LVS clean. ripple8 and mul4x4 are
+also run with kit cells only. That run takes the same techmap, whose slots become
+kit gates (block/techmap/kit_cells.v), so the adder structure is the same and only
+the cells differ. The figures below are from reports/block.md, written by
+``make block-report`` from those runs at the typical corner with a 4.0 ns clock.
 
-===============================  ========  ========  ========  ========
-Figure                           ripple8   ripple8   mul4x4    mul4x4
-                                 wadsum    kit only  wadsum    kit only
-===============================  ========  ========  ========  ========
-Cell area (um2)                  1952.3    2229.9    1828.9    2041.2
-Routed wire length (um)          1614      2147      1567      2602
-Worst path (ns)                  1.616     0.919     1.944     1.473
-Power, combinational cells (uW)  101.2     152.9     231.9     236.2
-===============================  ========  ========  ========  ========
+=================================  ========  ========  ========  ========
+Figure                             ripple8   ripple8   mul4x4    mul4x4
+                                   wadsum    kit only  wadsum    kit only
+=================================  ========  ========  ========  ========
+Cell area (um2)                    1952.3    2375.1    1656.5    1888.8
+Cell area without registers (um2)  727.6     1150.3    872.7     1105.0
+Routed wire length (um)            1614      2412      1440      2251
+Worst path (ns)                    1.616     0.944     1.779     1.226
+Power, combinational cells (uW)    101.2     170.6     152.7     183.8
+=================================  ========  ========  ========  ========
 
-The worst path runs from a register's clock pin to the next register's data pin, so
-it holds clock to Q but not the clock tree. The wadsum blocks are 10 to 12 % smaller
-in cell area and need less wire, but their worst paths are 1.3 to 1.8 times longer.
-The kit-only adder is a parallel prefix adder (the platform's Kogge-Stone map), and
-the wadsum adder is a ripple chain of x1 cells.
+The worst path is the longest from a register's clock pin to the next register's
+data pin, so it holds clock to Q but not the clock tree. Without registers, the
+wadsum blocks take 0.63 and 0.79 of the kit cell area and 0.59 and 0.83 of its
+combinational power, but their worst paths are 1.45 to 1.71 times longer. On the
+ripple8 path each fa_mirror_x1 carry stage adds 0.17 to 0.18 ns (OpenSTA
+report_checks on that run).
 
 7 Open items
 ============

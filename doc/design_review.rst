@@ -330,3 +330,106 @@ and for its stated reason. OpenSTA counted an edge that switches S and CO once, 
 within 1 ppm of the hand sum of the tables. Yosys's abc placed maj3_x1 in mapped
 logic, and OpenROAD read the kit's and wadsum's views together without a warning. The
 input ramp and thresholds match signoff's own decks.
+
+5 Block review
+==============
+
+The block departs from the plan in four ways. The techmap is given in two parts:
+``-extra-map`` turns every bit of a $fa or $alu into an adder slot, and
+ADDER_MAP_FILE turns the slots into cells after the flow has folded constants and run
+extract_fa. The comparator is a chain of maj3_x1 alone, since maji3_x1 is not drawn.
+Every wadsum instance is kept under ``dont_touch``, after an early global connection of
+its supply pins. CORE_MARGIN is 20 um. A separate review read the block flow and ran
+its own synthesis, SAT proofs, simulations and routed runs in a folder of its own. Its
+cases are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 28 20 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - B1
+     - A slot fed by another slot that folds to a constant kept its cell, because
+       the folded output was a gate expression that became a constant only after
+       the map. mul4x4 held 12 fa_mirror_x1 and 7 ha_x1, five of them with a pin on a
+       tie cell.
+     - high
+     - A folded slot drives its outputs as plain connections, and every slot is
+       mapped again up to 16 times before it becomes a cell, so constants fold down
+       the chain. mul4x4 now holds 7 fa_mirror_x1 and 9 ha_x1.
+     - tests/test_techmap.py: no wadsum pin is tied in any of 17 RTL cases, and the
+       4x4 multiplier maps to 7 full and 9 half adders.
+     - fixed
+   * - B2
+     - Five serial flow runs take about 17 minutes on two threads, against the
+       12 minutes that the plan's budget gives the block.
+     - high
+     - None in the flow. The step time of .ci/run on two cores is recorded in R8.
+     - .ci/run step ``blocks``.
+     - see R8
+   * - B3
+     - The kit-only runs used the platform's own synthesis, a Kogge-Stone adder,
+       so the comparison changed the adder structure as well as the cells. It
+       flattered mul4x4 by about 8 % in area and 10 % in power.
+     - medium
+     - The kit-only runs take the same ``-extra-map``, and block/techmap/kit_cells.v
+       turns the slots into plain gates for ABC.
+     - tests/test_techmap.py proves both maps equal to the RTL and finds no wadsum
+       cell in a kit-mapped adder.
+     - fixed
+   * - B4
+     - The report accepted a wadsum run that placed no wadsum cell, and gave every
+       ratio as 1.00.
+     - medium
+     - The report writer fails on a wadsum run without wadsum cells and on a kit-only
+       run with any.
+     - tests/test_block_tools.py, both cases.
+     - fixed
+   * - B5
+     - extract_fa pairs inverted inputs into half adders, so a NOR of two inputs
+       became ha_x1 on inverters (232.2 um2 against 123.4 um2 of kit gates).
+     - low
+     - The half adders that extract_fa finds are left to the gate mapper.
+     - tests/test_techmap.py: plain XOR, AND and NOR gates map to no wadsum cell.
+     - fixed
+   * - B6
+     - Comparisons in RTL (a < b, signed a >= b) map to full adders whose S is left
+       open, 20 sites where maj3_x1 needs 9.
+     - low
+     - None. The datasheet states that comparators are built from maj3_x1 placed by
+       name.
+     - None.
+     - open, stated in the datasheet
+   * - B7
+     - The worst path was the path of least slack, which clock skew can pick over
+       a longer one (mul4x4 kit-only, product[6] over product[7]).
+     - low
+     - block/figures.tcl gives the delay of one path to every register, and the
+       report writer takes the longest.
+     - tests/test_block_tools.py gives three delays in three orders.
+     - fixed
+   * - B8
+     - Registers, port buffers and tie cells dominate the block's cell area, so the
+       ratio reads 0.88 where the adder logic alone reads 0.50.
+     - low
+     - The report adds the cell area without registers.
+     - tests/test_block.py sums the LEF areas of the cells that are not registers.
+     - fixed
+   * - B9
+     - Nothing tested constant-one folding, or signed and subtracting adders.
+     - low
+     - A SAT proof of each mapped netlist against its RTL over 17 cases, among them
+       subtraction, signed addition and multiplication, comparisons, constant
+       operands, multiply-accumulate and an adder-subtractor.
+     - tests/test_techmap.py, which also fails on one adder with S and CO swapped.
+     - fixed
+
+During the review, block/figures.tcl was found to leave clock to Q out of the worst
+path, because a path's points start at the launching register's Q pin. The path now
+starts at that register's clock pin, and tests/test_block.py holds the ripple8 carry
+chain to a sum of Liberty delays within 6 %, where the earlier figure read 9 % short.

@@ -80,14 +80,23 @@ def lef_sizes(*paths):
     return sizes, spacers
 
 
+def sequential_cells(path):
+    cells = re.split(r"^\s*cell\s*\(", path.read_text(), flags=re.M)[1:]
+    return {re.match(r'"?(\w+)', cell).group(1) for cell in cells if re.search(r"^\s*(ff|latch)\s*\(", cell, re.M)}
+
+
 @pytest.mark.parametrize("run", ["ripple8_wadsum", "ripple8_kit"])
 def test_cell_area_is_the_sum_of_lef_areas(run):
     design, mapping = run.split("_")
     sizes, spacers = lef_sizes(PLATFORM / "lef/sg13g2_stdcell.lef", WADSUM_LEF)
+    registers = sequential_cells(PLATFORM / "lib/sg13g2_stdcell_typ_1p20V_25C.lib")
     netlist = (RESULTS / design / mapping / "6_final.v").read_text()
     cells = [cell for cell in blockcells.instance_counts(netlist).elements() if cell not in spacers]
-    assert len(cells) == figures(run)["instances"]
-    assert sum(sizes[cell] for cell in cells) == pytest.approx(figures(run)["cell_area_um2"], abs=0.05)
+    values = figures(run)
+    assert len(cells) == values["instances"]
+    assert sum(sizes[cell] for cell in cells) == pytest.approx(values["cell_area_um2"], abs=0.05)
+    logic = sum(sizes[cell] for cell in cells if cell not in registers)
+    assert logic == pytest.approx(values["logic_area_um2"], abs=0.05)
 
 
 # ==============================================================================

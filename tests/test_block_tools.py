@@ -68,8 +68,8 @@ def test_missing_netlist_or_config_fails(tmp_path):
 # ==============================================================================
 
 FIGURES = {
-    "cell_area_um2": 1000.0, "core_area_um2": 4000.0, "instances": 80, "wire_length_um": 3000, "vias": 800,
-    "clock_period_ns": 4.0, "worst_path_ns": 1.0, "worst_path_slack_ns": 2.8,
+    "cell_area_um2": 1000.0, "logic_area_um2": 400.0, "core_area_um2": 4000.0, "instances": 80,
+    "wire_length_um": 3000, "vias": 800, "clock_period_ns": 4.0, "register_paths_ns": "1.0 0.5",
     "power_total_uw": 500.0, "power_combinational_uw": 100.0,
 }
 
@@ -81,8 +81,8 @@ def figures_file(folder, run, **changes):
 
 
 def pair(folder, wadsum=None, kit=None):
-    return [figures_file(folder, "ripple8_wadsum", **(wadsum or {})),
-            figures_file(folder, "ripple8_kit", **(kit or {}))]
+    return [figures_file(folder, "ripple8_wadsum", **{"count.fa_mirror_x1": 7, **(wadsum or {})}),
+            figures_file(folder, "ripple8_kit", **{"count.fa_mirror_x1": 0, **(kit or {})})]
 
 
 def test_report_sets_runs_side_by_side(tmp_path):
@@ -99,7 +99,7 @@ def test_report_sets_runs_side_by_side(tmp_path):
 
 @pytest.mark.parametrize("side", ["wadsum", "kit"])
 def test_ratio_follows_the_mapping_not_the_order(tmp_path, side):
-    paths = pair(tmp_path, wadsum={"worst_path_ns": 2.0}, kit={"worst_path_ns": 1.0})
+    paths = pair(tmp_path, wadsum={"register_paths_ns": "2.0 1.5"}, kit={"register_paths_ns": "1.0"})
     if side == "kit":
         paths.reverse()
     runs = blockreport.collect(paths)
@@ -108,9 +108,26 @@ def test_ratio_follows_the_mapping_not_the_order(tmp_path, side):
 
 
 @pytest.mark.parametrize("change", [{"cell_area_um2": None}, {"power_total_uw": "many"},
-                                    {"count.ha_x1": "x"}])
+                                    {"count.ha_x1": "x"}, {"register_paths_ns": None},
+                                    {"register_paths_ns": ""}, {"register_paths_ns": "1.0 fast"}])
 def test_missing_or_bad_figure_fails(tmp_path, change):
     paths = pair(tmp_path, wadsum=change)
+    assert blockreport.main(["--out", str(tmp_path / "block.md"), *map(str, paths)]) == 1
+
+
+@pytest.mark.parametrize("delays", ["0.9 1.7 1.2", "1.7 1.2 0.9", "1.2 0.9 1.7"])
+def test_worst_path_is_the_longest_in_any_order(tmp_path, delays):
+    path = figures_file(tmp_path, "ripple8_wadsum", **{"register_paths_ns": delays, "count.ha_x1": 1})
+    assert blockreport.read_figures(path)[2]["worst_path_ns"] == 1.7
+
+
+def test_wadsum_run_without_wadsum_cells_fails(tmp_path):
+    paths = pair(tmp_path, wadsum={"count.fa_mirror_x1": 0})
+    assert blockreport.main(["--out", str(tmp_path / "block.md"), *map(str, paths)]) == 1
+
+
+def test_kit_run_with_wadsum_cells_fails(tmp_path):
+    paths = pair(tmp_path, kit={"count.fa_mirror_x1": 1})
     assert blockreport.main(["--out", str(tmp_path / "block.md"), *map(str, paths)]) == 1
 
 
@@ -136,6 +153,6 @@ def test_zero_kit_figure_fails(tmp_path):
 
 
 def test_badly_named_or_missing_file_fails(tmp_path):
-    odd = figures_file(tmp_path, "ripple8")
+    odd = figures_file(tmp_path, "ripple8", **{"count.ha_x1": 1})
     assert blockreport.main(["--out", str(tmp_path / "block.md"), str(odd)]) == 1
     assert blockreport.main(["--out", str(tmp_path / "block.md"), str(tmp_path / "none_kit.figures")]) == 1

@@ -16,6 +16,7 @@ MAPPINGS = ("wadsum", "kit")
 # figure key, row label, format
 ROWS = (
     ("cell_area_um2",          "Cell area (um2)",                       "{:.1f}"),
+    ("logic_area_um2",         "Cell area without registers (um2)",     "{:.1f}"),
     ("core_area_um2",          "Core area (um2)",                       "{:.1f}"),
     ("instances",              "Instances, fill excluded",              "{:.0f}"),
     ("wire_length_um",         "Routed wire length (um)",               "{:.0f}"),
@@ -24,7 +25,7 @@ ROWS = (
     ("power_total_uw",         "Power, total (uW)",                     "{:.1f}"),
     ("power_combinational_uw", "Power, combinational cells (uW)",       "{:.1f}"),
 )
-NUMBERS = {key for key, _, _ in ROWS} | {"clock_period_ns", "worst_path_slack_ns"}
+NUMBERS = {key for key, _, _ in ROWS if key != "worst_path_ns"} | {"clock_period_ns"}
 LINE = re.compile(r"^([\w.]+) = (.*)$")
 RUN = re.compile(r"^([a-z0-9]+)_(wadsum|kit)$")
 
@@ -69,7 +70,27 @@ def read_figures(path):
             if not value.isdigit():
                 raise ReportError(f"{path}: {key} is not a count")
             figures[key] = int(value)
-    return match.group(1), match.group(2), figures
+    figures["worst_path_ns"] = longest(path, figures.get("register_paths_ns"))
+
+    design, mapping = match.groups()
+    placed = sum(value for key, value in figures.items() if key.startswith("count."))
+    if mapping == "wadsum" and placed == 0:
+        raise ReportError(f"{path}: a wadsum run with no wadsum cell")
+    if mapping == "kit" and placed > 0:
+        raise ReportError(f"{path}: a kit-only run with {placed} wadsum cells")
+    return design, mapping, figures
+
+
+def longest(path, text):
+    if text is None:
+        raise ReportError(f"{path}: no register_paths_ns")
+    try:
+        delays = [float(value) for value in text.split()]
+    except ValueError as error:
+        raise ReportError(f"{path}: register_paths_ns is not a list of numbers") from error
+    if not delays:
+        raise ReportError(f"{path}: register_paths_ns is empty")
+    return max(delays)
 
 
 def collect(paths):
@@ -143,13 +164,19 @@ def render(runs):
         "",
         "Each block registers its inputs and outputs with kit flip-flops and runs through "
         "OpenROAD-flow-scripts on the ihp-sg13g2 platform. The wadsum run maps adders with "
-        "block/techmap onto wadsum cells, and the kit-only run leaves every operator to the "
-        "platform's own synthesis. The figures are read by block/figures.tcl from each run's "
+        "block/techmap onto wadsum cells, and the kit-only run maps the same adders onto kit "
+        "gates. The figures are read by block/figures.tcl from each run's "
         "6_final.odb with its 6_final.spef, at the typical corner (typ_1p20V_25C) and a clock "
         f"period of {period:.1f} ns. Cell area leaves out fill cells. The worst path runs from "
         "the launching register's clock pin to the capturing register's data pin, so it "
-        "holds clock to Q but not the clock tree's insertion delay. Power is OpenSTA's "
+        "holds clock to Q but not the clock tree's insertion delay, and it is the longest "
+        "of the paths to each register rather than the one of least slack. Power is OpenSTA's "
         "report with every data input toggling on half of the clock cycles.",
+        "",
+        "Both runs share the techmap's adder structure. Its slots become wadsum cells in the "
+        "wadsum run (block/techmap/wadsum_cells.v) and kit gates in the kit-only run "
+        "(block/techmap/kit_cells.v), so the comparison is of the cells alone. ABC and the "
+        "resizer treat those kit gates as they treat any other logic.",
         "",
     ]
 

@@ -6,6 +6,9 @@
 // Yosys's own _90_ maps. Every adder bit becomes a $__wadsum_fa slot, which
 // wadsum_cells.v turns into a cell once the flow has folded constants: maccmap
 // pads its rows with zeros that are not yet visible as constants here.
+//
+// A comparison in RTL is an $alu whose sums go unused, so it becomes full
+// adders with S left open. Comparators are built from maj3_x1 by name instead.
 
 // =============================================================================
 // Full adder array

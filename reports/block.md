@@ -4,7 +4,9 @@
 
 ## 1 Design
 
-Each block registers its inputs and outputs with kit flip-flops and runs through OpenROAD-flow-scripts on the ihp-sg13g2 platform. The wadsum run maps adders with block/techmap onto wadsum cells, and the kit-only run leaves every operator to the platform's own synthesis. The figures are read by block/figures.tcl from each run's 6_final.odb with its 6_final.spef, at the typical corner (typ_1p20V_25C) and a clock period of 4.0 ns. Cell area leaves out fill cells. The worst path runs from the launching register's clock pin to the capturing register's data pin, so it holds clock to Q but not the clock tree's insertion delay. Power is OpenSTA's report with every data input toggling on half of the clock cycles.
+Each block registers its inputs and outputs with kit flip-flops and runs through OpenROAD-flow-scripts on the ihp-sg13g2 platform. The wadsum run maps adders with block/techmap onto wadsum cells, and the kit-only run maps the same adders onto kit gates. The figures are read by block/figures.tcl from each run's 6_final.odb with its 6_final.spef, at the typical corner (typ_1p20V_25C) and a clock period of 4.0 ns. Cell area leaves out fill cells. The worst path runs from the launching register's clock pin to the capturing register's data pin, so it holds clock to Q but not the clock tree's insertion delay, and it is the longest of the paths to each register rather than the one of least slack. Power is OpenSTA's report with every data input toggling on half of the clock cycles.
+
+Both runs share the techmap's adder structure. Its slots become wadsum cells in the wadsum run (block/techmap/wadsum_cells.v) and kit gates in the kit-only run (block/techmap/kit_cells.v), so the comparison is of the cells alone. ABC and the resizer treat those kit gates as they treat any other logic.
 
 ## 2 mul4x4
 
@@ -12,14 +14,15 @@ The following table sets the mul4x4 run through the techmap beside its kit-only 
 
 | Figure                               | wadsum | Kit only | wadsum / kit |
 |--------------------------------------|-------:|---------:|-------------:|
-| Cell area (um2)                      | 1828.9 |   2041.2 |         0.90 |
-| Core area (um2)                      | 4833.6 |   5550.2 |         0.87 |
-| Instances, fill excluded             |     89 |      146 |         0.61 |
-| Routed wire length (um)              |   1567 |     2602 |         0.60 |
-| Vias                                 |    426 |      792 |         0.54 |
-| Worst register-to-register path (ns) |  1.944 |    1.473 |         1.32 |
-| Power, total (uW)                    |  646.8 |    635.3 |         1.02 |
-| Power, combinational cells (uW)      |  231.9 |    236.2 |         0.98 |
+| Cell area (um2)                      | 1656.5 |   1888.8 |         0.88 |
+| Cell area without registers (um2)    |  872.7 |   1105.0 |         0.79 |
+| Core area (um2)                      | 4349.1 |   4996.9 |         0.87 |
+| Instances, fill excluded             |     85 |      135 |         0.63 |
+| Routed wire length (um)              |   1440 |     2251 |         0.64 |
+| Vias                                 |    388 |      701 |         0.55 |
+| Worst register-to-register path (ns) |  1.779 |    1.226 |         1.45 |
+| Power, total (uW)                    |  525.9 |    584.0 |         0.90 |
+| Power, combinational cells (uW)      |  152.7 |    183.8 |         0.83 |
 
 ## 3 ripple8
 
@@ -27,14 +30,15 @@ The following table sets the ripple8 run through the techmap beside its kit-only
 
 | Figure                               | wadsum | Kit only | wadsum / kit |
 |--------------------------------------|-------:|---------:|-------------:|
-| Cell area (um2)                      | 1952.3 |   2229.9 |         0.88 |
-| Core area (um2)                      | 4800.9 |   5515.8 |         0.87 |
-| Instances, fill excluded             |     91 |      136 |         0.67 |
-| Routed wire length (um)              |   1614 |     2147 |         0.75 |
-| Vias                                 |    363 |      593 |         0.61 |
-| Worst register-to-register path (ns) |  1.616 |    0.919 |         1.76 |
-| Power, total (uW)                    |  682.0 |    744.2 |         0.92 |
-| Power, combinational cells (uW)      |  101.2 |    152.9 |         0.66 |
+| Cell area (um2)                      | 1952.3 |   2375.1 |         0.82 |
+| Cell area without registers (um2)    |  727.6 |   1150.3 |         0.63 |
+| Core area (um2)                      | 4800.9 |   6060.1 |         0.79 |
+| Instances, fill excluded             |     91 |      150 |         0.61 |
+| Routed wire length (um)              |   1614 |     2412 |         0.67 |
+| Vias                                 |    363 |      705 |         0.51 |
+| Worst register-to-register path (ns) |  1.616 |    0.944 |         1.71 |
+| Power, total (uW)                    |  682.0 |    769.0 |         0.89 |
+| Power, combinational cells (uW)      |  101.2 |    170.6 |         0.59 |
 
 ## 4 wadsum cells placed
 
@@ -42,9 +46,9 @@ The following table counts the wadsum instances in each routed block.
 
 | Run             | fa_mirror_x1 | ha_x1 | maj3_x1 |
 |-----------------|-------------:|------:|--------:|
-| datapath wadsum |           19 |     8 |       8 |
+| datapath wadsum |           14 |    10 |       8 |
 | mul4x4 kit      |            0 |     0 |       0 |
-| mul4x4 wadsum   |           12 |     7 |       0 |
+| mul4x4 wadsum   |            7 |     9 |       0 |
 | ripple8 kit     |            0 |     0 |       0 |
 | ripple8 wadsum  |            7 |     1 |       0 |
 
