@@ -122,9 +122,11 @@ part of the library that adds it.
      - The views split of R7 and a Liberty fault that fails one arcs item bring the
        budget to 46 minutes.
      - Step times of .ci/run on 2 cores. Held to two cores with taskset, a whole
-       .ci/run on a fresh clone took 7 min, of which characterisation of the two
-       drawn cells at both corners took 146 s.
-     - open until the block runs in CI, listed in signoff/pending
+       .ci/run on a fresh clone with three cells and five block runs took 25.3 min:
+       installs 47 s, layouts 11 s, extraction 5 s, characterisation 194 s, views
+       3 s, blocks 977 s and ``make test`` 283 s.
+     - fixed for three cells. The blocks take 16.3 minutes against the 12 that the
+       budget gives them (B2), and the whole run stays under the 60-minute limit.
 
 2 Second review
 ===============
