@@ -183,7 +183,7 @@ def render(runs):
     section = 2
     for design in pairs:
         out += [f"## {section} {design}", "",
-                f"The following table sets the {design} run through the techmap beside its kit-only run.",
+                f"The following table sets the wadsum run of {design} beside its kit-only run.",
                 "", comparison(design, runs), ""]
         section += 1
 

@@ -10,7 +10,7 @@ Both runs share the techmap's adder structure. Its slots become wadsum cells in 
 
 ## 2 mul4x4
 
-The following table sets the mul4x4 run through the techmap beside its kit-only run.
+The following table sets the wadsum run of mul4x4 beside its kit-only run.
 
 | Figure                               | wadsum | Kit only | wadsum / kit |
 |--------------------------------------|-------:|---------:|-------------:|
@@ -26,7 +26,7 @@ The following table sets the mul4x4 run through the techmap beside its kit-only 
 
 ## 3 ripple8
 
-The following table sets the ripple8 run through the techmap beside its kit-only run.
+The following table sets the wadsum run of ripple8 beside its kit-only run.
 
 | Figure                               | wadsum | Kit only | wadsum / kit |
 |--------------------------------------|-------:|---------:|-------------:|
