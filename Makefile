@@ -134,9 +134,10 @@ pin-access: build/lef/wadsum.lef | venv
 # Blocks
 # ==============================================================================
 
-# Each run is a design and a mapping: wadsum cells through the techmap, or the
-# platform's own synthesis with kit cells only. Runs start from an empty
-# folder, because the flow's own make does not see the wadsum views change.
+# Each run is a design and a mapping. Both mappings take the adder techmap,
+# whose slots become wadsum cells in one and kit gates in the other. Runs
+# start from an empty folder, because the flow's own make does not see the
+# wadsum views change.
 # The flow's make is held to one job, as its steps fail when run in parallel,
 # and its tools use BLOCK_CORES threads instead.
 BLOCK_RUNS    := datapath_wadsum ripple8_wadsum ripple8_kit mul4x4_wadsum mul4x4_kit

@@ -2,8 +2,8 @@
 # figures.tcl  area, worst path and power of a routed block
 # ------------------------------------------------------------------------------
 
-# Run by openroad -exit with RESULTS (the flow's results folder), LIBS and OUT
-# in the environment. Each figure is written as one `name = value` line.
+# Run by openroad -exit with RESULTS, ROUTE_LOG, LIBS, WADSUM_CELLS and OUT in
+# the environment. Each figure is written as one `name = value` line.
 
 proc fail { message } {
   puts stderr "figures: $message"

@@ -2,7 +2,6 @@
 # test_block.py  routed blocks as the flow built them
 # ------------------------------------------------------------------------------
 
-import os
 import re
 import subprocess
 import tomllib
@@ -102,16 +101,6 @@ def test_cell_area_is_the_sum_of_lef_areas(run):
 # ==============================================================================
 # Function of the datapath netlists
 # ==============================================================================
-
-# The kit's own Verilog models use edge-sensitive ifnone paths that Icarus
-# rejects, so kit cells are simulated from models Yosys writes from Liberty.
-@pytest.fixture(scope="module")
-def kit_models(tmp_path_factory):
-    path = tmp_path_factory.mktemp("kit") / "kit_cells.v"
-    lib = PLATFORM / "lib/sg13g2_stdcell_typ_1p20V_25C.lib"
-    subprocess.run(["yosys", "-q", "-p", f"read_liberty -ignore_miss_func {lib}; write_verilog -noattr {path}"],
-                   check=True, env={**os.environ, "TMPDIR": "/tmp"})
-    return path
 
 
 def simulate(netlist, kit_models, folder):

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from wadsum import blockcells, blockreport
+from wadsum import blockcells, blockreport, markdown
 
 REPO = Path(__file__).resolve().parent.parent
 CASES = REPO / "tests/cases/block"
@@ -156,3 +156,17 @@ def test_badly_named_or_missing_file_fails(tmp_path):
     odd = figures_file(tmp_path, "ripple8", **{"count.ha_x1": 1})
     assert blockreport.main(["--out", str(tmp_path / "block.md"), str(odd)]) == 1
     assert blockreport.main(["--out", str(tmp_path / "block.md"), str(tmp_path / "none_kit.figures")]) == 1
+
+
+# ==============================================================================
+# Markdown tables
+# ==============================================================================
+
+def test_table_aligns_and_escapes():
+    text = markdown.table(["Cell", "Sites"], [["a|b", "9"], ["ha_x1", "12"]], left={0})
+    assert text.splitlines() == [
+        "| Cell  | Sites |",
+        "|-------|------:|",
+        "| a\\|b  |     9 |",
+        "| ha_x1 |    12 |",
+    ]

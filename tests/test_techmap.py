@@ -52,14 +52,6 @@ write_verilog -noattr {netlist}
     return netlist
 
 
-@pytest.fixture(scope="module")
-def kit_models(tmp_path_factory):
-    path = tmp_path_factory.mktemp("kit") / "kit_cells.v"
-    result = yosys(f"read_liberty -ignore_miss_func {KIT_LIB}\nwrite_verilog -noattr {path}\n", path.parent)
-    assert result.returncode == 0, result.stderr
-    return path
-
-
 def equivalent(top, netlist, kit_models, folder):
     script = f"""
 read_verilog -sv {CASES}
@@ -90,20 +82,36 @@ def instances(netlist):
     return re.findall(rf"^\s*({'|'.join(WADSUM_CELLS)})\s+\S+\s*\((.*?)\);", netlist.read_text(), re.S | re.M)
 
 
+def tied(pins):
+    return re.search(r"\.\w+\(1'h[01]\)", pins) is not None
+
+
+# Each case is synthesised once per map and shared by the tests below.
+@pytest.fixture(scope="module")
+def mapped(tmp_path_factory):
+    netlists = {}
+
+    def netlist(top, mapping):
+        if (top, mapping) not in netlists:
+            folder = tmp_path_factory.mktemp(f"{top}_{mapping.split('_')[0]}")
+            netlists[top, mapping] = synthesise(top, folder, TECHMAP / mapping)
+        return netlists[top, mapping]
+    return netlist
+
+
 # ==============================================================================
 # Equivalence
 # ==============================================================================
 
 @pytest.mark.parametrize("top", DESIGNS)
 @pytest.mark.parametrize("mapping", ["wadsum_cells.v", "kit_cells.v"])
-def test_mapped_netlist_equals_rtl(top, mapping, kit_models, tmp_path):
-    netlist = synthesise(top, tmp_path, TECHMAP / mapping)
-    assert equivalent(top, netlist, kit_models, tmp_path)
+def test_mapped_netlist_equals_rtl(top, mapping, mapped, kit_models, tmp_path):
+    assert equivalent(top, mapped(top, mapping), kit_models, tmp_path)
 
 
-def test_swapped_outputs_are_not_equivalent(kit_models, tmp_path):
-    netlist = synthesise("sub8", tmp_path, TECHMAP / "wadsum_cells.v")
-    text = netlist.read_text()
+def test_swapped_outputs_are_not_equivalent(mapped, kit_models, tmp_path):
+    text = mapped("sub8", "wadsum_cells.v").read_text()
+    netlist = tmp_path / "swapped.v"
     start = text.index("fa_mirror_x1 ")
     end = text.index(");", start)
     cell = text[start:end].replace(".S(", ".KEEP(").replace(".CO(", ".S(").replace(".KEEP(", ".CO(")
@@ -115,12 +123,11 @@ def test_swapped_outputs_are_not_equivalent(kit_models, tmp_path):
 # Cell choice
 # ==============================================================================
 
-def test_no_wadsum_input_is_tied(tmp_path):
+@pytest.mark.parametrize("top", DESIGNS)
+def test_no_wadsum_input_is_tied(top, mapped):
     """Constants fold through chains of slots, so no cell is left with a tied pin."""
-    for top in DESIGNS:
-        netlist = synthesise(top, tmp_path, TECHMAP / "wadsum_cells.v")
-        for cell, pins in instances(netlist):
-            assert not re.search(r"\.\w+\(1'h[01]\)", pins), f"{top}: {cell} has a tied pin"
+    for cell, pins in instances(mapped(top, "wadsum_cells.v")):
+        assert not tied(pins), f"{top}: {cell} has a tied pin"
 
 
 def test_tied_pin_is_seen(tmp_path):
@@ -128,7 +135,7 @@ def test_tied_pin_is_seen(tmp_path):
     netlist.write_text("module tied(input a, b, output s, c);\n"
                        "  ha_x1 adder (.A(a), .B(1'h0), .S(s), .CO(c));\nendmodule\n")
     (cell, pins), = instances(netlist)
-    assert re.search(r"\.\w+\(1'h[01]\)", pins)
+    assert tied(pins)
 
 
 def test_multiplier_array_folds_to_seven_full_and_nine_half_adders(tmp_path):
@@ -140,11 +147,9 @@ def test_multiplier_array_folds_to_seven_full_and_nine_half_adders(tmp_path):
     assert counts == {"fa_mirror_x1": 7, "ha_x1": 9, "maj3_x1": 0}
 
 
-def test_half_adders_of_plain_gates_stay_kit_gates(tmp_path):
-    netlist = synthesise("halfs", tmp_path, TECHMAP / "wadsum_cells.v")
-    assert instances(netlist) == []
+def test_half_adders_of_plain_gates_stay_kit_gates(mapped):
+    assert instances(mapped("halfs", "wadsum_cells.v")) == []
 
 
-def test_kit_mapping_places_no_wadsum_cell(tmp_path):
-    netlist = synthesise("add16", tmp_path, TECHMAP / "kit_cells.v")
-    assert instances(netlist) == []
+def test_kit_mapping_places_no_wadsum_cell(mapped):
+    assert instances(mapped("add16", "kit_cells.v")) == []

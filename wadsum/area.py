@@ -16,13 +16,13 @@ from pathlib import Path
 from wadsum import catalogue
 from wadsum.files import replace_text
 from wadsum.liberty import MACRO, SIZE
+from wadsum.markdown import table
 from wadsum.verilog import VerilogError, verilog_function
 
 GENERATOR = "wadsum.area"
 
 SITE_WIDTH_NM = 480
 ROW_HEIGHT_NM = 3780
-YOSYS_SECONDS = 120
 
 # Published designs of the same topology
 # The second paper's text copy gives no transistor counts, so it names the design only.
@@ -156,12 +156,9 @@ def run(command, where, cwd=None):
     # TMPDIR is set to /tmp because abc hangs under a long temporary path.
     environment = {**os.environ, "TMPDIR": "/tmp"}
     try:
-        return subprocess.run(command, cwd=cwd, env=environment, capture_output=True, text=True,
-                              timeout=YOSYS_SECONDS)
+        return subprocess.run(command, cwd=cwd, env=environment, capture_output=True, text=True)
     except FileNotFoundError:
         raise AreaError(f"{where}: {command[0]} not found")
-    except subprocess.TimeoutExpired:
-        raise AreaError(f"{where}: {command[0]} gave no result within {YOSYS_SECONDS} s")
 
 
 def yosys_version(yosys):
@@ -263,17 +260,6 @@ def not_smaller(rows):
 # Report
 # ==============================================================================
 
-def markdown(head, rows, left):
-    rows = [[text.replace("|", "\\|") for text in row] for row in rows]
-    widths = [max(len(line[i]) for line in [head] + rows) for i in range(len(head))]
-    aligns = ["-" if i in left else ":" for i in range(len(head))]
-    lines = ["| " + " | ".join(text.ljust(width) if align == "-" else text.rjust(width)
-                               for text, width, align in zip(line, widths, aligns)) + " |"
-             for line in [head] + rows]
-    rule = "|" + "|".join("-" * (width + 1) + align for width, align in zip(widths, aligns)) + "|"
-    return "\n".join([lines[0], rule] + lines[1:])
-
-
 def chosen_text(cells):
     return ", ".join(f"{count} x {name}" if count > 1 else name for name, count in sorted(cells.items()))
 
@@ -289,19 +275,17 @@ def report_text(rows, command, inputs, kit_sizes, kit_lef):
              "and then `abc -liberty` on the kit's typical Liberty. The kit sites are the LEF widths of "
              "the chosen cells, and the ratio is cell sites over kit sites.",
              "", "The inputs read are listed below.", ""]
-    lines.append(markdown(["Input", "File", "Version read"],
-                          [[name, f"`{path}`", version] for name, path, version in inputs], left={0, 1, 2}))
+    lines.append(table(["Input", "File", "Version read"],
+                       [[name, f"`{path}`", version] for name, path, version in inputs], left={0, 1, 2}))
 
     # Widths
     lines += ["", "## 2 Widths", "",
               "The table below gives each cell of the LEF against the kit cells that Yosys chose for its "
               "function.", ""]
-    table = []
-    for row in rows:
-        table.append([row.cell, str(row.sites), f"{row.sites * SITE_WIDTH_NM / 1000:.2f}",
-                      chosen_text(row.mapping.cells), str(row.mapping.sites), f"{row.ratio:.2f}"])
-    lines.append(markdown(["Cell", "Sites", "Width (um)", "Kit cells chosen by Yosys", "Kit sites", "Ratio"],
-                          table, left={0, 3}))
+    widths = [[row.cell, str(row.sites), f"{row.sites * SITE_WIDTH_NM / 1000:.2f}",
+               chosen_text(row.mapping.cells), str(row.mapping.sites), f"{row.ratio:.2f}"] for row in rows]
+    lines.append(table(["Cell", "Sites", "Width (um)", "Kit cells chosen by Yosys", "Kit sites", "Ratio"],
+                       widths, left={0, 3}))
 
     listed = not_smaller(rows)
     lines += ["", "Cells not smaller than their kit mapping: " + (", ".join(listed) if listed else "none") + "."]
@@ -310,9 +294,9 @@ def report_text(rows, command, inputs, kit_sizes, kit_lef):
     used = sorted({name for row in rows for name in row.mapping.cells})
     lines += ["", "## 3 Kit cells", "",
               f"The widths below are read from `{kit_lef}`.", ""]
-    lines.append(markdown(["Kit cell", "Sites", "Width (um)"],
-                          [[name, str(kit_sizes[name][0] // SITE_WIDTH_NM), f"{kit_sizes[name][0] / 1000:.2f}"]
-                           for name in used], left={0}))
+    lines.append(table(["Kit cell", "Sites", "Width (um)"],
+                       [[name, str(kit_sizes[name][0] // SITE_WIDTH_NM), f"{kit_sizes[name][0] / 1000:.2f}"]
+                        for name in used], left={0}))
 
     # Functions
     lines += ["", "## 4 Functions", "",
@@ -322,7 +306,7 @@ def report_text(rows, command, inputs, kit_sizes, kit_lef):
     for row in rows:
         for output, function in catalogue.cell(row.cell).outputs.items():
             functions.append([row.cell, output, f"`{function}`"])
-    lines.append(markdown(["Cell", "Output", "Liberty function"], functions, left={0, 1, 2}))
+    lines.append(table(["Cell", "Output", "Liberty function"], functions, left={0, 1, 2}))
 
     # Published designs
     lines += ["", "## 5 Published designs", "",
@@ -335,8 +319,8 @@ def report_text(rows, command, inputs, kit_sizes, kit_lef):
         first, second = PUBLISHED.get(row.cell, (None, None))
         published.append([row.cell, first[0] if first else "none", str(first[1]) if first else "none",
                           second or "none"])
-    lines.append(markdown(["Cell", "First paper, Table I", "Transistors (Table I)", "Second paper, Table 2"],
-                          published, left={0, 1, 3}))
+    lines.append(table(["Cell", "First paper, Table I", "Transistors (Table I)", "Second paper, Table 2"],
+                       published, left={0, 1, 3}))
     return "\n".join(lines) + "\n"
 
 

@@ -8,6 +8,7 @@ import sys
 from pathlib import Path
 
 from wadsum.files import replace_text
+from wadsum.markdown import table
 
 COMMAND = "make block-report"
 RESULTS = "build/block/results/ihp-sg13g2"
@@ -112,28 +113,6 @@ def collect(paths):
 # Report
 # ==============================================================================
 
-def numeric(text):
-    try:
-        float(text)
-    except ValueError:
-        return False
-    return True
-
-
-def table(header, rows):
-    columns = range(len(header))
-    widths = [max(len(str(row[i])) for row in [header, *rows]) for i in columns]
-    right = [all(numeric(str(row[i])) for row in rows) for i in columns]
-
-    def line(row):
-        cells = [str(cell).rjust(widths[i]) if right[i] else str(cell).ljust(widths[i])
-                 for i, cell in enumerate(row)]
-        return "| " + " | ".join(cells) + " |"
-
-    rule = "|" + "|".join("-" * (widths[i] + 1) + (":" if right[i] else "-") for i in columns) + "|"
-    return "\n".join([line(header), rule, *(line(row) for row in rows)])
-
-
 def ratio(wadsum, kit):
     if kit == 0:
         raise ReportError("a kit-only figure is zero, so no ratio can be given")
@@ -144,7 +123,7 @@ def comparison(design, runs):
     wadsum, kit = runs[design, "wadsum"], runs[design, "kit"]
     rows = [(label, form.format(wadsum[key]), form.format(kit[key]), ratio(wadsum[key], kit[key]))
             for key, label, form in ROWS]
-    return table(("Figure", "wadsum", "Kit only", "wadsum / kit"), rows)
+    return table(("Figure", "wadsum", "Kit only", "wadsum / kit"), rows, left={0})
 
 
 def render(runs):
@@ -191,13 +170,13 @@ def render(runs):
             "The following table counts the wadsum instances in each routed block.", ""]
     rows = [(f"{design} {mapping}", *(runs[design, mapping].get(f"count.{cell}", 0) for cell in cells))
             for design, mapping in sorted(runs)]
-    out += [table(("Run", *cells), rows), ""]
+    out += [table(("Run", *cells), rows, left={0}), ""]
     section += 1
 
     out += [f"## {section} Runs", "",
             f"Every figure above comes from one invocation of `{COMMAND}` on the runs below.", ""]
     rows = [(f"{design} {mapping}", f"`{RESULTS}/{design}/{mapping}`") for design, mapping in sorted(runs)]
-    out += [table(("Run", "Results"), rows), ""]
+    out += [table(("Run", "Results"), rows, left={0, 1}), ""]
     return "\n".join(out)
 
 
