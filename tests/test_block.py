@@ -2,6 +2,7 @@
 # test_block.py  routed blocks as the flow built them
 # ------------------------------------------------------------------------------
 
+import os
 import re
 import subprocess
 import tomllib
@@ -202,3 +203,28 @@ def test_power_figures_match_the_text_report(tmp_path):
     values = figures("ripple8_wadsum")
     assert rows["Total"] == pytest.approx(values["power_total_uw"], rel=1e-3)
     assert rows["Combinational"] == pytest.approx(values["power_combinational_uw"], rel=1e-3)
+
+
+# ==============================================================================
+# Figures script on missing and garbled inputs
+# ==============================================================================
+
+def run_figures(tmp_path, results, route_log):
+    env = {"PATH": os.environ["PATH"], "HOME": str(tmp_path), "RESULTS": str(results),
+           "ROUTE_LOG": str(route_log), "OUT": str(tmp_path / "out.figures"), "WADSUM_CELLS": "fa_mirror_x1",
+           "LIBS": f"{PLATFORM}/lib/sg13g2_stdcell_typ_1p20V_25C.lib {WADSUM_LIB}"}
+    result = subprocess.run(["openroad", "-no_init", "-exit", str(REPO / "block/figures.tcl")],
+                            env=env, capture_output=True, text=True, cwd=tmp_path)
+    return result.returncode, result.stdout + result.stderr, (tmp_path / "out.figures").exists()
+
+
+def test_figures_fail_without_the_final_database(tmp_path):
+    code, output, written = run_figures(tmp_path, tmp_path, WORK / "logs/ihp-sg13g2/ripple8/wadsum/5_2_route.log")
+    assert code != 0 and "6_final.odb is missing" in output and not written
+
+
+def test_figures_fail_on_a_route_log_without_totals(tmp_path):
+    log = tmp_path / "5_2_route.log"
+    log.write_text("[INFO DRT-0195] Start 0th optimization iteration.\nTotal wire length = many um.\n")
+    code, output, written = run_figures(tmp_path, RESULTS / "ripple8/wadsum", log)
+    assert code != 0 and "no routing summary" in output and not written
