@@ -373,7 +373,7 @@ cases are listed below.
      - high
      - None in the flow. The step time of .ci/run on two cores is recorded in R8.
      - .ci/run step ``blocks``.
-     - see R8
+     - open, listed in signoff/pending (see R8)
    * - B3
      - The kit-only runs used the platform's own synthesis, a Kogge-Stone adder,
        so the comparison changed the adder structure as well as the cells. It
