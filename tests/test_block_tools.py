@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from wadsum import blockcells, blockreport, markdown
+from wadsum import blockcells, blockreport, files, markdown
 
 REPO = Path(__file__).resolve().parent.parent
 CASES = REPO / "tests/cases/block"
@@ -170,3 +170,23 @@ def test_table_aligns_and_escapes():
         "| a\\|b  |     9 |",
         "| ha_x1 |    12 |",
     ]
+
+
+# ==============================================================================
+# Input files
+# ==============================================================================
+
+class InputError(Exception):
+    pass
+
+
+def test_read_text_names_each_failure(tmp_path):
+    text = tmp_path / "cell.lef"
+    text.write_text("MACRO a\n")
+    binary = tmp_path / "cell.gds"
+    binary.write_bytes(b"\x00\x06\xff\xfe\x80")
+    assert files.read_text(text, "LEF file", InputError) == "MACRO a\n"
+    for path, message in [(tmp_path / "none.lef", "no such LEF file"), (tmp_path, "LEF file is a folder"),
+                          (binary, "LEF file is not text")]:
+        with pytest.raises(InputError, match=message):
+            files.read_text(path, "LEF file", InputError)

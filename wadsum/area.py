@@ -14,7 +14,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from wadsum import catalogue
-from wadsum.files import replace_text
+from wadsum.files import read_text, replace_text
 from wadsum.liberty import MACRO, SIZE
 from wadsum.markdown import table
 from wadsum.verilog import VerilogError, verilog_function
@@ -67,14 +67,7 @@ class Row:
 # ==============================================================================
 
 def read_file(path, kind):
-    try:
-        return Path(path).read_text(errors="replace")
-    except FileNotFoundError:
-        raise AreaError(f"{path}: no such {kind}")
-    except IsADirectoryError:
-        raise AreaError(f"{path}: {kind} is a folder")
-    except OSError as error:
-        raise AreaError(f"{path}: cannot read {kind}: {error.strerror}")
+    return read_text(path, kind, AreaError)
 
 
 def shown(path):

@@ -13,3 +13,17 @@ def replace_text(path, text):
     partial = path.with_name(path.name + ".partial")
     partial.write_text(text, encoding="ascii", newline="\n")
     os.replace(partial, path)
+
+
+def read_text(path, kind, error):
+    """Whole text of an input file; any failure is raised as error, naming the kind."""
+    try:
+        return Path(path).read_text()
+    except FileNotFoundError:
+        raise error(f"{path}: no such {kind}") from None
+    except IsADirectoryError:
+        raise error(f"{path}: {kind} is a folder") from None
+    except UnicodeDecodeError:
+        raise error(f"{path}: {kind} is not text") from None
+    except OSError as failure:
+        raise error(f"{path}: cannot read {kind}: {failure.strerror}") from None

@@ -10,7 +10,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from wadsum.files import replace_text
+from wadsum.files import read_text, replace_text
 
 GENERATOR = "wadsum.liberty"
 
@@ -119,12 +119,7 @@ def read_arc(entry, data, index):
 
 
 def read_file(path, kind="file"):
-    try:
-        return Path(path).read_text()
-    except FileNotFoundError:
-        raise LibertyError(f"{path}: no such {kind}")
-    except OSError as error:
-        raise LibertyError(f"{path}: cannot read: {error.strerror}")
+    return read_text(path, kind, LibertyError)
 
 
 def read_characterisation(path):
