@@ -28,11 +28,11 @@ TABLES    := $(foreach corner,$(CORNERS),$(CELLS:%=build/char/%_$(corner).json))
 LIBERTY   := $(CORNERS:%=build/lib/wadsum_%.lib)
 VERILOG   := build/verilog/wadsum.v
 
-.PHONY: all venv row gds extract lef char liberty verilog views liberty-writer check-row pin-access blocks block-report pytest signoff test clean
+.PHONY: all venv row gds extract lef char liberty verilog views liberty-writer check-row pin-access blocks block-report compare pytest signoff test clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
-all: gds extract lef area char views
+all: gds extract lef area char views compare
 
 # ==============================================================================
 # Python environment
@@ -94,6 +94,29 @@ build/reports/area.md: build/lef/wadsum.lef wadsum/area.py wadsum/catalogue.py w
 	@mkdir -p build/reports
 	TMPDIR=/tmp $(PY) -m wadsum.area --lef $< --out $@ \
 	  --liberty $(KIT)/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib \
+	  --kit-lef $(KIT)/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef
+
+# ==============================================================================
+# Transition matrix against the kit mappings
+# ==============================================================================
+
+# Kit cells are extracted from the kit's layout, as the wadsum cells are.
+# COMPARE_JOBS ngspice runs share the cores.
+KIT_MAPPED   := sg13g2_xor2_1 sg13g2_and2_1 sg13g2_a21o_1 sg13g2_nand2_1 sg13g2_o21ai_1
+COMPARE_JOBS ?= 1
+COMPARED     := build/reports/compare.md build/reports/matrix_fa_mirror_x1.rst build/reports/matrix_fa_mirror_x1.png
+
+compare: build/reports/compare.md
+
+build/extracted/sg13g2_%.spice:
+	signoff extract $(SIGNOFF) sg13g2_$*
+	@test -s $@
+
+$(COMPARED) &: $(EXTRACTED) $(KIT_MAPPED:%=build/extracted/%.spice) build/lef/wadsum.lef benches/kit_mappings.spice \
+              wadsum/compare.py wadsum/matrix.py wadsum/bench.py $(LIMITS) | venv
+	@mkdir -p build/reports
+	$(PY) -m wadsum.compare --jobs $(COMPARE_JOBS) --out build/reports/compare.md \
+	  --matrix build/reports/matrix_fa_mirror_x1.rst --heat-map build/reports/matrix_fa_mirror_x1.png \
 	  --kit-lef $(KIT)/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef
 
 # ==============================================================================

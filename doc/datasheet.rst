@@ -159,8 +159,8 @@ ha_x1         4.74    5.19    none
 ============  ======  ======  ======
 
 Delays of transitions that move two or three inputs at once are not in these views
-yet. Such a transition is up to 40 % faster than the fastest single-input arc
-(reports/multi_input.md), and the Verilog model gives it a single-input delay.
+yet. Such a transition is up to 37 % faster than the fastest single-input transition
+(section 7), and the Verilog model gives it a single-input delay.
 
 5 Area
 ======
@@ -245,11 +245,91 @@ combinational power, but their worst paths are 1.45 to 1.71 times longer. On the
 ripple8 path each fa_mirror_x1 carry stage adds 0.17 to 0.18 ns (OpenSTA
 report_checks on that run).
 
-7 Open items
+7 Benches
+=========
+
+Two benches run on the netlist of ``signoff extract`` under signoff, at both corners,
+as ``[[bench]]`` commands in signoff/wadsum.toml. levels_CELL (wadsum/levels.py)
+takes the DC operating point at every input vector with one sg13g2_inv_1 input on
+each output, and reports the lowest high and highest low level over the vectors where
+the truth table expects them, with function errors counted apart. matrix_CELL
+(wadsum/matrix.py) runs every ordered transition between input vectors once, 2 ns
+apart, in one transient. Each input is driven by sg13g2_buf_1 from an ideal 50 ps
+ramp, and each output carries four sg13g2_inv_1 inputs. A delay runs from the 50 %
+crossing of the last input to change to the output's 50 % crossing. Power is the
+charge drawn from the cell's own supply over all transitions, times VDD, over their
+time, and PDP is power times average delay. The expected switch count of each output
+follows from the truth table, and every crossing of half VDD is counted, so a glitch
+shows as extra switches.
+
+The same transitions then run through build/verilog/wadsum.v in Icarus with
+``-gspecify``, in the branch of the corner, and every input that moves in a
+transition is applied at the crossing of the last one. The model's least, average and
+worst delay are compared with the netlist's over all transitions and over the
+transitions that move one input. Inputs that arrive apart get single-input delays in
+the model, as in the bench's reference.
+
+The figures below are from ``signoff run signoff/wadsum.toml --only spec`` on this
+commit (build/signoff/wadsum/spec/). Both levels are at the rails for every cell
+(lowest high 100 %, highest low under 0.0001 %), with no function error. Every
+switch count equals the count from the truth table.
+
+============  ===============  ======  =======  ======  =====  =====  ========  ========
+Cell          Corner           Least   Average  Worst   Power  PDP    Model     Model
+                               (ps)    (ps)     (ps)    (uW)   (fJ)   error,    error,
+                                                                      all (%)   single (%)
+============  ===============  ======  =======  ======  =====  =====  ========  ========
+fa_mirror_x1  typ_1p20V_25C    110.4   205.1    306.0   11.78  2.416  48.0      2.4
+fa_mirror_x1  slow_1p08V_125C  174.3   330.2    492.4   9.22   3.045  47.8      2.1
+maj3_x1       typ_1p20V_25C    83.8    129.9    164.8   5.26   0.683  70.2      8.0
+maj3_x1       slow_1p08V_125C  132.0   207.7    268.4   4.13   0.857  67.2      5.7
+ha_x1         typ_1p20V_25C    70.4    130.6    175.0   10.97  1.433  42.9      8.3
+ha_x1         slow_1p08V_125C  112.0   208.7    281.9   8.60   1.796  34.0      1.8
+============  ===============  ======  =======  ======  =====  =====  ========  ========
+
+The model errors are the largest of the least, average and worst errors. Over
+single-input transitions the model agrees within 10 % on every cell. Over all
+transitions it misses the least delay on every cell, and the average on maj3_x1
+(16.5 % and 13.2 %), because a transition that moves two or three inputs is faster
+than any single-input arc. These rows are listed in signoff/pending until the model
+carries multi-input paths.
+
+The kit comparison (reports/compare.md, written by ``make compare`` on this commit)
+runs the same bench on each cell's kit mapping, built from kit cells extracted from
+the kit's layout. The full adder's mapping is two sg13g2_xor2_1, sg13g2_and2_1 and
+sg13g2_a21o_1 (28 sites). The ratios of wadsum over kit at typ_1p20V_25C are given
+below.
+
+============  ========  =====  =======  =====  =====  ====
+Cell          Kit       Sites  Average  Worst  Power  PDP
+              mapping          delay    delay
+============  ========  =====  =======  =====  =====  ====
+fa_mirror_x1  kit_fa    0.71   1.21     1.10   0.66   0.80
+maj3_x1       kit_maj3  0.69   1.17     0.95   0.82   0.96
+ha_x1         kit_ha    0.92   1.20     1.19   1.05   1.27
+============  ========  =====  =======  =====  =====  ====
+
+fa_mirror_x1 and maj3_x1 take less area, power and PDP than their kit mappings and
+are 17 to 21 % slower on average. ha_x1 is smaller but slower and draws 5 % more
+power, so its PDP is 27 % above the kit's xor2 and and2 pair.
+
+The matrix of fa_mirror_x1 at typ_1p20V_25C from the same run is given below, in ps
+as CO / S, with '-' where the output holds. Rows are the vector before the
+transition and columns the vector after it, as A B CI.
+
+.. include:: ../reports/matrix_fa_mirror_x1.rst
+
+The heat map below shows the same delays. It is written by the same run of
+``make compare`` (reports/matrix_fa_mirror_x1.png).
+
+.. image:: ../reports/matrix_fa_mirror_x1.png
+   :alt: delay of fa_mirror_x1 CO and S for every transition at typ_1p20V_25C
+
+8 Open items
 ============
 
 Every item of the library that is not met yet is listed, with its reason, in
-signoff/pending. The list includes the cells not drawn yet and the spec rows whose
-benches are not built. The site goals of fa_mirror_x1 (20 sites), maj3_x1 (9 sites)
+signoff/pending. The list includes the cells not drawn yet, the spec rows of those
+cells, and the all-transition agreement rows that the built cells miss. The site goals of fa_mirror_x1 (20 sites), maj3_x1 (9 sites)
 and ha_x1 (12 sites) pass, judged on the boundary area that signoff's lvs check
 reports.

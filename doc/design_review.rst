@@ -87,9 +87,11 @@ part of the library that adds it.
        bench, which replays the measured crossings. Single-input agreement rows stand
        beside the all-transition rows, and misses are listed with their figures.
      - tests/test_views.py, where 110 to 000 and 000 to 111 must give CO its
-       ``ifnone`` delay in Icarus with ``-gspecify``, then the matrix bench at both
-       corners, added with the benches.
-     - Icarus case passing; matrix bench not built yet, listed in signoff/pending
+       ``ifnone`` delay in Icarus with ``-gspecify``, then matrix_CELL at both
+       corners. tests/test_matrix.py replays fa_mirror_x1 and finds no CO switch
+       under 50 ps.
+     - fixed for the zero delays. The all-transition least-delay rows still miss
+       (S1), listed in signoff/pending with their figures
    * - R6
      - Removing the inverter after a pass node inverts the output, so the levels bench
        reads 0 % for a copy whose levels are good. After a transmission gate the
@@ -102,7 +104,8 @@ part of the library that adds it.
        listed as not catchable.
      - Fault log with a high level near 84 % of VDD and no function error at the slow
        corner, added with the fa_cd1_x1 fault.
-     - not built yet, listed in signoff/pending
+     - levels_CELL counts function errors apart (tests/test_levels.py). The fault
+       waits for fa_cd1_x1, listed in signoff/pending
    * - R7
      - Views written in place leave [[rebuilt]] nothing separate to compare, so a
        stale committed Liberty passes. The Liberty fault would also repeat the
@@ -160,8 +163,9 @@ simulated.
      - All-transition agreement rows of the matrix bench at both corners. The probe
        run found the fastest multi-input transition 32 to 40 % below the fastest
        single-input arc on X of maj3_x1 and CO of fa_mirror_x1 (S stays within 10 %).
-     - the case holds; still open until the matrix bench and the Verilog model are
-       built, listed in signoff/pending
+     - the case holds. matrix_CELL at both corners misses the least-delay row by
+       34 to 70 % on all three cells and the maj3_x1 average row by 13 to 17 %.
+       Open until the model carries multi-input paths, listed in signoff/pending
    * - S2
      - When S and CO switch on one edge, the A-to-S and A-to-CO internal power groups
        each hold the whole supply energy, and OpenSTA adds the two output pins, so the
@@ -435,3 +439,55 @@ During the review, block/figures.tcl was found to leave clock to Q out of the wo
 path, because a path's points start at the launching register's Q pin. The path now
 starts at that register's clock pin, and tests/test_block.py holds the ripple8 carry
 chain to a sum of Liberty delays within 6 %, where the earlier figure read 9 % short.
+
+6 Multi-input model review
+==========================
+
+The plan's way of carrying multi-input delays in the Verilog model was reviewed with
+Icarus 13 on small models and with the matrix bench on schematics at the typical
+corner. Its cases are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 28 20 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - M1
+     - A replay that keeps the measured input skew switches maj3_x1 on 011 to 000
+       through C's single-input arc, 4.5 ps before B crosses, so the model gives
+       about 134 ps against 87 ps measured.
+     - high
+     - The replay applies every input that moves in a transition at the last
+       input's crossing, which is also the delay reference.
+     - tests/test_matrix.py checks the replay testbench, then the least-delay rows of
+       matrix_CELL at both corners.
+     - replay built. The rows still miss until the model carries multi-input paths
+       (S1), listed in signoff/pending
+   * - M2
+     - A condition on the final state alone also fires for an input that moves
+       against the output (maj3_x1 001 to 110 gives about 91 ps against 156.8 ps).
+     - medium
+     - Edge-sensitive conditional paths.
+     - An Icarus case on 001 to 110, added with the multi-input paths.
+     - not built yet, listed in signoff/pending
+   * - M3
+     - A writer that swaps rise and fall in the slow branch passes the 10 % per-edge
+       test, because rise and fall of balanced cells differ by 0.5 to 3.3 %.
+     - medium
+     - The writer is tested on a synthetic Liberty whose rise is twice its fall in
+       one corner, each number within 1 % of its own entry.
+     - tests/test_views.py, test_branches_keep_their_own_numbers.
+     - fixed
+   * - M4
+     - An SDF from OpenSTA has no entry for the extra paths, so after annotation at
+       the slow corner they keep typical values.
+     - low
+     - The datasheet states that the multi-input paths hold only without SDF, at the
+       two compiled corners, and a test records what annotation gives.
+     - That test, added with the multi-input paths.
+     - not built yet, listed in signoff/pending

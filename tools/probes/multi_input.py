@@ -16,6 +16,8 @@ from string import Template
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "sizing"))
 import sizing
 
+from wadsum.matrix import sequence as transition_sequence
+
 BUILD     = sizing.ROOT / "build" / "probes"
 EXTRACTED = sizing.ROOT / "build" / "extracted"
 REPORT    = sizing.ROOT / "reports" / "multi_input.md"
@@ -39,21 +41,6 @@ Transition = namedtuple("Transition", "output edge before after moved delay")
 # ==============================================================================
 # Stimulus and bench
 # ==============================================================================
-
-
-def transition_sequence(count):
-    # Euler circuit of the complete directed graph on the input vectors: every
-    # ordered pair of distinct vectors follows each other exactly once.
-    size = 1 << count
-    unused = {vector: [other for other in range(size) if other != vector] for vector in range(size)}
-    stack, circuit = [0], []
-    while stack:
-        if unused[stack[-1]]:
-            stack.append(unused[stack[-1]].pop())
-        else:
-            circuit.append(stack.pop())
-    assert len(circuit) == size * (size - 1) + 1
-    return circuit[::-1]
 
 
 def bits(vector, count):

@@ -1,0 +1,108 @@
+# ------------------------------------------------------------------------------
+# test_compare.py  kit-mapping comparison report
+# ------------------------------------------------------------------------------
+
+from pathlib import Path
+
+import pytest
+
+from wadsum import compare
+from wadsum.characterise import Corner
+from wadsum.compare import CompareError, Result
+
+REPO     = Path(__file__).resolve().parent.parent
+MAPPINGS = REPO / "benches/kit_mappings.spice"
+KIT_LEF  = Path("/opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef")
+CORNERS  = [Corner("typ_1p20V_25C", "tt", 1.2, 25.0), Corner("slow_1p08V_125C", "ss", 1.08, 125.0)]
+
+
+def result(design, cell, corner, sites, delays, power, parts=()):
+    rows = tuple(("000", "001", "S", "rise", delay) for delay in delays)
+    return Result(design, cell, corner, sites, parts, min(delays), sum(delays) / len(delays), max(delays), power, rows)
+
+
+def results(scale=1.0):
+    found = []
+    for cell, kit in compare.PAIRS:
+        for corner in CORNERS:
+            found.append(result(cell, cell, corner.name, 20, [100 * scale, 300 * scale], 10.0))
+            found.append(result(kit, cell, corner.name, 25, [200, 100, 150], 20.0, ("sg13g2_xor2_1",)))
+    return found
+
+
+# ==============================================================================
+# Kit mappings
+# ==============================================================================
+
+def test_kit_instances_of_each_mapping():
+    text = MAPPINGS.read_text()
+    assert sorted(compare.kit_instances(text, "kit_fa")) == ["sg13g2_a21o_1", "sg13g2_and2_1", "sg13g2_xor2_1",
+                                                             "sg13g2_xor2_1"]
+    assert sorted(compare.kit_instances(text, "kit_maj3")) == ["sg13g2_nand2_1", "sg13g2_nand2_1", "sg13g2_o21ai_1"]
+
+
+def test_unknown_mapping_fails():
+    with pytest.raises(CompareError, match="nokit_fa"):
+        compare.kit_instances(MAPPINGS.read_text(), "nokit_fa")
+
+
+def test_missing_extracted_kit_cell_fails(tmp_path):
+    with pytest.raises(CompareError, match="sg13g2_a21o_1.spice: no such extracted kit cell"):
+        compare.kit_netlist("kit_fa", MAPPINGS, tmp_path, tmp_path)
+
+
+def test_full_adder_mapping_is_28_sites():
+    sizes = compare.macro_sizes(KIT_LEF, "kit LEF")
+    cells = compare.kit_instances(MAPPINGS.read_text(), "kit_fa")
+    assert sum(compare.sites(sizes, name, KIT_LEF) for name in cells) == 28
+
+
+# ==============================================================================
+# Figures and ratios
+# ==============================================================================
+
+def test_ratios_are_wadsum_over_kit():
+    text = compare.ratio_table(results(), CORNERS)
+    # wadsum 100/300 ps and 10 uW against kit 100/150/200 ps and 20 uW
+    row = next(line for line in text.split("\n") if line.startswith("| fa_mirror_x1") and "typ" in line)
+    cells = [cell.strip() for cell in row.strip("|").split("|")]
+    assert cells[3:] == ["0.80", "1.00", "1.33", "1.50", "0.50", "0.67"]
+
+
+def test_pdp_is_power_times_average():
+    assert result("a", "fa_mirror_x1", "typ", 1, [100, 300], 10.0).pdp == pytest.approx(2000)
+
+
+def test_matrix_rows_show_both_outputs():
+    chosen = Result("fa_mirror_x1", "fa_mirror_x1", "typ", 20, (), 1, 1, 1, 1,
+                    (("000", "111", "CO", "rise", 123.4), ("000", "111", "S", "rise", 158.6),
+                     ("000", "001", "S", "rise", 160.2)))
+    vectors, rows = compare.matrix_rows(chosen, ["CO", "S"])
+    assert vectors[0] == "000" and rows[0][0] == "000"
+    assert rows[0][1] == "" and rows[0][2] == "- / 160" and rows[0][8] == "123 / 159"
+
+
+def test_report_names_both_papers_by_title_and_table():
+    text = compare.report(results(), CORNERS, "python -m wadsum.compare", [("kit mappings", "benches/kit_mappings.spice")])
+    assert compare.FIRST_PAPER in text and "Table I" in text
+    assert compare.SECOND_PAPER in text and "Table 2" in text
+
+
+# ==============================================================================
+# Failures
+# ==============================================================================
+
+def test_missing_wadsum_netlist_fails(tmp_path):
+    with pytest.raises(SystemExit, match="no extracted netlist"):
+        compare.main(["--kit-lef", str(KIT_LEF), "--extracted", str(tmp_path), "--folder", str(tmp_path / "runs"),
+                      "--out", str(tmp_path / "compare.md"), "--matrix", str(tmp_path / "matrix.rst"),
+                      "--heat-map", str(tmp_path / "map.png"), "--limits", str(REPO / "signoff/wadsum.limits.toml"),
+                      "--lef", str(REPO / "lef/wadsum.lef"), "--mappings", str(MAPPINGS)])
+    assert not (tmp_path / "compare.md").exists()
+
+
+def test_garbled_mapping_fails(tmp_path):
+    mappings = tmp_path / "mappings.spice"
+    mappings.write_text(".subckt kit_fa CO S A B CI VDD VSS\n.ends\n")
+    with pytest.raises(CompareError, match="no subcircuit kit_fa with kit cells"):
+        compare.kit_netlist("kit_fa", mappings, tmp_path, tmp_path)

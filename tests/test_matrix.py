@@ -1,0 +1,313 @@
+# ------------------------------------------------------------------------------
+# test_matrix.py  transition-matrix bench, replay and power
+# ------------------------------------------------------------------------------
+
+import csv
+import re
+import shutil
+from pathlib import Path
+
+import pytest
+
+from wadsum import bench, matrix
+from wadsum.bench import BenchError
+from wadsum.catalogue import Cell, cell as find_cell
+
+REPO      = Path(__file__).resolve().parent.parent
+EXTRACTED = REPO / "build/extracted"
+VERILOG   = REPO / "build/verilog/wadsum.v"
+CASES     = REPO / "tests/cases"
+MODELS    = bench.kit_root() / "libs.tech/ngspice/models/cornerMOSlv.lib"
+TYP       = "typ_1p20V_25C"
+FULL      = find_cell("fa_mirror_x1")
+
+
+def header(folder, process="tt", temp=25, vdd=1.2):
+    path = Path(folder) / "header.spice"
+    path.write_text(f"* {process}\n.lib {MODELS} mos_{process}\n.temp {temp}\n.param vdd={vdd}\n")
+    return path
+
+
+def extracted(name):
+    path = EXTRACTED / f"{name}.spice"
+    if not path.is_file():
+        pytest.fail(f"no {path}; run make extract first")
+    return path
+
+
+# ==============================================================================
+# Transitions and switch counts
+# ==============================================================================
+
+@pytest.mark.parametrize("name, count", [("fa_mirror_x1", 56), ("maj3_x1", 56), ("ha_x1", 12)])
+def test_every_ordered_pair_once(name, count):
+    steps = matrix.transitions(find_cell(name))
+    pairs = [(step.before, step.after) for step in steps]
+    assert len(pairs) == count == len(set(pairs))
+    assert all(before != after for before, after in pairs)
+    assert all(a.after == b.before for a, b in zip(steps, steps[1:]))
+
+
+@pytest.mark.parametrize("name, counts", [("fa_mirror_x1", {"CO": 32, "S": 32}),
+                                          ("maj3_x1", {"X": 32}),
+                                          ("ha_x1", {"CO": 6, "S": 8})])
+def test_switch_counts_from_truth_table(name, counts):
+    cell = find_cell(name)
+    assert matrix.expected_switches(cell, matrix.transitions(cell)) == counts
+
+
+def test_wrong_truth_table_gives_other_counts():
+    # A function true on n of the 8 vectors switches on 2 n (8 - n) transitions,
+    # so only a wrong table with other than four ones can show in the count.
+    wrong = Cell("fa_mirror_x1", FULL.inputs, {"CO": "((A&B)|(A&CI))", "S": "((A^B)|CI)"})
+    assert matrix.expected_switches(wrong, matrix.transitions(wrong)) == {"CO": 30, "S": 24}
+
+
+# ==============================================================================
+# Least, average and worst
+# ==============================================================================
+
+def switches(delays, moved=1):
+    steps = matrix.transitions(FULL)
+    return [matrix.Switch(steps[index], "S", True, moved, 0.0, delay) for index, delay in enumerate(delays)]
+
+
+@pytest.mark.parametrize("delays", [[3e-12, 1e-12, 2e-12], [1e-12, 3e-12, 2e-12], [2e-12, 3e-12, 1e-12]])
+def test_spread_in_any_order(delays):
+    assert matrix.spread(delays) == pytest.approx((1e-12, 2e-12, 3e-12))
+
+
+@pytest.mark.parametrize("model_scale", [0.8, 1.25])
+def test_agreement_both_senses(model_scale):
+    found = switches([100e-12, 200e-12, 300e-12])
+    model = {(switch.step.index, "S"): switch.delay * model_scale for switch in found}
+    _, _, errors = matrix.agreement(found, model)
+    assert errors == pytest.approx([abs(100 * (model_scale - 1))] * 3)
+
+
+def test_agreement_takes_least_and_worst_apart():
+    found = switches([100e-12, 300e-12])
+    model = {(found[0].step.index, "S"): 300e-12, (found[1].step.index, "S"): 100e-12}
+    cell_figures, model_figures, errors = matrix.agreement(found, model)
+    assert errors == pytest.approx([0, 0, 0])
+    model = {(found[0].step.index, "S"): 111e-12, (found[1].step.index, "S"): 300e-12}
+    assert matrix.agreement(found, model)[2][0] == pytest.approx(11)
+
+
+def test_no_switch_fails():
+    with pytest.raises(BenchError, match="no switch"):
+        matrix.spread([])
+
+
+# ==============================================================================
+# Measurement on synthetic waves
+# ==============================================================================
+
+BUFFER = Cell("buffer", ("A",), {"X": "(A)"})
+
+
+def synthetic(output_points, vdd=1.2):
+    # Samples every 10 ps; steps placed between samples cross half VDD at the
+    # time given. A rises at 2.015 ns and falls at 4.015 ns.
+    times = [index * 1e-11 for index in range(601)]
+    def wave(points):
+        values = []
+        for time in times:
+            level = points[0][1]
+            for at, volts in points:
+                if time >= at:
+                    level = volts
+            values.append(level)
+        return values
+    return {"time": times, "v(a)": wave([(0, 0), (2.015e-9, vdd), (4.015e-9, 0)]),
+            "v(x)": wave(output_points), "i(vdut)": [-1e-6] * len(times)}
+
+
+def test_measure_delays_and_power():
+    steps = matrix.transitions(BUFFER)
+    found, counts, _, power = matrix.measure(BUFFER, steps, synthetic([(0, 0), (2.095e-9, 1.2), (4.295e-9, 0)]), 1.2)
+    assert [round(switch.delay * 1e12) for switch in found] == [80, 280]
+    assert counts == {"X": 2}
+    assert power == pytest.approx(1.2e-6)
+
+
+def test_output_that_never_crosses_fails():
+    steps = matrix.transitions(BUFFER)
+    with pytest.raises(BenchError, match="never crosses"):
+        matrix.measure(BUFFER, steps, synthetic([(0, 0), (4.295e-9, 0)]), 1.2)
+
+
+def test_glitch_counts_every_crossing():
+    steps = matrix.transitions(BUFFER)
+    waves = synthetic([(0, 0), (2.095e-9, 1.2), (2.195e-9, 0), (2.295e-9, 1.2), (4.295e-9, 0)])
+    found, counts, _, _ = matrix.measure(BUFFER, steps, waves, 1.2)
+    assert counts == {"X": 4}
+    assert round(found[0].delay * 1e12) == 280
+
+
+def test_garbled_waves_fail(tmp_path):
+    steps = matrix.transitions(BUFFER)
+    path = tmp_path / "waves.txt"
+    path.write_text("time v(a) v(x) i(vdut)\n0 0 0 nonsense\n1e-9 0 0 0\n")
+    with pytest.raises(BenchError):
+        matrix.read(path, BUFFER, steps)
+    with pytest.raises(BenchError, match="no waveform"):
+        matrix.read(tmp_path / "absent.txt", BUFFER, steps)
+
+
+# ==============================================================================
+# Verilog replay
+# ==============================================================================
+
+def test_replay_applies_moved_inputs_together():
+    steps = matrix.transitions(FULL)
+    text = matrix.testbench(FULL, steps, [2.1e-9 + index * 2e-9 for index in range(len(steps))])
+    body = text.split("initial begin")[1].split("\n")
+    waits = [number for number, line in enumerate(body) if line.strip().startswith("#")]
+    for step, start, end in zip(steps, waits, waits[1:] + [len(body) - 2]):
+        assigned = sorted(line.split("=")[0].strip() for line in body[start + 1:end] if "=" in line)
+        assert assigned == sorted(step.moved(FULL))
+
+
+def test_replay_output_garbled_fails():
+    with pytest.raises(BenchError, match="cannot be read"):
+        matrix.read_events("S 1 2.10000\nVCD info: dumpfile\n", FULL)
+
+
+def test_replay_missing_or_extra_change_fails():
+    cell = BUFFER
+    steps = matrix.transitions(cell)
+    starts = [2.1e-9, 4.1e-9]
+    good = {"X": [(0.1e-9, "0"), (2.2e-9, "1"), (4.2e-9, "0")]}
+    assert matrix.model_delays(cell, steps, starts, good)[(0, "X")] == pytest.approx(0.1e-9)
+    with pytest.raises(BenchError, match="changes 0 times"):
+        matrix.model_delays(cell, steps, starts, {"X": [(0.1e-9, "0"), (4.2e-9, "0")]})
+    with pytest.raises(BenchError, match="before the first transition"):
+        matrix.model_delays(cell, steps, starts, {"X": [(2.2e-9, "1"), (4.2e-9, "0")]})
+
+
+def test_corner_branch():
+    text = "//   a.lib  (typ_1p20V_25C, default)\n`ifdef slow_1p08V_125C\n`endif\n"
+    assert matrix.corner_define(text, "slow_1p08V_125C") == ["-Dslow_1p08V_125C"]
+    assert matrix.corner_define(text, "typ_1p20V_25C") == []
+    with pytest.raises(BenchError, match="no branch"):
+        matrix.corner_define(text, "nokit_corner")
+
+
+def test_garbled_verilog_fails(tmp_path):
+    model = tmp_path / "model.v"
+    model.write_text("//  (typ_1p20V_25C, default)\nmodule fa_mirror_x1 (CO, S, A, B, CI)\n")
+    steps = matrix.transitions(FULL)
+    with pytest.raises(BenchError, match="iverilog exit"):
+        matrix.replay(FULL, steps, [2.1e-9 + index * 2e-9 for index in range(len(steps))], model, TYP, tmp_path)
+
+
+# ==============================================================================
+# Environment
+# ==============================================================================
+
+def test_missing_corner_fails(monkeypatch, tmp_path):
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header(tmp_path)))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(extracted("fa_mirror_x1")))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(SystemExit, match="SIGNOFF_CORNER"):
+        matrix.main(["fa_mirror_x1"])
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(BenchError, match="no netlist"):
+        matrix.run(FULL, TYP, 1.2, header(tmp_path), tmp_path / "absent.spice", tmp_path)
+
+
+def test_netlist_with_other_ports_fails(tmp_path):
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text(extracted("fa_mirror_x1").read_text().replace(" CI VDD VSS", " C VDD VSS", 1))
+    with pytest.raises(BenchError, match="has ports"):
+        matrix.run(FULL, TYP, 1.2, header(tmp_path), netlist, tmp_path)
+
+
+# ==============================================================================
+# Real runs of fa_mirror_x1 at the typical corner
+# ==============================================================================
+
+@pytest.fixture(scope="module")
+def typical(tmp_path_factory):
+    if not VERILOG.is_file():
+        pytest.fail(f"no {VERILOG}; run make verilog first")
+    folder = tmp_path_factory.mktemp("matrix")
+    steps, found, counts, power, model = matrix.run(FULL, TYP, 1.2, header(folder), extracted("fa_mirror_x1"),
+                                                    folder / "run", VERILOG)
+    return folder, found, counts, power, model
+
+
+def test_real_counts_and_model(typical):
+    _, found, counts, _, model = typical
+    assert counts == {"CO": 32, "S": 32}
+    assert len(model) == len(found) == 64
+
+
+def test_replay_gives_no_zero_delay_carry(typical):
+    _, found, _, _, model = typical
+    carry = {key: delay for key, delay in model.items() if key[1] == "CO"}
+    assert len(carry) == 32
+    assert min(carry.values()) > 50e-12
+    into_rails = [switch for switch in found if switch.output == "CO" and switch.moved > 1
+                  and switch.step.after in ((0, 0, 0), (1, 1, 1))]
+    assert into_rails and all(model[(switch.step.index, "CO")] > 50e-12 for switch in into_rails)
+
+
+def test_one_delay_against_a_second_simulation(typical, tmp_path):
+    folder, found, _, _, _ = typical
+    with open(folder / "run/matrix.csv") as stream:
+        rows = [row for row in csv.DictReader(stream)
+                if (row["before"], row["after"], row["output"]) == ("000", "100", "S")]
+    assert len(rows) == 1
+
+    # The matrix reaches 000 from 101, and the stack nodes keep that history,
+    # so the second deck repeats both steps and times the second by ngspice's
+    # own measure.
+    kit = bench.kit_subcircuits(["sg13g2_buf_1", "sg13g2_inv_1"])
+    loads = "\n".join(f"xl{output}{number} l{output}{number} {output} vbench 0 sg13g2_inv_1"
+                      for output in ("s", "co") for number in range(4))
+    deck = f"""* fa_mirror_x1 101 to 000 to 100
+.include {header(tmp_path)}
+.include {extracted("fa_mirror_x1")}
+.option {matrix.OPTIONS}
+{kit}
+vdut vdut 0 1.2
+vbench vbench 0 1.2
+va a_ramp 0 pwl(0 1.2 1n 1.2 1.05n 0 3n 0 3.05n 1.2)
+vb b_ramp 0 0
+vci ci_ramp 0 pwl(0 1.2 1n 1.2 1.05n 0)
+xba a a_ramp vbench 0 sg13g2_buf_1
+xbb b b_ramp vbench 0 sg13g2_buf_1
+xbc ci ci_ramp vbench 0 sg13g2_buf_1
+xdut co s a b ci vdut 0 fa_mirror_x1
+{loads}
+.control
+set num_threads=1
+tran 1p 5n 0 5p
+meas tran delay trig v(a) val=0.6 rise=1 targ v(s) val=0.6 rise=1
+.endc
+.end
+"""
+    log = bench.run_ngspice(deck, tmp_path, "second")
+    second = float(re.search(r"^delay\s*=\s*(\S+)", log.read_text(), re.M).group(1))
+    assert float(rows[0]["delay_ps"]) * 1e-12 == pytest.approx(second, rel=0.01)
+
+
+def test_power_against_capacitor_hand_calculation(typical, tmp_path):
+    # A capacitor added on S inside the cell draws C VDD^2 from the cell's
+    # supply on every rise of S, 16 of them in the 56 transitions.
+    _, _, _, power, _ = typical
+    netlist = tmp_path / "fa_mirror_x1.spice"
+    text = extracted("fa_mirror_x1").read_text()
+    netlist.write_text(re.sub(r"^\.ends", "cextra S VSS 50f\n.ends", text, count=1, flags=re.M))
+    steps, _, _, loaded, _ = matrix.run(FULL, TYP, 1.2, header(tmp_path), netlist, tmp_path / "run")
+    rises = sum(1 for step in steps if matrix.switches(FULL, "S", step)
+                and matrix.output_levels(FULL, "S", step.after))
+    assert rises == 16
+    hand = 50e-15 * 1.2 ** 2 * rises / (len(steps) * matrix.STEP_NS * 1e-9)
+    assert loaded - power == pytest.approx(hand, rel=0.08)

@@ -1,0 +1,387 @@
+# ------------------------------------------------------------------------------
+# compare.py  transition matrix of wadsum cells against kit mappings
+# ------------------------------------------------------------------------------
+
+import argparse
+import csv
+import sys
+from collections import Counter
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, replace
+from pathlib import Path
+
+from wadsum import matrix
+from wadsum.area import AreaError, macro_sizes, sites
+from wadsum.bench import BenchError, kit_root, subcircuit_ports
+from wadsum.catalogue import CatalogueError, cell as find_cell
+from wadsum.characterise import CharacteriseError, read_corner
+from wadsum.files import read_text, replace_text
+from wadsum.markdown import table
+
+GENERATOR = "python -m wadsum.compare"
+
+# wadsum cell, kit mapping in benches/kit_mappings.spice
+PAIRS = (("fa_mirror_x1", "kit_fa"), ("maj3_x1", "kit_maj3"), ("ha_x1", "kit_ha"))
+
+MATRIX_CELL   = "fa_mirror_x1"
+MATRIX_CORNER = "typ_1p20V_25C"
+
+# Figures of the conventional 28-transistor mirror adder in the two papers.
+FIRST_PAPER  = "Performance and Power Consumption Analysis of Full Adders Designed in 32nm Technology"
+SECOND_PAPER = "Performance Comparison of 1-bit Full Adders using 180 nm CMOS Technology"
+CONTEXT = (
+    ("Design",            "CMOS (28 T)",                  "CMOS FA (FA6)"),
+    ("Process, supply",   "32 nm predictive, 0.9 V",      "180 nm generic, 1.8 V"),
+    ("Load",              "1 fF",                         "5.6 fF"),
+    ("Least delay (ps)",  "19.90",                        "not given"),
+    ("Average delay (ps)", "39.5",                        "not given"),
+    ("Worst delay (ps)",  "65.5",                         "228.8"),
+    ("Power (uW)",        "0.58",                         "318.7 (100 MHz)"),
+    ("PDP (fJ)",          "0.02291 (average delay)",      "72.91 (worst delay)"),
+)
+
+
+class CompareError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Result:
+    design:  str
+    cell:    str             # wadsum cell whose function it has
+    corner:  str
+    sites:   int
+    parts:   tuple           # kit cells of a mapping
+    least:   float           # ps
+    average: float
+    worst:   float
+    power:   float           # uW
+    rows:    tuple           # (before, after, output, edge, delay ps) of every switch
+
+    @property
+    def pdp(self):           # aJ
+        return self.power * self.average
+
+
+# ==============================================================================
+# Netlists and headers
+# ==============================================================================
+
+
+def kit_instances(text, name):
+    """Kit cells instantiated in one subcircuit of the mappings file."""
+    inside, found = False, []
+    for line in text.split("\n"):
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = words[1] == name
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and words[0].lower().startswith("x"):
+            found.append(words[-1])
+    if not found:
+        raise CompareError(f"the kit mappings have no subcircuit {name} with kit cells")
+    return found
+
+
+def kit_netlist(name, mappings, extracted, folder):
+    """One file with the extracted kit cells that a mapping uses, then the mapping."""
+    text = read_text(mappings, "kit mapping file", CompareError)
+    cells = kit_instances(text, name)
+    parts = [f"* {name}: extracted kit cells and the mapping from {mappings}"]
+    for kit_cell in sorted(set(cells)):
+        parts.append(read_text(Path(extracted) / f"{kit_cell}.spice", "extracted kit cell", CompareError))
+    parts.append(text)
+    path = Path(folder) / f"{name}.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(parts))
+    return path, cells
+
+
+def header(corner, folder):
+    models = kit_root() / "libs.tech/ngspice/models/cornerMOSlv.lib"
+    if not models.is_file():
+        raise CompareError(f"no {models}; set PDK_ROOT to the kit installation")
+    path = Path(folder) / f"header_{corner.name}.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(f"* {corner.name}\n.lib {models} mos_{corner.process}\n.temp {corner.temp:g}\n"
+                    f".param vdd={corner.vdd:g}\n")
+    return path
+
+
+# ==============================================================================
+# Runs
+# ==============================================================================
+
+
+@dataclass(frozen=True)
+class Job:
+    design:  str
+    cell:    str
+    corner:  object
+    netlist: Path
+    sites:   int
+    parts:   tuple
+    header:  Path
+    folder:  Path
+
+
+def simulate(job):
+    cell = find_cell(job.cell)
+    if job.design != job.cell:
+        cell = replace(cell, name=job.design)
+    try:
+        _, found, _, power, _ = matrix.run(cell, job.corner.name, job.corner.vdd, job.header, job.netlist,
+                                           job.folder)
+    except BenchError as problem:
+        raise CompareError(f"{job.design} at {job.corner.name}: {problem}") from None
+    least, average, worst = matrix.spread([switch.delay for switch in found])
+    rows = tuple((*switch.step.label, switch.output, "rise" if switch.rising else "fall", switch.delay * 1e12)
+                 for switch in found)
+    return Result(job.design, job.cell, job.corner.name, job.sites, job.parts, least * 1e12, average * 1e12,
+                  worst * 1e12, power * 1e6, rows)
+
+
+def jobs(corners, mappings, extracted, wadsum_lef, kit_lef, folder):
+    wadsum_sizes, kit_sizes = macro_sizes(wadsum_lef, "wadsum LEF"), macro_sizes(kit_lef, "kit LEF")
+    found = []
+    for cell, kit in PAIRS:
+        netlist = Path(extracted) / f"{cell}.spice"
+        if not netlist.is_file():
+            raise CompareError(f"no extracted netlist {netlist}; run make extract")
+        kit_path, kit_cells = kit_netlist(kit, mappings, extracted, folder)
+        ports = subcircuit_ports(kit_path.read_text(), kit)
+        if sorted(ports) != sorted(find_cell(cell).ports):
+            raise CompareError(f"{kit} has ports {' '.join(ports)}, not those of {cell}")
+        kit_sites = sum(sites(kit_sizes, name, kit_lef) for name in kit_cells)
+        for corner in corners:
+            head = header(corner, folder)
+            found.append(Job(cell, cell, corner, netlist, sites(wadsum_sizes, cell, wadsum_lef), (), head,
+                             Path(folder) / f"{cell}_{corner.name}"))
+            found.append(Job(kit, cell, corner, kit_path, kit_sites, tuple(kit_cells), head,
+                             Path(folder) / f"{kit}_{corner.name}"))
+    return found
+
+
+# ==============================================================================
+# Report
+# ==============================================================================
+
+
+def parts_text(parts):
+    counted = Counter(parts)
+    return ", ".join(name if counted[name] == 1 else f"{counted[name]} x {name}" for name in sorted(counted))
+
+
+def mapping_table(results):
+    rows, seen = [], set()
+    for result in results:
+        if result.parts and result.design not in seen:
+            seen.add(result.design)
+            rows.append([result.design, result.cell, parts_text(result.parts), str(result.sites)])
+    return table(["Kit mapping", "Function of", "Kit cells", "Sites"], rows, left={0, 1, 2})
+
+
+def ratio(ours, theirs):
+    return f"{ours / theirs:.2f}"
+
+
+def figures_table(results, corner):
+    rows = [[result.design, str(result.sites), f"{result.least:.1f}", f"{result.average:.1f}",
+             f"{result.worst:.1f}", f"{result.power:.2f}", f"{result.pdp / 1000:.3f}"]
+            for result in results if result.corner == corner]
+    return table(["Design", "Sites", "Least (ps)", "Average (ps)", "Worst (ps)", "Power (uW)", "PDP (fJ)"], rows,
+                 left={0})
+
+
+def ratio_table(results, corners):
+    rows = []
+    for cell, kit in PAIRS:
+        for corner in corners:
+            ours, theirs = (next(r for r in results if r.design == name and r.corner == corner.name)
+                            for name in (cell, kit))
+            rows.append([cell, kit, corner.name, ratio(ours.sites, theirs.sites), ratio(ours.least, theirs.least),
+                         ratio(ours.average, theirs.average), ratio(ours.worst, theirs.worst),
+                         ratio(ours.power, theirs.power), ratio(ours.pdp, theirs.pdp)])
+    return table(["Cell", "Kit mapping", "Corner", "Sites", "Least", "Average", "Worst", "Power", "PDP"], rows,
+                 left={0, 1, 2})
+
+
+def delay_matrix(result):
+    """{(before, after): {output: delay ps}} of one run."""
+    found = {}
+    for before, after, output, _, delay in result.rows:
+        found.setdefault((before, after), {})[output] = delay
+    return found
+
+
+def matrix_rows(result, outputs):
+    count = len(result.rows[0][0])
+    vectors = [format(number, f"0{count}b") for number in range(1 << count)]
+    found = delay_matrix(result)
+    rows = []
+    for before in vectors:
+        row = [before]
+        for after in vectors:
+            if before == after:
+                row.append("")
+                continue
+            delays = found.get((before, after), {})
+            row.append(" / ".join(f"{delays[output]:.0f}" if output in delays else "-" for output in outputs))
+        rows.append(row)
+    return vectors, rows
+
+
+def matrix_table(result, outputs):
+    vectors, rows = matrix_rows(result, outputs)
+    return table(["From \\ to"] + vectors, rows, left={0})
+
+
+def matrix_rst(result, outputs, command):
+    vectors, rows = matrix_rows(result, outputs)
+    head = ["From \\\\ to"] + vectors
+    widths = [max(len(line[i]) for line in [head] + rows) for i in range(len(head))]
+    rule = "  ".join("=" * width for width in widths)
+    lines = [f".. generated by {command}; rerun it rather than editing this file", "", rule,
+             "  ".join(text.ljust(width) for text, width in zip(head, widths)).rstrip(), rule]
+    lines += ["  ".join(text.ljust(width) for text, width in zip(row, widths)).rstrip() for row in rows]
+    lines += [rule, ""]
+    return "\n".join(lines)
+
+
+def report(results, corners, command, inputs):
+    cell = find_cell(MATRIX_CELL)
+    outputs = list(cell.outputs)
+    chosen = next(r for r in results if r.design == MATRIX_CELL and r.corner == MATRIX_CORNER)
+    lines = [f"<!-- generated by {command}; rerun it rather than editing this file -->", "",
+             "# wadsum cells against their kit mappings", "",
+             "## 1 Method", "",
+             f"Every figure comes from one run of the command in the first line, which `make compare` calls. "
+             "Each design runs the transition-matrix bench of wadsum/matrix.py, the code that signoff runs as "
+             "matrix_CELL, on extracted netlists: the wadsum cells as `signoff extract` writes them, and each "
+             "kit mapping as a subcircuit of benches/kit_mappings.spice over kit cells that `signoff extract` "
+             "extracted from the kit's layout. "
+             f"Every ordered transition between input vectors is run once, {matrix.STEP_NS:g} ns apart, with "
+             f"each input driven by sg13g2_buf_1 from an ideal {matrix.RAMP_NS * 1000:.0f} ps ramp and each "
+             f"output loaded by {matrix.LOADS} sg13g2_inv_1 inputs. "
+             "A delay runs from the 50 % crossing of the last input to change to the output's 50 % crossing. "
+             "Power is the charge drawn from the design's own supply over all transitions, times VDD, over "
+             "their time. PDP is power times average delay. "
+             "The corner headers hold the kit's low-voltage MOS models only, because no other device is used.",
+             "", "The full adder's kit mapping is the chain that the library replaces, two sg13g2_xor2_1 for S "
+             "and an sg13g2_and2_1 and sg13g2_a21o_1 for CO. The majority and the half adder use the cells that "
+             "Yosys chooses for their functions in reports/area.md. Sites are the kit LEF widths.", "",
+             mapping_table(results),
+             "", "The inputs read are listed below.", "",
+             table(["Input", "File"], [[kind, f"`{path}`"] for kind, path in inputs], left={0, 1})]
+
+    number = 2
+    for corner in corners:
+        lines += ["", f"## {number} Figures at {corner.name}", "",
+                  f"The table below gives each design at {corner.name} ({corner.process} models, "
+                  f"{corner.vdd:.2f} V, {corner.temp:g} C).", "", figures_table(results, corner.name)]
+        number += 1
+
+    lines += ["", f"## {number} Ratios", "",
+              "The table below gives each wadsum cell over its kit mapping, so a ratio under 1 favours the "
+              "wadsum cell.", "", ratio_table(results, corners)]
+    number += 1
+
+    lines += ["", f"## {number} Published figures", "",
+              f"The two papers give figures for the conventional mirror adder that fa_mirror_x1 is built from. "
+              "They are context only, because neither used a node, supply, load or stimulus of this report. "
+              f"The first column is from \"{FIRST_PAPER}\", Table I, and the second from \"{SECOND_PAPER}\", "
+              "Table 2.", "",
+              table(["Figure", "First paper, Table I", "Second paper, Table 2"], [list(row) for row in CONTEXT],
+                    left={0, 1, 2})]
+    number += 1
+
+    lines += ["", f"## {number} Matrix of {MATRIX_CELL} at {MATRIX_CORNER}", "",
+              f"The table below gives the delay of every transition of {MATRIX_CELL} at {MATRIX_CORNER} in ps, "
+              f"as {' / '.join(outputs)}, with '-' where the output holds.", "",
+              matrix_table(chosen, outputs), ""]
+    return "\n".join(lines)
+
+
+def heat_map(result, inputs, outputs, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    count = len(result.rows[0][0])
+    vectors = [format(number, f"0{count}b") for number in range(1 << count)]
+    found = delay_matrix(result)
+    figure, axes = pyplot.subplots(1, len(outputs), figsize=(4.2 * len(outputs), 4.0), constrained_layout=True)
+    for axis, output in zip(axes, outputs):
+        grid = [[found.get((before, after), {}).get(output, float("nan")) for after in vectors]
+                for before in vectors]
+        image = axis.imshow(grid, cmap="viridis")
+        axis.set_title(f"{result.design} {output} delay (ps), {result.corner}", fontsize=9)
+        axis.set_xticks(range(len(vectors)), vectors, rotation=90, fontsize=8)
+        axis.set_yticks(range(len(vectors)), vectors, fontsize=8)
+        axis.set_xlabel(f"to ({' '.join(inputs)})", fontsize=8)
+        axis.set_ylabel(f"from ({' '.join(inputs)})", fontsize=8)
+        figure.colorbar(image, ax=axis, shrink=0.8)
+    figure.savefig(path, dpi=110, metadata={"Software": None})
+    pyplot.close(figure)
+
+
+def write_rows(results, path):
+    with open(path, "w", newline="") as stream:
+        writer = csv.writer(stream)
+        writer.writerow(["design", "corner", "before", "after", "output", "edge", "delay_ps"])
+        for result in results:
+            for row in result.rows:
+                writer.writerow([result.design, result.corner, *row[:4], f"{row[4]:.2f}"])
+
+
+# ==============================================================================
+# Main
+# ==============================================================================
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Transition matrix of the wadsum cells and their kit mappings.")
+    parser.add_argument("--limits", type=Path, default=Path("signoff/wadsum.limits.toml"))
+    parser.add_argument("--mappings", type=Path, default=Path("benches/kit_mappings.spice"))
+    parser.add_argument("--extracted", type=Path, default=Path("build/extracted"))
+    parser.add_argument("--lef", type=Path, default=Path("build/lef/wadsum.lef"))
+    parser.add_argument("--kit-lef", type=Path, required=True)
+    parser.add_argument("--folder", type=Path, default=Path("build/compare"))
+    parser.add_argument("--jobs", type=int, default=1)
+    parser.add_argument("--out", type=Path, required=True)
+    parser.add_argument("--matrix", type=Path, required=True, help="reStructuredText matrix for the datasheet")
+    parser.add_argument("--heat-map", type=Path, required=True)
+    args = parser.parse_args(argv)
+
+    command = (f"{GENERATOR} --kit-lef $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef "
+               f"--out {args.out} --matrix {args.matrix} --heat-map {args.heat_map}")
+    try:
+        corners = [read_corner(args.limits, name) for name in ("typ_1p20V_25C", "slow_1p08V_125C")]
+        work = jobs(corners, args.mappings, args.extracted, args.lef, args.kit_lef, args.folder)
+        with ThreadPoolExecutor(max_workers=max(args.jobs, 1)) as pool:
+            results = list(pool.map(simulate, work))
+    except (CompareError, AreaError, CharacteriseError, CatalogueError, BenchError) as problem:
+        sys.exit(f"compare: {problem}")
+
+    inputs = [("wadsum netlists", f"{args.extracted}/CELL.spice"),
+              ("kit cells", f"{args.extracted}/sg13g2_*.spice"),
+              ("kit mappings", str(args.mappings)),
+              ("wadsum LEF", str(args.lef)),
+              ("kit LEF", "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"),
+              ("corners", str(args.limits))]
+    outputs = list(find_cell(MATRIX_CELL).outputs)
+    chosen = next(r for r in results if r.design == MATRIX_CELL and r.corner == MATRIX_CORNER)
+    replace_text(args.out, report(results, corners, command, inputs))
+    replace_text(args.matrix, matrix_rst(chosen, outputs, command))
+    write_rows(results, args.folder / "delays.csv")
+    heat_map(chosen, find_cell(MATRIX_CELL).inputs, outputs, args.heat_map)
+    for result in results:
+        print(f"compare: {result.design:14s} {result.corner:16s} least {result.least:7.1f} ps  "
+              f"average {result.average:7.1f} ps  worst {result.worst:7.1f} ps  power {result.power:7.3f} uW")
+
+
+if __name__ == "__main__":
+    main()

@@ -38,7 +38,7 @@ machine's PATH (/usr/local/bin/signoff) and is not installed by the project.
 | Icarus Verilog 13                           | machine image    | simulating the Verilog model in tests                     |
 | GNU make                                    | machine image    | build                                                     |
 | Python 3.11                                 | machine image    | LEF writer, row and site checks, tests                    |
-| klayout, PyYAML, liberty-parser, pytest     | PyPI, into .venv | GDS access, row template, reading Liberty, tests          |
+| klayout, PyYAML, liberty-parser, matplotlib, pytest | PyPI, into .venv | GDS access, row template, reading Liberty, the delay heat map, tests |
 
 The Python packages are installed into .venv by `make venv`, which every target that
 needs them calls. No package that the library plan names was refused here.
@@ -49,11 +49,11 @@ Two commands are used.
 
 | Command     | Result                                                                                                                                                           |
 |-------------|------------------------------------------------------------------------------------------------------------------------------------------------------------------|
-| `make`      | builds the library: layouts (build/gds/), extracted netlists (build/extracted/), characterisation tables (build/char/), LEF, Liberty and Verilog (build/lef/, build/lib/, build/verilog/), area report (build/reports/area.md) |
-| `make test` | builds the library, checks every cell against the row template and OpenROAD pin access, routes the blocks and writes their report (build/block/, build/reports/block.md), runs pytest, runs `signoff run signoff/wadsum.toml` and prints signoff/pending |
+| `make`      | builds the library: layouts (build/gds/), extracted netlists (build/extracted/), characterisation tables (build/char/), LEF, Liberty and Verilog (build/lef/, build/lib/, build/verilog/), area report (build/reports/area.md), transition matrix against the kit mappings (build/reports/compare.md) |
+| `make test` | builds the library, checks every cell against the row template and OpenROAD pin access, routes the blocks and writes their report (build/block/, build/reports/block.md), runs pytest, runs `signoff run signoff/wadsum.toml` (with the matrix and levels benches of every cell at both corners) and prints signoff/pending |
 
 Characterisation runs one single-threaded ngspice process for each cell and corner, so
-`make -jN` shares N cores among them. Each block run uses two threads, so `make -jN`
+`make -jN` shares N cores among them, and `make compare COMPARE_JOBS=N` does the same for the matrix runs of the kit comparison. Each block run uses two threads, so `make -jN`
 runs about N/2 of them at once. The README's commands work without `-j`, and CI
 passes the machine's core count to the characterisation step.
 
@@ -71,15 +71,16 @@ committed.
 | cells/CELL/   | CELL.cdl (schematic) and CELL.rb (layout macro)          |
 | layout/       | Ruby modules used by every layout macro                  |
 | tech/         | measure_kit.py and the row template it writes (row.yaml) |
-| wadsum/       | Python package: characteriser, LEF, Liberty and Verilog writers, area and block reports, row and site checks |
+| wadsum/       | Python package: characteriser, matrix and levels benches, LEF, Liberty and Verilog writers, area, block and comparison reports, row and site checks |
 | lef/          | committed copy of the generated LEF                      |
 | lib/          | committed copies of the generated Liberty, one per corner |
 | verilog/      | committed copy of the generated Verilog model            |
 | signoff/      | wadsum.toml, wadsum.limits.toml (locked), pending        |
 | block/        | RTL, adder techmap, flow settings and SDC of the routed blocks |
+| benches/      | kit gate mappings that the kit comparison simulates       |
 | tools/sizing/ | sizing study of the internal stages                      |
 | tools/probes/ | probe of multi-input transitions on extracted netlists   |
-| reports/      | generated reports (area, blocks, sizing, multi-input probe), committed with their generator |
+| reports/      | generated reports (area, blocks, kit comparison, sizing, multi-input probe), committed with their generator |
 | doc/          | datasheet.rst, cells.rst, design_review.rst              |
 | tests/        | pytest, with inputs in cases/, fixtures/ and faults/     |
 | .ci/          | run, the CI entry point                                  |
