@@ -100,7 +100,7 @@ def test_operating_point_read():
 @pytest.mark.parametrize("case, message", [
     ("levels_ha_x1_garbled.txt", "cannot read"),
     ("levels_ha_x1_blank.txt",   "cannot read"),
-    ("levels_ha_x1_nan.txt",     "not a level"),
+    ("levels_ha_x1_nan.txt",     "not a number"),
     ("levels_ha_x1_missing.txt", r"no value of v\(co_2\)"),
     ("levels_ha_x1_absent.txt",  "no operating point"),
 ])

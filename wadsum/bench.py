@@ -2,6 +2,7 @@
 # bench.py  shared parts of the signoff command benches
 # ------------------------------------------------------------------------------
 
+import math
 import os
 import re
 import shutil
@@ -86,6 +87,27 @@ def subcircuit_ports(text, name):
 # ==============================================================================
 # ngspice
 # ==============================================================================
+
+
+def printed_values(path, error=BenchError):
+    """{name: value} of the 'name = value' lines that ngspice's print writes."""
+    try:
+        text = Path(path).read_text()
+    except OSError as problem:
+        raise error(f"no operating point {path}: {problem.strerror}") from None
+    values = {}
+    for line in text.split("\n"):
+        if "=" not in line:
+            continue
+        name, _, value = line.partition("=")
+        try:
+            number = float(value.split()[0])
+        except (ValueError, IndexError):
+            raise error(f"{path}: cannot read {line.strip()!r}") from None
+        if not math.isfinite(number):
+            raise error(f"{path}: {line.strip()!r} is not a number")
+        values[name.strip().lower()] = number
+    return values
 
 
 def run_ngspice(deck, folder, name="bench"):

@@ -13,6 +13,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from wadsum.bench import printed_values
 from wadsum.catalogue import CatalogueError, cell as find_cell
 
 # ==============================================================================
@@ -336,18 +337,7 @@ def measure(cell, run, corner, waves):
 
 def read_leakage(path, cell, levels, vdd):
     """Power from all sources at one DC state, in watts."""
-    try:
-        text = Path(path).read_text()
-    except OSError as problem:
-        raise CharacteriseError(f"no operating point {path}: {problem.strerror}") from problem
-    currents = {}
-    for line in text.split("\n"):
-        if "=" in line:
-            name, _, value = line.partition("=")
-            try:
-                currents[name.strip().lower()] = float(value.split()[0])
-            except (ValueError, IndexError) as problem:
-                raise CharacteriseError(f"{path}: cannot read {line.strip()!r}") from problem
+    currents = printed_values(path, CharacteriseError)
     volts = {pin: levels[pin] * vdd for pin in cell.inputs} | {"VDD": vdd}
     missing = [port for port in volts if f"i(v{node(port)})" not in currents]
     if missing:

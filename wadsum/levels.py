@@ -3,11 +3,10 @@
 # ------------------------------------------------------------------------------
 
 import argparse
-import math
 import sys
 from pathlib import Path
 
-from wadsum.bench import BenchError, kit_subcircuits, run_ngspice, setting, subcircuit_ports
+from wadsum.bench import BenchError, kit_subcircuits, printed_values, run_ngspice, setting, subcircuit_ports
 from wadsum.catalogue import CatalogueError, cell as find_cell
 
 LOAD     = "sg13g2_inv_1"
@@ -69,24 +68,7 @@ def deck(cell, header, netlist):
 
 def read_levels(path, cell):
     """(supply, {(output, vector index): volts}) from the printed operating point."""
-    try:
-        text = Path(path).read_text()
-    except OSError as problem:
-        raise BenchError(f"no operating point {path}: {problem.strerror}") from None
-
-    values = {}
-    for line in text.split("\n"):
-        if "=" not in line:
-            continue
-        name, _, value = line.partition("=")
-        try:
-            number = float(value.split()[0])
-        except (ValueError, IndexError):
-            raise BenchError(f"{path}: cannot read {line.strip()!r}") from None
-        if not math.isfinite(number):
-            raise BenchError(f"{path}: {line.strip()!r} is not a level")
-        values[name.strip().lower()] = number
-
+    values = printed_values(path)
     missing = [name for name in (SUPPLY, *probes(cell)) if name not in values]
     if missing:
         raise BenchError(f"{path}: no value of {', '.join(missing)}")
