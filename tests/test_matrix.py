@@ -311,3 +311,25 @@ def test_power_against_capacitor_hand_calculation(typical, tmp_path):
     assert rises == 16
     hand = 50e-15 * 1.2 ** 2 * rises / (len(steps) * matrix.STEP_NS * 1e-9)
     assert loaded - power == pytest.approx(hand, rel=0.08)
+
+
+def test_model_delay_is_the_verilog_path(typical):
+    # 000 to 100 moves A alone with B and CI low, so the model must take the
+    # rise of that conditional A-to-S path of the default branch.
+    _, found, _, _, model = typical
+    text = VERILOG.read_text().split("module fa_mirror_x1")[1].split("`else")[1]
+    rise = float(re.search(r"if \(B == 1'b0 && CI == 1'b0\) \(A => S\) = \(([\d.]+),", text).group(1))
+    switch = next(s for s in found if s.step.label == ("000", "100") and s.output == "S")
+    assert model[(switch.step.index, "S")] == pytest.approx(rise * 1e-9, abs=0.02e-12)
+
+
+def test_printed_figures():
+    found = switches([100e-12, 300e-12])
+    model = {(switch.step.index, "S"): switch.delay * 1.1 for switch in found}
+    lines = {name: value for name, value, _ in matrix.figures(FULL, matrix.transitions(FULL), found,
+                                                            {"CO": 32, "S": 32}, 10e-6, model)}
+    assert lines["s_expected_switches"] == lines["co_expected_switches"] == 32
+    assert lines["average_ps"] == pytest.approx(200)
+    assert lines["pdp_aj"] == pytest.approx(10 * 200)
+    assert lines["worst_error_pct"] == pytest.approx(10)
+    assert lines["single_model_least_ps"] == pytest.approx(110)
