@@ -443,9 +443,9 @@ chain to a sum of Liberty delays within 6 %, where the earlier figure read 9 % s
 6 Multi-input model review
 ==========================
 
-The plan's way of carrying multi-input delays in the Verilog model was reviewed with
-Icarus 13 on small models and with the matrix bench on schematics at the typical
-corner. Its cases are listed below.
+A separate review of how the plan carries multi-input delays in the Verilog model ran
+Icarus 13 on small models and the matrix bench on the maj3_x1 and fa_mirror_x1
+schematics at the typical corner. Its cases are listed below.
 
 .. list-table::
    :header-rows: 1
