@@ -102,7 +102,8 @@ build/reports/area.md: build/lef/wadsum.lef wadsum/area.py wadsum/catalogue.py w
 
 # Kit cells are extracted from the kit's layout, as the wadsum cells are.
 # COMPARE_JOBS ngspice runs share the cores.
-KIT_MAPPED   := sg13g2_xor2_1 sg13g2_and2_1 sg13g2_a21o_1 sg13g2_nand2_1 sg13g2_o21ai_1
+KIT_MAPPED   := sg13g2_xor2_1 sg13g2_and2_1 sg13g2_a21o_1 sg13g2_nand2_1 sg13g2_o21ai_1 \
+                sg13g2_inv_1 sg13g2_nand3_1 sg13g2_nor2_1 sg13g2_a21oi_1 sg13g2_a22oi_1
 COMPARE_JOBS ?= 1
 COMPARED     := build/reports/compare.md build/reports/matrix_fa_mirror_x1.rst build/reports/matrix_fa_mirror_x1.png
 
@@ -112,7 +113,7 @@ build/extracted/sg13g2_%.spice:
 	signoff extract $(SIGNOFF) sg13g2_$*
 	@test -s $@
 
-$(COMPARED) &: $(EXTRACTED) $(KIT_MAPPED:%=build/extracted/%.spice) build/lef/wadsum.lef benches/kit_mappings.spice \
+$(COMPARED) &: $(EXTRACTED) $(KIT_MAPPED:%=build/extracted/%.spice) build/lef/wadsum.lef $(VERILOG) benches/kit_mappings.spice \
               wadsum/compare.py wadsum/matrix.py wadsum/bench.py $(LIMITS) | venv
 	@mkdir -p build/reports
 	$(PY) -m wadsum.compare --jobs $(COMPARE_JOBS) --out build/reports/compare.md \

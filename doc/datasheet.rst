@@ -262,6 +262,10 @@ time, and PDP is power times average delay. The expected switch count of each ou
 follows from the truth table, and every crossing of half VDD is counted, so a glitch
 shows as extra switches.
 
+Each transition is measured after the one predecessor that the order gives it, and
+floating stack nodes remember that predecessor. In another order, one delay of
+fa_mirror_x1 moved by up to 14 % and its worst delay by 2.8 % (design review, case V6).
+
 The same transitions then run through build/verilog/wadsum.v in Icarus with
 ``-gspecify``, in the branch of the corner, and every input that moves in a
 transition is applied at the crossing of the last one. The model's least, average and
@@ -279,39 +283,47 @@ Cell          Corner           Least   Average  Worst   Power  PDP    Model     
                                (ps)    (ps)     (ps)    (uW)   (fJ)   error,    error,
                                                                       all (%)   single (%)
 ============  ===============  ======  =======  ======  =====  =====  ========  ========
-fa_mirror_x1  typ_1p20V_25C    110.4   205.1    306.0   11.78  2.416  48.0      2.4
-fa_mirror_x1  slow_1p08V_125C  174.3   330.2    492.4   9.22   3.045  47.8      2.1
-maj3_x1       typ_1p20V_25C    83.8    129.9    164.8   5.26   0.683  70.2      8.0
-maj3_x1       slow_1p08V_125C  132.0   207.7    268.4   4.13   0.857  67.2      5.7
-ha_x1         typ_1p20V_25C    70.4    130.6    175.0   10.97  1.433  42.9      8.3
-ha_x1         slow_1p08V_125C  112.0   208.7    281.9   8.60   1.796  34.0      1.8
+fa_mirror_x1  typ_1p20V_25C    110.4   205.1    306.1   11.78  2.416  47.97     2.42
+fa_mirror_x1  slow_1p08V_125C  174.3   330.2    492.4   9.22   3.045  47.83     2.05
+maj3_x1       typ_1p20V_25C    83.8    129.9    164.8   5.26   0.683  70.24     7.98
+maj3_x1       slow_1p08V_125C  131.9   207.7    268.4   4.13   0.857  67.20     5.71
+ha_x1         typ_1p20V_25C    70.4    130.6    175.0   10.97  1.433  42.97     8.26
+ha_x1         slow_1p08V_125C  112.0   208.7    281.9   8.60   1.796  34.00     1.77
 ============  ===============  ======  =======  ======  =====  =====  ========  ========
 
 The model errors are the largest of the least, average and worst errors. Over
-single-input transitions the model agrees within 10 % on every cell. Over all
-transitions it misses the least delay on every cell, and the average on maj3_x1
-(16.5 % and 13.2 %), because a transition that moves two or three inputs is faster
-than any single-input arc. These rows are listed in signoff/pending until the model
-carries multi-input paths.
+single-input transitions the pooled figures agree within 10 % on every cell. Over all
+transitions the model misses the least delay on every cell, and the average on
+maj3_x1 (16.45 % and 13.21 %), because a transition that moves two or three inputs is
+faster than any single-input arc. Taken one transition at a time, two single-input
+delays at typ_1p20V_25C miss by 10.1 % (maj3_x1 X fall on 101 to 100 and ha_x1 CO
+fall on 11 to 01), because the model holds each delay at a 0.05 ns input slew and the
+buffered pins see 14 to 81 ps. All these misses are listed in signoff/pending.
 
 The kit comparison (reports/compare.md, written by ``make compare`` on this commit)
 runs the same bench on each cell's kit mapping, built from kit cells extracted from
-the kit's layout. The full adder's mapping is two sg13g2_xor2_1, sg13g2_and2_1 and
-sg13g2_a21o_1 (28 sites). The ratios of wadsum over kit at typ_1p20V_25C are given
-below.
+the kit's layout. The full adder has two mappings. kit_fa is two sg13g2_xor2_1,
+sg13g2_and2_1 and sg13g2_a21o_1 (28 sites), the chain that the library replaces.
+kit_fa_yosys holds the cells that Yosys chooses for the function (27 sites). Input
+drive is the power that the input buffers spend on a design's inputs. The ratios of
+wadsum over kit at typ_1p20V_25C are given below.
 
-============  ========  =====  =======  =====  =====  ====
-Cell          Kit       Sites  Average  Worst  Power  PDP
-              mapping          delay    delay
-============  ========  =====  =======  =====  =====  ====
-fa_mirror_x1  kit_fa    0.71   1.21     1.10   0.66   0.80
-maj3_x1       kit_maj3  0.69   1.17     0.95   0.82   0.96
-ha_x1         kit_ha    0.92   1.20     1.19   1.05   1.27
-============  ========  =====  =======  =====  =====  ====
+============  ============  =====  =======  =====  =====  ====  ==========
+Cell          Kit mapping   Sites  Average  Worst  Power  PDP   Power with
+                                   delay    delay               drive
+============  ============  =====  =======  =====  =====  ====  ==========
+fa_mirror_x1  kit_fa        0.71   1.21     1.10   0.66   0.80  0.77
+fa_mirror_x1  kit_fa_yosys  0.74   1.10     0.90   0.83   0.91  0.89
+maj3_x1       kit_maj3      0.69   1.17     0.95   0.82   0.96  0.78
+ha_x1         kit_ha        0.92   1.20     1.19   1.05   1.27  0.96
+============  ============  =====  =======  =====  =====  ====  ==========
 
-fa_mirror_x1 and maj3_x1 take less area, power and PDP than their kit mappings and
-are 17 to 21 % slower on average. ha_x1 is smaller but slower and draws 5 % more
-power, so its PDP is 27 % above the kit's xor2 and and2 pair.
+Every wadsum cell is smaller than its kit mapping and 10 to 21 % slower on average.
+fa_mirror_x1 and maj3_x1 draw less power and have a lower PDP. ha_x1 draws 5 % more
+from its own supply, so its PDP is 27 % above the kit's xor2 and and2 pair, but its
+inputs take less drive, and with drive it draws 4 % less. Both kit full adders
+glitch through half VDD (kit_fa 46 crossings of S and 36 of CO against 32,
+kit_fa_yosys 38 of S), and the wadsum cells do not.
 
 The matrix of fa_mirror_x1 at typ_1p20V_25C from the same run is given below, in ps
 as CO / S, with '-' where the output holds. Rows are the vector before the

@@ -491,3 +491,105 @@ schematics at the typical corner. Its cases are listed below.
        two compiled corners, and a test records what annotation gives.
      - That test, added with the multi-input paths.
      - not built yet, listed in signoff/pending
+
+7 Bench review
+==============
+
+The benches depart from the plan in three ways. Each transition is given 2 ns and
+measured from the one predecessor that the transition order gives it. Power is the
+cell's own supply, and the input buffers have a supply of their own, so the kit
+comparison can also report the charging of each design's inputs. The comparison has two
+kit mappings of the full adder. A separate review read the benches, ran them in its
+own clone, and planted small faults in wadsum/matrix.py. Its cases are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 28 20 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - V1
+     - The only full-adder mapping was the xor2, and2 and a21o chain, while Yosys
+       chooses a21oi, a22oi, inv, nand3 and two nor2 (27 sites). Against that
+       mapping fa_mirror_x1's worst delay is 0.90 of the kit's, not 1.10, and its
+       power 0.83, not 0.66.
+     - medium
+     - reports/compare.md gives both mappings, kit_fa and kit_fa_yosys.
+     - tests/test_compare.py requires every mapping other than kit_fa to hold the
+       cells that Yosys chooses.
+     - fixed
+   * - V2
+     - The comparison dropped the crossing counts, and kit_fa crosses half VDD 46
+       times on S and 36 on CO, against 32 from the truth table.
+     - medium
+     - The report gives crossings against the truth table for every design and names
+       the designs that glitch.
+     - tests/test_compare.py, and ``make compare``.
+     - fixed
+   * - V3
+     - Power left out the energy that the buffers spend on each design's inputs. With
+       it, ha_x1 over kit_ha reads 0.96 where the cell supply alone reads 1.05.
+     - medium
+     - The buffers have their own supply, and the report gives input drive beyond
+       the buffers' own and a power ratio with drive.
+     - tests/test_matrix.py: 20 fF on input A adds its C V\ :sup:`2` per rise to
+       the drive within 8 % and far less to the cell's own power.
+     - fixed
+   * - V4
+     - None of eight faults planted in wadsum/matrix.py failed a test, among them a
+       delay taken from the first input, swapped least and worst figures and a
+       settle check removed. No test compared each single-input transition with
+       the model.
+     - medium
+     - Tests on synthetic waves, and the per-transition comparison of review case
+       S3.
+     - tests/test_matrix.py, with the S3 comparison at both corners from the runs of
+       ``make compare``. Run again with the review's eight faults, seven fail a test.
+       The eighth drops the check on the direction of the last crossing, which the
+       settled-level check already implies.
+     - fixed. The comparison has two listed misses (S3)
+   * - V5
+     - An extracted sg13g2_inv_1 in a mapping replaced the fixture's loads, with only
+       a warning from ngspice (7.5 % faster on average).
+     - low
+     - A redefined subcircuit fails the run, and a mapping holds its extracted kit
+       cells inside its own subcircuit.
+     - tests/test_bench.py and tests/test_compare.py.
+     - fixed
+   * - V6
+     - The floating stack nodes keep the transition before, so another order of the
+       56 transitions moves a single delay by up to 14 % (fa_mirror_x1 S on 111 to
+       000 at slow_1p08V_125C) and the worst delay by 2.8 %.
+     - low
+     - None. The datasheet states that each transition is measured after the one
+       predecessor of the order.
+     - None.
+     - accepted
+   * - V7
+     - The plan gives 4 to 7 ps between buffered input crossings. The bench sees up
+       to 16.8 ps on fa_mirror_x1 at typ_1p20V_25C and 26.3 ps at
+       slow_1p08V_125C, and pin slews of 14 to 81 ps against the model's 50 ps.
+     - low
+     - None yet. The replay applies every moving input at the last crossing (M1),
+       and the per-transition misses of S3 are listed with their figures.
+     - The S3 comparison in tests/test_matrix.py.
+     - open, listed under S3
+   * - V8
+     - The levels bench counts function errors, but the locked limits hold no row
+       for them, so an inverted output with full levels passes the levels rows.
+     - low
+     - None in the limits. The matrix bench fails a transition whose output does not
+       settle at the level of the truth table, and signoff's logic check holds each
+       vector.
+     - matrix_CELL and signoff logic.
+     - accepted
+
+The review also ran cases that held. Every output is within 1 % of its rail by
+0.94 ns after a transition at slow_1p08V_125C, so 2 ns steps settle. Replaying the
+slow-corner crossings through the typical branch gives single-input errors of 32 to
+36 %, so a wrong branch fails the agreement rows. Leakage is under 0.5 % of every
+power figure. compare.py's own corner header gives the same figures as signoff's.

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from wadsum import compare
+from wadsum import area, catalogue, compare
 from wadsum.characterise import Corner
 from wadsum.compare import CompareError, Result
 
@@ -16,17 +16,20 @@ KIT_LEF  = Path("/opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.
 CORNERS  = [Corner("typ_1p20V_25C", "tt", 1.2, 25.0), Corner("slow_1p08V_125C", "ss", 1.08, 125.0)]
 
 
-def result(design, cell, corner, sites, delays, power, parts=()):
+def result(design, cell, corner, sites, delays, power, parts=(), drive=0.0, counts=(("S", 32, 32),)):
     rows = tuple(("000", "001", "S", "rise", delay) for delay in delays)
-    return Result(design, cell, corner, sites, parts, min(delays), sum(delays) / len(delays), max(delays), power, rows)
+    return Result(design, cell, corner, sites, parts, min(delays), sum(delays) / len(delays), max(delays), power,
+                  drive, rows, counts)
 
 
-def results(scale=1.0):
+def results():
     found = []
-    for cell, kit in compare.PAIRS:
+    for cell, kits in compare.PAIRS:
         for corner in CORNERS:
-            found.append(result(cell, cell, corner.name, 20, [100 * scale, 300 * scale], 10.0))
-            found.append(result(kit, cell, corner.name, 25, [200, 100, 150], 20.0, ("sg13g2_xor2_1",)))
+            found.append(result(cell, cell, corner.name, 20, [100, 300], 10.0, drive=6.0))
+            for kit in kits:
+                found.append(result(kit, cell, corner.name, 25, [200, 100, 150], 20.0, ("sg13g2_xor2_1",),
+                                    drive=4.0, counts=(("S", 38, 32),)))
     return found
 
 
@@ -66,7 +69,16 @@ def test_ratios_are_wadsum_over_kit():
     # wadsum 100/300 ps and 10 uW against kit 100/150/200 ps and 20 uW
     row = next(line for line in text.split("\n") if line.startswith("| fa_mirror_x1") and "typ" in line)
     cells = [cell.strip() for cell in row.strip("|").split("|")]
-    assert cells[3:] == ["0.80", "1.00", "1.33", "1.50", "0.50", "0.67"]
+    assert cells[3:] == ["0.80", "1.00", "1.33", "1.50", "0.50", "0.67", "0.67"]
+    assert sum(line.startswith("| fa_mirror_x1") for line in text.split("\n")) == 4
+
+
+def test_glitches_are_crossings_above_the_truth_table():
+    assert result("kit_fa", "fa_mirror_x1", "typ", 28, [1], 1, counts=(("CO", 36, 32), ("S", 46, 32))).glitches == 18
+    text = compare.report(results(), CORNERS, "python -m wadsum.compare", [])
+    assert "kit_fa at typ_1p20V_25C (S 38/32)" in text
+    listed = text.split("more often than the truth table gives")[1].split("\n")[0]
+    assert "fa_mirror_x1" not in listed
 
 
 def test_pdp_is_power_times_average():
@@ -74,9 +86,9 @@ def test_pdp_is_power_times_average():
 
 
 def test_matrix_rows_show_both_outputs():
-    chosen = Result("fa_mirror_x1", "fa_mirror_x1", "typ", 20, (), 1, 1, 1, 1,
+    chosen = Result("fa_mirror_x1", "fa_mirror_x1", "typ", 20, (), 1, 1, 1, 1, 0,
                     (("000", "111", "CO", "rise", 123.4), ("000", "111", "S", "rise", 158.6),
-                     ("000", "001", "S", "rise", 160.2)))
+                     ("000", "001", "S", "rise", 160.2)), ())
     vectors, rows = compare.matrix_rows(chosen, ["CO", "S"])
     assert vectors[0] == "000" and rows[0][0] == "000"
     assert rows[0][1] == "" and rows[0][2] == "- / 160" and rows[0][8] == "123 / 159"
@@ -101,8 +113,28 @@ def test_missing_wadsum_netlist_fails(tmp_path):
     assert not (tmp_path / "compare.md").exists()
 
 
+def test_mapping_keeps_its_kit_cells_inside(tmp_path):
+    extracted = tmp_path / "extracted"
+    extracted.mkdir()
+    for name in ("sg13g2_inv_1", "sg13g2_nand3_1", "sg13g2_nor2_1", "sg13g2_a21oi_1", "sg13g2_a22oi_1"):
+        (extracted / f"{name}.spice").write_text(f".subckt {name} Y A VDD VSS\n.ends\n")
+    path, cells = compare.kit_netlist("kit_fa_yosys", MAPPINGS, extracted, tmp_path)
+    lines = [line for line in path.read_text().split("\n") if line.strip() and not line.startswith("*")]
+    assert lines[0].startswith(".subckt kit_fa_yosys") and lines[-1] == ".ends"
+    assert "sg13g2_inv_1" in cells and ".subckt sg13g2_inv_1 Y A VDD VSS" in lines
+
+
 def test_garbled_mapping_fails(tmp_path):
     mappings = tmp_path / "mappings.spice"
     mappings.write_text(".subckt kit_fa CO S A B CI VDD VSS\n.ends\n")
     with pytest.raises(CompareError, match="no subcircuit kit_fa with kit cells"):
         compare.kit_netlist("kit_fa", mappings, tmp_path, tmp_path)
+
+
+@pytest.mark.parametrize("cell, kit", [("fa_mirror_x1", "kit_fa_yosys"), ("maj3_x1", "kit_maj3"), ("ha_x1", "kit_ha")])
+def test_mappings_hold_the_cells_yosys_chooses(cell, kit):
+    liberty = KIT_LEF.parents[1] / "lib/sg13g2_stdcell_typ_1p20V_25C.lib"
+    sizes = compare.macro_sizes(KIT_LEF, "kit LEF")
+    chosen = area.map_to_kit(catalogue.cell(cell), liberty, sizes, KIT_LEF).cells
+    written = compare.kit_instances(MAPPINGS.read_text(), kit)
+    assert dict(chosen) == {name: written.count(name) for name in set(written)}

@@ -120,7 +120,7 @@ def synthetic(output_points, vdd=1.2):
             values.append(level)
         return values
     return {"time": times, "v(a)": wave([(0, 0), (2.015e-9, vdd), (4.015e-9, 0)]),
-            "v(x)": wave(output_points), "i(vdut)": [-1e-6] * len(times)}
+            "v(x)": wave(output_points), "i(vdut)": [-1e-6] * len(times), "i(vdrive)": [0.0] * len(times)}
 
 
 def test_measure_delays_and_power():
@@ -143,6 +143,53 @@ def test_glitch_counts_every_crossing():
     found, counts, _, _ = matrix.measure(BUFFER, steps, waves, 1.2)
     assert counts == {"X": 4}
     assert round(found[0].delay * 1e12) == 280
+
+
+@pytest.mark.parametrize("end, passes", [(0.91, True), (0.89, False), (0.55, False)])
+def test_settled_level_at_the_end_of_a_step(end, passes):
+    steps = matrix.transitions(BUFFER)
+    waves = synthetic([(0, 0), (2.095e-9, 1.2 * end), (4.295e-9, 0)])
+    if passes:
+        matrix.measure(BUFFER, steps, waves, 1.2)
+    else:
+        with pytest.raises(BenchError, match="end of the step"):
+            matrix.measure(BUFFER, steps, waves, 1.2)
+
+
+def test_falling_switch_is_a_fall():
+    steps = matrix.transitions(BUFFER)
+    found, _, _, _ = matrix.measure(BUFFER, steps, synthetic([(0, 0), (2.095e-9, 1.2), (4.295e-9, 0)]), 1.2)
+    assert [switch.rising for switch in found] == [True, False]
+
+
+AND2 = Cell("and2", ("A", "B"), {"X": "(A&B)"})
+
+
+@pytest.mark.parametrize("a_at, b_at", [(2.015e-9, 2.035e-9), (2.035e-9, 2.015e-9)])
+def test_delay_from_the_last_input(a_at, b_at):
+    # 00 to 11 is the first step of the sequence for two inputs.
+    steps = matrix.transitions(AND2)
+    assert steps[0].label == ("00", "11")
+    times = [index * 1e-11 for index in range(420)]
+    def step_wave(at, high=1.2):
+        return [high if time > at else 0.0 for time in times]
+    waves = {"time": times, "v(a)": step_wave(a_at), "v(b)": step_wave(b_at), "v(x)": step_wave(2.095e-9),
+             "i(vdut)": [0.0] * len(times), "i(vdrive)": [0.0] * len(times)}
+    short = [steps[0]]
+    found, _, inputs_at, _ = matrix.measure(AND2, short, waves, 1.2)
+    assert inputs_at[0] == pytest.approx(2.035e-9)
+    assert found[0].delay == pytest.approx(60e-12)
+    assert found[0].moved == 2
+
+
+def test_power_window_leaves_out_the_settling_time():
+    steps = matrix.transitions(BUFFER)
+    waves = synthetic([(0, 0), (2.095e-9, 1.2), (4.295e-9, 0)])
+    waves["i(vdut)"] = [-1e-3 if time < 1.9e-9 else 0.0 for time in waves["time"]]
+    assert matrix.supply_power(waves, "i(vdut)", steps, 1.2) == pytest.approx(0, abs=1e-12)
+    waves["i(vdut)"] = [-1e-6 if time >= 4e-9 else 0.0 for time in waves["time"]]
+    # the second of two 2 ns steps draws 1 uA at 1.2 V
+    assert matrix.supply_power(waves, "i(vdut)", steps, 1.2) == pytest.approx(0.6e-6, rel=0.01)
 
 
 def test_garbled_waves_fail(tmp_path):
@@ -237,19 +284,19 @@ def typical(tmp_path_factory):
     if not VERILOG.is_file():
         pytest.fail(f"no {VERILOG}; run make verilog first")
     folder = tmp_path_factory.mktemp("matrix")
-    steps, found, counts, power, model = matrix.run(FULL, TYP, 1.2, header(folder), extracted("fa_mirror_x1"),
-                                                    folder / "run", VERILOG)
-    return folder, found, counts, power, model
+    outcome = matrix.run(FULL, TYP, 1.2, header(folder), extracted("fa_mirror_x1"), folder / "run", VERILOG)
+    return folder, outcome
 
 
 def test_real_counts_and_model(typical):
-    _, found, counts, _, model = typical
-    assert counts == {"CO": 32, "S": 32}
-    assert len(model) == len(found) == 64
+    _, outcome = typical
+    assert outcome.counts == {"CO": 32, "S": 32}
+    assert len(outcome.model) == len(outcome.found) == 64
 
 
 def test_replay_gives_no_zero_delay_carry(typical):
-    _, found, _, _, model = typical
+    _, outcome = typical
+    found, model = outcome.found, outcome.model
     carry = {key: delay for key, delay in model.items() if key[1] == "CO"}
     assert len(carry) == 32
     assert min(carry.values()) > 50e-12
@@ -259,7 +306,7 @@ def test_replay_gives_no_zero_delay_carry(typical):
 
 
 def test_one_delay_against_a_second_simulation(typical, tmp_path):
-    folder, found, _, _, _ = typical
+    folder, _ = typical
     with open(folder / "run/matrix.csv") as stream:
         rows = [row for row in csv.DictReader(stream)
                 if (row["before"], row["after"], row["output"]) == ("000", "100", "S")]
@@ -301,22 +348,46 @@ meas tran delay trig v(a) val=0.6 rise=1 targ v(s) val=0.6 rise=1
 def test_power_against_capacitor_hand_calculation(typical, tmp_path):
     # A capacitor added on S inside the cell draws C VDD^2 from the cell's
     # supply on every rise of S, 16 of them in the 56 transitions.
-    _, _, _, power, _ = typical
+    _, outcome = typical
     netlist = tmp_path / "fa_mirror_x1.spice"
     text = extracted("fa_mirror_x1").read_text()
     netlist.write_text(re.sub(r"^\.ends", "cextra S VSS 50f\n.ends", text, count=1, flags=re.M))
-    steps, _, _, loaded, _ = matrix.run(FULL, TYP, 1.2, header(tmp_path), netlist, tmp_path / "run")
-    rises = sum(1 for step in steps if matrix.switches(FULL, "S", step)
+    loaded = matrix.run(FULL, TYP, 1.2, header(tmp_path), netlist, tmp_path / "run")
+    rises = sum(1 for step in loaded.steps if matrix.switches(FULL, "S", step)
                 and matrix.output_levels(FULL, "S", step.after))
     assert rises == 16
-    hand = 50e-15 * 1.2 ** 2 * rises / (len(steps) * matrix.STEP_NS * 1e-9)
-    assert loaded - power == pytest.approx(hand, rel=0.08)
+    hand = 50e-15 * 1.2 ** 2 * rises / (len(loaded.steps) * matrix.STEP_NS * 1e-9)
+    assert loaded.power - outcome.power == pytest.approx(hand, rel=0.08)
+
+
+def test_drive_power_against_capacitor_hand_calculation(typical, tmp_path):
+    # A capacitor on input A inside the cell is charged by A's buffer, once on
+    # each of A's 16 rises, and draws nothing from the cell's own supply.
+    _, outcome = typical
+    netlist = tmp_path / "fa_mirror_x1.spice"
+    text = extracted("fa_mirror_x1").read_text()
+    netlist.write_text(re.sub(r"^\.ends", "cextra A VSS 20f\n.ends", text, count=1, flags=re.M))
+    loaded = matrix.run(FULL, TYP, 1.2, header(tmp_path), netlist, tmp_path / "run")
+    rises = sum(1 for step in loaded.steps if step.after[0] > step.before[0])
+    assert rises == 16
+    hand = 20e-15 * 1.2 ** 2 * rises / (len(loaded.steps) * matrix.STEP_NS * 1e-9)
+    assert loaded.drive - outcome.drive == pytest.approx(hand, rel=0.08)
+    # The slower edge on A adds short-circuit current in the cell, 0.7 uW
+    # here, well short of the capacitor's own 4.1 uW.
+    assert abs(loaded.power - outcome.power) < 0.25 * hand
+
+
+def test_fixture_alone_draws_less_than_with_the_cell(typical, tmp_path):
+    _, outcome = typical
+    alone = matrix.fixture_power(FULL, TYP, 1.2, header(tmp_path), tmp_path / "fixture")
+    assert 0 < alone < outcome.drive
 
 
 def test_model_delay_is_the_verilog_path(typical):
     # 000 to 100 moves A alone with B and CI low, so the model must take the
     # rise of that conditional A-to-S path of the default branch.
-    _, found, _, _, model = typical
+    _, outcome = typical
+    found, model = outcome.found, outcome.model
     text = VERILOG.read_text().split("module fa_mirror_x1")[1].split("`else")[1]
     rise = float(re.search(r"if \(B == 1'b0 && CI == 1'b0\) \(A => S\) = \(([\d.]+),", text).group(1))
     switch = next(s for s in found if s.step.label == ("000", "100") and s.output == "S")
@@ -324,12 +395,72 @@ def test_model_delay_is_the_verilog_path(typical):
 
 
 def test_printed_figures():
-    found = switches([100e-12, 300e-12])
-    model = {(switch.step.index, "S"): switch.delay * 1.1 for switch in found}
+    # two single-input switches and one that moves two inputs, fastest of all
+    steps = matrix.transitions(FULL)
+    found = switches([100e-12, 300e-12]) + [matrix.Switch(steps[2], "S", True, 2, 0.0, 50e-12)]
+    model = {(switch.step.index, "S"): switch.delay * 1.1 for switch in found[:2]}
+    model[(found[2].step.index, "S")] = 80e-12
     lines = {name: value for name, value, _ in matrix.figures(FULL, matrix.transitions(FULL), found,
                                                             {"CO": 32, "S": 32}, 10e-6, model)}
     assert lines["s_expected_switches"] == lines["co_expected_switches"] == 32
-    assert lines["average_ps"] == pytest.approx(200)
-    assert lines["pdp_aj"] == pytest.approx(10 * 200)
+    assert (lines["least_ps"], lines["average_ps"], lines["worst_ps"]) == pytest.approx((50, 150, 300))
+    assert lines["pdp_aj"] == pytest.approx(10 * 150)
+    assert lines["least_error_pct"] == pytest.approx(60)
     assert lines["worst_error_pct"] == pytest.approx(10)
+    assert (lines["single_least_ps"], lines["single_worst_ps"]) == pytest.approx((100, 300))
     assert lines["single_model_least_ps"] == pytest.approx(110)
+    assert lines["single_least_error_pct"] == pytest.approx(10)
+
+
+# ==============================================================================
+# Every single-input transition against the model, both corners
+# ==============================================================================
+
+COMPARED = REPO / "build/compare"
+LIMIT_PCT = 10
+
+
+def table_rows(delays):
+    return [{"before": before, "after": after, "moved": moved, "output": "S", "edge": edge,
+             "delay_ps": delay, "model_ps": model} for before, after, moved, edge, delay, model in delays]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_single_input_errors_largest_first(order):
+    rows = table_rows([("000", "100", 1, "rise", 100.0, 105.0), ("001", "101", 1, "rise", 100.0, 88.0),
+                       ("000", "110", 2, "rise", 100.0, 150.0)][::order])
+    errors = matrix.single_input_errors(rows)
+    assert [round(error) for error, *_ in errors[("S", "rise")]] == [12, 5]
+    assert errors[("S", "rise")][0][1:] == ("001", "101")
+
+
+def test_table_without_model_fails(tmp_path):
+    path = tmp_path / "matrix.csv"
+    path.write_text("before,after,moved,output,edge,delay_ps,model_ps\n000,100,1,S,rise,160.0,\n")
+    with pytest.raises(BenchError, match="line 2"):
+        matrix.read_table(path)
+    with pytest.raises(BenchError, match="cannot read"):
+        matrix.read_table(tmp_path / "absent.csv")
+
+
+def listed_miss(name, corner, reason):
+    return pytest.param(name, corner, marks=pytest.mark.xfail(strict=True, reason=reason))
+
+
+# Misses listed in signoff/pending under review:S3, with their figures.
+@pytest.mark.parametrize("name, corner", [
+    ("fa_mirror_x1", "typ_1p20V_25C"),
+    ("fa_mirror_x1", "slow_1p08V_125C"),
+    listed_miss("maj3_x1", "typ_1p20V_25C", "X fall 101 to 100 misses by 10.1 %"),
+    ("maj3_x1", "slow_1p08V_125C"),
+    listed_miss("ha_x1", "typ_1p20V_25C", "CO fall 11 to 01 misses by 10.1 %"),
+    ("ha_x1", "slow_1p08V_125C"),
+])
+def test_every_single_input_transition_within_limit(name, corner):
+    # make compare replays the model for every wadsum cell at both corners
+    rows = matrix.read_table(COMPARED / f"{name}_{corner}" / "matrix.csv")
+    errors = matrix.single_input_errors(rows)
+    cell = find_cell(name)
+    assert {output for output, _ in errors} == set(cell.outputs)
+    misses = [(output, edge, *worst[0]) for (output, edge), worst in errors.items() if worst[0][0] > LIMIT_PCT]
+    assert not misses

@@ -111,7 +111,11 @@ def printed_values(path, error=BenchError):
 
 
 def run_ngspice(deck, folder, name="bench"):
-    """Run one deck in batch mode on one thread; raise on any error line."""
+    """Run one deck in batch mode on one thread; raise on any error line.
+
+    A redefined subcircuit counts as an error, because ngspice keeps the first
+    definition and would silently swap a fixture cell for a netlist's own.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     spiceinit = kit_root() / "libs.tech/ngspice/.spiceinit"
@@ -129,7 +133,7 @@ def run_ngspice(deck, folder, name="bench"):
             raise BenchError("ngspice is not on PATH") from None
     problems = [line.strip() for line in log.read_text(errors="replace").split("\n")
                 if line.strip().lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()
-                or "aborted" in line.lower()]
+                or "aborted" in line.lower() or "redefinition" in line.lower()]
     if process.returncode or problems:
         raise BenchError(f"{problems[0] if problems else f'ngspice exit {process.returncode}'}; see {log}")
     return log

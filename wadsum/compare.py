@@ -20,8 +20,8 @@ from wadsum.markdown import table
 
 GENERATOR = "python -m wadsum.compare"
 
-# wadsum cell, kit mapping in benches/kit_mappings.spice
-PAIRS = (("fa_mirror_x1", "kit_fa"), ("maj3_x1", "kit_maj3"), ("ha_x1", "kit_ha"))
+# wadsum cell, its kit mappings in benches/kit_mappings.spice
+PAIRS = (("fa_mirror_x1", ("kit_fa", "kit_fa_yosys")), ("maj3_x1", ("kit_maj3",)), ("ha_x1", ("kit_ha",)))
 
 MATRIX_CELL   = "fa_mirror_x1"
 MATRIX_CORNER = "typ_1p20V_25C"
@@ -56,11 +56,17 @@ class Result:
     average: float
     worst:   float
     power:   float           # uW
+    drive:   float           # uW drawn by the input buffers beyond their own
     rows:    tuple           # (before, after, output, edge, delay ps) of every switch
+    counts:  tuple           # (output, half-VDD crossings, switches from the truth table)
 
     @property
     def pdp(self):           # aJ
         return self.power * self.average
+
+    @property
+    def glitches(self):
+        return sum(counted - expected for _, counted, expected in self.counts)
 
 
 # ==============================================================================
@@ -86,14 +92,32 @@ def kit_instances(text, name):
     return found
 
 
+def mapping_lines(text, name):
+    lines, inside = [], False
+    for line in text.split("\n"):
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            inside = words[1] == name
+        if inside:
+            lines.append(line)
+        if inside and words and words[0].lower() == ".ends":
+            return lines
+    raise CompareError(f"the kit mappings have no complete subcircuit {name}")
+
+
 def kit_netlist(name, mappings, extracted, folder):
-    """One file with the extracted kit cells that a mapping uses, then the mapping."""
+    """The mapping with the extracted kit cells that it uses defined inside it.
+
+    Inside the mapping the extracted cells are local, so an extracted
+    sg13g2_inv_1 never takes the place of the fixture's own loads.
+    """
     text = read_text(mappings, "kit mapping file", CompareError)
     cells = kit_instances(text, name)
-    parts = [f"* {name}: extracted kit cells and the mapping from {mappings}"]
+    lines = mapping_lines(text, name)
+    parts = [f"* {name}: the mapping from {mappings} over extracted kit cells", lines[0]]
     for kit_cell in sorted(set(cells)):
         parts.append(read_text(Path(extracted) / f"{kit_cell}.spice", "extracted kit cell", CompareError))
-    parts.append(text)
+    parts += lines[1:]
     path = Path(folder) / f"{name}.spice"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(parts))
@@ -126,6 +150,7 @@ class Job:
     parts:   tuple
     header:  Path
     folder:  Path
+    verilog: Path            # model replayed for a wadsum cell, else None
 
 
 def simulate(job):
@@ -133,35 +158,41 @@ def simulate(job):
     if job.design != job.cell:
         cell = replace(cell, name=job.design)
     try:
-        _, found, _, power, _ = matrix.run(cell, job.corner.name, job.corner.vdd, job.header, job.netlist,
-                                           job.folder)
+        outcome = matrix.run(cell, job.corner.name, job.corner.vdd, job.header, job.netlist, job.folder,
+                             job.verilog)
+        alone = matrix.fixture_power(cell, job.corner.name, job.corner.vdd, job.header, job.folder / "fixture")
     except BenchError as problem:
         raise CompareError(f"{job.design} at {job.corner.name}: {problem}") from None
-    least, average, worst = matrix.spread([switch.delay for switch in found])
+    least, average, worst = matrix.spread([switch.delay for switch in outcome.found])
     rows = tuple((*switch.step.label, switch.output, "rise" if switch.rising else "fall", switch.delay * 1e12)
-                 for switch in found)
+                 for switch in outcome.found)
+    expected = matrix.expected_switches(cell, outcome.steps)
+    counts = tuple((output, outcome.counts[output], expected[output]) for output in cell.outputs)
     return Result(job.design, job.cell, job.corner.name, job.sites, job.parts, least * 1e12, average * 1e12,
-                  worst * 1e12, power * 1e6, rows)
+                  worst * 1e12, outcome.power * 1e6, (outcome.drive - alone) * 1e6, rows, counts)
 
 
-def jobs(corners, mappings, extracted, wadsum_lef, kit_lef, folder):
+def jobs(corners, mappings, extracted, wadsum_lef, kit_lef, verilog, folder):
     wadsum_sizes, kit_sizes = macro_sizes(wadsum_lef, "wadsum LEF"), macro_sizes(kit_lef, "kit LEF")
+    if not Path(verilog).is_file():
+        raise CompareError(f"no Verilog model {verilog}; run make verilog")
     found = []
-    for cell, kit in PAIRS:
+    for cell, kits in PAIRS:
         netlist = Path(extracted) / f"{cell}.spice"
         if not netlist.is_file():
             raise CompareError(f"no extracted netlist {netlist}; run make extract")
-        kit_path, kit_cells = kit_netlist(kit, mappings, extracted, folder)
-        ports = subcircuit_ports(kit_path.read_text(), kit)
-        if sorted(ports) != sorted(find_cell(cell).ports):
-            raise CompareError(f"{kit} has ports {' '.join(ports)}, not those of {cell}")
-        kit_sites = sum(sites(kit_sizes, name, kit_lef) for name in kit_cells)
         for corner in corners:
-            head = header(corner, folder)
-            found.append(Job(cell, cell, corner, netlist, sites(wadsum_sizes, cell, wadsum_lef), (), head,
-                             Path(folder) / f"{cell}_{corner.name}"))
-            found.append(Job(kit, cell, corner, kit_path, kit_sites, tuple(kit_cells), head,
-                             Path(folder) / f"{kit}_{corner.name}"))
+            found.append(Job(cell, cell, corner, netlist, sites(wadsum_sizes, cell, wadsum_lef), (),
+                             header(corner, folder), Path(folder) / f"{cell}_{corner.name}", Path(verilog)))
+        for kit in kits:
+            kit_path, kit_cells = kit_netlist(kit, mappings, extracted, folder)
+            ports = subcircuit_ports(Path(kit_path).read_text(), kit)
+            if sorted(ports) != sorted(find_cell(cell).ports):
+                raise CompareError(f"{kit} has ports {' '.join(ports)}, not those of {cell}")
+            kit_sites = sum(sites(kit_sizes, name, kit_lef) for name in kit_cells)
+            for corner in corners:
+                found.append(Job(kit, cell, corner, kit_path, kit_sites, tuple(kit_cells), header(corner, folder),
+                                 Path(folder) / f"{kit}_{corner.name}", None))
     return found
 
 
@@ -188,25 +219,33 @@ def ratio(ours, theirs):
     return f"{ours / theirs:.2f}"
 
 
+def crossings_text(result):
+    return ", ".join(f"{output} {counted}/{expected}" for output, counted, expected in result.counts)
+
+
 def figures_table(results, corner):
     rows = [[result.design, str(result.sites), f"{result.least:.1f}", f"{result.average:.1f}",
-             f"{result.worst:.1f}", f"{result.power:.2f}", f"{result.pdp / 1000:.3f}"]
+             f"{result.worst:.1f}", f"{result.power:.2f}", f"{result.pdp / 1000:.3f}", f"{result.drive:.2f}",
+             crossings_text(result)]
             for result in results if result.corner == corner]
-    return table(["Design", "Sites", "Least (ps)", "Average (ps)", "Worst (ps)", "Power (uW)", "PDP (fJ)"], rows,
-                 left={0})
+    return table(["Design", "Sites", "Least (ps)", "Average (ps)", "Worst (ps)", "Power (uW)", "PDP (fJ)",
+                  "Input drive (uW)", "Crossings / truth table"], rows, left={0, 8})
 
 
 def ratio_table(results, corners):
     rows = []
-    for cell, kit in PAIRS:
-        for corner in corners:
-            ours, theirs = (next(r for r in results if r.design == name and r.corner == corner.name)
-                            for name in (cell, kit))
-            rows.append([cell, kit, corner.name, ratio(ours.sites, theirs.sites), ratio(ours.least, theirs.least),
-                         ratio(ours.average, theirs.average), ratio(ours.worst, theirs.worst),
-                         ratio(ours.power, theirs.power), ratio(ours.pdp, theirs.pdp)])
-    return table(["Cell", "Kit mapping", "Corner", "Sites", "Least", "Average", "Worst", "Power", "PDP"], rows,
-                 left={0, 1, 2})
+    for cell, kits in PAIRS:
+        for kit in kits:
+            for corner in corners:
+                ours, theirs = (next(r for r in results if r.design == name and r.corner == corner.name)
+                                for name in (cell, kit))
+                rows.append([cell, kit, corner.name, ratio(ours.sites, theirs.sites),
+                             ratio(ours.least, theirs.least), ratio(ours.average, theirs.average),
+                             ratio(ours.worst, theirs.worst), ratio(ours.power, theirs.power),
+                             ratio(ours.pdp, theirs.pdp),
+                             ratio(ours.power + ours.drive, theirs.power + theirs.drive)])
+    return table(["Cell", "Kit mapping", "Corner", "Sites", "Least", "Average", "Worst", "Power", "PDP",
+                  "Power with drive"], rows, left={0, 1, 2})
 
 
 def delay_matrix(result):
@@ -263,17 +302,25 @@ def report(results, corners, command, inputs):
              "matrix_CELL, on extracted netlists: the wadsum cells as `signoff extract` writes them, and each "
              "kit mapping as a subcircuit of benches/kit_mappings.spice over kit cells that `signoff extract` "
              "extracted from the kit's layout. "
-             f"Every ordered transition between input vectors is run once, {matrix.STEP_NS:g} ns apart, with "
-             f"each input driven by sg13g2_buf_1 from an ideal {matrix.RAMP_NS * 1000:.0f} ps ramp and each "
+             f"Every ordered transition between input vectors is run once, {matrix.STEP_NS:g} ns apart and "
+             "in the one order of wadsum/matrix.py, "
+             f"with each input driven by sg13g2_buf_1 from an ideal {matrix.RAMP_NS * 1000:.0f} ps ramp and each "
              f"output loaded by {matrix.LOADS} sg13g2_inv_1 inputs. "
              "A delay runs from the 50 % crossing of the last input to change to the output's 50 % crossing. "
              "Power is the charge drawn from the design's own supply over all transitions, times VDD, over "
-             "their time. PDP is power times average delay. "
+             "their time, and PDP is power times average delay. "
+             "Input drive is the power that the input buffers draw on their own supply beyond what they draw "
+             "through the same transitions with no design on their outputs, so it holds the charging of the "
+             "design's input capacitance. The loads' supply is left out of both figures. "
+             "Crossings count every pass of an output through half VDD, against the switches that the truth "
+             "table gives, so a count above it is a glitch. "
              "The corner headers hold the kit's low-voltage MOS models only, because no other device is used.",
-             "", "The full adder's kit mapping is the chain that the library replaces, two sg13g2_xor2_1 for S "
-             "and an sg13g2_and2_1 and sg13g2_a21o_1 for CO. The majority and the half adder use the cells that "
-             "Yosys chooses for their functions in reports/area.md. Sites are the kit LEF widths.", "",
-             mapping_table(results),
+             "", "The full adder has two kit mappings. kit_fa is the chain that the library replaces, two "
+             "sg13g2_xor2_1 for S and an sg13g2_and2_1 and sg13g2_a21o_1 for CO. kit_fa_yosys is the set of cells "
+             "that Yosys chooses for the catalogue's functions in reports/area.md. The majority and the half "
+             "adder use the cells of reports/area.md too. Sites are the kit LEF widths. The extracted kit cells "
+             "are defined inside each mapping, so they stay apart from the kit's own netlists of the fixture.",
+             "", mapping_table(results),
              "", "The inputs read are listed below.", "",
              table(["Input", "File"], [[kind, f"`{path}`"] for kind, path in inputs], left={0, 1})]
 
@@ -283,6 +330,11 @@ def report(results, corners, command, inputs):
                   f"The table below gives each design at {corner.name} ({corner.process} models, "
                   f"{corner.vdd:.2f} V, {corner.temp:g} C).", "", figures_table(results, corner.name)]
         number += 1
+
+    glitching = [f"{result.design} at {result.corner} ({crossings_text(result)})" for result in results
+                 if result.glitches]
+    lines += ["", "Outputs that cross half VDD more often than the truth table gives: "
+              + ("; ".join(glitching) if glitching else "none") + "."]
 
     lines += ["", f"## {number} Ratios", "",
               "The table below gives each wadsum cell over its kit mapping, so a ratio under 1 favours the "
@@ -348,6 +400,7 @@ def main(argv=None):
     parser.add_argument("--mappings", type=Path, default=Path("benches/kit_mappings.spice"))
     parser.add_argument("--extracted", type=Path, default=Path("build/extracted"))
     parser.add_argument("--lef", type=Path, default=Path("build/lef/wadsum.lef"))
+    parser.add_argument("--verilog", type=Path, default=Path("build/verilog/wadsum.v"))
     parser.add_argument("--kit-lef", type=Path, required=True)
     parser.add_argument("--folder", type=Path, default=Path("build/compare"))
     parser.add_argument("--jobs", type=int, default=1)
@@ -360,7 +413,7 @@ def main(argv=None):
                f"--out {args.out} --matrix {args.matrix} --heat-map {args.heat_map}")
     try:
         corners = [read_corner(args.limits, name) for name in ("typ_1p20V_25C", "slow_1p08V_125C")]
-        work = jobs(corners, args.mappings, args.extracted, args.lef, args.kit_lef, args.folder)
+        work = jobs(corners, args.mappings, args.extracted, args.lef, args.kit_lef, args.verilog, args.folder)
         with ThreadPoolExecutor(max_workers=max(args.jobs, 1)) as pool:
             results = list(pool.map(simulate, work))
     except (CompareError, AreaError, CharacteriseError, CatalogueError, BenchError) as problem:
@@ -370,6 +423,7 @@ def main(argv=None):
               ("kit cells", f"{args.extracted}/sg13g2_*.spice"),
               ("kit mappings", str(args.mappings)),
               ("wadsum LEF", str(args.lef)),
+              ("Verilog model, replayed for the wadsum cells", str(args.verilog)),
               ("kit LEF", "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"),
               ("corners", str(args.limits))]
     outputs = list(find_cell(MATRIX_CELL).outputs)

@@ -96,8 +96,10 @@ def node(port):
     return port.lower()
 
 
-def columns(cell):
-    return [f"v({node(pin)})" for pin in (*cell.inputs, *cell.outputs)] + ["i(vdut)"]
+def columns(cell, dut=True):
+    if not dut:
+        return [f"v({node(pin)})" for pin in cell.inputs] + ["i(vdrive)"]
+    return [f"v({node(pin)})" for pin in (*cell.inputs, *cell.outputs)] + ["i(vdut)", "i(vdrive)"]
 
 
 def instance(name, subcircuit, ports, nodes):
@@ -117,16 +119,18 @@ def ramps(cell, steps, vdd):
 
 
 def deck(cell, steps, vdd, header, netlist, title):
-    netlist_text = Path(netlist).read_text()
-    cell_ports = subcircuit_ports(netlist_text, cell.name)
-    if sorted(cell_ports) != sorted(cell.ports):
-        raise BenchError(f"{netlist}: {cell.name} has ports {' '.join(cell_ports)}, not {' '.join(cell.ports)}")
+    """Without a netlist the deck holds the input drivers alone."""
+    if netlist:
+        cell_ports = subcircuit_ports(Path(netlist).read_text(), cell.name)
+        if sorted(cell_ports) != sorted(cell.ports):
+            raise BenchError(f"{netlist}: {cell.name} has ports {' '.join(cell_ports)}, "
+                             f"not {' '.join(cell.ports)}")
     kit = kit_subcircuits([DRIVER, LOAD])
     driver_ports, load_ports = subcircuit_ports(kit, DRIVER), subcircuit_ports(kit, LOAD)
 
     lines = [title,
              f".include {Path(header).resolve()}",
-             f".include {Path(netlist).resolve()}",
+             *([f".include {Path(netlist).resolve()}"] if netlist else []),
              f".option {OPTIONS}",
              "",
              "* kit cells of the fixture",
@@ -134,30 +138,37 @@ def deck(cell, steps, vdd, header, netlist, title):
              "",
              "* supplies",
              f"vdut   vdut   0 {vdd:g}",
+             f"vdrive vdrive 0 {vdd:g}",
              f"vbench vbench 0 {vdd:g}",
              "",
              "* input ramps and buffers"]
     for pin, points in ramps(cell, steps, vdd).items():
         lines.append(f"v{node(pin)} {node(pin)}_ramp 0 pwl({points})")
         lines.append(instance(f"xbuf_{node(pin)}", DRIVER, driver_ports,
-                              {"X": node(pin), "A": f"{node(pin)}_ramp", "VDD": "vbench", "VSS": "0"}))
+                              {"X": node(pin), "A": f"{node(pin)}_ramp", "VDD": "vdrive", "VSS": "0"}))
 
-    lines += ["", "* cell under test",
-              instance("xdut", cell.name, cell_ports,
-                       {port: node(port) for port in cell.ports} | {"VDD": "vdut", "VSS": "0"}),
-              "", "* output loads"]
+    if netlist:
+        lines += dut_lines(cell, cell_ports, load_ports)
+
+    lines += ["", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+              f"save {' '.join(columns(cell, bool(netlist)))}",
+              f"tran 1p {stop_ns(steps):.4f}n 0 {MAX_STEP_PS}p",
+              f"wrdata waves.txt {' '.join(columns(cell, bool(netlist)))}",
+              "quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def dut_lines(cell, cell_ports, load_ports):
+    lines = ["", "* cell under test",
+             instance("xdut", cell.name, cell_ports,
+                      {port: node(port) for port in cell.ports} | {"VDD": "vdut", "VSS": "0"}),
+             "", "* output loads"]
     for output in cell.outputs:
         for number in range(1, LOADS + 1):
             lines.append(instance(f"xload_{node(output)}{number}", LOAD, load_ports,
                                   {"Y": f"{node(output)}_load{number}", "A": node(output),
                                    "VDD": "vbench", "VSS": "0"}))
-
-    lines += ["", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-              f"save {' '.join(columns(cell))}",
-              f"tran 1p {stop_ns(steps):.4f}n 0 {MAX_STEP_PS}p",
-              f"wrdata waves.txt {' '.join(columns(cell))}",
-              "quit", ".endc", ".end", ""]
-    return "\n".join(lines)
+    return lines
 
 
 # ==============================================================================
@@ -236,9 +247,7 @@ def measure(cell, steps, waves, vdd):
             if abs(volts - expected * vdd) > SETTLED * vdd:
                 raise BenchError(f"{what}: {output} at {volts:.3f} V at the end of the step, {expected * vdd:g} V expected")
 
-    first, end = SETTLE_NS * 1e-9, stop_ns(steps) * 1e-9
-    power = -integral(times, waves["i(vdut)"], first, end) * vdd / (end - first)
-    return found, counts, inputs_at, power
+    return found, counts, inputs_at, supply_power(waves, "i(vdut)", steps, vdd)
 
 
 # ==============================================================================
@@ -387,20 +396,65 @@ def write_table(path, cell, found, model):
                              f"{switch.delay * 1e12:.2f}", "" if modelled is None else f"{modelled * 1e12:.2f}"])
 
 
+def read_table(path):
+    """Rows of a matrix.csv written with the model's delays."""
+    try:
+        with open(path, newline="") as stream:
+            rows = list(csv.DictReader(stream))
+    except OSError as problem:
+        raise BenchError(f"cannot read {path}: {problem.strerror}") from None
+    if not rows:
+        raise BenchError(f"{path} holds no switch")
+    for number, row in enumerate(rows, start=2):
+        try:
+            row["moved"], row["delay_ps"], row["model_ps"] = (int(row["moved"]), float(row["delay_ps"]),
+                                                              float(row["model_ps"]))
+        except (KeyError, TypeError, ValueError):
+            raise BenchError(f"{path} line {number} has no readable delay and model delay") from None
+        if row["delay_ps"] <= 0:
+            raise BenchError(f"{path} line {number}: delay of {row['delay_ps']} ps")
+    return rows
+
+
+def single_input_errors(rows):
+    """{(output, edge): [(error %, before, after)]} of the single-input transitions, largest error first."""
+    found = {}
+    for row in rows:
+        if row["moved"] == 1:
+            error = abs(100 * (row["model_ps"] / row["delay_ps"] - 1))
+            found.setdefault((row["output"], row["edge"]), []).append((error, row["before"], row["after"]))
+    return {key: sorted(values, reverse=True) for key, values in found.items()}
+
+
 # ==============================================================================
 # Run
 # ==============================================================================
 
 
-def read(path, cell, steps):
+def read(path, cell, steps, dut=True):
     try:
-        return read_waves(path, columns(cell), stop_ns(steps))
+        return read_waves(path, columns(cell, dut), stop_ns(steps))
     except CharacteriseError as problem:
         raise BenchError(str(problem)) from None
 
 
+def supply_power(waves, source, steps, vdd):
+    first, end = SETTLE_NS * 1e-9, stop_ns(steps) * 1e-9
+    return -integral(waves["time"], waves[source], first, end) * vdd / (end - first)
+
+
+@dataclass(frozen=True)
+class Outcome:
+    steps:  list
+    found:  list             # switches with their delays
+    counts: dict             # half-VDD crossings per output
+    power:  float            # cell's own supply, W
+    drive:  float            # input buffers' supply, W
+    model:  dict             # replayed delays, or None
+
+
 def run(cell, corner, vdd, header, netlist, folder, verilog=None):
-    """Simulate, replay and return (switches, counts, power, model delays or None)."""
+    """Simulate the cell in the fixture, then replay its model where one is given."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     if not Path(netlist).is_file():
@@ -409,10 +463,22 @@ def run(cell, corner, vdd, header, netlist, folder, verilog=None):
     (folder / "waves.txt").unlink(missing_ok=True)
     run_ngspice(deck(cell, steps, vdd, header, netlist, f"* transition matrix of {cell.name} at {corner}"),
                 folder, "matrix")
-    found, counts, inputs_at, power = measure(cell, steps, read(folder / "waves.txt", cell, steps), vdd)
+    waves = read(folder / "waves.txt", cell, steps)
+    found, counts, inputs_at, power = measure(cell, steps, waves, vdd)
     model = replay(cell, steps, inputs_at, verilog, corner, folder) if verilog else None
     write_table(folder / "matrix.csv", cell, found, model)
-    return steps, found, counts, power, model
+    return Outcome(steps, found, counts, power, supply_power(waves, "i(vdrive)", steps, vdd), model)
+
+
+def fixture_power(cell, corner, vdd, header, folder):
+    """Power of the input buffers driving no cell, through the same transitions."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    steps = transitions(cell)
+    (folder / "waves.txt").unlink(missing_ok=True)
+    run_ngspice(deck(cell, steps, vdd, header, None, f"* input drivers of {cell.name} alone at {corner}"),
+                folder, "fixture")
+    return supply_power(read(folder / "waves.txt", cell, steps, dut=False), "i(vdrive)", steps, vdd)
 
 
 def main(argv=None):
@@ -424,13 +490,13 @@ def main(argv=None):
     try:
         cell = find_cell(args.cell)
         where = setting()
-        steps, found, counts, power, model = run(cell, where.corner, where.vdd, where.header, where.netlist,
-                                                 where.folder, args.verilog)
-        lines = figures(cell, steps, found, counts, power, model)
+        outcome = run(cell, where.corner, where.vdd, where.header, where.netlist, where.folder, args.verilog)
+        lines = figures(cell, outcome.steps, outcome.found, outcome.counts, outcome.power, outcome.model)
     except (BenchError, CatalogueError) as problem:
         sys.exit(f"matrix: {problem}")
 
-    print(f"matrix of {cell.name} at {where.corner}: {len(steps)} transitions, {len(found)} output switches")
+    print(f"matrix of {cell.name} at {where.corner}: {len(outcome.steps)} transitions, "
+          f"{len(outcome.found)} output switches")
     for name, value, form in lines:
         print(f"{name} = {value:{form}}")
 

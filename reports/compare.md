@@ -4,65 +4,73 @@
 
 ## 1 Method
 
-Every figure comes from one run of the command in the first line, which `make compare` calls. Each design runs the transition-matrix bench of wadsum/matrix.py, the code that signoff runs as matrix_CELL, on extracted netlists: the wadsum cells as `signoff extract` writes them, and each kit mapping as a subcircuit of benches/kit_mappings.spice over kit cells that `signoff extract` extracted from the kit's layout. Every ordered transition between input vectors is run once, 2 ns apart, with each input driven by sg13g2_buf_1 from an ideal 50 ps ramp and each output loaded by 4 sg13g2_inv_1 inputs. A delay runs from the 50 % crossing of the last input to change to the output's 50 % crossing. Power is the charge drawn from the design's own supply over all transitions, times VDD, over their time. PDP is power times average delay. The corner headers hold the kit's low-voltage MOS models only, because no other device is used.
+Every figure comes from one run of the command in the first line, which `make compare` calls. Each design runs the transition-matrix bench of wadsum/matrix.py, the code that signoff runs as matrix_CELL, on extracted netlists: the wadsum cells as `signoff extract` writes them, and each kit mapping as a subcircuit of benches/kit_mappings.spice over kit cells that `signoff extract` extracted from the kit's layout. Every ordered transition between input vectors is run once, 2 ns apart and in the one order of wadsum/matrix.py, with each input driven by sg13g2_buf_1 from an ideal 50 ps ramp and each output loaded by 4 sg13g2_inv_1 inputs. A delay runs from the 50 % crossing of the last input to change to the output's 50 % crossing. Power is the charge drawn from the design's own supply over all transitions, times VDD, over their time, and PDP is power times average delay. Input drive is the power that the input buffers draw on their own supply beyond what they draw through the same transitions with no design on their outputs, so it holds the charging of the design's input capacitance. The loads' supply is left out of both figures. Crossings count every pass of an output through half VDD, against the switches that the truth table gives, so a count above it is a glitch. The corner headers hold the kit's low-voltage MOS models only, because no other device is used.
 
-The full adder's kit mapping is the chain that the library replaces, two sg13g2_xor2_1 for S and an sg13g2_and2_1 and sg13g2_a21o_1 for CO. The majority and the half adder use the cells that Yosys chooses for their functions in reports/area.md. Sites are the kit LEF widths.
+The full adder has two kit mappings. kit_fa is the chain that the library replaces, two sg13g2_xor2_1 for S and an sg13g2_and2_1 and sg13g2_a21o_1 for CO. kit_fa_yosys is the set of cells that Yosys chooses for the catalogue's functions in reports/area.md. The majority and the half adder use the cells of reports/area.md too. Sites are the kit LEF widths. The extracted kit cells are defined inside each mapping, so they stay apart from the kit's own netlists of the fixture.
 
-| Kit mapping | Function of  | Kit cells                                       | Sites |
-|-------------|--------------|-------------------------------------------------|------:|
-| kit_fa      | fa_mirror_x1 | sg13g2_a21o_1, sg13g2_and2_1, 2 x sg13g2_xor2_1 |    28 |
-| kit_maj3    | maj3_x1      | 2 x sg13g2_nand2_1, sg13g2_o21ai_1              |    13 |
-| kit_ha      | ha_x1        | sg13g2_and2_1, sg13g2_xor2_1                    |    13 |
+| Kit mapping  | Function of  | Kit cells                                                                       | Sites |
+|--------------|--------------|---------------------------------------------------------------------------------|------:|
+| kit_fa       | fa_mirror_x1 | sg13g2_a21o_1, sg13g2_and2_1, 2 x sg13g2_xor2_1                                 |    28 |
+| kit_fa_yosys | fa_mirror_x1 | sg13g2_a21oi_1, sg13g2_a22oi_1, sg13g2_inv_1, sg13g2_nand3_1, 2 x sg13g2_nor2_1 |    27 |
+| kit_maj3     | maj3_x1      | 2 x sg13g2_nand2_1, sg13g2_o21ai_1                                              |    13 |
+| kit_ha       | ha_x1        | sg13g2_and2_1, sg13g2_xor2_1                                                    |    13 |
 
 The inputs read are listed below.
 
-| Input           | File                                                                  |
-|-----------------|-----------------------------------------------------------------------|
-| wadsum netlists | `build/extracted/CELL.spice`                                          |
-| kit cells       | `build/extracted/sg13g2_*.spice`                                      |
-| kit mappings    | `benches/kit_mappings.spice`                                          |
-| wadsum LEF      | `build/lef/wadsum.lef`                                                |
-| kit LEF         | `$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef` |
-| corners         | `signoff/wadsum.limits.toml`                                          |
+| Input                                        | File                                                                  |
+|----------------------------------------------|-----------------------------------------------------------------------|
+| wadsum netlists                              | `build/extracted/CELL.spice`                                          |
+| kit cells                                    | `build/extracted/sg13g2_*.spice`                                      |
+| kit mappings                                 | `benches/kit_mappings.spice`                                          |
+| wadsum LEF                                   | `build/lef/wadsum.lef`                                                |
+| Verilog model, replayed for the wadsum cells | `build/verilog/wadsum.v`                                              |
+| kit LEF                                      | `$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef` |
+| corners                                      | `signoff/wadsum.limits.toml`                                          |
 
 ## 2 Figures at typ_1p20V_25C
 
 The table below gives each design at typ_1p20V_25C (tt models, 1.20 V, 25 C).
 
-| Design       | Sites | Least (ps) | Average (ps) | Worst (ps) | Power (uW) | PDP (fJ) |
-|--------------|------:|-----------:|-------------:|-----------:|-----------:|---------:|
-| fa_mirror_x1 |    20 |      110.4 |        205.1 |      306.0 |      11.78 |    2.416 |
-| kit_fa       |    28 |       88.9 |        169.3 |      278.5 |      17.76 |    3.005 |
-| maj3_x1      |     9 |       83.8 |        129.9 |      164.8 |       5.26 |    0.683 |
-| kit_maj3     |    13 |       73.5 |        110.7 |      172.6 |       6.45 |    0.714 |
-| ha_x1        |    12 |       70.4 |        130.6 |      175.0 |      10.97 |    1.433 |
-| kit_ha       |    13 |       68.4 |        108.4 |      146.9 |      10.44 |    1.132 |
+| Design       | Sites | Least (ps) | Average (ps) | Worst (ps) | Power (uW) | PDP (fJ) | Input drive (uW) | Crossings / truth table |
+|--------------|------:|-----------:|-------------:|-----------:|-----------:|---------:|-----------------:|-------------------------|
+| fa_mirror_x1 |    20 |      110.4 |        205.1 |      306.0 |      11.78 |    2.416 |             5.53 | CO 32/32, S 32/32       |
+| kit_fa       |    28 |       88.9 |        169.3 |      278.5 |      17.76 |    3.005 |             4.68 | CO 36/32, S 46/32       |
+| kit_fa_yosys |    27 |       95.5 |        186.8 |      340.0 |      14.28 |    2.667 |             5.16 | CO 32/32, S 38/32       |
+| maj3_x1      |     9 |       83.8 |        129.9 |      164.8 |       5.26 |    0.683 |             2.30 | X 32/32                 |
+| kit_maj3     |    13 |       73.5 |        110.7 |      172.6 |       6.45 |    0.714 |             3.22 | X 32/32                 |
+| ha_x1        |    12 |       70.4 |        130.6 |      175.0 |      10.97 |    1.433 |             2.57 | CO 6/6, S 8/8           |
+| kit_ha       |    13 |       68.3 |        108.4 |      146.9 |      10.44 |    1.132 |             3.64 | CO 6/6, S 8/8           |
 
 ## 3 Figures at slow_1p08V_125C
 
 The table below gives each design at slow_1p08V_125C (ss models, 1.08 V, 125 C).
 
-| Design       | Sites | Least (ps) | Average (ps) | Worst (ps) | Power (uW) | PDP (fJ) |
-|--------------|------:|-----------:|-------------:|-----------:|-----------:|---------:|
-| fa_mirror_x1 |    20 |      174.3 |        330.2 |      492.4 |       9.22 |    3.045 |
-| kit_fa       |    28 |      140.5 |        268.3 |      438.0 |      14.01 |    3.758 |
-| maj3_x1      |     9 |      131.9 |        207.7 |      268.4 |       4.13 |    0.857 |
-| kit_maj3     |    13 |      117.5 |        175.2 |      270.0 |       5.09 |    0.891 |
-| ha_x1        |    12 |      112.0 |        208.7 |      281.9 |       8.60 |    1.796 |
-| kit_ha       |    13 |      109.0 |        170.5 |      228.1 |       8.20 |    1.398 |
+| Design       | Sites | Least (ps) | Average (ps) | Worst (ps) | Power (uW) | PDP (fJ) | Input drive (uW) | Crossings / truth table |
+|--------------|------:|-----------:|-------------:|-----------:|-----------:|---------:|-----------------:|-------------------------|
+| fa_mirror_x1 |    20 |      174.3 |        330.2 |      492.4 |       9.22 |    3.045 |             4.37 | CO 32/32, S 32/32       |
+| kit_fa       |    28 |      140.6 |        268.3 |      437.9 |      14.01 |    3.758 |             3.66 | CO 36/32, S 46/32       |
+| kit_fa_yosys |    27 |      151.7 |        292.4 |      533.0 |      11.23 |    3.285 |             4.03 | CO 32/32, S 38/32       |
+| maj3_x1      |     9 |      131.9 |        207.7 |      268.4 |       4.13 |    0.857 |             1.82 | X 32/32                 |
+| kit_maj3     |    13 |      117.5 |        175.2 |      270.0 |       5.09 |    0.891 |             2.52 | X 32/32                 |
+| ha_x1        |    12 |      112.0 |        208.7 |      281.9 |       8.60 |    1.796 |             2.03 | CO 6/6, S 8/8           |
+| kit_ha       |    13 |      109.0 |        170.5 |      228.1 |       8.20 |    1.398 |             2.85 | CO 6/6, S 8/8           |
+
+Outputs that cross half VDD more often than the truth table gives: kit_fa at typ_1p20V_25C (CO 36/32, S 46/32); kit_fa at slow_1p08V_125C (CO 36/32, S 46/32); kit_fa_yosys at typ_1p20V_25C (CO 32/32, S 38/32); kit_fa_yosys at slow_1p08V_125C (CO 32/32, S 38/32).
 
 ## 4 Ratios
 
 The table below gives each wadsum cell over its kit mapping, so a ratio under 1 favours the wadsum cell.
 
-| Cell         | Kit mapping | Corner          | Sites | Least | Average | Worst | Power |  PDP |
-|--------------|-------------|-----------------|------:|------:|--------:|------:|------:|-----:|
-| fa_mirror_x1 | kit_fa      | typ_1p20V_25C   |  0.71 |  1.24 |    1.21 |  1.10 |  0.66 | 0.80 |
-| fa_mirror_x1 | kit_fa      | slow_1p08V_125C |  0.71 |  1.24 |    1.23 |  1.12 |  0.66 | 0.81 |
-| maj3_x1      | kit_maj3    | typ_1p20V_25C   |  0.69 |  1.14 |    1.17 |  0.95 |  0.82 | 0.96 |
-| maj3_x1      | kit_maj3    | slow_1p08V_125C |  0.69 |  1.12 |    1.19 |  0.99 |  0.81 | 0.96 |
-| ha_x1        | kit_ha      | typ_1p20V_25C   |  0.92 |  1.03 |    1.20 |  1.19 |  1.05 | 1.27 |
-| ha_x1        | kit_ha      | slow_1p08V_125C |  0.92 |  1.03 |    1.22 |  1.24 |  1.05 | 1.28 |
+| Cell         | Kit mapping  | Corner          | Sites | Least | Average | Worst | Power |  PDP | Power with drive |
+|--------------|--------------|-----------------|------:|------:|--------:|------:|------:|-----:|-----------------:|
+| fa_mirror_x1 | kit_fa       | typ_1p20V_25C   |  0.71 |  1.24 |    1.21 |  1.10 |  0.66 | 0.80 |             0.77 |
+| fa_mirror_x1 | kit_fa       | slow_1p08V_125C |  0.71 |  1.24 |    1.23 |  1.12 |  0.66 | 0.81 |             0.77 |
+| fa_mirror_x1 | kit_fa_yosys | typ_1p20V_25C   |  0.74 |  1.16 |    1.10 |  0.90 |  0.83 | 0.91 |             0.89 |
+| fa_mirror_x1 | kit_fa_yosys | slow_1p08V_125C |  0.74 |  1.15 |    1.13 |  0.92 |  0.82 | 0.93 |             0.89 |
+| maj3_x1      | kit_maj3     | typ_1p20V_25C   |  0.69 |  1.14 |    1.17 |  0.95 |  0.82 | 0.96 |             0.78 |
+| maj3_x1      | kit_maj3     | slow_1p08V_125C |  0.69 |  1.12 |    1.19 |  0.99 |  0.81 | 0.96 |             0.78 |
+| ha_x1        | kit_ha       | typ_1p20V_25C   |  0.92 |  1.03 |    1.20 |  1.19 |  1.05 | 1.27 |             0.96 |
+| ha_x1        | kit_ha       | slow_1p08V_125C |  0.92 |  1.03 |    1.22 |  1.24 |  1.05 | 1.28 |             0.96 |
 
 ## 5 Published figures
 
@@ -85,7 +93,7 @@ The table below gives the delay of every transition of fa_mirror_x1 at typ_1p20V
 
 | From \ to |       000 |       001 |       010 |       011 |       100 |       101 |       110 |       111 |
 |-----------|----------:|----------:|----------:|----------:|----------:|----------:|----------:|----------:|
-| 000       |           |   - / 160 |   - / 164 |   183 / - |   - / 169 |   196 / - |   207 / - | 123 / 159 |
+| 000       |           |   - / 160 |   - / 164 |   184 / - |   - / 169 |   196 / - |   207 / - | 123 / 159 |
 | 001       |   - / 217 |           |     - / - | 187 / 280 |     - / - | 195 / 282 | 199 / 283 |   120 / - |
 | 010       |   - / 217 |     - / - |           | 181 / 273 |     - / - | 180 / 267 | 197 / 284 |   117 / - |
 | 011       |   110 / - | 195 / 288 | 185 / 284 |           | 167 / 273 |     - / - |     - / - |   - / 213 |
