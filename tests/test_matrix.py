@@ -345,14 +345,18 @@ meas tran delay trig v(a) val=0.6 rise=1 targ v(s) val=0.6 rise=1
     assert float(rows[0]["delay_ps"]) * 1e-12 == pytest.approx(second, rel=0.01)
 
 
+def with_capacitor(tmp_path, node, farads):
+    netlist = tmp_path / "fa_mirror_x1.spice"
+    text = extracted("fa_mirror_x1").read_text()
+    netlist.write_text(re.sub(r"^\.ends", f"cextra {node} VSS {farads:g}\n.ends", text, count=1, flags=re.M))
+    return matrix.run(FULL, TYP, 1.2, header(tmp_path), netlist, tmp_path / "run")
+
+
 def test_power_against_capacitor_hand_calculation(typical, tmp_path):
     # A capacitor added on S inside the cell draws C VDD^2 from the cell's
     # supply on every rise of S, 16 of them in the 56 transitions.
     _, outcome = typical
-    netlist = tmp_path / "fa_mirror_x1.spice"
-    text = extracted("fa_mirror_x1").read_text()
-    netlist.write_text(re.sub(r"^\.ends", "cextra S VSS 50f\n.ends", text, count=1, flags=re.M))
-    loaded = matrix.run(FULL, TYP, 1.2, header(tmp_path), netlist, tmp_path / "run")
+    loaded = with_capacitor(tmp_path, "S", 50e-15)
     rises = sum(1 for step in loaded.steps if matrix.switches(FULL, "S", step)
                 and matrix.output_levels(FULL, "S", step.after))
     assert rises == 16
@@ -364,10 +368,7 @@ def test_drive_power_against_capacitor_hand_calculation(typical, tmp_path):
     # A capacitor on input A inside the cell is charged by A's buffer, once on
     # each of A's 16 rises, and draws nothing from the cell's own supply.
     _, outcome = typical
-    netlist = tmp_path / "fa_mirror_x1.spice"
-    text = extracted("fa_mirror_x1").read_text()
-    netlist.write_text(re.sub(r"^\.ends", "cextra A VSS 20f\n.ends", text, count=1, flags=re.M))
-    loaded = matrix.run(FULL, TYP, 1.2, header(tmp_path), netlist, tmp_path / "run")
+    loaded = with_capacitor(tmp_path, "A", 20e-15)
     rises = sum(1 for step in loaded.steps if step.after[0] > step.before[0])
     assert rises == 16
     hand = 20e-15 * 1.2 ** 2 * rises / (len(loaded.steps) * matrix.STEP_NS * 1e-9)
