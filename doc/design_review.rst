@@ -127,7 +127,10 @@ part of the library that adds it.
      - Step times of .ci/run on 2 cores. Held to two cores with taskset, a whole
        .ci/run on a fresh clone with three cells and five block runs took 25.3 min:
        installs 47 s, layouts 11 s, extraction 5 s, characterisation 194 s, views
-       3 s, blocks 977 s and ``make test`` 283 s.
+       3 s, blocks 977 s and ``make test`` 283 s. With the benches and the kit
+       comparison added, a fresh-clone run at commit c01c356 took 11.1 min:
+       characterisation 62 s, compare 69 s, blocks 330 s and ``make test`` 177 s,
+       signoff's spec group 56 s of it.
      - fixed for three cells. The blocks take 16.3 minutes against the 12 that the
        budget gives them (B2), and the whole run stays under the 60-minute limit.
 
