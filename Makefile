@@ -127,7 +127,7 @@ $(COMPARED) &: $(EXTRACTED) $(KIT_MAPPED:%=build/extracted/%.spice) build/lef/wa
 char: $(TABLES)
 
 define characterise
-build/char/$(1)_$(2).json: build/extracted/$(1).spice wadsum/characterise.py wadsum/catalogue.py $(LIMITS) | venv
+build/char/$(1)_$(2).json: build/extracted/$(1).spice wadsum/characterise.py wadsum/bench.py wadsum/catalogue.py $(LIMITS) | venv
 	$$(PY) -m wadsum.characterise $(1) --corner $(2) --out $$@
 endef
 $(foreach cell,$(CELLS),$(foreach corner,$(CORNERS),$(eval $(call characterise,$(cell),$(corner)))))

@@ -69,7 +69,7 @@ def test_wrong_truth_table_gives_other_counts():
 
 def switches(delays, moved=1):
     steps = matrix.transitions(FULL)
-    return [matrix.Switch(steps[index], "S", True, moved, 0.0, delay) for index, delay in enumerate(delays)]
+    return [matrix.Switch(steps[index], "S", True, moved, delay) for index, delay in enumerate(delays)]
 
 
 @pytest.mark.parametrize("delays", [[3e-12, 1e-12, 2e-12], [1e-12, 3e-12, 2e-12], [2e-12, 3e-12, 1e-12]])
@@ -398,7 +398,7 @@ def test_model_delay_is_the_verilog_path(typical):
 def test_printed_figures():
     # two single-input switches and one that moves two inputs, fastest of all
     steps = matrix.transitions(FULL)
-    found = switches([100e-12, 300e-12]) + [matrix.Switch(steps[2], "S", True, 2, 0.0, 50e-12)]
+    found = switches([100e-12, 300e-12]) + [matrix.Switch(steps[2], "S", True, 2, 50e-12)]
     model = {(switch.step.index, "S"): switch.delay * 1.1 for switch in found[:2]}
     model[(found[2].step.index, "S")] = 80e-12
     lines = {name: value for name, value, _ in matrix.figures(FULL, matrix.transitions(FULL), found,

@@ -5,15 +5,13 @@
 import argparse
 import json
 import math
-import os
 import shutil
-import subprocess
 import sys
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from wadsum.bench import printed_values
+from wadsum.bench import BenchError, kit_root, printed_values, run_ngspice
 from wadsum.catalogue import CatalogueError, cell as find_cell
 
 # ==============================================================================
@@ -32,8 +30,6 @@ CAP_LOAD  = 0                # load index of the capacitance runs
 LEAD_NS   = 0.05             # quiet time before the ramp
 SETTLED   = 0.02             # share of VDD an output may sit off its rail
 STEP_PS   = 25               # largest transient step
-
-PDK       = "ihp-sg13g2"
 
 # trtol well under ngspice's default of 7 keeps enough points on each output
 # edge for its 20 to 80 % time; with the default, light-load slews read up to
@@ -409,7 +405,7 @@ def tables(cell, corner, measured, leakage):
 
 
 def kit_paths():
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / PDK
+    kit = kit_root()
     models = kit / "libs.tech/ngspice/models/cornerMOSlv.lib"
     spiceinit = kit / "libs.tech/ngspice/.spiceinit"
     for path in (models, spiceinit):
@@ -422,23 +418,14 @@ def simulate(cell, corner, netlist, folder):
     netlist = Path(netlist).resolve()
     if not netlist.is_file():
         raise CharacteriseError(f"no extracted netlist {netlist}; run make extract")
-    models, spiceinit = kit_paths()
+    models, _ = kit_paths()
     shutil.rmtree(folder, ignore_errors=True)
-    folder.mkdir(parents=True)
-    shutil.copy(spiceinit, folder / ".spiceinit")
 
     batch = runs(cell)
-    (folder / "deck.cir").write_text(deck(cell, corner, netlist, models, batch))
-    log = folder / "ngspice.log"
-    with log.open("w") as stream:
-        process = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=folder, stdout=stream,
-                                 stderr=subprocess.STDOUT, env=dict(os.environ, PDK=PDK))
-    problems = [line.strip() for line in log.read_text(errors="replace").split("\n")
-                if line.strip().lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()
-                or "aborted" in line.lower()]
-    if process.returncode or problems:
-        raise CharacteriseError(f"{cell.name} at {corner.name}: "
-                                f"{problems[0] if problems else f'ngspice exit {process.returncode}'}; see {log}")
+    try:
+        run_ngspice(deck(cell, corner, netlist, models, batch), folder, "deck")
+    except BenchError as problem:
+        raise CharacteriseError(f"{cell.name} at {corner.name}: {problem}") from None
 
     columns = probes(cell)
     measured = []

@@ -3,7 +3,6 @@
 # ------------------------------------------------------------------------------
 
 import argparse
-import csv
 import sys
 from collections import Counter
 from concurrent.futures import ThreadPoolExecutor
@@ -12,7 +11,7 @@ from pathlib import Path
 
 from wadsum import matrix
 from wadsum.area import AreaError, macro_sizes, sites
-from wadsum.bench import BenchError, kit_root, subcircuit_ports
+from wadsum.bench import BenchError, kit_root
 from wadsum.catalogue import CatalogueError, cell as find_cell
 from wadsum.characterise import CharacteriseError, read_corner
 from wadsum.files import read_text, replace_text
@@ -74,24 +73,6 @@ class Result:
 # ==============================================================================
 
 
-def kit_instances(text, name):
-    """Kit cells instantiated in one subcircuit of the mappings file."""
-    inside, found = False, []
-    for line in text.split("\n"):
-        words = line.split()
-        if not words:
-            continue
-        if words[0].lower() == ".subckt":
-            inside = words[1] == name
-        elif words[0].lower() == ".ends":
-            inside = False
-        elif inside and words[0].lower().startswith("x"):
-            found.append(words[-1])
-    if not found:
-        raise CompareError(f"the kit mappings have no subcircuit {name} with kit cells")
-    return found
-
-
 def mapping_lines(text, name):
     lines, inside = [], False
     for line in text.split("\n"):
@@ -105,6 +86,15 @@ def mapping_lines(text, name):
     raise CompareError(f"the kit mappings have no complete subcircuit {name}")
 
 
+def kit_instances(text, name):
+    """Kit cells instantiated in one subcircuit of the mappings file."""
+    found = [line.split()[-1] for line in mapping_lines(text, name)[1:-1]
+             if line.split() and line.split()[0].lower().startswith("x")]
+    if not found:
+        raise CompareError(f"the kit mappings have no subcircuit {name} with kit cells")
+    return found
+
+
 def kit_netlist(name, mappings, extracted, folder):
     """The mapping with the extracted kit cells that it uses defined inside it.
 
@@ -112,8 +102,7 @@ def kit_netlist(name, mappings, extracted, folder):
     sg13g2_inv_1 never takes the place of the fixture's own loads.
     """
     text = read_text(mappings, "kit mapping file", CompareError)
-    cells = kit_instances(text, name)
-    lines = mapping_lines(text, name)
+    lines, cells = mapping_lines(text, name), kit_instances(text, name)
     parts = [f"* {name}: the mapping from {mappings} over extracted kit cells", lines[0]]
     for kit_cell in sorted(set(cells)):
         parts.append(read_text(Path(extracted) / f"{kit_cell}.spice", "extracted kit cell", CompareError))
@@ -153,14 +142,13 @@ class Job:
     verilog: Path            # model replayed for a wadsum cell, else None
 
 
-def simulate(job):
+def simulate(job, baselines):
     cell = find_cell(job.cell)
     if job.design != job.cell:
         cell = replace(cell, name=job.design)
     try:
         outcome = matrix.run(cell, job.corner.name, job.corner.vdd, job.header, job.netlist, job.folder,
                              job.verilog)
-        alone = matrix.fixture_power(cell, job.corner.name, job.corner.vdd, job.header, job.folder / "fixture")
     except BenchError as problem:
         raise CompareError(f"{job.design} at {job.corner.name}: {problem}") from None
     least, average, worst = matrix.spread([switch.delay for switch in outcome.found])
@@ -168,14 +156,26 @@ def simulate(job):
                  for switch in outcome.found)
     expected = matrix.expected_switches(cell, outcome.steps)
     counts = tuple((output, outcome.counts[output], expected[output]) for output in cell.outputs)
+    alone = baselines[(len(cell.inputs), job.corner.name)]
     return Result(job.design, job.cell, job.corner.name, job.sites, job.parts, least * 1e12, average * 1e12,
                   worst * 1e12, outcome.power * 1e6, (outcome.drive - alone) * 1e6, rows, counts)
+
+
+def baseline(job):
+    """Input buffers alone, once for each input count and corner."""
+    cell = find_cell(job.cell)
+    try:
+        return matrix.fixture_power(cell, job.corner.name, job.corner.vdd, job.header,
+                                    job.folder.parent / f"fixture_{len(cell.inputs)}_{job.corner.name}")
+    except BenchError as problem:
+        raise CompareError(f"input buffers of {job.cell} at {job.corner.name}: {problem}") from None
 
 
 def jobs(corners, mappings, extracted, wadsum_lef, kit_lef, verilog, folder):
     wadsum_sizes, kit_sizes = macro_sizes(wadsum_lef, "wadsum LEF"), macro_sizes(kit_lef, "kit LEF")
     if not Path(verilog).is_file():
         raise CompareError(f"no Verilog model {verilog}; run make verilog")
+    headers = {corner.name: header(corner, folder) for corner in corners}
     found = []
     for cell, kits in PAIRS:
         netlist = Path(extracted) / f"{cell}.spice"
@@ -183,15 +183,12 @@ def jobs(corners, mappings, extracted, wadsum_lef, kit_lef, verilog, folder):
             raise CompareError(f"no extracted netlist {netlist}; run make extract")
         for corner in corners:
             found.append(Job(cell, cell, corner, netlist, sites(wadsum_sizes, cell, wadsum_lef), (),
-                             header(corner, folder), Path(folder) / f"{cell}_{corner.name}", Path(verilog)))
+                             headers[corner.name], Path(folder) / f"{cell}_{corner.name}", Path(verilog)))
         for kit in kits:
             kit_path, kit_cells = kit_netlist(kit, mappings, extracted, folder)
-            ports = subcircuit_ports(Path(kit_path).read_text(), kit)
-            if sorted(ports) != sorted(find_cell(cell).ports):
-                raise CompareError(f"{kit} has ports {' '.join(ports)}, not those of {cell}")
             kit_sites = sum(sites(kit_sizes, name, kit_lef) for name in kit_cells)
             for corner in corners:
-                found.append(Job(kit, cell, corner, kit_path, kit_sites, tuple(kit_cells), header(corner, folder),
+                found.append(Job(kit, cell, corner, kit_path, kit_sites, tuple(kit_cells), headers[corner.name],
                                  Path(folder) / f"{kit}_{corner.name}", None))
     return found
 
@@ -380,15 +377,6 @@ def heat_map(result, inputs, outputs, path):
     pyplot.close(figure)
 
 
-def write_rows(results, path):
-    with open(path, "w", newline="") as stream:
-        writer = csv.writer(stream)
-        writer.writerow(["design", "corner", "before", "after", "output", "edge", "delay_ps"])
-        for result in results:
-            for row in result.rows:
-                writer.writerow([result.design, result.corner, *row[:4], f"{row[4]:.2f}"])
-
-
 # ==============================================================================
 # Main
 # ==============================================================================
@@ -414,8 +402,10 @@ def main(argv=None):
     try:
         corners = [read_corner(args.limits, name) for name in ("typ_1p20V_25C", "slow_1p08V_125C")]
         work = jobs(corners, args.mappings, args.extracted, args.lef, args.kit_lef, args.verilog, args.folder)
+        fixtures = {(len(find_cell(job.cell).inputs), job.corner.name): job for job in work}
         with ThreadPoolExecutor(max_workers=max(args.jobs, 1)) as pool:
-            results = list(pool.map(simulate, work))
+            baselines = dict(zip(fixtures, pool.map(baseline, fixtures.values())))
+            results = list(pool.map(lambda job: simulate(job, baselines), work))
     except (CompareError, AreaError, CharacteriseError, CatalogueError, BenchError) as problem:
         sys.exit(f"compare: {problem}")
 
@@ -430,7 +420,6 @@ def main(argv=None):
     chosen = next(r for r in results if r.design == MATRIX_CELL and r.corner == MATRIX_CORNER)
     replace_text(args.out, report(results, corners, command, inputs))
     replace_text(args.matrix, matrix_rst(chosen, outputs, command))
-    write_rows(results, args.folder / "delays.csv")
     heat_map(chosen, find_cell(MATRIX_CELL).inputs, outputs, args.heat_map)
     for result in results:
         print(f"compare: {result.design:14s} {result.corner:16s} least {result.least:7.1f} ps  "

@@ -13,7 +13,7 @@ from pathlib import Path
 
 from wadsum.bench import BenchError, kit_subcircuits, run_ngspice, setting, subcircuit_ports
 from wadsum.catalogue import CatalogueError, cell as find_cell
-from wadsum.characterise import OPTIONS, CharacteriseError, crossings, interpolate, read_waves
+from wadsum.characterise import OPTIONS, CharacteriseError, crossings, interpolate, node, read_waves
 
 # ==============================================================================
 # Stimulus
@@ -90,10 +90,6 @@ def stop_ns(steps):
 # ==============================================================================
 # Deck
 # ==============================================================================
-
-
-def node(port):
-    return port.lower()
 
 
 def columns(cell, dut=True):
@@ -182,8 +178,7 @@ class Switch:
     output: str
     rising: bool
     moved:  int
-    start:  float            # last input's 50 % crossing, s
-    delay:  float            # s
+    delay:  float            # s, from the last input's 50 % crossing
 
 
 def window(times, start, stop):
@@ -241,8 +236,7 @@ def measure(cell, steps, waves, vdd):
             if switches(cell, output, step):
                 if not edges or edges[-1][1] != bool(expected):
                     raise BenchError(f"{what}: {output} never crosses half VDD towards {expected}")
-                found.append(Switch(step, output, bool(expected), len(step.moved(cell)), last,
-                                    edges[-1][0] - last))
+                found.append(Switch(step, output, bool(expected), len(step.moved(cell)), edges[-1][0] - last))
             volts = level_at(times, wave, stop)
             if abs(volts - expected * vdd) > SETTLED * vdd:
                 raise BenchError(f"{what}: {output} at {volts:.3f} V at the end of the step, {expected * vdd:g} V expected")
@@ -375,14 +369,14 @@ def figures(cell, steps, found, counts, power, model=None):
               ("worst_ps", worst * 1e12, ".2f"), ("power_uw", power * 1e6, ".4f"),
               ("pdp_aj", power * average * 1e18, ".4f")]
     if model is not None:
-        for prefix, chosen in (("", found), ("single_", [switch for switch in found if switch.moved == 1])):
+        single = [switch for switch in found if switch.moved == 1]
+        for prefix, chosen in (("", found), ("single_", single)):
             measured, modelled, errors = agreement(chosen, model)
             for word, cell_value, model_value, error in zip(("least", "average", "worst"), measured, modelled, errors):
+                if prefix:
+                    lines.append((f"{prefix}{word}_ps", cell_value * 1e12, ".2f"))
                 lines += [(f"{prefix}model_{word}_ps", model_value * 1e12, ".2f"),
                           (f"{prefix}{word}_error_pct", error, ".2f")]
-            if prefix:
-                lines += [(f"single_{word}_ps", value * 1e12, ".2f")
-                          for word, value in zip(("least", "average", "worst"), measured)]
     return lines
 
 

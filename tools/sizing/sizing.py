@@ -13,6 +13,9 @@ from dataclasses import dataclass
 from pathlib import Path
 from string import Template
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+from wadsum.markdown import table as markdown
+
 ROOT      = Path(__file__).resolve().parents[2]
 TEMPLATE  = Path(__file__).with_name("bench.cir")
 BUILD     = ROOT / "build" / "sizing"
@@ -345,16 +348,6 @@ def simulate(run):
 # ==============================================================================
 # Report
 # ==============================================================================
-
-
-def markdown(head, rows, left):
-    widths = [max(len(line[i]) for line in [head] + rows) for i in range(len(head))]
-    aligns = ["-" if i in left else ":" for i in range(len(head))]
-    lines = ["| " + " | ".join(text.rjust(width) if align == ":" else text.ljust(width)
-                               for text, width, align in zip(line, widths, aligns)) + " |"
-             for line in [head] + rows]
-    rule = "|" + "|".join("-" * (width + 1) + align for width, align in zip(widths, aligns)) + "|"
-    return "\n".join([lines[0], rule] + lines[1:])
 
 
 def cell_table(results, cell):
