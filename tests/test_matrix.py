@@ -435,6 +435,12 @@ def test_single_input_errors_largest_first(order):
     assert errors[("S", "rise")][0][1:] == ("001", "101")
 
 
+@pytest.mark.parametrize("model, missed", [(109.9, False), (110.1, True), (90.1, False), (89.9, True)])
+def test_single_input_limit(model, missed):
+    rows = table_rows([("000", "100", 1, "rise", 100.0, model), ("001", "101", 1, "rise", 100.0, 100.0)])
+    assert bool(matrix.single_input_misses(rows, 10)) == missed
+
+
 def test_table_without_model_fails(tmp_path):
     path = tmp_path / "matrix.csv"
     path.write_text("before,after,moved,output,edge,delay_ps,model_ps\n000,100,1,S,rise,160.0,\n")
@@ -463,5 +469,4 @@ def test_every_single_input_transition_within_limit(name, corner):
     errors = matrix.single_input_errors(rows)
     cell = find_cell(name)
     assert {output for output, _ in errors} == set(cell.outputs)
-    misses = [(output, edge, *worst[0]) for (output, edge), worst in errors.items() if worst[0][0] > LIMIT_PCT]
-    assert not misses
+    assert not matrix.single_input_misses(rows, LIMIT_PCT)

@@ -420,6 +420,12 @@ def single_input_errors(rows):
     return {key: sorted(values, reverse=True) for key, values in found.items()}
 
 
+def single_input_misses(rows, limit_pct):
+    """(output, edge, error %, before, after) of the worst transition of each output edge above the limit."""
+    return [(output, edge, *worst[0]) for (output, edge), worst in single_input_errors(rows).items()
+            if worst[0][0] > limit_pct]
+
+
 # ==============================================================================
 # Run
 # ==============================================================================
