@@ -433,8 +433,8 @@ fa_ab1_x1     full adder          S, CO    three-block composition AB1 (transmis
 fa_mirror_x2  full adder          S, CO    fa_mirror_x1 with output stages of sg13g2_inv_2 drive
 maj3_x2       majority            X        maj3_x1 with an output stage of sg13g2_inv_2 drive
 xor3_x1       three-input XOR     X        to be chosen, with a restored output
-xnor3_x1      three-input XNOR    X        to be chosen, with a restored output
-maji3_x1      inverted majority   XN       mirror carry stage alone
+xnor3_x1      three-input XNOR    Y        to be chosen, with a restored output
+maji3_x1      inverted majority   Y        mirror carry stage alone
 ============  ==================  =======  ============================================================
 
 fa_cd1_x1 and fa_ab1_x1 follow the three-block composition of "Performance and Power

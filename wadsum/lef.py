@@ -37,7 +37,7 @@ DEFAULT_DIRECTIONS = {
     "S":  "OUTPUT",
     "CO": "OUTPUT",
     "X":  "OUTPUT",
-    "XN": "OUTPUT",
+    "Y":  "OUTPUT",
 }
 
 DIRECTIONS = ("INPUT", "OUTPUT", "INOUT")
