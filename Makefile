@@ -158,49 +158,87 @@ pin-access: build/lef/wadsum.lef | venv
 # Blocks
 # ==============================================================================
 
-# Each run is a design and a mapping. Both mappings take the adder techmap,
-# whose slots become wadsum cells in one and kit gates in the other. Runs
-# start from an empty folder, because the flow's own make does not see the
-# wadsum views change.
+# A run is a design, a mapping and, for a search run, the suffix _search.
+# wadsum runs bring the cells in through block/wadsum.mk, as a user's design
+# does. Kit-only runs are the platform as it ships. They read no wadsum file,
+# so make kit-reference stores their figures in block/reference/ and CI does
+# not route them. A search run is given BLOCK_SEARCH_NS from the design's
+# config.mk, a clock it cannot meet, and its minimum period sets the pair's
+# clock in clock.mk.
+# Runs start from an empty folder, because the flow's own make does not see
+# the wadsum views change.
 # The flow's make is held to one job, as its steps fail when run in parallel,
 # and its tools use BLOCK_CORES threads instead.
-BLOCK_RUNS    := datapath_wadsum ripple8_wadsum ripple8_kit mul4x4_wadsum mul4x4_kit
-BLOCK_SOURCES := $(filter-out block/figures.tcl,$(wildcard block/*.mk block/*.tcl block/*.sdc block/*/*.v block/*/config.mk))
-BLOCK_WORK    := build/block
-BLOCK_CORES   := 2
-PLATFORM_LIB  := $(FLOW_HOME)/platforms/ihp-sg13g2/lib/sg13g2_stdcell_typ_1p20V_25C.lib
-ORFS          := $(MAKE) -j1 --no-print-directory -f $(FLOW_HOME)/Makefile WORK_HOME=$(CURDIR)/$(BLOCK_WORK) NUM_CORES=$(BLOCK_CORES) WADSUM_CELLS="$(CELLS)"
+BLOCK_RUNS     := datapath_wadsum ripple8_wadsum ripple8_wadsum_search mul4x4_wadsum mul4x4_wadsum_search mac8_wadsum
+KIT_RUNS       := ripple8_kit mul4x4_kit mac8_kit mac8_kit_search
+PAIRS          := ripple8 mul4x4 mac8
+KIT_SOURCES    := block/flow.mk block/constraint.sdc $(wildcard block/rtl/*.v)
+WADSUM_SOURCES := $(KIT_SOURCES) block/wadsum.mk block/dont_touch.tcl $(wildcard block/techmap/*.v)
+BLOCK_WORK     := build/block
+BLOCK_CORES    := 2
+REFERENCE      := block/reference
+PLATFORM_LIB   := $(FLOW_HOME)/platforms/ihp-sg13g2/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+ORFS           := $(MAKE) -j1 --no-print-directory -f $(FLOW_HOME)/Makefile WORK_HOME=$(CURDIR)/$(BLOCK_WORK) NUM_CORES=$(BLOCK_CORES)
 
+search_clock = $(shell sed -n 's/^export BLOCK_SEARCH_NS *= *//p' block/$(1)/config.mk)
+
+.PHONY: kit-reference FORCE
 blocks: $(BLOCK_RUNS:%=$(BLOCK_WORK)/%.figures)
 
-# block design, mapping
+# block design, mapping, variant
 define block_run
-$(BLOCK_WORK)/$(1)_$(2).done: $(BLOCK_SOURCES) $(if $(filter wadsum,$(2)),$(GDS) build/lef/wadsum.lef $(LIBERTY)) | venv
-	rm -rf $(foreach folder,logs objects reports results,$(BLOCK_WORK)/$(folder)/ihp-sg13g2/$(1)/$(2)) $$@
+$(BLOCK_WORK)/$(3).done: $(filter-out $(if $(findstring _search,$(3)),block/$(1)/clock.mk),$(wildcard block/$(1)/*)) \
+    $(if $(filter wadsum,$(2)),$(WADSUM_SOURCES) $(GDS) build/lef/wadsum.lef $(LIBERTY),$(BLOCK_WORK)/$(3).stamp) | venv
+	rm -rf $(foreach folder,logs objects reports results,$(BLOCK_WORK)/$(folder)/ihp-sg13g2/$(1)/$(subst $(1)_,,$(3))) $$@
 	@mkdir -p $(BLOCK_WORK)
-	@echo "flow $(1) $(2): log in $(BLOCK_WORK)/$(1)_$(2).log"
-	@$(ORFS) DESIGN_CONFIG=$(CURDIR)/block/$(1)/config.mk FLOW_VARIANT=$(2) MAPPING=$(2) synth > $(BLOCK_WORK)/$(1)_$(2).log 2>&1 \
-	  || { tail -n 40 $(BLOCK_WORK)/$(1)_$(2).log; exit 1; }
-	$(if $(filter datapath_wadsum,$(1)_$(2)),$(PY) -m wadsum.blockcells --config $(SIGNOFF) $(BLOCK_WORK)/results/ihp-sg13g2/$(1)/$(2)/1_2_yosys.v)
-	@$(ORFS) DESIGN_CONFIG=$(CURDIR)/block/$(1)/config.mk FLOW_VARIANT=$(2) MAPPING=$(2) finish >> $(BLOCK_WORK)/$(1)_$(2).log 2>&1 \
-	  || { tail -n 40 $(BLOCK_WORK)/$(1)_$(2).log; exit 1; }
+	$(if $(filter kit,$(2)),cp $(BLOCK_WORK)/$(3).stamp $(BLOCK_WORK)/$(3).run)
+	@echo "flow $(3): log in $(BLOCK_WORK)/$(3).log"
+	@$(ORFS) DESIGN_CONFIG=$(CURDIR)/block/$(1)/config.mk FLOW_VARIANT=$(subst $(1)_,,$(3)) MAPPING=$(2) \
+	  $(if $(findstring _search,$(3)),BLOCK_CLOCK_NS=$$(call search_clock,$(1))) synth > $(BLOCK_WORK)/$(3).log 2>&1 \
+	  || { tail -n 40 $(BLOCK_WORK)/$(3).log; exit 1; }
+	$(if $(filter datapath_wadsum,$(3)),$(PY) -m wadsum.blockcells --config $(SIGNOFF) $(BLOCK_WORK)/results/ihp-sg13g2/$(1)/$(2)/1_2_yosys.v)
+	@$(ORFS) DESIGN_CONFIG=$(CURDIR)/block/$(1)/config.mk FLOW_VARIANT=$(subst $(1)_,,$(3)) MAPPING=$(2) \
+	  $(if $(findstring _search,$(3)),BLOCK_CLOCK_NS=$$(call search_clock,$(1))) finish >> $(BLOCK_WORK)/$(3).log 2>&1 \
+	  || { tail -n 40 $(BLOCK_WORK)/$(3).log; exit 1; }
 	touch $$@
 
-$(BLOCK_WORK)/$(1)_$(2).figures: $(BLOCK_WORK)/$(1)_$(2).done block/figures.tcl
-	RESULTS=$(BLOCK_WORK)/results/ihp-sg13g2/$(1)/$(2) ROUTE_LOG=$(BLOCK_WORK)/logs/ihp-sg13g2/$(1)/$(2)/5_2_route.log \
+$(BLOCK_WORK)/$(3).figures: $(BLOCK_WORK)/$(3).done block/figures.tcl
+	RESULTS=$(BLOCK_WORK)/results/ihp-sg13g2/$(1)/$(subst $(1)_,,$(3)) \
+	  ROUTE_LOG=$(BLOCK_WORK)/logs/ihp-sg13g2/$(1)/$(subst $(1)_,,$(3))/5_2_route.log \
 	  OUT=$$@.tmp WADSUM_CELLS="$(CELLS)" \
 	  LIBS="$(PLATFORM_LIB) $(if $(filter wadsum,$(2)),build/lib/wadsum_typ_1p20V_25C.lib)" \
-	  openroad -no_init -exit block/figures.tcl > $(BLOCK_WORK)/$(1)_$(2).figures.log 2>&1 \
-	  || { cat $(BLOCK_WORK)/$(1)_$(2).figures.log; exit 1; }
+	  openroad -no_init -exit block/figures.tcl > $(BLOCK_WORK)/$(3).figures.log 2>&1 \
+	  || { cat $(BLOCK_WORK)/$(3).figures.log; exit 1; }
 	mv $$@.tmp $$@
 endef
-$(foreach run,$(BLOCK_RUNS),$(eval $(call block_run,$(word 1,$(subst _, ,$(run))),$(word 2,$(subst _, ,$(run))))))
+$(foreach run,$(BLOCK_RUNS) $(KIT_RUNS),$(eval $(call block_run,$(word 1,$(subst _, ,$(run))),$(word 2,$(subst _, ,$(run))),$(run))))
+
+# A kit-only run depends on the digest of every input, flow and tools
+# included. The stamp is rewritten only when that digest changes, and each run
+# keeps the digest it started from, which the stored file must match.
+$(BLOCK_WORK)/%_kit.stamp: FORCE | venv
+	@mkdir -p $(BLOCK_WORK)
+	$(PY) -m wadsum.reference stamp $* --out $@
+
+$(BLOCK_WORK)/%_kit_search.stamp: FORCE | venv
+	@mkdir -p $(BLOCK_WORK)
+	$(PY) -m wadsum.reference stamp $* --search --out $@
+
+# The stored files are written only here, so no other target routes kit-only.
+kit-reference: $(KIT_RUNS:%=$(BLOCK_WORK)/%.figures) | venv
+	$(foreach run,$(KIT_RUNS),$(PY) -m wadsum.reference write $(word 1,$(subst _, ,$(run))) \
+	  $(if $(findstring _search,$(run)),--search) --figures $(BLOCK_WORK)/$(run).figures \
+	  --run $(BLOCK_WORK)/$(run).run --out $(REFERENCE)/$(run).figures &&) true
+
+FORCE:
 
 block-report: build/reports/block.md
 
-build/reports/block.md: $(BLOCK_RUNS:%=$(BLOCK_WORK)/%.figures) wadsum/blockreport.py | venv
+build/reports/block.md: $(BLOCK_RUNS:%=$(BLOCK_WORK)/%.figures) $(wildcard $(REFERENCE)/*.figures) \
+                        $(PAIRS:%=block/%/config.mk) $(PAIRS:%=block/%/clock.mk) wadsum/blockreport.py | venv
 	@mkdir -p build/reports
-	$(PY) -m wadsum.blockreport --out $@ $(filter %.figures,$^)
+	$(PY) -m wadsum.blockreport --out $@ $(foreach design,$(PAIRS),--pair $(design)=block/$(design)) \
+	  $(filter %.figures,$^)
 
 # ==============================================================================
 # Tests and sign-off

@@ -4,7 +4,7 @@
 
 current_design $::env(DESIGN_NAME)
 
-set clk_period 4.0
+set clk_period $::env(BLOCK_CLOCK_NS)
 set io_budget  0.2
 
 create_clock -name core_clock -period $clk_period [get_ports clk]

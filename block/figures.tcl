@@ -13,7 +13,7 @@ proc fail { message } {
 foreach name { RESULTS ROUTE_LOG LIBS OUT WADSUM_CELLS } {
   if { ![info exists ::env($name)] } { fail "$name is not set" }
 }
-foreach file { 6_final.odb 6_final.sdc 6_final.spef } {
+foreach file { 1_2_yosys.v 6_final.odb 6_final.sdc 6_final.spef } {
   if { ![file exists $::env(RESULTS)/$file] } { fail "$::env(RESULTS)/$file is missing" }
 }
 
@@ -55,6 +55,44 @@ foreach inst [$block getInsts] {
     dict incr wadsum_count [$master getName]
   }
 }
+# Buffers on signal nets were added by the flow: port buffers at floorplan and
+# the resizer's repairs. Clock tree buffers drive clock nets and are left out.
+set buffer_area 0.0
+set buffers 0
+foreach inst [$block getInsts] {
+  set cell [get_lib_cells -quiet */[[$inst getMaster] getName]]
+  if { $cell == "" || ![get_property [lindex $cell 0] is_buffer] } { continue }
+  set clocked 0
+  foreach term [$inst getITerms] {
+    if { [$term isOutputSignal] && [$term getNet] != "NULL" && [[$term getNet] getSigType] == "CLOCK" } {
+      set clocked 1
+    }
+  }
+  if { $clocked } { continue }
+  set master [$inst getMaster]
+  set buffer_area [expr {$buffer_area + [$master getWidth] * [$master getHeight] / $dbu / $dbu}]
+  incr buffers
+}
+
+# Cells of the synthesised netlist that the resizer replaced by another size
+set netlist [open $::env(RESULTS)/1_2_yosys.v]
+set synthesised [regexp -all -inline -line {^\s+(\w+)\s+\\?(\S+)\s+\($} [read $netlist]]
+close $netlist
+# The database escapes the brackets of register names that Yosys writes plain.
+set synthesised_count 0
+set resized 0
+set removed 0
+foreach {line master name} $synthesised {
+  incr synthesised_count
+  set inst [$block findInst [string map {[ \\[ ] \\]} $name]]
+  if { $inst == "NULL" } {
+    incr removed
+  } elseif { [[$inst getMaster] getName] != $master } {
+    incr resized
+  }
+}
+if { $synthesised_count == 0 } { fail "no instance in $::env(RESULTS)/1_2_yosys.v" }
+
 set core [$block getCoreArea]
 set core_area [expr {[$core dx] * [$core dy] / $dbu / $dbu}]
 
@@ -62,6 +100,11 @@ figure cell_area_um2 [format %.2f $cell_area]
 figure logic_area_um2 [format %.2f [expr {$cell_area - $register_area}]]
 figure core_area_um2 [format %.2f $core_area]
 figure instances $instances
+figure synthesised_instances $synthesised_count
+figure resized $resized
+figure removed $removed
+figure buffers $buffers
+figure buffer_area_um2 [format %.2f $buffer_area]
 dict for {cell count} $wadsum_count { figure "count.$cell" $count }
 
 # ==============================================================================
@@ -119,7 +162,41 @@ proc path_cells { end } {
   return [join [lsort -unique $cells] " "]
 }
 
-figure clock_period_ns [format %.4f [get_property [lindex [all_clocks] 0] period]]
+# The path of least slack sets the minimum period. Its stages are written one
+# per cell output, each with the time from the previous output, wire included.
+set path [lindex [find_timing_paths -path_delay max -group_path_count 1 -sort_by_slack] 0]
+if { $path == "" } { fail "no timed path" }
+set period [get_property [lindex [all_clocks] 0] period]
+set slack [get_property $path slack]
+set from [expr {[[get_property $path startpoint] instance] == "NULL" ? "input" : "register"}]
+set to [expr {[[get_property $path endpoint] instance] == "NULL" ? "output" : "register"}]
+figure path_ends "$from $to"
+figure clock_period_ns [format %.4f $period]
+figure worst_slack_ns [format %.4f $slack]
+figure min_period_ns [format %.4f [expr {$period - $slack}]]
+
+set stage 0
+set previous ""
+foreach point [get_property $path points] {
+  set pin [get_property $point pin]
+  set arrival [get_property $point arrival]
+  if { $previous == "" } {
+    set inst [$pin instance]
+    if { $inst != "NULL" } {
+      set clocks [get_pins -of_objects $inst -filter "is_register_clock == 1"]
+      set previous [get_property [lindex $clocks 0] arrival_max_rise]
+    } else {
+      set previous $arrival
+      continue
+    }
+  }
+  if { [get_property $pin direction] != "output" } { continue }
+  incr stage
+  figure [format "stage.%02d" $stage] \
+    "[get_property [$pin instance] ref_name] [format %.4f [expr {$arrival - $previous}]]"
+  set previous $arrival
+}
+if { $stage == 0 } { fail "the path of least slack has no stage" }
 
 # One path to each register, so the report can take the longest delay rather
 # than the least slack, which clock skew would decide.

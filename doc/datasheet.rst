@@ -197,53 +197,72 @@ fa_mirror_x1, has 28 transistors.
 6 Blocks
 ========
 
-The cells are placed and routed in small blocks through OpenROAD-flow-scripts on the
-ihp-sg13g2 platform. Each block registers its inputs and outputs with kit flip-flops.
-The adder techmap in block/techmap is given to Yosys in two parts. wadsum_map.v goes in
-through SYNTH_OPERATIONS_ARGS (``-extra-map``) and turns every bit of a $fa or $alu
-into an adder slot. wadsum_cells.v goes in as ADDER_MAP_FILE, which the flow applies
-after constants are folded and extract_fa has run. It turns each slot into
-fa_mirror_x1, into ha_x1 where one input is tied low, or into plain connections where
-more inputs are constant. The Liberty files enter through ADDITIONAL_TYP_LIBS and
-ADDITIONAL_SLOW_LIBS, and every wadsum instance is kept from the resizer by
-``dont_touch``.
+A design for OpenROAD-flow-scripts on the ihp-sg13g2 platform takes the cells by
+setting WADSUM_HOME and including block/wadsum.mk at the end of its config.mk
+(README.md, "Using the cells in a design"). The fragment adds the LEF, the GDS of every
+macro in the LEF and the Liberty files of both corners, and passes
+block/techmap/wadsum_cells.v as ADDER_MAP_FILE. That map runs after extract_fa and
+turns every full adder into fa_mirror_x1, or into ha_x1 where one input is tied low.
+The platform keeps its own adder architecture, and nothing is kept from the resizer.
 
-The blocks are listed below.
+In the area mode (``WADSUM_AREA_MODE = 1``) the fragment also passes
+block/techmap/wadsum_map.v through SYNTH_OPERATIONS_ARGS. It turns every bit of a $fa
+or $alu into an adder slot, so adders become ripple chains of wadsum cells once
+constants are folded.
 
-============  ======================================  ==========================
-Block         Contents                                wadsum cells (routed)
-============  ======================================  ==========================
-datapath      8-bit adder, 4x4 multiplier, 8-bit      14 fa_mirror_x1, 10 ha_x1,
-              comparator (a >= b)                     8 maj3_x1
-ripple8       8-bit adder                             7 fa_mirror_x1, 1 ha_x1
-mul4x4        4x4 multiplier                          7 fa_mirror_x1, 9 ha_x1
-============  ======================================  ==========================
+The blocks are listed below. Each registers its inputs and outputs with kit
+flip-flops, and each includes block/wadsum.mk as a user's design does.
+
+========  =====================================  ===========  ===========================
+Block     Contents                               Mapping      wadsum cells (routed)
+========  =====================================  ===========  ===========================
+mac8      8x8 signed multiplier, 20-bit          fragment     64 fa_mirror_x1, 12 maj3_x1
+          accumulator
+ripple8   8-bit adder                            area mode    7 fa_mirror_x1, 1 ha_x1
+mul4x4    4x4 multiplier                         area mode    7 fa_mirror_x1, 9 ha_x1
+datapath  8-bit adder, 4x4 multiplier, 8-bit     area mode    14 fa_mirror_x1, 10 ha_x1,
+          comparator (a >= b)                                 8 maj3_x1
+========  =====================================  ===========  ===========================
 
 A comparison written in RTL maps to full adders whose S is left open, so the
-comparator is a chain of maj3_x1 instances placed by name. datapath is the block of
-signoff's routed check, which passes with DRC and LVS clean. ripple8 and mul4x4 are
-also run with kit cells only. That run takes the same techmap, whose slots become
-kit gates (block/techmap/kit_cells.v), so the adder structure is the same and only
-the cells differ. The figures below are from reports/block.md, written by
-``make block-report`` from those runs at the typical corner with a 4.0 ns clock.
+comparator of datapath is a chain of maj3_x1 instances placed by name and kept from the
+resizer. datapath is the block of signoff's routed check.
 
-=================================  ========  ========  ========  ========
-Figure                             ripple8   ripple8   mul4x4    mul4x4
-                                   wadsum    kit only  wadsum    kit only
-=================================  ========  ========  ========  ========
-Cell area (um2)                    1952.3    2375.1    1656.5    1888.8
-Cell area without registers (um2)  727.6     1150.3    872.7     1105.0
-Routed wire length (um)            1614      2412      1440      2251
-Worst path (ns)                    1.616     0.944     1.779     1.226
-Power, combinational cells (uW)    101.2     170.6     152.7     183.8
-=================================  ========  ========  ========  ========
+mac8, ripple8 and mul4x4 are compared with kit-only runs of the platform as it ships.
+ABC and the resizer restructure kit gates across adder bits, while a wadsum cell stays
+whole, so the two runs of a pair do not hold the same adders. A pair through the
+fragment runs at the kit-only flow's minimum period plus 10 %, where the wadsum run must
+meet the clock with less cell area. A pair in the area mode runs at the wadsum flow's
+minimum period plus 10 %, where it is judged on cell area and power. The minimum
+period comes from a search run at a tighter clock that the run misses
+(BLOCK_SEARCH_NS), and is the clock period less the least setup slack. Each clock is
+rounded up to 10 ps and written in block/BLOCK/clock.mk. The kit-only runs read no
+wadsum file, so their figures are stored in block/reference/ with a digest of every
+input by ``make kit-reference``, and CI routes only the wadsum side.
 
-The worst path is the longest from a register's clock pin to the next register's
-data pin, so it holds clock to Q but not the clock tree. Without registers, the
-wadsum blocks take 0.63 and 0.79 of the kit cell area and 0.59 and 0.83 of its
-combinational power, but their worst paths are 1.45 to 1.71 times longer. On the
-ripple8 path each fa_mirror_x1 carry stage adds 0.17 to 0.18 ns (OpenSTA
-report_checks on that run).
+The figures below are from reports/block.md, written by ``make block-report`` on this
+commit at the typical corner. The cell area leaves out fill cells.
+
+=================================  ========  ========  ========  ========  ========  ========
+Figure                             mac8      mac8      ripple8   ripple8   mul4x4    mul4x4
+                                   wadsum    kit only  wadsum    kit only  wadsum    kit only
+=================================  ========  ========  ========  ========  ========  ========
+Clock (ns)                         3.90      3.90      1.91      1.91      2.00      2.00
+Least slack (ns)                   -0.250    0.235     0.190     0.864     0.113     0.413
+Cell area (um2)                    8132.1    11880.7   1952.3    2229.9    1656.5    2041.2
+Cell area without registers (um2)  6299.6    10050.0   727.6     1005.2    872.7     1257.4
+Power, total (uW)                  7094.0    9106.5    1427.2    1560.4    1052.1    1271.7
+Power, combinational cells (uW)    5841.6    7875.2    212.1     324.1     306.6     476.0
+=================================  ========  ========  ========  ========  ========  ========
+
+Through the fragment, mac8 takes 0.68 of the kit-only cell area and 0.78 of its power,
+but it misses the kit-only clock by 0.250 ns. Its path of least slack passes 11
+fa_mirror_x1 and 4 maj3_x1, with the full adders at 0.17 to 0.30 ns each, and it
+stands in signoff/pending until the x2 drives. In the area mode, ripple8 and mul4x4
+meet their clocks with 0.88 and 0.81 of the kit-only cell area and 0.91 and 0.83 of its
+power. Their ripple chains give minimum periods of 1.720 and 1.887 ns at those
+clocks, against 1.046 and 1.587 ns for the kit-only runs, which is the cost of the area
+mode.
 
 7 Benches
 =========

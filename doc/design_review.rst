@@ -350,7 +350,9 @@ extract_fa. The comparator is a chain of maj3_x1 alone, since maji3_x1 is not dr
 Every wadsum instance is kept under ``dont_touch``, after an early global connection of
 its supply pins. CORE_MARGIN is 20 um. A separate review read the block flow and ran
 its own synthesis, SAT proofs, simulations and routed runs in a folder of its own. Its
-cases are listed below.
+cases are listed below. Section 8 later changed two of these departures. Only the
+instances placed by name are kept under ``dont_touch``, and the kit-only runs are the
+platform as it ships.
 
 .. list-table::
    :header-rows: 1
@@ -386,11 +388,13 @@ cases are listed below.
        so the comparison changed the adder structure as well as the cells. It
        flattered mul4x4 by about 8 % in area and 10 % in power.
      - medium
-     - The kit-only runs take the same ``-extra-map``, and block/techmap/kit_cells.v
-       turns the slots into plain gates for ABC.
-     - tests/test_techmap.py proves both maps equal to the RTL and finds no wadsum
-       cell in a kit-mapped adder.
-     - fixed
+     - The kit-only runs took the same ``-extra-map``, and a kit techmap turned the
+       slots into plain gates for ABC. ABC then restructured those gates across the
+       slots all the same, so the structure was not kept. The kit-only runs are now
+       the platform as it ships, and the report names what ABC and the resizer did
+       (section 8).
+     - reports/block.md, section 2 and the kit-only paths stage by stage.
+     - superseded by U1 to U4
    * - B4
      - The report accepted a wadsum run that placed no wadsum cell, and gave every
        ratio as 1.00.
@@ -582,17 +586,178 @@ own clone, and planted small faults in wadsum/matrix.py. Its cases are listed be
      - The S3 comparison in tests/test_matrix.py.
      - open, listed under S3
    * - V8
-     - The levels bench counts function errors, but the locked limits hold no row
-       for them, so an inverted output with full levels passes the levels rows.
+     - The levels bench counted function errors, but the limits file had no row
+       for them, so an inverted output with full levels passed the levels rows.
      - low
-     - None in the limits. The matrix bench fails a transition whose output does not
-       settle at the level of the truth table, and signoff's logic check holds each
-       vector.
-     - matrix_CELL and signoff logic.
-     - accepted
+     - The locked limits now hold CELL_function on levels_CELL.function_errors
+       with a maximum of 0 for every cell.
+     - signoff spec, rows fa_mirror_x1_function, maj3_x1_function and
+       ha_x1_function.
+     - fixed
 
 The review also ran cases that held. Every output is within 1 % of its rail by
 0.94 ns after a transition at slow_1p08V_125C, so 2 ns steps settle. Replaying the
 slow-corner crossings through the typical branch gives single-input errors of 32 to
 36 %, so a wrong branch fails the agreement rows. Leakage is under 0.5 % of every
 power figure. compare.py's own corner header gives the same figures as signoff's.
+
+
+8 Flow fragment review
+======================
+
+The plan's review of the flow fragment, the block pairs and their clocks found the
+cases U1 to U4 below. They were fixed in the plan before the fragment was built, and
+the table names the test or run that now covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 28 20 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - U1
+     - CI could not route two MAC runs and the blocks in 60 minutes on two cores.
+     - high
+     - Kit-only runs are stored in block/reference/ by ``make kit-reference`` with a
+       digest of every input, the flow, its platform and the tools' programs, and CI
+       routes only the wadsum side.
+     - tests/test_reference.py checks the stored digests and changes one input at a
+       time. The .ci/run step ``blocks`` prints its time.
+     - fixed
+   * - U2
+     - Area-mode pairs cannot meet the kit-only run's clock, so their rows would stay
+       open for good.
+     - medium
+     - An area-mode pair runs at the wadsum run's minimum period plus 10 % and is
+       judged on cell area and power.
+     - tests/test_block_tools.py, the clock rule on both kinds of pair.
+     - fixed
+   * - U3
+     - mac8 through the fragment with x1 cells misses the kit-only clock.
+     - medium
+     - mac8 stands in signoff/pending with its figures until the x2 drives.
+     - reports/block.md, section 2, and tests/test_block.py, which fails unless
+       every missed pair has a pending row.
+     - open, listed as block:mac8
+   * - U4
+     - The plan described only the SWAP_ARITH_OPERATORS path.
+     - medium
+     - README.md describes both paths. mac8 runs on the platform defaults.
+     - tests/test_fragment.py synthesises a multiplier on both paths.
+     - fixed
+
+One fresh review then read the built fragment, block flow, report and reference
+code, and ran them on copies in a folder of its own. Its cases are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 28 20 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - F1
+     - ``make block-report`` stopped because a kit-only count of resized cells was
+       zero, so no ratio could be given.
+     - high
+     - Counts, slack and buffer area get no ratio.
+     - ``make block-report`` in .ci/run.
+     - fixed
+   * - F2
+     - The buffer-area test found no buffer cell, because the kit's Liberty writes
+       ``direction : "input"``.
+     - high
+     - The test reads the quoted form.
+     - tests/test_block.py, 105 buffers on mac8.
+     - fixed
+   * - F3
+     - The figures script now reads the synthesised netlist first, so a test that
+       expected the missing database failed on the netlist.
+     - high
+     - One test for each missing file.
+     - tests/test_block.py.
+     - fixed
+   * - F4
+     - The pending-row test read a report of the old form, and mac8 had no pending
+       row.
+     - high
+     - The committed report is rebuilt, and block:mac8 is listed.
+     - tests/test_block.py.
+     - fixed
+   * - F5
+     - The clock rule compared the clock only with a period typed in config.mk. mac8's
+       kit-only run at 4.10 ns gave 3.7597 ns, so the rule gave 4.14 ns.
+     - medium
+     - A run at a clock it meets only bounds its minimum period from above, and the
+       kit-only mac8 gave 3.7194, 3.7597 and 3.7945 ns at 4.0, 4.10 and 4.14 ns, so
+       no clock could be its own reference. Each pair now has a search run of the
+       setting side at a tighter clock (BLOCK_SEARCH_NS in config.mk), which must
+       miss it and whose path of least slack must run from register to register.
+       The report fails unless the pair's clock in clock.mk is that run's minimum
+       period plus 10 %, rounded up to 10 ps. Kit-only search runs are stored with
+       a digest that leaves clock.mk out.
+     - tests/test_block_tools.py, periods just inside and past the rounding step,
+       each run as the setter in turn, and a search run that meets its clock.
+     - fixed
+   * - F6
+     - A kit-only run was not made again when the flow or the tools changed, and the
+       digest was taken when the figures were stored, so old figures got a fresh
+       digest.
+     - medium
+     - Each kit-only run depends on a stamp that is rewritten when the digest
+       changes, keeps the digest it started from, and is stored only if that digest
+       is still current.
+     - tests/test_reference.py, a run on older inputs is refused.
+     - fixed
+   * - F7
+     - ``openroad -version`` names only the release, and the ABC binary and Yosys's
+       data folder were not hashed.
+     - medium
+     - The digest holds the openroad, yosys and yosys-abc programs and the data
+       folder. The block part of the root Makefile (two threads) stays out, because
+       a run on one thread gave the same figures line for line.
+     - tests/test_reference.py.
+     - fixed
+   * - F8
+     - Resized cells were undercounted, because register names are escaped in the
+       database (mac8 gave 4, against 10).
+     - low
+     - Names are escaped before the look-up, and cells no longer found are counted as
+       removed.
+     - block/figures.tcl gave 10 on the mac8 wadsum run at 4.10 ns, the review's
+       own count.
+     - fixed
+   * - F9
+     - The fragment replaced a design's own ADDER_MAP_FILE, and in the area mode its
+       SYNTH_OPERATIONS_ARGS, without a message.
+     - low
+     - The fragment stops and names the setting.
+     - tests/test_fragment.py.
+     - fixed
+   * - F10
+     - The area mode with SYNTH_WRAPPED_OPERATORS had no effect.
+     - low
+     - The fragment stops, as with SWAP_ARITH_OPERATORS.
+     - tests/test_fragment.py.
+     - fixed
+   * - F11
+     - The plan gives 3.0 ns against 2.68 ns for a first MAC. This project's mac8 is
+       a different design and gives other figures.
+     - low
+     - None here. The plan is outside the project, and the figures of mac8 are in
+       reports/block.md.
+     - None.
+     - open, listed in signoff/pending
+
+The review also ran cases that held. The fragment keeps a design's own
+ADDITIONAL_LEFS and ADDITIONAL_GDS, and works with SYNTH_HIERARCHICAL. The buffer
+figures equal the signal buffers of 6_final.v on all six runs. On mac8 the path of
+least slack runs from register to register, and input, output and hold paths keep
+slack. The datapath run put dont_touch on its 8 named instances.

@@ -85,7 +85,7 @@ def sequential_cells(path):
     return {re.match(r'"?(\w+)', cell).group(1) for cell in cells if re.search(r"^\s*(ff|latch)\s*\(", cell, re.M)}
 
 
-@pytest.mark.parametrize("run", ["ripple8_wadsum", "ripple8_kit"])
+@pytest.mark.parametrize("run", ["ripple8_wadsum", "datapath_wadsum"])
 def test_cell_area_is_the_sum_of_lef_areas(run):
     design, mapping = run.split("_")
     sizes, spacers = lef_sizes(PLATFORM / "lef/sg13g2_stdcell.lef", WADSUM_LEF)
@@ -185,21 +185,79 @@ def test_worst_path_of_ripple8_is_its_carry_chain():
     assert figures("ripple8_wadsum")["worst_path_ns"] == pytest.approx(chain, rel=0.06)
 
 
-def test_power_figures_match_the_text_report(tmp_path):
-    results = RESULTS / "ripple8/wadsum"
-    script = tmp_path / "power.tcl"
+def buffer_cells(path):
+    cells = re.split(r"^\s*cell\s*\(", path.read_text(), flags=re.M)[1:]
+    return {re.match(r'"?(\w+)', cell).group(1) for cell in cells
+            if re.search(r'function\s*:\s*"\(?A\)?"', cell) and len(re.findall(r'direction\s*:\s*"?input"?', cell)) == 1}
+
+
+def test_buffer_area_is_the_sum_of_signal_buffers():
+    """Clock tree buffers are the flow's clkbuf_ instances; every other buffer counts."""
+    sizes, _ = lef_sizes(PLATFORM / "lef/sg13g2_stdcell.lef", WADSUM_LEF)
+    buffers = buffer_cells(PLATFORM / "lib/sg13g2_stdcell_typ_1p20V_25C.lib")
+    netlist = (RESULTS / "mac8/wadsum/6_final.v").read_text()
+    placed = [(cell, name) for cell, name in re.findall(r"^\s*(\w+)\s+(\S+)\s*\(", netlist, re.M)
+              if cell in buffers and not name.startswith("clkbuf_")]
+    values = figures("mac8_wadsum")
+    assert placed and len(placed) == values["buffers"]
+    assert sum(sizes[cell] for cell, _ in placed) == pytest.approx(values["buffer_area_um2"], abs=0.05)
+
+
+def test_stages_of_the_ripple_path_add_up_to_the_longest_path():
+    """The carry chain is both the path of least slack and the longest register path."""
+    values = figures("ripple8_wadsum")
+    assert sum(delay for _, delay in values["stages"]) == pytest.approx(values["worst_path_ns"], abs=0.005)
+    assert [cell for cell, _ in values["stages"]].count("fa_mirror_x1") == 7
+
+
+def opensta(run, commands, folder):
+    """Text output of OpenSTA commands on a routed run with its parasitics."""
+    results = RESULTS / run
+    script = folder / "report.tcl"
     script.write_text("\n".join([
         f"read_db {results}/6_final.odb",
         f"read_liberty {PLATFORM}/lib/sg13g2_stdcell_typ_1p20V_25C.lib",
         f"read_liberty {WADSUM_LIB}",
         f"read_sdc {results}/6_final.sdc",
         f"read_spef {results}/6_final.spef",
-        "set_power_activity -input -activity 0.5",
-        "report_power -digits 6",
+        *commands,
     ]) + "\n")
     result = subprocess.run(["openroad", "-no_init", "-exit", str(script)], capture_output=True, text=True, check=True)
+    return result.stdout
+
+
+def test_least_slack_matches_the_text_report(tmp_path):
+    text = opensta("mac8/wadsum", ["report_worst_slack -max -digits 4"], tmp_path)
+    slack = float(re.search(r"^worst slack max (-?[\d.]+)", text, re.M).group(1))
+    values = figures("mac8_wadsum")
+    assert values["worst_slack_ns"] == pytest.approx(slack, abs=1e-4)
+    assert values["min_period_ns"] == pytest.approx(values["clock_period_ns"] - slack, abs=1e-4)
+
+
+# ==============================================================================
+# Pairs that miss are listed
+# ==============================================================================
+
+def pair_results(text):
+    section = text.split("## 2 Pairs", 1)[1].split("\n## ", 1)[0]
+    rows = [[cell.strip() for cell in line.strip("|").split("|")] for line in section.splitlines()
+            if line.startswith("|")][2:]
+    return {row[0]: row[-1] for row in rows}
+
+
+def test_every_missed_pair_has_a_pending_row():
+    results = pair_results((REPO / "reports/block.md").read_text())
+    assert set(results) == {"ripple8", "mul4x4", "mac8"}
+    pending = {line.split()[0] for line in (REPO / "signoff/pending").read_text().splitlines()
+               if line.strip() and not line.startswith("#")}
+    missed = {design for design, result in results.items() if result != "holds"}
+    assert {key.removeprefix("block:") for key in pending if key.startswith("block:")} == missed
+
+
+def test_power_figures_match_the_text_report(tmp_path):
+    text = opensta("ripple8/wadsum", ["set_power_activity -input -activity 0.5", "report_power -digits 6"], tmp_path)
     rows = {match.group(1): float(match.group(2)) * 1e6
-            for match in re.finditer(r"^(Combinational|Total)\s+\S+\s+\S+\s+\S+\s+(\S+)", result.stdout, re.M)}
+            for match in re.finditer(r"^(Combinational|Total)\s+\S+\s+\S+\s+\S+\s+(\S+)", text, re.M)}
     values = figures("ripple8_wadsum")
     assert rows["Total"] == pytest.approx(values["power_total_uw"], rel=1e-3)
     assert rows["Combinational"] == pytest.approx(values["power_combinational_uw"], rel=1e-3)
@@ -219,8 +277,14 @@ def run_figures(tmp_path, results, route_log):
 
 
 def test_figures_fail_without_the_final_database(tmp_path):
+    (tmp_path / "1_2_yosys.v").write_text((RESULTS / "ripple8/wadsum/1_2_yosys.v").read_text())
     code, output, written = run_figures(tmp_path, tmp_path, WORK / "logs/ihp-sg13g2/ripple8/wadsum/5_2_route.log")
     assert code != 0 and "6_final.odb is missing" in output and not written
+
+
+def test_figures_fail_without_the_synthesised_netlist(tmp_path):
+    code, output, written = run_figures(tmp_path, tmp_path, WORK / "logs/ihp-sg13g2/ripple8/wadsum/5_2_route.log")
+    assert code != 0 and "1_2_yosys.v is missing" in output and not written
 
 
 def test_figures_fail_on_a_route_log_without_totals(tmp_path):

@@ -104,9 +104,8 @@ def mapped(tmp_path_factory):
 # ==============================================================================
 
 @pytest.mark.parametrize("top", DESIGNS)
-@pytest.mark.parametrize("mapping", ["wadsum_cells.v", "kit_cells.v"])
-def test_mapped_netlist_equals_rtl(top, mapping, mapped, kit_models, tmp_path):
-    assert equivalent(top, mapped(top, mapping), kit_models, tmp_path)
+def test_mapped_netlist_equals_rtl(top, mapped, kit_models, tmp_path):
+    assert equivalent(top, mapped(top, "wadsum_cells.v"), kit_models, tmp_path)
 
 
 def test_swapped_outputs_are_not_equivalent(mapped, kit_models, tmp_path):
@@ -150,6 +149,3 @@ def test_multiplier_array_folds_to_seven_full_and_nine_half_adders(tmp_path):
 def test_half_adders_of_plain_gates_stay_kit_gates(mapped):
     assert instances(mapped("halfs", "wadsum_cells.v")) == []
 
-
-def test_kit_mapping_places_no_wadsum_cell(mapped):
-    assert instances(mapped("add16", "kit_cells.v")) == []

@@ -3,32 +3,50 @@
 # ------------------------------------------------------------------------------
 
 import argparse
+import math
 import re
 import sys
 from pathlib import Path
 
-from wadsum.files import replace_text
+from wadsum.files import read_text, replace_text
 from wadsum.markdown import table
 
 COMMAND = "make block-report"
 RESULTS = "build/block/results/ihp-sg13g2"
+REFERENCE = "block/reference"
 MAPPINGS = ("wadsum", "kit")
+SEARCH = "_search"
+MARGIN = 1.10
+STEP = 0.01
 
 # figure key, row label, format
 ROWS = (
+    ("clock_period_ns",        "Clock period (ns)",                     "{:.2f}"),
+    ("worst_slack_ns",         "Least slack (ns)",                      "{:.3f}"),
+    ("min_period_ns",          "Minimum period (ns)",                   "{:.3f}"),
     ("cell_area_um2",          "Cell area (um2)",                       "{:.1f}"),
     ("logic_area_um2",         "Cell area without registers (um2)",     "{:.1f}"),
+    ("buffer_area_um2",        "Buffer area, clock tree excluded (um2)", "{:.1f}"),
     ("core_area_um2",          "Core area (um2)",                       "{:.1f}"),
     ("instances",              "Instances, fill excluded",              "{:.0f}"),
+    ("synthesised_instances",  "Instances after synthesis",             "{:.0f}"),
+    ("resized",                "Cells resized",                         "{:.0f}"),
+    ("removed",                "Cells removed",                         "{:.0f}"),
+    ("buffers",                "Buffers, clock tree excluded",          "{:.0f}"),
     ("wire_length_um",         "Routed wire length (um)",               "{:.0f}"),
     ("vias",                   "Vias",                                  "{:.0f}"),
-    ("worst_path_ns",          "Worst register-to-register path (ns)",  "{:.3f}"),
+    ("worst_path_ns",          "Longest register-to-register path (ns)", "{:.3f}"),
     ("power_total_uw",         "Power, total (uW)",                     "{:.1f}"),
     ("power_combinational_uw", "Power, combinational cells (uW)",       "{:.1f}"),
 )
-NUMBERS = {key for key, _, _ in ROWS if key != "worst_path_ns"} | {"clock_period_ns"}
+NUMBERS = {key for key, _, _ in ROWS if key != "worst_path_ns"}
+NO_RATIO = {"clock_period_ns", "worst_slack_ns", "buffer_area_um2", "synthesised_instances", "resized", "removed",
+            "buffers"}
 LINE = re.compile(r"^([\w.]+) = (.*)$")
-RUN = re.compile(r"^([a-z0-9]+)_(wadsum|kit)$")
+RUN = re.compile(r"^([a-z0-9]+)_((?:wadsum|kit)(?:_search)?)$")
+STAGE = re.compile(r"^(\w+) (-?\d+(?:\.\d+)?)$")
+SETTING = re.compile(r"^\s*(?:export\s+)?(BLOCK_CLOCK_NS|BLOCK_CLOCK_RUN|BLOCK_SEARCH_NS|WADSUM_AREA_MODE)"
+                     r"\s*:?=\s*(\S+)\s*$", re.M)
 
 
 class ReportError(Exception):
@@ -41,16 +59,16 @@ class ReportError(Exception):
 
 def read_figures(path):
     path = Path(path)
-    match = RUN.match(path.stem)
-    if not match:
-        raise ReportError(f"{path}: name is not DESIGN_MAPPING.figures")
-    try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        raise ReportError(f"{path}: {error}") from error
+    name = path.name.removesuffix(".figures")
+    match = RUN.match(name)
+    if not match or not path.name.endswith(".figures"):
+        raise ReportError(f"{path}: name is not DESIGN_MAPPING.figures or DESIGN_MAPPING_search.figures")
+    lines = read_text(path, "figures file", ReportError).splitlines()
 
-    figures = {}
+    figures, stages = {}, []
     for number, line in enumerate(lines, 1):
+        if line.startswith("#"):
+            continue
         parsed = LINE.match(line)
         if not parsed:
             raise ReportError(f"{path}:{number}: cannot read '{line}'")
@@ -58,6 +76,11 @@ def read_figures(path):
         if key in figures:
             raise ReportError(f"{path}:{number}: {key} given twice")
         figures[key] = value
+        if key.startswith("stage."):
+            stage = STAGE.match(value)
+            if not stage:
+                raise ReportError(f"{path}:{number}: stage is not 'CELL DELAY'")
+            stages.append((key, stage.group(1), float(stage.group(2))))
 
     for key in sorted(NUMBERS):
         if key not in figures:
@@ -71,13 +94,16 @@ def read_figures(path):
             if not value.isdigit():
                 raise ReportError(f"{path}: {key} is not a count")
             figures[key] = int(value)
+    if not stages:
+        raise ReportError(f"{path}: no stage of the path of least slack")
+    figures["stages"] = [(cell, delay) for _, cell, delay in sorted(stages)]
     figures["worst_path_ns"] = longest(path, figures.get("register_paths_ns"))
 
     design, mapping = match.groups()
     placed = sum(value for key, value in figures.items() if key.startswith("count."))
-    if mapping == "wadsum" and placed == 0:
+    if mapping.startswith("wadsum") and placed == 0:
         raise ReportError(f"{path}: a wadsum run with no wadsum cell")
-    if mapping == "kit" and placed > 0:
+    if mapping.startswith("kit") and placed > 0:
         raise ReportError(f"{path}: a kit-only run with {placed} wadsum cells")
     return design, mapping, figures
 
@@ -100,13 +126,70 @@ def collect(paths):
         design, mapping, figures = read_figures(path)
         if (design, mapping) in runs:
             raise ReportError(f"{design} {mapping} is given twice")
+        figures["source"] = str(path)
         runs[design, mapping] = figures
     if not runs:
         raise ReportError("no figures given")
-    periods = {figures["clock_period_ns"] for figures in runs.values()}
-    if len(periods) != 1:
-        raise ReportError(f"runs differ in clock period: {sorted(periods)}")
     return runs
+
+
+# ==============================================================================
+# Clocks
+# ==============================================================================
+
+def clock_for(min_period):
+    """The minimum period plus 10 %, rounded up to 10 ps."""
+    return math.ceil(round(min_period * MARGIN * 100, 6)) / 100
+
+
+def read_clock(design, folder):
+    """Clock settings of a block, from its config.mk and clock.mk."""
+    settings = {}
+    for name in ("config.mk", "clock.mk"):
+        settings.update(SETTING.findall(read_text(Path(folder) / name, "block configuration", ReportError)))
+    for key in ("BLOCK_CLOCK_NS", "BLOCK_CLOCK_RUN", "BLOCK_SEARCH_NS"):
+        if key not in settings:
+            raise ReportError(f"{folder}: no {key}")
+    try:
+        clock, search = float(settings["BLOCK_CLOCK_NS"]), float(settings["BLOCK_SEARCH_NS"])
+    except ValueError as error:
+        raise ReportError(f"{folder}: a clock setting is not a number") from error
+
+    area_mode = settings.get("WADSUM_AREA_MODE") == "1"
+    expected = "wadsum" if area_mode else "kit"
+    if settings["BLOCK_CLOCK_RUN"] != expected:
+        mode = "an area-mode pair" if area_mode else "a pair through the fragment"
+        raise ReportError(f"{folder}: the clock of {mode} is set by the {expected} run, "
+                          f"not by the {settings['BLOCK_CLOCK_RUN']} run")
+    return {"design": design, "clock": clock, "search": search, "run": expected, "area_mode": area_mode}
+
+
+def check_clocks(design, clock, runs):
+    """Both runs of the pair at its clock, and that clock the setting run's
+    minimum period plus 10 %, from a search run that misses a tighter clock."""
+    for mapping in MAPPINGS:
+        period = runs[design, mapping]["clock_period_ns"]
+        if abs(period - clock["clock"]) > 1e-6:
+            raise ReportError(f"{design} {mapping} ran at {period:.4f} ns, "
+                              f"but its configuration sets {clock['clock']:.2f} ns")
+    name = clock["run"] + SEARCH
+    if (design, name) not in runs:
+        raise ReportError(f"{design}: no {name} run, which sets the clock")
+    setter = runs[design, name]
+    if abs(setter["clock_period_ns"] - clock["search"]) > 1e-6:
+        raise ReportError(f"{design} {name} ran at {setter['clock_period_ns']:.4f} ns, "
+                          f"but BLOCK_SEARCH_NS is {clock['search']:.2f} ns")
+    if setter["worst_slack_ns"] >= 0:
+        raise ReportError(f"{design} {name} meets {clock['search']:.2f} ns, so it has not found the "
+                          f"minimum period; lower BLOCK_SEARCH_NS")
+    if setter.get("path_ends") != "register register":
+        raise ReportError(f"{design} {name}: the path of least slack does not run from register "
+                          f"to register ({setter.get('path_ends', 'not given')}), so its minimum period "
+                          f"cannot set the clock")
+    rule = clock_for(setter["min_period_ns"])
+    if abs(clock["clock"] - rule) > 1e-6:
+        raise ReportError(f"{design}: clock {clock['clock']:.2f} ns is not the {name} run's minimum "
+                          f"period {setter['min_period_ns']:.4f} ns plus 10 % ({rule:.2f} ns)")
 
 
 # ==============================================================================
@@ -119,18 +202,57 @@ def ratio(wadsum, kit):
     return f"{wadsum / kit:.2f}"
 
 
+def verdict(clock, wadsum, kit):
+    """Whether the pair holds, with the reasons where it does not."""
+    misses = []
+    if kit["worst_slack_ns"] < 0:
+        misses.append(f"kit-only misses its clock by {-kit['worst_slack_ns']:.3f} ns")
+    if wadsum["worst_slack_ns"] < 0:
+        misses.append(f"wadsum misses the clock by {-wadsum['worst_slack_ns']:.3f} ns")
+    if wadsum["cell_area_um2"] >= kit["cell_area_um2"]:
+        misses.append(f"wadsum cell area {wadsum['cell_area_um2']:.1f} um2 is not under "
+                      f"{kit['cell_area_um2']:.1f} um2")
+    if clock["area_mode"] and wadsum["power_total_uw"] >= kit["power_total_uw"]:
+        misses.append(f"wadsum power {wadsum['power_total_uw']:.1f} uW is not under "
+                      f"{kit['power_total_uw']:.1f} uW")
+    return misses
+
+
+def stage_text(stages):
+    return ", ".join(f"{cell.removeprefix('sg13g2_')} {delay:.3f}" for cell, delay in stages)
+
+
+def kit_story(design, kit):
+    return (f"In the kit-only run of {design}, synthesis mapped the design to "
+            f"{kit['synthesised_instances']:.0f} kit instances, since the kit has no adder cell. "
+            f"The resizer resized {kit['resized']:.0f} of them, and the flow added {kit['buffers']:.0f} "
+            f"buffers ({kit['buffer_area_um2']:.1f} um2) outside the clock tree. Its path of least slack "
+            f"passes {len(kit['stages'])} stages: {stage_text(kit['stages'])} ns.")
+
+
 def comparison(design, runs):
     wadsum, kit = runs[design, "wadsum"], runs[design, "kit"]
-    rows = [(label, form.format(wadsum[key]), form.format(kit[key]), ratio(wadsum[key], kit[key]))
+    rows = [(label, form.format(wadsum[key]), form.format(kit[key]),
+             "" if key in NO_RATIO else ratio(wadsum[key], kit[key]))
             for key, label, form in ROWS]
     return table(("Figure", "wadsum", "Kit only", "wadsum / kit"), rows, left={0})
 
 
-def render(runs):
-    pairs = sorted({design for design, _ in runs if all((design, m) in runs for m in MAPPINGS)})
+def path_table(design, runs):
+    rows = []
+    for mapping in MAPPINGS:
+        for number, (cell, delay) in enumerate(runs[design, mapping]["stages"], 1):
+            rows.append((f"{design} {mapping}", number, cell, f"{delay:.3f}"))
+    return table(("Run", "Stage", "Cell", "Delay (ns)"), rows, left={0, 2})
+
+
+def render(runs, clocks):
+    pairs = sorted(design for design in clocks if all((design, m) in runs for m in MAPPINGS))
+    missing = sorted(set(clocks) - set(pairs))
+    if missing:
+        raise ReportError(f"no wadsum and kit-only pair for {', '.join(missing)}")
     if not pairs:
         raise ReportError("no design has both a wadsum and a kit-only run")
-    period = next(iter(runs.values()))["clock_period_ns"]
     cells = sorted({key[len("count."):] for figures in runs.values() for key in figures
                     if key.startswith("count.")})
 
@@ -142,28 +264,57 @@ def render(runs):
         "## 1 Design",
         "",
         "Each block registers its inputs and outputs with kit flip-flops and runs through "
-        "OpenROAD-flow-scripts on the ihp-sg13g2 platform. The wadsum run maps adders with "
-        "block/techmap onto wadsum cells, and the kit-only run maps the same adders onto kit "
-        "gates. The figures are read by block/figures.tcl from each run's "
-        "6_final.odb with its 6_final.spef, at the typical corner (typ_1p20V_25C) and a clock "
-        f"period of {period:.1f} ns. Cell area leaves out fill cells. The worst path runs from "
-        "the launching register's clock pin to the capturing register's data pin, so it "
-        "holds clock to Q but not the clock tree's insertion delay, and it is the longest "
-        "of the paths to each register rather than the one of least slack. Power is OpenSTA's "
-        "report with every data input toggling on half of the clock cycles.",
+        "OpenROAD-flow-scripts on the ihp-sg13g2 platform. The wadsum run includes "
+        "block/wadsum.mk as a user's design does. The kit-only run is the platform as it ships, "
+        "and it reads no wadsum file. Its figures are stored in block/reference/ by "
+        "`make kit-reference` with a digest of its inputs, and are not routed again for this report.",
         "",
-        "Both runs share the techmap's adder structure. Its slots become wadsum cells in the "
-        "wadsum run (block/techmap/wadsum_cells.v) and kit gates in the kit-only run "
-        "(block/techmap/kit_cells.v), so the comparison is of the cells alone. ABC and the "
-        "resizer treat those kit gates as they treat any other logic.",
+        "The two runs of a pair do not hold the same adders in other cells. ABC and the resizer "
+        "restructure kit gates across adder bits, while a wadsum cell stays whole. A pair through "
+        "the fragment keeps the platform's adder architecture and runs at the kit-only run's "
+        "minimum period plus 10 %, where the wadsum run must meet the clock with less cell area. "
+        "A pair in the area mode maps adders to ripple chains of wadsum cells and runs at the "
+        "wadsum run's minimum period plus 10 %, where it is judged on cell area and power. The "
+        "minimum period comes from a search run of the same flow at a tighter clock, BLOCK_SEARCH_NS "
+        "in the block's config.mk, which that run must miss, so synthesis and the resizer work against "
+        "a clock they cannot reach. Each clock is rounded up to 10 ps and written in the block's "
+        "clock.mk with the run that sets it. A kit-only search run is stored like the kit-only run.",
+        "",
+        "The figures are read by block/figures.tcl from each run's 6_final.odb with its "
+        "6_final.spef, at the typical corner (typ_1p20V_25C). Cell area leaves out fill cells. "
+        "The minimum period is the clock period less the least setup slack, taken only where the path of "
+        "least slack runs from register to register, since the port delays scale with the clock. The longest "
+        "register-to-register path runs from the launching register's clock pin, so it holds "
+        "clock to Q but not the clock tree's insertion delay. Power is OpenSTA's report with "
+        "every data input toggling on half of the clock cycles.",
+        "",
+        "## 2 Pairs",
+        "",
+        "The following table gives each pair at its clock.",
         "",
     ]
+    rows = []
+    for design in pairs:
+        clock, wadsum, kit = clocks[design], runs[design, "wadsum"], runs[design, "kit"]
+        misses = verdict(clock, wadsum, kit)
+        rows.append((design, "area mode" if clock["area_mode"] else "fragment", f"{clock['clock']:.2f}",
+                     f"{'kit-only' if clock['run'] == 'kit' else 'wadsum'} search at {clock['search']:.2f} ns, "
+                     f"{runs[design, clock['run'] + SEARCH]['min_period_ns']:.3f} ns", f"{wadsum['worst_slack_ns']:.3f}",
+                     f"{kit['worst_slack_ns']:.3f}", ratio(wadsum["cell_area_um2"], kit["cell_area_um2"]),
+                     ratio(wadsum["power_total_uw"], kit["power_total_uw"]),
+                     "holds" if not misses else "missed: " + "; ".join(misses)))
+    out += [table(("Block", "Mapping", "Clock (ns)", "Set by, minimum period", "wadsum slack (ns)",
+                   "Kit-only slack (ns)", "Cell area ratio", "Power ratio", "Result"), rows, left={0, 1, 3, 8}),
+            ""]
 
-    section = 2
+    section = 3
     for design in pairs:
         out += [f"## {section} {design}", "",
                 f"The following table sets the wadsum run of {design} beside its kit-only run.",
-                "", comparison(design, runs), ""]
+                "", comparison(design, runs), "",
+                "The path of least slack of each run is given below, one stage per cell output, "
+                "each with its delay from the previous output, wire included.", "",
+                path_table(design, runs), "", kit_story(design, runs[design, "kit"]), ""]
         section += 1
 
     out += [f"## {section} wadsum cells placed", "",
@@ -175,9 +326,16 @@ def render(runs):
 
     out += [f"## {section} Runs", "",
             f"Every figure above comes from one invocation of `{COMMAND}` on the runs below.", ""]
-    rows = [(f"{design} {mapping}", f"`{RESULTS}/{design}/{mapping}`") for design, mapping in sorted(runs)]
-    out += [table(("Run", "Results"), rows, left={0, 1}), ""]
+    rows = [(f"{design} {mapping}", f"`{runs[design, mapping]['source']}`") for design, mapping in sorted(runs)]
+    out += [table(("Run", "Figures"), rows, left={0, 1}), ""]
     return "\n".join(out)
+
+
+def pair_setting(text):
+    design, separator, path = text.partition("=")
+    if not separator or not design or not path:
+        raise argparse.ArgumentTypeError(f"'{text}' is not DESIGN=FOLDER")
+    return design, path
 
 
 # ==============================================================================
@@ -187,11 +345,20 @@ def render(runs):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Write the block comparison report.")
     parser.add_argument("--out", required=True)
+    parser.add_argument("--pair", action="append", type=pair_setting, default=[],
+                        help="DESIGN=block/DESIGN, the folder of a pair's config.mk and clock.mk")
     parser.add_argument("figures", nargs="+", help="DESIGN_MAPPING.figures files from block/figures.tcl")
     args = parser.parse_args(argv)
 
     try:
-        text = render(collect(args.figures))
+        if not args.pair:
+            raise ReportError("no pair is given with --pair")
+        clocks = {design: read_clock(design, path) for design, path in args.pair}
+        runs = collect(args.figures)
+        for design, clock in clocks.items():
+            if all((design, mapping) in runs for mapping in MAPPINGS):
+                check_clocks(design, clock, runs)
+        text = render(runs, clocks)
     except ReportError as error:
         print(f"blockreport: {error}", file=sys.stderr)
         return 1

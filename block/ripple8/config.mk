@@ -2,7 +2,21 @@
 # config.mk  flow settings of ripple8
 # ------------------------------------------------------------------------------
 
-export DESIGN_NAME   = ripple8
-export VERILOG_FILES := $(dir $(lastword $(MAKEFILE_LIST)))ripple8.v
+RIPPLE8_HOME := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
 
-include $(dir $(lastword $(MAKEFILE_LIST)))../flow.mk
+export DESIGN_NAME   = ripple8
+export VERILOG_FILES = $(RIPPLE8_HOME)/ripple8.v \
+                       $(RIPPLE8_HOME)/../rtl/adder8.v
+
+# Clock of the pair, and a tighter clock for the run that searches for the
+# minimum period
+include $(RIPPLE8_HOME)/clock.mk
+export BLOCK_SEARCH_NS = 1.40
+
+include $(RIPPLE8_HOME)/../flow.mk
+
+ifeq ($(MAPPING),wadsum)
+WADSUM_HOME      = $(abspath $(RIPPLE8_HOME)/../..)
+WADSUM_AREA_MODE = 1
+include $(WADSUM_HOME)/block/wadsum.mk
+endif

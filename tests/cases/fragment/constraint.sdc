@@ -1,0 +1,13 @@
+# ------------------------------------------------------------------------------
+# constraint.sdc  clock of the fragment test design
+# ------------------------------------------------------------------------------
+
+current_design mul6
+
+set clk_period 4.0
+set io_budget  0.2
+
+create_clock -name core_clock -period $clk_period [get_ports clk]
+
+set_input_delay  [expr {$clk_period * $io_budget}] -clock core_clock [all_inputs -no_clocks]
+set_output_delay [expr {$clk_period * $io_budget}] -clock core_clock [all_outputs]

@@ -22,6 +22,50 @@ commit.
 The remaining cells of the library, and the circuits of these three, are described in
 doc/cells.rst. doc/datasheet.rst summarises the library and its views.
 
+## Using the cells in a design
+
+A design for OpenROAD-flow-scripts on the ihp-sg13g2 platform takes the cells with two
+lines at the end of its config.mk, after its own settings.
+
+```make
+WADSUM_HOME = /path/to/wadsum
+include $(WADSUM_HOME)/block/wadsum.mk
+```
+
+`make` in WADSUM_HOME builds the GDS, LEF and Liberty files that the fragment reads
+from build/. If one is missing, the flow stops with a message that names the file and
+`make`. The fragment adds the views through ADDITIONAL_LEFS, ADDITIONAL_GDS,
+ADDITIONAL_TYP_LIBS and ADDITIONAL_SLOW_LIBS, because the platform ignores
+ADDITIONAL_LIBS, and sets ADDER_MAP_FILE to block/techmap/wadsum_cells.v. It sets no
+dont_touch, so the resizer buffers around the cells, and it leaves the platform's
+adder architecture alone. wadsum has no fast corner yet, so a run at the fast corner
+sees no wadsum Liberty.
+
+What becomes a wadsum cell depends on the platform's synthesis path, as listed below.
+
+| Path | Adders (`+`, `-`) | Multiplier arrays | Single-output gates |
+|------|-------------------|-------------------|---------------------|
+| default | Kogge-Stone adders of kit gates, from the platform's own `-extra-map` | fa_mirror_x1 for the full adders that alumacc and extract_fa leave (64 in block/mac8) | maj3_x1 where ABC chooses it (12 in block/mac8) |
+| SWAP_ARITH_OPERATORS with OPENROAD_HIERARCHICAL | the prefix architecture that floorplan chooses, in kit gates | fa_mirror_x1, as on the default path | maj3_x1 where ABC chooses it |
+
+On the second path the flow means to skip ADDER_MAP_FILE once an operator has been
+wrapped for swapping, but the check that decides this reads nothing with Yosys 0.69, so
+the full adders are mapped on both paths (tests/test_fragment.py synthesises a
+multiplier both ways).
+
+The area mode, `WADSUM_AREA_MODE = 1` before the include, maps every adder bit to a
+ripple chain of fa_mirror_x1 and ha_x1 through SYNTH_OPERATIONS_ARGS. It saves area
+and power, but a ripple carry is slow, so it suits only designs whose clock leaves
+room. reports/block.md gives its cost on ripple8 and mul4x4. The platform's
+SWAP_ARITH_OPERATORS and SYNTH_WRAPPED_OPERATORS paths never read
+SYNTH_OPERATIONS_ARGS, so the fragment stops when either is set with the area mode.
+It also stops when the design sets its own ADDER_MAP_FILE, or its own
+SYNTH_OPERATIONS_ARGS in the area mode, because the flow takes only one of each.
+
+The platform's `make lvs` does not compare as installed. The CDL schematic of each
+cell is cells/CELL/CELL.cdl, for a design's own LVS. signoff's routed check runs the
+block LVS of this project.
+
 ## Requirements
 
 The project needs the following tools on the machine. `signoff` is installed on the
@@ -50,7 +94,11 @@ Two commands are used.
 | Command     | Result                                                                                                                                                           |
 |-------------|------------------------------------------------------------------------------------------------------------------------------------------------------------------|
 | `make`      | builds the library: layouts (build/gds/), extracted netlists (build/extracted/), characterisation tables (build/char/), LEF, Liberty and Verilog (build/lef/, build/lib/, build/verilog/), area report (build/reports/area.md), transition matrix against the kit mappings (build/reports/compare.md) |
-| `make test` | builds the library, checks every cell against the row template and OpenROAD pin access, routes the blocks and writes their report (build/block/, build/reports/block.md), runs pytest, runs `signoff run signoff/wadsum.toml` (with the matrix and levels benches of every cell at both corners) and prints signoff/pending |
+| `make test` | builds the library, checks every cell against the row template and OpenROAD pin access, routes the wadsum side of the blocks and writes their report against the stored kit-only figures (build/block/, build/reports/block.md), runs pytest, runs `signoff run signoff/wadsum.toml` (with the matrix and levels benches of every cell at both corners) and prints signoff/pending |
+
+The kit-only block runs read no wadsum file, so `make test` does not route them. Their
+figures are stored in block/reference/ by `make kit-reference`, with a digest of every
+input, and a test fails once a stored digest no longer matches.
 
 Characterisation runs one single-threaded ngspice process for each cell and corner, so
 `make -jN` shares N cores among them, and `make compare COMPARE_JOBS=N` does the same for the matrix runs of the kit comparison. Each block run uses two threads, so `make -jN`
@@ -76,7 +124,7 @@ committed.
 | lib/          | committed copies of the generated Liberty, one per corner |
 | verilog/      | committed copy of the generated Verilog model            |
 | signoff/      | wadsum.toml, wadsum.limits.toml (locked), pending        |
-| block/        | RTL, adder techmap, flow settings and SDC of the routed blocks |
+| block/        | flow fragment (wadsum.mk), RTL, adder techmap, flow settings, SDC and stored kit-only figures of the routed blocks |
 | benches/      | kit gate mappings that the kit comparison simulates       |
 | tools/sizing/ | sizing study of the internal stages                      |
 | tools/probes/ | probe of multi-input transitions on extracted netlists   |

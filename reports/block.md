@@ -4,62 +4,232 @@
 
 ## 1 Design
 
-Each block registers its inputs and outputs with kit flip-flops and runs through OpenROAD-flow-scripts on the ihp-sg13g2 platform. The wadsum run maps adders with block/techmap onto wadsum cells, and the kit-only run maps the same adders onto kit gates. The figures are read by block/figures.tcl from each run's 6_final.odb with its 6_final.spef, at the typical corner (typ_1p20V_25C) and a clock period of 4.0 ns. Cell area leaves out fill cells. The worst path runs from the launching register's clock pin to the capturing register's data pin, so it holds clock to Q but not the clock tree's insertion delay, and it is the longest of the paths to each register rather than the one of least slack. Power is OpenSTA's report with every data input toggling on half of the clock cycles.
+Each block registers its inputs and outputs with kit flip-flops and runs through OpenROAD-flow-scripts on the ihp-sg13g2 platform. The wadsum run includes block/wadsum.mk as a user's design does. The kit-only run is the platform as it ships, and it reads no wadsum file. Its figures are stored in block/reference/ by `make kit-reference` with a digest of its inputs, and are not routed again for this report.
 
-Both runs share the techmap's adder structure. Its slots become wadsum cells in the wadsum run (block/techmap/wadsum_cells.v) and kit gates in the kit-only run (block/techmap/kit_cells.v), so the comparison is of the cells alone. ABC and the resizer treat those kit gates as they treat any other logic.
+The two runs of a pair do not hold the same adders in other cells. ABC and the resizer restructure kit gates across adder bits, while a wadsum cell stays whole. A pair through the fragment keeps the platform's adder architecture and runs at the kit-only run's minimum period plus 10 %, where the wadsum run must meet the clock with less cell area. A pair in the area mode maps adders to ripple chains of wadsum cells and runs at the wadsum run's minimum period plus 10 %, where it is judged on cell area and power. The minimum period comes from a search run of the same flow at a tighter clock, BLOCK_SEARCH_NS in the block's config.mk, which that run must miss, so synthesis and the resizer work against a clock they cannot reach. Each clock is rounded up to 10 ps and written in the block's clock.mk with the run that sets it. A kit-only search run is stored like the kit-only run.
 
-## 2 mul4x4
+The figures are read by block/figures.tcl from each run's 6_final.odb with its 6_final.spef, at the typical corner (typ_1p20V_25C). Cell area leaves out fill cells. The minimum period is the clock period less the least setup slack, taken only where the path of least slack runs from register to register, since the port delays scale with the clock. The longest register-to-register path runs from the launching register's clock pin, so it holds clock to Q but not the clock tree's insertion delay. Power is OpenSTA's report with every data input toggling on half of the clock cycles.
+
+## 2 Pairs
+
+The following table gives each pair at its clock.
+
+| Block   | Mapping   | Clock (ns) | Set by, minimum period               | wadsum slack (ns) | Kit-only slack (ns) | Cell area ratio | Power ratio | Result                                      |
+|---------|-----------|-----------:|--------------------------------------|------------------:|--------------------:|----------------:|------------:|---------------------------------------------|
+| mac8    | fragment  |       3.90 | kit-only search at 3.00 ns, 3.538 ns |            -0.250 |               0.235 |            0.68 |        0.78 | missed: wadsum misses the clock by 0.250 ns |
+| mul4x4  | area mode |       2.00 | wadsum search at 1.50 ns, 1.815 ns   |             0.113 |               0.413 |            0.81 |        0.83 | holds                                       |
+| ripple8 | area mode |       1.91 | wadsum search at 1.40 ns, 1.731 ns   |             0.190 |               0.864 |            0.88 |        0.91 | holds                                       |
+
+## 3 mac8
+
+The following table sets the wadsum run of mac8 beside its kit-only run.
+
+| Figure                                 |  wadsum | Kit only | wadsum / kit |
+|----------------------------------------|--------:|---------:|-------------:|
+| Clock period (ns)                      |    3.90 |     3.90 |              |
+| Least slack (ns)                       |  -0.250 |    0.235 |              |
+| Minimum period (ns)                    |   4.150 |    3.665 |         1.13 |
+| Cell area (um2)                        |  8132.1 |  11880.7 |         0.68 |
+| Cell area without registers (um2)      |  6299.6 |  10050.0 |         0.63 |
+| Buffer area, clock tree excluded (um2) |   831.0 |   1438.8 |              |
+| Core area (um2)                        | 22360.7 |  34762.1 |         0.64 |
+| Instances, fill excluded               |     526 |     1060 |         0.50 |
+| Instances after synthesis              |     391 |      907 |              |
+| Cells resized                          |      17 |       23 |              |
+| Cells removed                          |      20 |       73 |              |
+| Buffers, clock tree excluded           |     106 |      177 |              |
+| Routed wire length (um)                |   10182 |    20637 |         0.49 |
+| Vias                                   |    2812 |     6195 |         0.45 |
+| Longest register-to-register path (ns) |   4.034 |    3.541 |         1.14 |
+| Power, total (uW)                      |  7094.0 |   9106.5 |         0.78 |
+| Power, combinational cells (uW)        |  5841.6 |   7875.2 |         0.74 |
+
+The path of least slack of each run is given below, one stage per cell output, each with its delay from the previous output, wire included.
+
+| Run         | Stage | Cell            | Delay (ns) |
+|-------------|------:|-----------------|-----------:|
+| mac8 wadsum |     1 | sg13g2_dfrbpq_2 |      0.208 |
+| mac8 wadsum |     2 | sg13g2_and2_1   |      0.114 |
+| mac8 wadsum |     3 | fa_mirror_x1    |      0.189 |
+| mac8 wadsum |     4 | fa_mirror_x1    |      0.295 |
+| mac8 wadsum |     5 | sg13g2_xnor2_1  |      0.113 |
+| mac8 wadsum |     6 | fa_mirror_x1    |      0.285 |
+| mac8 wadsum |     7 | fa_mirror_x1    |      0.181 |
+| mac8 wadsum |     8 | fa_mirror_x1    |      0.180 |
+| mac8 wadsum |     9 | fa_mirror_x1    |      0.182 |
+| mac8 wadsum |    10 | fa_mirror_x1    |      0.183 |
+| mac8 wadsum |    11 | fa_mirror_x1    |      0.191 |
+| mac8 wadsum |    12 | fa_mirror_x1    |      0.173 |
+| mac8 wadsum |    13 | maj3_x1         |      0.118 |
+| mac8 wadsum |    14 | maj3_x1         |      0.130 |
+| mac8 wadsum |    15 | fa_mirror_x1    |      0.200 |
+| mac8 wadsum |    16 | sg13g2_xnor2_1  |      0.104 |
+| mac8 wadsum |    17 | sg13g2_xnor2_1  |      0.112 |
+| mac8 wadsum |    18 | sg13g2_xnor2_1  |      0.108 |
+| mac8 wadsum |    19 | maj3_x1         |      0.133 |
+| mac8 wadsum |    20 | sg13g2_inv_1    |      0.034 |
+| mac8 wadsum |    21 | maj3_x1         |      0.138 |
+| mac8 wadsum |    22 | fa_mirror_x1    |      0.190 |
+| mac8 wadsum |    23 | sg13g2_buf_1    |      0.086 |
+| mac8 wadsum |    24 | sg13g2_nand3b_1 |      0.126 |
+| mac8 wadsum |    25 | sg13g2_and2_1   |      0.097 |
+| mac8 wadsum |    26 | sg13g2_o21ai_1  |      0.097 |
+| mac8 wadsum |    27 | sg13g2_nand2b_1 |      0.066 |
+| mac8 kit    |     1 | sg13g2_dfrbpq_2 |      0.240 |
+| mac8 kit    |     2 | sg13g2_buf_2    |      0.129 |
+| mac8 kit    |     3 | sg13g2_a22oi_1  |      0.079 |
+| mac8 kit    |     4 | sg13g2_o21ai_1  |      0.178 |
+| mac8 kit    |     5 | sg13g2_xor2_1   |      0.187 |
+| mac8 kit    |     6 | sg13g2_o21ai_1  |      0.106 |
+| mac8 kit    |     7 | sg13g2_buf_2    |      0.108 |
+| mac8 kit    |     8 | sg13g2_nand2_1  |      0.044 |
+| mac8 kit    |     9 | sg13g2_xnor2_1  |      0.153 |
+| mac8 kit    |    10 | sg13g2_nand3b_1 |      0.128 |
+| mac8 kit    |    11 | sg13g2_a221oi_1 |      0.212 |
+| mac8 kit    |    12 | sg13g2_nor3_2   |      0.087 |
+| mac8 kit    |    13 | sg13g2_buf_8    |      0.093 |
+| mac8 kit    |    14 | sg13g2_a221oi_1 |      0.226 |
+| mac8 kit    |    15 | sg13g2_buf_2    |      0.144 |
+| mac8 kit    |    16 | sg13g2_and3_1   |      0.121 |
+| mac8 kit    |    17 | sg13g2_a21o_1   |      0.069 |
+| mac8 kit    |    18 | sg13g2_a221oi_1 |      0.100 |
+| mac8 kit    |    19 | sg13g2_nor2_1   |      0.109 |
+| mac8 kit    |    20 | sg13g2_o21ai_1  |      0.096 |
+| mac8 kit    |    21 | sg13g2_a21oi_1  |      0.121 |
+| mac8 kit    |    22 | sg13g2_a21oi_2  |      0.083 |
+| mac8 kit    |    23 | sg13g2_buf_1    |      0.116 |
+| mac8 kit    |    24 | sg13g2_o21ai_1  |      0.149 |
+| mac8 kit    |    25 | sg13g2_nand2b_1 |      0.111 |
+| mac8 kit    |    26 | sg13g2_nand4_1  |      0.139 |
+| mac8 kit    |    27 | sg13g2_a21o_1   |      0.148 |
+| mac8 kit    |    28 | sg13g2_a21oi_1  |      0.065 |
+
+In the kit-only run of mac8, synthesis mapped the design to 907 kit instances, since the kit has no adder cell. The resizer resized 23 of them, and the flow added 177 buffers (1438.8 um2) outside the clock tree. Its path of least slack passes 28 stages: dfrbpq_2 0.240, buf_2 0.129, a22oi_1 0.079, o21ai_1 0.178, xor2_1 0.187, o21ai_1 0.106, buf_2 0.108, nand2_1 0.044, xnor2_1 0.153, nand3b_1 0.128, a221oi_1 0.212, nor3_2 0.087, buf_8 0.093, a221oi_1 0.226, buf_2 0.144, and3_1 0.121, a21o_1 0.069, a221oi_1 0.100, nor2_1 0.109, o21ai_1 0.096, a21oi_1 0.121, a21oi_2 0.083, buf_1 0.116, o21ai_1 0.149, nand2b_1 0.111, nand4_1 0.139, a21o_1 0.148, a21oi_1 0.065 ns.
+
+## 4 mul4x4
 
 The following table sets the wadsum run of mul4x4 beside its kit-only run.
 
-| Figure                               | wadsum | Kit only | wadsum / kit |
-|--------------------------------------|-------:|---------:|-------------:|
-| Cell area (um2)                      | 1656.5 |   1888.8 |         0.88 |
-| Cell area without registers (um2)    |  872.7 |   1105.0 |         0.79 |
-| Core area (um2)                      | 4349.1 |   4996.9 |         0.87 |
-| Instances, fill excluded             |     85 |      135 |         0.63 |
-| Routed wire length (um)              |   1440 |     2251 |         0.64 |
-| Vias                                 |    388 |      701 |         0.55 |
-| Worst register-to-register path (ns) |  1.779 |    1.226 |         1.45 |
-| Power, total (uW)                    |  525.9 |    584.0 |         0.90 |
-| Power, combinational cells (uW)      |  152.7 |    183.8 |         0.83 |
+| Figure                                 | wadsum | Kit only | wadsum / kit |
+|----------------------------------------|-------:|---------:|-------------:|
+| Clock period (ns)                      |   2.00 |     2.00 |              |
+| Least slack (ns)                       |  0.113 |    0.413 |              |
+| Minimum period (ns)                    |  1.887 |    1.587 |         1.19 |
+| Cell area (um2)                        | 1656.5 |   2041.2 |         0.81 |
+| Cell area without registers (um2)      |  872.7 |   1257.4 |         0.69 |
+| Buffer area, clock tree excluded (um2) |  116.1 |    166.9 |              |
+| Core area (um2)                        | 4349.1 |   5550.2 |         0.78 |
+| Instances, fill excluded               |     85 |      146 |         0.58 |
+| Instances after synthesis              |     49 |      111 |              |
+| Cells resized                          |      0 |        0 |              |
+| Cells removed                          |      1 |        9 |              |
+| Buffers, clock tree excluded           |     16 |       23 |              |
+| Routed wire length (um)                |   1435 |     2562 |         0.56 |
+| Vias                                   |    384 |      789 |         0.49 |
+| Longest register-to-register path (ns) |  1.779 |    1.466 |         1.21 |
+| Power, total (uW)                      | 1052.1 |   1271.7 |         0.83 |
+| Power, combinational cells (uW)        |  306.6 |    476.0 |         0.64 |
 
-## 3 ripple8
+The path of least slack of each run is given below, one stage per cell output, each with its delay from the previous output, wire included.
+
+| Run           | Stage | Cell            | Delay (ns) |
+|---------------|------:|-----------------|-----------:|
+| mul4x4 wadsum |     1 | sg13g2_dfrbpq_1 |      0.206 |
+| mul4x4 wadsum |     2 | sg13g2_and2_1   |      0.120 |
+| mul4x4 wadsum |     3 | fa_mirror_x1    |      0.302 |
+| mul4x4 wadsum |     4 | fa_mirror_x1    |      0.285 |
+| mul4x4 wadsum |     5 | fa_mirror_x1    |      0.191 |
+| mul4x4 wadsum |     6 | fa_mirror_x1    |      0.178 |
+| mul4x4 wadsum |     7 | fa_mirror_x1    |      0.178 |
+| mul4x4 wadsum |     8 | fa_mirror_x1    |      0.170 |
+| mul4x4 wadsum |     9 | ha_x1           |      0.149 |
+| mul4x4 kit    |     1 | sg13g2_dfrbpq_1 |      0.228 |
+| mul4x4 kit    |     2 | sg13g2_xnor2_1  |      0.138 |
+| mul4x4 kit    |     3 | sg13g2_mux2_1   |      0.128 |
+| mul4x4 kit    |     4 | sg13g2_a221oi_1 |      0.369 |
+| mul4x4 kit    |     5 | sg13g2_xor2_1   |      0.204 |
+| mul4x4 kit    |     6 | sg13g2_a22oi_1  |      0.118 |
+| mul4x4 kit    |     7 | sg13g2_o21ai_1  |      0.151 |
+| mul4x4 kit    |     8 | sg13g2_xor2_1   |      0.124 |
+
+In the kit-only run of mul4x4, synthesis mapped the design to 111 kit instances, since the kit has no adder cell. The resizer resized 0 of them, and the flow added 23 buffers (166.9 um2) outside the clock tree. Its path of least slack passes 8 stages: dfrbpq_1 0.228, xnor2_1 0.138, mux2_1 0.128, a221oi_1 0.369, xor2_1 0.204, a22oi_1 0.118, o21ai_1 0.151, xor2_1 0.124 ns.
+
+## 5 ripple8
 
 The following table sets the wadsum run of ripple8 beside its kit-only run.
 
-| Figure                               | wadsum | Kit only | wadsum / kit |
-|--------------------------------------|-------:|---------:|-------------:|
-| Cell area (um2)                      | 1952.3 |   2375.1 |         0.82 |
-| Cell area without registers (um2)    |  727.6 |   1150.3 |         0.63 |
-| Core area (um2)                      | 4800.9 |   6060.1 |         0.79 |
-| Instances, fill excluded             |     91 |      150 |         0.61 |
-| Routed wire length (um)              |   1614 |     2412 |         0.67 |
-| Vias                                 |    363 |      705 |         0.51 |
-| Worst register-to-register path (ns) |  1.616 |    0.944 |         1.71 |
-| Power, total (uW)                    |  682.0 |    769.0 |         0.89 |
-| Power, combinational cells (uW)      |  101.2 |    170.6 |         0.59 |
+| Figure                                 | wadsum | Kit only | wadsum / kit |
+|----------------------------------------|-------:|---------:|-------------:|
+| Clock period (ns)                      |   1.91 |     1.91 |              |
+| Least slack (ns)                       |  0.190 |    0.864 |              |
+| Minimum period (ns)                    |  1.720 |    1.046 |         1.64 |
+| Cell area (um2)                        | 1952.3 |   2229.9 |         0.88 |
+| Cell area without registers (um2)      |  727.6 |   1005.2 |         0.72 |
+| Buffer area, clock tree excluded (um2) |  181.4 |    181.4 |              |
+| Core area (um2)                        | 4800.9 |   5515.8 |         0.87 |
+| Instances, fill excluded               |     91 |      136 |         0.67 |
+| Instances after synthesis              |     34 |       79 |              |
+| Cells resized                          |      0 |        0 |              |
+| Cells removed                          |      1 |        1 |              |
+| Buffers, clock tree excluded           |     25 |       25 |              |
+| Routed wire length (um)                |   1677 |     2175 |         0.77 |
+| Vias                                   |    343 |      604 |         0.57 |
+| Longest register-to-register path (ns) |  1.606 |    0.919 |         1.75 |
+| Power, total (uW)                      | 1427.2 |   1560.4 |         0.91 |
+| Power, combinational cells (uW)        |  212.1 |    324.1 |         0.65 |
 
-## 4 wadsum cells placed
+The path of least slack of each run is given below, one stage per cell output, each with its delay from the previous output, wire included.
+
+| Run            | Stage | Cell            | Delay (ns) |
+|----------------|------:|-----------------|-----------:|
+| ripple8 wadsum |     1 | sg13g2_dfrbpq_1 |      0.176 |
+| ripple8 wadsum |     2 | ha_x1           |      0.083 |
+| ripple8 wadsum |     3 | fa_mirror_x1    |      0.182 |
+| ripple8 wadsum |     4 | fa_mirror_x1    |      0.182 |
+| ripple8 wadsum |     5 | fa_mirror_x1    |      0.181 |
+| ripple8 wadsum |     6 | fa_mirror_x1    |      0.179 |
+| ripple8 wadsum |     7 | fa_mirror_x1    |      0.179 |
+| ripple8 wadsum |     8 | fa_mirror_x1    |      0.179 |
+| ripple8 wadsum |     9 | fa_mirror_x1    |      0.266 |
+| ripple8 kit    |     1 | sg13g2_dfrbpq_1 |      0.205 |
+| ripple8 kit    |     2 | sg13g2_a22oi_1  |      0.109 |
+| ripple8 kit    |     3 | sg13g2_nor4_2   |      0.203 |
+| ripple8 kit    |     4 | sg13g2_o21ai_1  |      0.126 |
+| ripple8 kit    |     5 | sg13g2_a221oi_1 |      0.159 |
+| ripple8 kit    |     6 | sg13g2_xnor2_1  |      0.117 |
+
+In the kit-only run of ripple8, synthesis mapped the design to 79 kit instances, since the kit has no adder cell. The resizer resized 0 of them, and the flow added 25 buffers (181.4 um2) outside the clock tree. Its path of least slack passes 6 stages: dfrbpq_1 0.205, a22oi_1 0.109, nor4_2 0.203, o21ai_1 0.126, a221oi_1 0.159, xnor2_1 0.117 ns.
+
+## 6 wadsum cells placed
 
 The following table counts the wadsum instances in each routed block.
 
-| Run             | fa_mirror_x1 | ha_x1 | maj3_x1 |
-|-----------------|-------------:|------:|--------:|
-| datapath wadsum |           14 |    10 |       8 |
-| mul4x4 kit      |            0 |     0 |       0 |
-| mul4x4 wadsum   |            7 |     9 |       0 |
-| ripple8 kit     |            0 |     0 |       0 |
-| ripple8 wadsum  |            7 |     1 |       0 |
+| Run                   | fa_mirror_x1 | ha_x1 | maj3_x1 |
+|-----------------------|-------------:|------:|--------:|
+| datapath wadsum       |           14 |    10 |       8 |
+| mac8 kit              |            0 |     0 |       0 |
+| mac8 kit_search       |            0 |     0 |       0 |
+| mac8 wadsum           |           64 |     0 |      12 |
+| mul4x4 kit            |            0 |     0 |       0 |
+| mul4x4 wadsum         |            7 |     9 |       0 |
+| mul4x4 wadsum_search  |            7 |     9 |       0 |
+| ripple8 kit           |            0 |     0 |       0 |
+| ripple8 wadsum        |            7 |     1 |       0 |
+| ripple8 wadsum_search |            7 |     1 |       0 |
 
-## 5 Runs
+## 7 Runs
 
 Every figure above comes from one invocation of `make block-report` on the runs below.
 
-| Run             | Results                                          |
-|-----------------|--------------------------------------------------|
-| datapath wadsum | `build/block/results/ihp-sg13g2/datapath/wadsum` |
-| mul4x4 kit      | `build/block/results/ihp-sg13g2/mul4x4/kit`      |
-| mul4x4 wadsum   | `build/block/results/ihp-sg13g2/mul4x4/wadsum`   |
-| ripple8 kit     | `build/block/results/ihp-sg13g2/ripple8/kit`     |
-| ripple8 wadsum  | `build/block/results/ihp-sg13g2/ripple8/wadsum`  |
+| Run                   | Figures                                     |
+|-----------------------|---------------------------------------------|
+| datapath wadsum       | `build/block/datapath_wadsum.figures`       |
+| mac8 kit              | `block/reference/mac8_kit.figures`          |
+| mac8 kit_search       | `block/reference/mac8_kit_search.figures`   |
+| mac8 wadsum           | `build/block/mac8_wadsum.figures`           |
+| mul4x4 kit            | `block/reference/mul4x4_kit.figures`        |
+| mul4x4 wadsum         | `build/block/mul4x4_wadsum.figures`         |
+| mul4x4 wadsum_search  | `build/block/mul4x4_wadsum_search.figures`  |
+| ripple8 kit           | `block/reference/ripple8_kit.figures`       |
+| ripple8 wadsum        | `build/block/ripple8_wadsum.figures`        |
+| ripple8 wadsum_search | `build/block/ripple8_wadsum_search.figures` |
