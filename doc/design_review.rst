@@ -131,8 +131,11 @@ part of the library that adds it.
        comparison added, a fresh-clone run at commit c01c356 took 11.1 min:
        characterisation 62 s, compare 69 s, blocks 330 s and ``make test`` 177 s,
        signoff's spec group 56 s of it.
-     - fixed for three cells. The blocks take 16.3 minutes against the 12 that the
-       budget gives them (B2), and the whole run stays under the 60-minute limit.
+       With the flow fragment, mac8 and the search runs, a fresh-clone run at
+       commit c43a97e took 21.9 min: installs 35 s, layouts 10 s, extraction 4 s,
+       characterisation 110 s, compare 109 s, blocks 714 s and ``make test`` 333 s.
+     - fixed for three cells. The blocks take 11.9 minutes against the 21 that the
+       plan's budget now gives them with mac8 (B2).
 
 2 Second review
 ===============
@@ -378,11 +381,13 @@ platform as it ships.
      - fixed
    * - B2
      - Five serial flow runs take about 17 minutes on two threads, against the
-       12 minutes that the plan's budget gives the block.
+       12 minutes that the plan's budget gave the block.
      - high
-     - None in the flow. The step time of .ci/run on two cores is recorded in R8.
-     - .ci/run step ``blocks``.
-     - open, listed in signoff/pending (see R8)
+     - Kit-only runs are stored (U1), so CI routes only the wadsum side. The plan's
+       budget now gives the blocks 21 minutes with mac8.
+     - .ci/run step ``blocks``, 714 s on two cores at commit c43a97e for six runs
+       (R8).
+     - fixed
    * - B3
      - The kit-only runs used the platform's own synthesis, a Kogge-Stone adder,
        so the comparison changed the adder structure as well as the cells. It

@@ -223,11 +223,11 @@ def stage_text(stages):
 
 
 def kit_story(design, kit):
-    return (f"In the kit-only run of {design}, synthesis mapped the design to "
-            f"{kit['synthesised_instances']:.0f} kit instances, since the kit has no adder cell. "
-            f"The resizer resized {kit['resized']:.0f} of them, and the flow added {kit['buffers']:.0f} "
-            f"buffers ({kit['buffer_area_um2']:.1f} um2) outside the clock tree. Its path of least slack "
-            f"passes {len(kit['stages'])} stages: {stage_text(kit['stages'])} ns.")
+    return (f"In the kit-only run of {design}, synthesis gave {kit['synthesised_instances']:.0f} kit "
+            f"instances, with every adder spread over kit gates, as the kit has no adder cell. The flow "
+            f"then resized {kit['resized']:.0f} of them and removed {kit['removed']:.0f}, and the routed "
+            f"block holds {kit['buffers']:.0f} buffers ({kit['buffer_area_um2']:.1f} um2) outside the clock "
+            f"tree. Its path of least slack passes {len(kit['stages'])} stages: {stage_text(kit['stages'])} ns.")
 
 
 def comparison(design, runs):

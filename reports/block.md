@@ -104,7 +104,7 @@ The path of least slack of each run is given below, one stage per cell output, e
 | mac8 kit    |    27 | sg13g2_a21o_1   |      0.148 |
 | mac8 kit    |    28 | sg13g2_a21oi_1  |      0.065 |
 
-In the kit-only run of mac8, synthesis mapped the design to 907 kit instances, since the kit has no adder cell. The resizer resized 23 of them, and the flow added 177 buffers (1438.8 um2) outside the clock tree. Its path of least slack passes 28 stages: dfrbpq_2 0.240, buf_2 0.129, a22oi_1 0.079, o21ai_1 0.178, xor2_1 0.187, o21ai_1 0.106, buf_2 0.108, nand2_1 0.044, xnor2_1 0.153, nand3b_1 0.128, a221oi_1 0.212, nor3_2 0.087, buf_8 0.093, a221oi_1 0.226, buf_2 0.144, and3_1 0.121, a21o_1 0.069, a221oi_1 0.100, nor2_1 0.109, o21ai_1 0.096, a21oi_1 0.121, a21oi_2 0.083, buf_1 0.116, o21ai_1 0.149, nand2b_1 0.111, nand4_1 0.139, a21o_1 0.148, a21oi_1 0.065 ns.
+In the kit-only run of mac8, synthesis gave 907 kit instances, with every adder spread over kit gates, as the kit has no adder cell. The flow then resized 23 of them and removed 73, and the routed block holds 177 buffers (1438.8 um2) outside the clock tree. Its path of least slack passes 28 stages: dfrbpq_2 0.240, buf_2 0.129, a22oi_1 0.079, o21ai_1 0.178, xor2_1 0.187, o21ai_1 0.106, buf_2 0.108, nand2_1 0.044, xnor2_1 0.153, nand3b_1 0.128, a221oi_1 0.212, nor3_2 0.087, buf_8 0.093, a221oi_1 0.226, buf_2 0.144, and3_1 0.121, a21o_1 0.069, a221oi_1 0.100, nor2_1 0.109, o21ai_1 0.096, a21oi_1 0.121, a21oi_2 0.083, buf_1 0.116, o21ai_1 0.149, nand2b_1 0.111, nand4_1 0.139, a21o_1 0.148, a21oi_1 0.065 ns.
 
 ## 4 mul4x4
 
@@ -152,7 +152,7 @@ The path of least slack of each run is given below, one stage per cell output, e
 | mul4x4 kit    |     7 | sg13g2_o21ai_1  |      0.151 |
 | mul4x4 kit    |     8 | sg13g2_xor2_1   |      0.124 |
 
-In the kit-only run of mul4x4, synthesis mapped the design to 111 kit instances, since the kit has no adder cell. The resizer resized 0 of them, and the flow added 23 buffers (166.9 um2) outside the clock tree. Its path of least slack passes 8 stages: dfrbpq_1 0.228, xnor2_1 0.138, mux2_1 0.128, a221oi_1 0.369, xor2_1 0.204, a22oi_1 0.118, o21ai_1 0.151, xor2_1 0.124 ns.
+In the kit-only run of mul4x4, synthesis gave 111 kit instances, with every adder spread over kit gates, as the kit has no adder cell. The flow then resized 0 of them and removed 9, and the routed block holds 23 buffers (166.9 um2) outside the clock tree. Its path of least slack passes 8 stages: dfrbpq_1 0.228, xnor2_1 0.138, mux2_1 0.128, a221oi_1 0.369, xor2_1 0.204, a22oi_1 0.118, o21ai_1 0.151, xor2_1 0.124 ns.
 
 ## 5 ripple8
 
@@ -198,7 +198,7 @@ The path of least slack of each run is given below, one stage per cell output, e
 | ripple8 kit    |     5 | sg13g2_a221oi_1 |      0.159 |
 | ripple8 kit    |     6 | sg13g2_xnor2_1  |      0.117 |
 
-In the kit-only run of ripple8, synthesis mapped the design to 79 kit instances, since the kit has no adder cell. The resizer resized 0 of them, and the flow added 25 buffers (181.4 um2) outside the clock tree. Its path of least slack passes 6 stages: dfrbpq_1 0.205, a22oi_1 0.109, nor4_2 0.203, o21ai_1 0.126, a221oi_1 0.159, xnor2_1 0.117 ns.
+In the kit-only run of ripple8, synthesis gave 79 kit instances, with every adder spread over kit gates, as the kit has no adder cell. The flow then resized 0 of them and removed 1, and the routed block holds 25 buffers (181.4 um2) outside the clock tree. Its path of least slack passes 6 stages: dfrbpq_1 0.205, a22oi_1 0.109, nor4_2 0.203, o21ai_1 0.126, a221oi_1 0.159, xnor2_1 0.117 ns.
 
 ## 6 wadsum cells placed
 
