@@ -13,7 +13,7 @@ proc fail { message } {
 foreach name { RESULTS ROUTE_LOG LIBS OUT WADSUM_CELLS } {
   if { ![info exists ::env($name)] } { fail "$name is not set" }
 }
-foreach file { 1_2_yosys.v 6_final.odb 6_final.sdc 6_final.spef } {
+foreach file { clock_period.txt 1_2_yosys.v 6_final.odb 6_final.sdc 6_final.spef } {
   if { ![file exists $::env(RESULTS)/$file] } { fail "$::env(RESULTS)/$file is missing" }
 }
 
@@ -172,6 +172,13 @@ set from [expr {[[get_property $path startpoint] instance] == "NULL" ? "input" :
 set to [expr {[[get_property $path endpoint] instance] == "NULL" ? "output" : "register"}]
 figure path_ends "$from $to"
 figure clock_period_ns [format %.4f $period]
+
+# The clock that synthesis gave ABC, which the SDC does not show
+set stream [open $::env(RESULTS)/clock_period.txt]
+set abc_clock [string trim [read $stream]]
+close $stream
+if { ![string is double -strict $abc_clock] } { fail "clock_period.txt holds no number" }
+figure abc_clock_ps $abc_clock
 figure worst_slack_ns [format %.4f $slack]
 figure min_period_ns [format %.4f [expr {$period - $slack}]]
 

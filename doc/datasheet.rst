@@ -234,8 +234,11 @@ whole, so the two runs of a pair do not hold the same adders. A pair through the
 fragment runs at the kit-only flow's minimum period plus 10 %, where the wadsum run must
 meet the clock with less cell area. A pair in the area mode runs at the wadsum flow's
 minimum period plus 10 %, where it is judged on cell area and power. The minimum
-period comes from a search run at a tighter clock that the run misses
-(BLOCK_SEARCH_NS), and is the clock period less the least setup slack. Each clock is
+period is the clock period less the least setup slack of a search run at
+BLOCK_SEARCH_NS, which must be at least 15 % under the period that run reaches, so
+that synthesis and the resizer work against a clock they cannot meet. Its path of
+least slack must run from register to register, because the port delays of the SDC
+scale with the clock. Each clock is
 rounded up to 10 ps and written in block/BLOCK/clock.mk. The kit-only runs read no
 wadsum file, so their figures are stored in block/reference/ with a digest of every
 input by ``make kit-reference``, and CI routes only the wadsum side.

@@ -766,3 +766,61 @@ ADDITIONAL_LEFS and ADDITIONAL_GDS, and works with SYNTH_HIERARCHICAL. The buffe
 figures equal the signal buffers of 6_final.v on all six runs. On mac8 the path of
 least slack runs from register to register, and input, output and hold paths keep
 slack. The datapath run put dont_touch on its 8 named instances.
+
+A second fresh review then read how the clocks are set and checked, and routed
+ripple8's wadsum search run again at three clocks. Its cases are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 28 20 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - G1
+     - The clock followed the chosen search clock. ripple8's wadsum search reached
+       1.7344, 1.7313 and 1.7232 ns at 1.20, 1.40 and 1.50 ns, so 1.91 and 1.90 ns
+       both passed. The plan's Section 8 does not say how the minimum period is
+       found.
+     - medium
+     - A search clock must be at least 15 % under the period its run reaches, which
+       rules out 1.50 ns for ripple8. The rule is written in the datasheet and the
+       report. The plan is outside the project and stays as it is.
+     - tests/test_block_tools.py, search clocks just inside and past 15 %.
+     - fixed here, the plan's wording listed in signoff/pending
+   * - G2
+     - Each clock holds only while its search result stays within 2 to 7 ps, so a
+       change in the cells' timing moves an area-mode clock by a step, and the
+       kit-only runs of that pair then need routing again.
+     - low
+     - None. An area-mode clock is meant to follow the wadsum cells. The report
+       names the new clock and ``make kit-reference``, and the digest test then
+       fails until the kit-only runs are stored again.
+     - tests/test_block_tools.py, the clock just past each rounding step.
+     - accepted
+   * - G3
+     - A stored minimum period that contradicts its own clock and slack was read as
+       written.
+     - low
+     - The report fails unless the minimum period is the clock period less the
+       least slack, to within the rounding of the figures.
+     - tests/test_block_tools.py, 0.1 ps inside and past in both senses.
+     - fixed
+   * - G4
+     - Nothing recorded the clock that synthesis gave ABC, so a run synthesised at
+       one clock and timed at another would pass.
+     - low
+     - block/figures.tcl writes abc_clock_ps from the run's clock_period.txt, and the
+       report fails unless it is the timed clock.
+     - tests/test_block_tools.py, and tests/test_block.py against the synthesis
+       log's ``abc -D``.
+     - fixed
+
+The review also ran cases that held. Every stage of the three search runs used the
+search clock, in every written SDC, in ABC's ``-D`` and in global routing. The flow
+reads neither BLOCK_CLOCK_NS nor BLOCK_CLOCK_RUN outside the project's own SDC.
+ripple8's wadsum search run, routed again, gave the same figures line for line. The
+stamps routed mac8_kit again, and not mac8_kit_search, when clock.mk changed.

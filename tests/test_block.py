@@ -276,15 +276,34 @@ def run_figures(tmp_path, results, route_log):
     return result.returncode, result.stdout + result.stderr, (tmp_path / "out.figures").exists()
 
 
-def test_figures_fail_without_the_final_database(tmp_path):
-    (tmp_path / "1_2_yosys.v").write_text((RESULTS / "ripple8/wadsum/1_2_yosys.v").read_text())
-    code, output, written = run_figures(tmp_path, tmp_path, WORK / "logs/ihp-sg13g2/ripple8/wadsum/5_2_route.log")
-    assert code != 0 and "6_final.odb is missing" in output and not written
+@pytest.mark.parametrize("missing", ["clock_period.txt", "1_2_yosys.v", "6_final.odb"])
+def test_figures_fail_without_an_input(tmp_path, missing):
+    results = tmp_path / "results"
+    results.mkdir()
+    for name in ("clock_period.txt", "1_2_yosys.v", "6_final.odb", "6_final.sdc", "6_final.spef"):
+        if name != missing:
+            (results / name).symlink_to(RESULTS / "ripple8/wadsum" / name)
+    code, output, written = run_figures(tmp_path, results, WORK / "logs/ihp-sg13g2/ripple8/wadsum/5_2_route.log")
+    assert code != 0 and f"{missing} is missing" in output and not written
 
 
-def test_figures_fail_without_the_synthesised_netlist(tmp_path):
-    code, output, written = run_figures(tmp_path, tmp_path, WORK / "logs/ihp-sg13g2/ripple8/wadsum/5_2_route.log")
-    assert code != 0 and "1_2_yosys.v is missing" in output and not written
+def test_figures_fail_on_a_garbled_synthesis_clock(tmp_path):
+    results = tmp_path / "results"
+    results.mkdir()
+    for name in ("1_2_yosys.v", "6_final.odb", "6_final.sdc", "6_final.spef"):
+        (results / name).symlink_to(RESULTS / "ripple8/wadsum" / name)
+    (results / "clock_period.txt").write_text("fast\n")
+    code, output, written = run_figures(tmp_path, results, WORK / "logs/ihp-sg13g2/ripple8/wadsum/5_2_route.log")
+    assert code != 0 and "clock_period.txt holds no number" in output and not written
+
+
+@pytest.mark.parametrize("run", ["mac8/wadsum", "ripple8/wadsum_search"])
+def test_synthesis_clock_is_the_one_abc_was_given(run):
+    log = (WORK / f"logs/ihp-sg13g2/{run}/1_2_yosys.log").read_text()
+    given = re.findall(r"^abc .* -D (\d+)", log, re.M)
+    assert given
+    design, variant = run.split("/")
+    assert {float(value) for value in given} == {figures(f"{design}_{variant}")["abc_clock_ps"]}
 
 
 def test_figures_fail_on_a_route_log_without_totals(tmp_path):

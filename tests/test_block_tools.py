@@ -70,8 +70,8 @@ def test_missing_netlist_or_config_fails(tmp_path):
 FIGURES = {
     "cell_area_um2": 1000.0, "logic_area_um2": 400.0, "core_area_um2": 4000.0, "instances": 80,
     "synthesised_instances": 60, "resized": 2, "removed": 1, "buffers": 20, "buffer_area_um2": 150.0,
-    "wire_length_um": 3000, "vias": 800, "clock_period_ns": 1.91, "worst_slack_ns": 0.18,
-    "min_period_ns": 1.7301, "path_ends": "register register", "stage.01": "sg13g2_dfrbpq_1 0.2", "stage.02": "sg13g2_nor2_1 0.1",
+    "wire_length_um": 3000, "vias": 800, "clock_period_ns": 1.91, "worst_slack_ns": 0.1799,
+    "min_period_ns": 1.7301, "abc_clock_ps": 1910, "path_ends": "register register", "stage.01": "sg13g2_dfrbpq_1 0.2", "stage.02": "sg13g2_nor2_1 0.1",
     "register_paths_ns": "1.0 0.5", "power_total_uw": 500.0, "power_combinational_uw": 100.0,
 }
 
@@ -87,7 +87,7 @@ export BLOCK_SEARCH_NS = 1.40
 CLOCK = {"wadsum": "export BLOCK_CLOCK_NS  = 1.91\nexport BLOCK_CLOCK_RUN = wadsum\n",
          "kit":    "export BLOCK_CLOCK_NS  = 1.91\nexport BLOCK_CLOCK_RUN = kit\n"}
 
-SEARCH = {"clock_period_ns": 1.40, "worst_slack_ns": -0.3301, "min_period_ns": 1.7301}
+SEARCH = {"clock_period_ns": 1.40, "worst_slack_ns": -0.3301, "min_period_ns": 1.7301, "abc_clock_ps": 1400}
 
 
 def figures_file(folder, run, **changes):
@@ -139,8 +139,8 @@ def test_ratio_follows_the_mapping_not_the_order(tmp_path, side):
 
 
 def test_negative_slack_is_reported_as_missed(tmp_path):
-    code, text = report(tmp_path, pair(tmp_path, wadsum={"worst_slack_ns": -0.05, "cell_area_um2": 900.0}),
-                        config=FRAGMENT)
+    late = {"worst_slack_ns": -0.05, "min_period_ns": 1.96, "cell_area_um2": 900.0}
+    code, text = report(tmp_path, pair(tmp_path, wadsum=late), config=FRAGMENT)
     assert code == 0
     assert row(text, "| ripple8 ")[-1] == "missed: wadsum misses the clock by 0.050 ns"
 
@@ -164,8 +164,8 @@ def test_area_mode_pair_is_judged_on_power(tmp_path, wadsum, kit, holds):
 
 
 def test_kit_only_miss_is_reported(tmp_path):
-    code, text = report(tmp_path, pair(tmp_path, wadsum={"cell_area_um2": 900.0}, kit={"worst_slack_ns": -0.01}),
-                        config=FRAGMENT)
+    late = {"worst_slack_ns": -0.01, "min_period_ns": 1.92}
+    code, text = report(tmp_path, pair(tmp_path, wadsum={"cell_area_um2": 900.0}, kit=late), config=FRAGMENT)
     assert code == 0 and "kit-only misses its clock by 0.010 ns" in row(text, "| ripple8 ")[-1]
 
 
@@ -180,7 +180,8 @@ def test_stages_follow_their_numbers(tmp_path):
                                     {"count.ha_x1": "x"}, {"register_paths_ns": None},
                                     {"register_paths_ns": ""}, {"register_paths_ns": "1.0 fast"},
                                     {"worst_slack_ns": None}, {"buffer_area_um2": "n/a"},
-                                    {"stage.01": "sg13g2_dfrbpq_1"}, {"stage.01": None, "stage.02": None}])
+                                    {"stage.01": "sg13g2_dfrbpq_1"}, {"stage.01": None, "stage.02": None},
+                                    {"abc_clock_ps": None}, {"abc_clock_ps": "fast"}])
 def test_missing_or_bad_figure_fails(tmp_path, change):
     assert report(tmp_path, pair(tmp_path, wadsum=change))[0] == 1
 
@@ -234,11 +235,17 @@ def test_clock_is_the_minimum_period_plus_ten_percent(min_period, clock):
     assert blockreport.clock_for(min_period) == pytest.approx(clock)
 
 
+def searched(min_period, search=1.40):
+    """Figures of a search run at search ns that reached min_period."""
+    return {"clock_period_ns": search, "abc_clock_ps": round(search * 1000),
+            "worst_slack_ns": round(search - min_period, 4), "min_period_ns": min_period}
+
+
 @pytest.mark.parametrize("config", [AREA_MODE, FRAGMENT], ids=["area", "fragment"])
 @pytest.mark.parametrize("min_period, holds", [(1.7301, True), (1.7273, True), (1.7272, False), (1.7392, False)])
 def test_clock_is_the_search_runs_minimum_period_plus_ten_percent(tmp_path, config, min_period, holds, capsys):
     setter = "wadsum" if config is AREA_MODE else "kit"
-    paths = pair(tmp_path, search={setter: {"min_period_ns": min_period}})
+    paths = pair(tmp_path, search={setter: searched(min_period)})
     assert report(tmp_path, paths, config=config)[0] == (0 if holds else 1)
     if not holds:
         assert "plus 10 %" in capsys.readouterr().err
@@ -247,7 +254,7 @@ def test_clock_is_the_search_runs_minimum_period_plus_ten_percent(tmp_path, conf
 @pytest.mark.parametrize("config, holds", [(AREA_MODE, True), (FRAGMENT, False)], ids=["area", "fragment"])
 @pytest.mark.parametrize("order", ["wadsum sets", "kit sets"])
 def test_clock_is_read_from_the_setting_run(tmp_path, config, holds, order):
-    periods = {"wadsum": {"min_period_ns": 1.7301}, "kit": {"min_period_ns": 1.0}}
+    periods = {"wadsum": searched(1.7301), "kit": searched(1.0, search=0.80)}
     if order == "kit sets":
         periods = {"wadsum": periods["kit"], "kit": periods["wadsum"]}
         holds = not holds
@@ -261,16 +268,18 @@ def test_setting_run_needs_a_register_path(tmp_path, ends, capsys):
     assert "register to register" in capsys.readouterr().err
 
 
-@pytest.mark.parametrize("slack, holds", [(-0.001, True), (0.0, False), (0.1, False)])
-def test_search_run_must_miss_its_clock(tmp_path, slack, holds, capsys):
-    paths = pair(tmp_path, search={"wadsum": {"worst_slack_ns": slack}})
-    assert report(tmp_path, paths)[0] == (0 if holds else 1)
+@pytest.mark.parametrize("search, holds", [(1.40, True), (1.47, True), (1.48, False), (1.80, False)])
+def test_search_clock_must_be_fifteen_percent_under_the_reached_period(tmp_path, search, holds, capsys):
+    """1.7301 ns reached, so the search clock may be at most 1.4706 ns."""
+    paths = pair(tmp_path, search={"wadsum": searched(1.7301, search)})
+    config = AREA_MODE.replace("1.40", f"{search:.2f}")
+    assert report(tmp_path, paths, config=config)[0] == (0 if holds else 1)
     if not holds:
-        assert "has not found the minimum period" in capsys.readouterr().err
+        assert "has not pressed the flow" in capsys.readouterr().err
 
 
 def test_search_run_at_another_clock_or_missing_fails(tmp_path, capsys):
-    paths = pair(tmp_path, search={"wadsum": {"clock_period_ns": 1.5}})
+    paths = pair(tmp_path, search={"wadsum": searched(1.7301, 1.30)})
     assert report(tmp_path, paths)[0] == 1
     assert "but BLOCK_SEARCH_NS is 1.40 ns" in capsys.readouterr().err
     assert report(tmp_path, [path for path in paths if "wadsum_search" not in path.name])[0] == 1
@@ -279,7 +288,7 @@ def test_search_run_at_another_clock_or_missing_fails(tmp_path, capsys):
 
 @pytest.mark.parametrize("mapping", ["wadsum", "kit"])
 def test_run_at_another_clock_fails(tmp_path, mapping, capsys):
-    paths = pair(tmp_path, **{mapping: {"clock_period_ns": 2.0}})
+    paths = pair(tmp_path, **{mapping: {"clock_period_ns": 2.0, "abc_clock_ps": 2000, "worst_slack_ns": 0.2699}})
     assert report(tmp_path, paths)[0] == 1
     assert f"ripple8 {mapping} ran at 2.0000 ns" in capsys.readouterr().err
 
@@ -334,3 +343,27 @@ def test_read_text_names_each_failure(tmp_path):
                           (binary, "LEF file is not text")]:
         with pytest.raises(InputError, match=message):
             files.read_text(path, "LEF file", InputError)
+
+
+# ==============================================================================
+# Figures that contradict each other
+# ==============================================================================
+
+@pytest.mark.parametrize("min_period, holds", [(1.7301, True), (1.7302, True), (1.7303, False), (1.7298, False)])
+def test_minimum_period_must_be_the_period_less_the_slack(tmp_path, min_period, holds):
+    path = figures_file(tmp_path, "ripple8_wadsum", **{"count.fa_mirror_x1": 7, "min_period_ns": min_period})
+    if holds:
+        assert blockreport.read_figures(path)[2]["min_period_ns"] == min_period
+    else:
+        with pytest.raises(blockreport.ReportError, match="is not clock_period_ns less worst_slack_ns"):
+            blockreport.read_figures(path)
+
+
+@pytest.mark.parametrize("abc_clock, holds", [(1910, True), (3900, False), (1911, False), (1909, False)])
+def test_synthesis_clock_must_be_the_timed_clock(tmp_path, abc_clock, holds):
+    path = figures_file(tmp_path, "ripple8_kit_search", **{"count.fa_mirror_x1": 0, "abc_clock_ps": abc_clock})
+    if holds:
+        assert blockreport.read_figures(path)[2]["abc_clock_ps"] == abc_clock
+    else:
+        with pytest.raises(blockreport.ReportError, match="synthesis targeted"):
+            blockreport.read_figures(path)

@@ -17,7 +17,7 @@ REFERENCE = "block/reference"
 MAPPINGS = ("wadsum", "kit")
 SEARCH = "_search"
 MARGIN = 1.10
-STEP = 0.01
+TIGHT = 0.85
 
 # figure key, row label, format
 ROWS = (
@@ -39,7 +39,7 @@ ROWS = (
     ("power_total_uw",         "Power, total (uW)",                     "{:.1f}"),
     ("power_combinational_uw", "Power, combinational cells (uW)",       "{:.1f}"),
 )
-NUMBERS = {key for key, _, _ in ROWS if key != "worst_path_ns"}
+NUMBERS = {key for key, _, _ in ROWS if key != "worst_path_ns"} | {"abc_clock_ps"}
 NO_RATIO = {"clock_period_ns", "worst_slack_ns", "buffer_area_um2", "synthesised_instances", "resized", "removed",
             "buffers"}
 LINE = re.compile(r"^([\w.]+) = (.*)$")
@@ -89,6 +89,11 @@ def read_figures(path):
             figures[key] = float(figures[key])
         except ValueError as error:
             raise ReportError(f"{path}: {key} is not a number") from error
+    if abs(figures["min_period_ns"] - (figures["clock_period_ns"] - figures["worst_slack_ns"])) > 1.5e-4:
+        raise ReportError(f"{path}: min_period_ns is not clock_period_ns less worst_slack_ns")
+    if abs(figures["abc_clock_ps"] - 1000 * figures["clock_period_ns"]) > 0.5:
+        raise ReportError(f"{path}: synthesis targeted {figures['abc_clock_ps']:.0f} ps, "
+                          f"but the run was timed at {figures['clock_period_ns']:.4f} ns")
     for key, value in figures.items():
         if key.startswith("count."):
             if not value.isdigit():
@@ -179,9 +184,10 @@ def check_clocks(design, clock, runs):
     if abs(setter["clock_period_ns"] - clock["search"]) > 1e-6:
         raise ReportError(f"{design} {name} ran at {setter['clock_period_ns']:.4f} ns, "
                           f"but BLOCK_SEARCH_NS is {clock['search']:.2f} ns")
-    if setter["worst_slack_ns"] >= 0:
-        raise ReportError(f"{design} {name} meets {clock['search']:.2f} ns, so it has not found the "
-                          f"minimum period; lower BLOCK_SEARCH_NS")
+    if clock["search"] > TIGHT * setter["min_period_ns"] + 1e-9:
+        raise ReportError(f"{design} {name} at {clock['search']:.2f} ns is not 15 % under the "
+                          f"{setter['min_period_ns']:.4f} ns it reached, so it has not pressed the flow "
+                          f"for the minimum period; lower BLOCK_SEARCH_NS")
     if setter.get("path_ends") != "register register":
         raise ReportError(f"{design} {name}: the path of least slack does not run from register "
                           f"to register ({setter.get('path_ends', 'not given')}), so its minimum period "
@@ -189,7 +195,8 @@ def check_clocks(design, clock, runs):
     rule = clock_for(setter["min_period_ns"])
     if abs(clock["clock"] - rule) > 1e-6:
         raise ReportError(f"{design}: clock {clock['clock']:.2f} ns is not the {name} run's minimum "
-                          f"period {setter['min_period_ns']:.4f} ns plus 10 % ({rule:.2f} ns)")
+                          f"period {setter['min_period_ns']:.4f} ns plus 10 % ({rule:.2f} ns); set "
+                          f"{rule:.2f} in block/{design}/clock.mk and run make kit-reference")
 
 
 # ==============================================================================
@@ -275,9 +282,9 @@ def render(runs, clocks):
         "minimum period plus 10 %, where the wadsum run must meet the clock with less cell area. "
         "A pair in the area mode maps adders to ripple chains of wadsum cells and runs at the "
         "wadsum run's minimum period plus 10 %, where it is judged on cell area and power. The "
-        "minimum period comes from a search run of the same flow at a tighter clock, BLOCK_SEARCH_NS "
-        "in the block's config.mk, which that run must miss, so synthesis and the resizer work against "
-        "a clock they cannot reach. Each clock is rounded up to 10 ps and written in the block's "
+        "minimum period comes from a search run of the same flow at BLOCK_SEARCH_NS in the block's "
+        "config.mk, at least 15 % under the period the run reaches, so synthesis and the resizer work "
+        "against a clock they cannot meet. Each clock is rounded up to 10 ps and written in the block's "
         "clock.mk with the run that sets it. A kit-only search run is stored like the kit-only run.",
         "",
         "The figures are read by block/figures.tcl from each run's 6_final.odb with its "

@@ -6,7 +6,7 @@
 
 Each block registers its inputs and outputs with kit flip-flops and runs through OpenROAD-flow-scripts on the ihp-sg13g2 platform. The wadsum run includes block/wadsum.mk as a user's design does. The kit-only run is the platform as it ships, and it reads no wadsum file. Its figures are stored in block/reference/ by `make kit-reference` with a digest of its inputs, and are not routed again for this report.
 
-The two runs of a pair do not hold the same adders in other cells. ABC and the resizer restructure kit gates across adder bits, while a wadsum cell stays whole. A pair through the fragment keeps the platform's adder architecture and runs at the kit-only run's minimum period plus 10 %, where the wadsum run must meet the clock with less cell area. A pair in the area mode maps adders to ripple chains of wadsum cells and runs at the wadsum run's minimum period plus 10 %, where it is judged on cell area and power. The minimum period comes from a search run of the same flow at a tighter clock, BLOCK_SEARCH_NS in the block's config.mk, which that run must miss, so synthesis and the resizer work against a clock they cannot reach. Each clock is rounded up to 10 ps and written in the block's clock.mk with the run that sets it. A kit-only search run is stored like the kit-only run.
+The two runs of a pair do not hold the same adders in other cells. ABC and the resizer restructure kit gates across adder bits, while a wadsum cell stays whole. A pair through the fragment keeps the platform's adder architecture and runs at the kit-only run's minimum period plus 10 %, where the wadsum run must meet the clock with less cell area. A pair in the area mode maps adders to ripple chains of wadsum cells and runs at the wadsum run's minimum period plus 10 %, where it is judged on cell area and power. The minimum period comes from a search run of the same flow at BLOCK_SEARCH_NS in the block's config.mk, at least 15 % under the period the run reaches, so synthesis and the resizer work against a clock they cannot meet. Each clock is rounded up to 10 ps and written in the block's clock.mk with the run that sets it. A kit-only search run is stored like the kit-only run.
 
 The figures are read by block/figures.tcl from each run's 6_final.odb with its 6_final.spef, at the typical corner (typ_1p20V_25C). Cell area leaves out fill cells. The minimum period is the clock period less the least setup slack, taken only where the path of least slack runs from register to register, since the port delays scale with the clock. The longest register-to-register path runs from the launching register's clock pin, so it holds clock to Q but not the clock tree's insertion delay. Power is OpenSTA's report with every data input toggling on half of the clock cycles.
 
