@@ -59,9 +59,12 @@ row: venv
 
 gds: $(GDS)
 
+# The kit's PCell library writes a preprocessed module under a fixed name in
+# the temporary folder, so each layout gets a folder of its own for make -j.
 build/gds/%.gds: cells/$$*/$$*.rb layout/cell.rb layout/row.rb tech/row.yaml
-	@mkdir -p build/gds
-	klayout -b -rm $(KLAYOUT_TECH)/tech/pymacros/autorun.lym -rd root=$(CURDIR) -rd out=$@ -r $<
+	@mkdir -p build/gds/$*.tmp
+	TMPDIR=$(CURDIR)/build/gds/$*.tmp klayout -b -rm $(KLAYOUT_TECH)/tech/pymacros/autorun.lym -rd root=$(CURDIR) -rd out=$@ -r $<
+	@rm -rf build/gds/$*.tmp
 	@test -s $@
 
 check-row: venv $(GDS)
