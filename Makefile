@@ -188,44 +188,39 @@ search_clock = $(shell sed -n 's/^export BLOCK_SEARCH_NS *= *//p' block/$(1)/con
 .PHONY: kit-reference FORCE
 blocks: $(BLOCK_RUNS:%=$(BLOCK_WORK)/%.figures)
 
-# block design, mapping, variant
+# block design, mapping, variant (mapping, or mapping_search)
 define block_run
-$(BLOCK_WORK)/$(3).done: $(filter-out $(if $(findstring _search,$(3)),block/$(1)/clock.mk),$(wildcard block/$(1)/*)) \
-    $(if $(filter wadsum,$(2)),$(WADSUM_SOURCES) $(GDS) build/lef/wadsum.lef $(LIBERTY),$(BLOCK_WORK)/$(3).stamp) | venv
-	rm -rf $(foreach folder,logs objects reports results,$(BLOCK_WORK)/$(folder)/ihp-sg13g2/$(1)/$(subst $(1)_,,$(3))) $$@
+$(BLOCK_WORK)/$(1)_$(3).done: $(filter-out $(if $(findstring _search,$(3)),block/$(1)/clock.mk),$(wildcard block/$(1)/*)) \
+    $(if $(filter wadsum,$(2)),$(WADSUM_SOURCES) $(GDS) build/lef/wadsum.lef $(LIBERTY),$(BLOCK_WORK)/$(1)_$(3).stamp) | venv
+	rm -rf $(foreach folder,logs objects reports results,$(BLOCK_WORK)/$(folder)/ihp-sg13g2/$(1)/$(3)) $$@
 	@mkdir -p $(BLOCK_WORK)
-	$(if $(filter kit,$(2)),cp $(BLOCK_WORK)/$(3).stamp $(BLOCK_WORK)/$(3).run)
-	@echo "flow $(3): log in $(BLOCK_WORK)/$(3).log"
-	@$(ORFS) DESIGN_CONFIG=$(CURDIR)/block/$(1)/config.mk FLOW_VARIANT=$(subst $(1)_,,$(3)) MAPPING=$(2) \
-	  $(if $(findstring _search,$(3)),BLOCK_CLOCK_NS=$$(call search_clock,$(1))) synth > $(BLOCK_WORK)/$(3).log 2>&1 \
-	  || { tail -n 40 $(BLOCK_WORK)/$(3).log; exit 1; }
-	$(if $(filter datapath_wadsum,$(3)),$(PY) -m wadsum.blockcells --config $(SIGNOFF) $(BLOCK_WORK)/results/ihp-sg13g2/$(1)/$(2)/1_2_yosys.v)
-	@$(ORFS) DESIGN_CONFIG=$(CURDIR)/block/$(1)/config.mk FLOW_VARIANT=$(subst $(1)_,,$(3)) MAPPING=$(2) \
-	  $(if $(findstring _search,$(3)),BLOCK_CLOCK_NS=$$(call search_clock,$(1))) finish >> $(BLOCK_WORK)/$(3).log 2>&1 \
-	  || { tail -n 40 $(BLOCK_WORK)/$(3).log; exit 1; }
+	$(if $(filter kit,$(2)),cp $(BLOCK_WORK)/$(1)_$(3).stamp $(BLOCK_WORK)/$(1)_$(3).run)
+	@echo "flow $(1)_$(3): log in $(BLOCK_WORK)/$(1)_$(3).log"
+	@$(ORFS) DESIGN_CONFIG=$(CURDIR)/block/$(1)/config.mk FLOW_VARIANT=$(3) MAPPING=$(2) \
+	  $(if $(findstring _search,$(3)),BLOCK_CLOCK_NS=$$(call search_clock,$(1))) synth > $(BLOCK_WORK)/$(1)_$(3).log 2>&1 \
+	  || { tail -n 40 $(BLOCK_WORK)/$(1)_$(3).log; exit 1; }
+	$(if $(filter datapath_wadsum,$(1)_$(3)),$(PY) -m wadsum.blockcells --config $(SIGNOFF) $(BLOCK_WORK)/results/ihp-sg13g2/$(1)/$(3)/1_2_yosys.v)
+	@$(ORFS) DESIGN_CONFIG=$(CURDIR)/block/$(1)/config.mk FLOW_VARIANT=$(3) MAPPING=$(2) \
+	  $(if $(findstring _search,$(3)),BLOCK_CLOCK_NS=$$(call search_clock,$(1))) finish >> $(BLOCK_WORK)/$(1)_$(3).log 2>&1 \
+	  || { tail -n 40 $(BLOCK_WORK)/$(1)_$(3).log; exit 1; }
 	touch $$@
 
-$(BLOCK_WORK)/$(3).figures: $(BLOCK_WORK)/$(3).done block/figures.tcl
-	RESULTS=$(BLOCK_WORK)/results/ihp-sg13g2/$(1)/$(subst $(1)_,,$(3)) \
-	  ROUTE_LOG=$(BLOCK_WORK)/logs/ihp-sg13g2/$(1)/$(subst $(1)_,,$(3))/5_2_route.log \
+$(BLOCK_WORK)/$(1)_$(3).figures: $(BLOCK_WORK)/$(1)_$(3).done block/figures.tcl
+	RESULTS=$(BLOCK_WORK)/results/ihp-sg13g2/$(1)/$(3) ROUTE_LOG=$(BLOCK_WORK)/logs/ihp-sg13g2/$(1)/$(3)/5_2_route.log \
 	  OUT=$$@.tmp WADSUM_CELLS="$(CELLS)" \
 	  LIBS="$(PLATFORM_LIB) $(if $(filter wadsum,$(2)),build/lib/wadsum_typ_1p20V_25C.lib)" \
-	  openroad -no_init -exit block/figures.tcl > $(BLOCK_WORK)/$(3).figures.log 2>&1 \
-	  || { cat $(BLOCK_WORK)/$(3).figures.log; exit 1; }
+	  openroad -no_init -exit block/figures.tcl > $(BLOCK_WORK)/$(1)_$(3).figures.log 2>&1 \
+	  || { cat $(BLOCK_WORK)/$(1)_$(3).figures.log; exit 1; }
 	mv $$@.tmp $$@
 endef
-$(foreach run,$(BLOCK_RUNS) $(KIT_RUNS),$(eval $(call block_run,$(word 1,$(subst _, ,$(run))),$(word 2,$(subst _, ,$(run))),$(run))))
+$(foreach run,$(BLOCK_RUNS) $(KIT_RUNS),$(eval $(call block_run,$(word 1,$(subst _, ,$(run))),$(word 2,$(subst _, ,$(run))),$(patsubst $(word 1,$(subst _, ,$(run)))_%,%,$(run)))))
 
 # A kit-only run depends on the digest of every input, flow and tools
 # included. The stamp is rewritten only when that digest changes, and each run
 # keeps the digest it started from, which the stored file must match.
-$(BLOCK_WORK)/%_kit.stamp: FORCE | venv
+$(BLOCK_WORK)/%.stamp: FORCE | venv
 	@mkdir -p $(BLOCK_WORK)
-	$(PY) -m wadsum.reference stamp $* --out $@
-
-$(BLOCK_WORK)/%_kit_search.stamp: FORCE | venv
-	@mkdir -p $(BLOCK_WORK)
-	$(PY) -m wadsum.reference stamp $* --search --out $@
+	$(PY) -m wadsum.reference stamp $(word 1,$(subst _, ,$*)) $(if $(findstring _search,$*),--search) --out $@
 
 # The stored files are written only here, so no other target routes kit-only.
 kit-reference: $(KIT_RUNS:%=$(BLOCK_WORK)/%.figures) | venv

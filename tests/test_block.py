@@ -203,6 +203,32 @@ def test_buffer_area_is_the_sum_of_signal_buffers():
     assert sum(sizes[cell] for cell, _ in placed) == pytest.approx(values["buffer_area_um2"], abs=0.05)
 
 
+def instance_masters(path):
+    """Master of every instance in a Yosys or OpenROAD netlist, by unescaped name."""
+    return {name.lstrip("\\"): master
+            for master, name in re.findall(r"^\s*(\w+)\s+(\\?\S+)\s*\(", path.read_text(), re.M)
+            if master not in ("module", "input", "output", "wire")}
+
+
+def test_resized_and_removed_cells_follow_the_netlists():
+    """Registers are named with brackets, which the database escapes, so they count too."""
+    synthesised = instance_masters(RESULTS / "mac8/wadsum/1_2_yosys.v")
+    final = instance_masters(RESULTS / "mac8/wadsum/6_final.v")
+    values = figures("mac8_wadsum")
+    assert len(synthesised) == values["synthesised_instances"]
+    assert sum(name not in final for name in synthesised) == values["removed"]
+    resized = [name for name, master in synthesised.items() if name in final and final[name] != master]
+    assert len(resized) == values["resized"]
+    assert any(name.endswith("$_DFF_P_") for name in resized)
+
+
+def test_path_of_least_slack_runs_between_registers(tmp_path):
+    text = opensta("mac8/wadsum", ["report_checks -path_delay max"], tmp_path)
+    assert re.search(r"^Startpoint: \S+\n\s+\(rising edge-triggered flip-flop", text, re.M)
+    assert re.search(r"^Endpoint: \S+\n\s+\(rising edge-triggered flip-flop", text, re.M)
+    assert figures("mac8_wadsum")["path_ends"] == "register register"
+
+
 def test_stages_of_the_ripple_path_add_up_to_the_longest_path():
     """The carry chain is both the path of least slack and the longest register path."""
     values = figures("ripple8_wadsum")

@@ -12,8 +12,6 @@ from wadsum.files import read_text, replace_text
 from wadsum.markdown import table
 
 COMMAND = "make block-report"
-RESULTS = "build/block/results/ihp-sg13g2"
-REFERENCE = "block/reference"
 MAPPINGS = ("wadsum", "kit")
 SEARCH = "_search"
 MARGIN = 1.10
