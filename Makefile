@@ -230,13 +230,22 @@ kit-reference: $(KIT_RUNS:%=$(BLOCK_WORK)/%.figures) | venv
 
 FORCE:
 
+# Antenna areas of the wadsum masters as the routed datapath holds them, and
+# check_antennas; the run fails on a wadsum pin without its area.
+$(BLOCK_WORK)/datapath_wadsum.antennas: $(BLOCK_WORK)/datapath_wadsum.done block/antennas.tcl
+	ODB=$(BLOCK_WORK)/results/ihp-sg13g2/datapath/wadsum/6_final.odb WADSUM_LEF=build/lef/wadsum.lef OUT=$@.tmp \
+	  openroad -no_init -exit block/antennas.tcl > $(BLOCK_WORK)/datapath_wadsum.antennas.log 2>&1 \
+	  || { cat $(BLOCK_WORK)/datapath_wadsum.antennas.log; exit 1; }
+	mv $@.tmp $@
+
 block-report: build/reports/block.md
 
 build/reports/block.md: $(BLOCK_RUNS:%=$(BLOCK_WORK)/%.figures) $(wildcard $(REFERENCE)/*.figures) \
+                        $(BLOCK_WORK)/datapath_wadsum.antennas \
                         $(PAIRS:%=block/%/config.mk) $(PAIRS:%=block/%/clock.mk) wadsum/blockreport.py | venv
 	@mkdir -p build/reports
 	$(PY) -m wadsum.blockreport --out $@ $(foreach design,$(PAIRS),--pair $(design)=block/$(design)) \
-	  $(filter %.figures,$^)
+	  --antennas $(BLOCK_WORK)/datapath_wadsum.antennas $(filter %.figures,$^)
 
 # ==============================================================================
 # Tests and sign-off

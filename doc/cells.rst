@@ -48,6 +48,23 @@ the cell's other Metal2, at each of the seven offsets between the 0.48 um sites 
 the 0.42 um Metal2 tracks and in every orientation. ``make pin-access``
 (``python -m wadsum.pinaccess``) places every cell so and runs OpenROAD's pin access.
 
+The LEF gives each input an ANTENNAGATEAREA under ANTENNAMODEL OXIDE1 and each output
+an ANTENNADIFFAREA, in the kit's form, on every layer of the pin's port. wadsum/lef.py
+measures both on the drawn layout: the gate area is GatPoly over Activ on the net that
+the pin's metal reaches through Cont, Metal1, Via1 and Metal2, and the diffusion area
+is Activ off GatPoly on that net. A pin that reaches no gate or no diffusion stops the
+writer. On the kit's sg13g2_xor2_1 layout the same measure gives the kit LEF's
+0.4433 and 0.7064 um2. Every output below is the end columns of its inverter,
+0.34 um x (0.74 + 1.12) um.
+
+=============  ==================================  ==================================
+Cell           ANTENNAGATEAREA (um2)               ANTENNADIFFAREA (um2)
+=============  ==================================  ==================================
+fa_mirror_x1   A 0.5824, B 0.5824, CI 0.4368       CO 0.6324, S 0.6324
+ha_x1          A 0.3874, B 0.3874                  CO 0.6324, S 0.6324
+maj3_x1        A 0.2964, B 0.2964, C 0.1482        X 0.6324
+=============  ==================================  ==================================
+
 2 fa_mirror_x1
 ==============
 

@@ -89,15 +89,43 @@ its own and starts from the DC operating point of the state before it, because t
 floating stack nodes of the mirror stages keep the charge of an earlier edge for tens
 of nanoseconds. All outputs carry the same load in a run.
 
+The grid is the one of sg13g2_stdcell, so a wadsum arc is legal wherever a kit cell of
+the same drive is. An x2 cell keeps the first load and doubles the others, as the kit's
+x2 cells do. Each output's max_capacitance is its last load, each input's
+max_transition the last slew, and the library header carries the kit's defaults and
+``in_place_swap_mode : match_footprint``. Cells of one function share a
+cell_footprint (fa, ha, maj3), so the resizer swaps a cell only for another drive of
+the same function.
+
 =======================  ===================================  =====================
 Item                     Value                                Liberty attribute
 =======================  ===================================  =====================
-Input slew (20 to 80 %)  0.02, 0.05, 0.15, 0.4, 1.2 ns        index_1
-Output load              0.001, 0.004, 0.012, 0.03, 0.06 pF   index_2
+Input slew (20 to 80 %)  0.0186, 0.0966, 0.174, 0.3294,       index_1
+                         0.6408, 1.263, 2.5074 ns
+Output load, x1          0.001, 0.0234, 0.039, 0.0648,        index_2
+                         0.108, 0.18, 0.3 pF
 Delay threshold          50 % of VDD at input and output      input/output_threshold
 Slew thresholds          20 and 80 % of VDD                   slew_lower/upper
-Largest time step        25 ps, trtol 0.5, gear               none
+Largest time step        25 ps or 1/200 of the window,        none
+                         trtol 0.1, gear
+End of a run             input ramp over and every output     none
+                         within 0.5 % of its rail
 =======================  ===================================  =====================
+
+A run ends at an ngspice breakpoint once its input ramp is over and every output is
+within 0.5 % of its rail. Its window, which grows with slew and load, only bounds it,
+and a run whose outputs are more than 2 % off their rails at its end fails.
+
+Output transition is nearly flat against input slew in many arcs, and then steps down
+slightly as input slew rises in some of them. reports/transition_dips.md counts these
+steps at the typical corner with three ngspice settings. With trtol 0.5 and a 25 ps
+step, 102 of 2,940 entries stepped down by more than 0.1 %. With the library's trtol
+0.1 there are 56, and with a 2 ps step 46, by up to 0.63 %. Those that a 2 ps step
+leaves are not step control and stay in the tables as measured. Most lie on S of
+fa_mirror_x1 and ha_x1 between 0.33 and 1.26 ns, where the input reaches the output
+stage both directly and through the carry stage. The rest are at the lightest load and
+the two fastest slews, on CO of fa_mirror_x1 and X of maj3_x1. sg13g2_stdcell's
+typical Liberty has no such step.
 
 The Liberty file gives each arc as one timing group per side state, with its ``when``,
 its ``sdf_cond`` and its own sense, as sg13g2_xor2_1 does. Beside them, each input and
@@ -108,13 +136,26 @@ group. The Verilog model carries each conditional
 group as an ``if`` path and the group without ``when`` as an ``ifnone`` path, so that an
 input change that no condition covers still has a delay.
 
-Internal energy is the charge drawn from VDD during an input edge, less the standing
-current, times VDD, less the C V\ :sup:`2` that charges each rising output's load. An
-edge that switches S and CO is counted once and shared equally between their two
-groups. With A toggling, B high and CI low at 0.05 ns and 0.012 pF, OpenSTA gives
-68.0 fJ of internal and switching energy per cycle of fa_mirror_x1 against 68.1 fJ
-drawn from VDD in ngspice (tests/test_power.py at typ_1p20V_25C). Pin capacitance is the charge that the input source delivers over its swing, at
-0.05 ns and the lightest load, averaged over the side states, per edge. Leakage is the
+Internal energy is the charge drawn from VDD from the start of an input edge to the
+end of its run, less the standing current before the edge, times VDD, less the charge
+that each rising output has put on its load by then, times VDD. An edge that switches S
+and CO is counted once and shared equally between their two groups. After the outputs
+settle, floating stack nodes go on drawing a few nA for tens of nanoseconds, and that
+tail is not counted. It is largest on the smallest entries. For ha_x1 B rising to S
+with A low at 0.0966 ns and 0.001 pF, the run counts 2.19 fJ and the same run held
+20 ns longer 2.59 fJ (test_energy_tail_after_the_stop in tests/test_characterise.py,
+which holds the ratio between 0.75 and 1).
+
+Each related pin of an output has one internal_power group without ``when`` beside its
+conditional groups, as in sg13g2_stdcell, so that a tool without state information
+does not read zero. Its tables are the element-wise mean of the conditional groups of
+that pin, the side states being taken as equally likely. With A toggling, B high and CI
+low at 0.05 ns and 0.012 pF, OpenSTA gives 67.1 fJ of internal and switching energy
+per cycle of fa_mirror_x1 against 68.1 fJ drawn from VDD in ngspice. With A toggling
+under all four states of B and CI at 0.0966 ns and 0.0234 pF, and only the groups
+without ``when`` left in the library, OpenSTA gives 75.6 fJ against a mean of 75.5 fJ
+over the four ngspice cycles. Both are tests/test_power.py at typ_1p20V_25C. Pin capacitance is the charge that the input source delivers over its swing, at
+0.0966 ns and the lightest load, averaged over the side states, per edge. Leakage is the
 DC power of all sources at each input state, and the cell's figure is their mean.
 
 The Verilog model takes every delay from the Liberty groups at an input slew of
@@ -132,18 +173,18 @@ compiled corner.
 -----------
 
 The table below is read from build/char/CELL_CORNER.json as written by ``make char``
-on this commit. Delays are at 0.05 ns input slew and 0.012 pF load, over all arcs and
-both edges of each output.
+on this commit. Delays are at the grid point of 0.0966 ns input slew and 0.0234 pF
+load, over all arcs and both edges of each output.
 
 ============  ======  ===============  ================  ===============  =========
 Cell          Output  typ delay (ps)   slow delay (ps)   typ slew max     Leakage
                                                          (ps)             typ (pW)
 ============  ======  ===============  ================  ===============  =========
-fa_mirror_x1  CO      182 to 204       291 to 317        75               313
-fa_mirror_x1  S       165 to 308       261 to 485        77               313
-maj3_x1       X       144 to 162       223 to 256        68               145
-ha_x1         CO      102 to 128       152 to 198        63               269
-ha_x1         S       143 to 183       223 to 286        65               269
+fa_mirror_x1  CO      237 to 253       365 to 393        118              313
+fa_mirror_x1  S       217 to 354       333 to 552        118              313
+maj3_x1       X       191 to 212       287 to 326        110              145
+ha_x1         CO      148 to 178       217 to 268        107              269
+ha_x1         S       192 to 233       288 to 356        108              269
 ============  ======  ===============  ================  ===============  =========
 
 The input capacitances at the typical corner are given below, each as the mean of its
@@ -153,9 +194,9 @@ rise and fall figures.
 Cell          A (fF)  B (fF)  CI or
                               C (fF)
 ============  ======  ======  ======
-fa_mirror_x1  8.92    9.18    7.21
-maj3_x1       4.40    3.81    2.05
-ha_x1         4.74    5.19    none
+fa_mirror_x1  8.92    9.17    7.17
+maj3_x1       4.38    3.77    2.03
+ha_x1         4.73    5.17    none
 ============  ======  ======  ======
 
 Delays of transitions that move two or three inputs at once are not in these views
@@ -250,22 +291,24 @@ commit at the typical corner. The cell area leaves out fill cells.
 Figure                             mac8      mac8      ripple8   ripple8   mul4x4    mul4x4
                                    wadsum    kit only  wadsum    kit only  wadsum    kit only
 =================================  ========  ========  ========  ========  ========  ========
-Clock (ns)                         3.90      3.90      1.91      1.91      2.00      2.00
-Least slack (ns)                   -0.250    0.235     0.190     0.864     0.113     0.413
-Cell area (um2)                    8132.1    11880.7   1952.3    2229.9    1656.5    2041.2
-Cell area without registers (um2)  6299.6    10050.0   727.6     1005.2    872.7     1257.4
-Power, total (uW)                  7094.0    9106.5    1427.2    1560.4    1052.1    1271.7
-Power, combinational cells (uW)    5841.6    7875.2    212.1     324.1     306.6     476.0
+Clock (ns)                         3.94      3.94      1.86      1.86      1.97      1.97
+Least slack (ns)                   -0.159    0.283     0.166     0.814     0.111     0.386
+Cell area (um2)                    8202.9    11947.8   1952.3    2229.9    1658.4    2041.2
+Cell area without registers (um2)  6372.2    10113.5   727.6     1005.2    872.7     1257.4
+Power, total (uW)                  7043.9    9018.0    1459.2    1602.3    1065.3    1284.2
+Power, combinational cells (uW)    5795.6    7804.5    213.5     332.9     303.0     480.9
 =================================  ========  ========  ========  ========  ========  ========
 
-Through the fragment, mac8 takes 0.68 of the kit-only cell area and 0.78 of its power,
-but it misses the kit-only clock by 0.250 ns. Its path of least slack passes 11
-fa_mirror_x1 and 4 maj3_x1, with the full adders at 0.17 to 0.30 ns each, and it
-stands in signoff/pending until the x2 drives. In the area mode, ripple8 and mul4x4
-meet their clocks with 0.88 and 0.81 of the kit-only cell area and 0.91 and 0.83 of its
-power. Their ripple chains give minimum periods of 1.720 and 1.887 ns at those
-clocks, against 1.046 and 1.587 ns for the kit-only runs, which is the cost of the area
-mode.
+Through the fragment, mac8 takes 0.69 of the kit-only cell area and 0.78 of its power,
+but it misses the kit-only clock by 0.159 ns. Its path of least slack passes 10
+fa_mirror_x1 and 4 maj3_x1, with the full adders at 0.16 to 0.30 ns each, and it
+stands in signoff/pending until the x2 drives. Both runs of mac8 keep their buffers
+(``SKIP_BUFFER_REMOVAL``), because the flow's incremental global route stopped on the
+wadsum run when repair_timing removed them (design review, case W12). In the area
+mode, ripple8 and mul4x4 meet their clocks with 0.88 and 0.81 of the kit-only cell
+area and 0.91 and 0.83 of its power. Their ripple chains give minimum periods of 1.694
+and 1.859 ns at those clocks, against 1.046 and 1.585 ns for the kit-only runs, which
+is the cost of the area mode.
 
 7 Benches
 =========
@@ -305,22 +348,24 @@ Cell          Corner           Least   Average  Worst   Power  PDP    Model     
                                (ps)    (ps)     (ps)    (uW)   (fJ)   error,    error,
                                                                       all (%)   single (%)
 ============  ===============  ======  =======  ======  =====  =====  ========  ========
-fa_mirror_x1  typ_1p20V_25C    110.4   205.1    306.1   11.78  2.416  47.97     2.42
-fa_mirror_x1  slow_1p08V_125C  174.3   330.2    492.4   9.22   3.045  47.83     2.05
-maj3_x1       typ_1p20V_25C    83.8    129.9    164.8   5.26   0.683  70.24     7.98
-maj3_x1       slow_1p08V_125C  131.9   207.7    268.4   4.13   0.857  67.20     5.71
-ha_x1         typ_1p20V_25C    70.4    130.6    175.0   10.97  1.433  42.97     8.26
-ha_x1         slow_1p08V_125C  112.0   208.7    281.9   8.60   1.796  34.00     1.77
+fa_mirror_x1  typ_1p20V_25C    110.3   204.9    305.9   11.78  2.415  42.15     1.67
+fa_mirror_x1  slow_1p08V_125C  174.2   330.1    492.1   9.22   3.043  42.40     3.56
+maj3_x1       typ_1p20V_25C    83.7    129.8    164.6   5.26   0.683  64.58     4.36
+maj3_x1       slow_1p08V_125C  131.8   207.5    268.2   4.13   0.857  61.70     2.31
+ha_x1         typ_1p20V_25C    70.4    130.5    174.8   10.98  1.432  39.92     5.99
+ha_x1         slow_1p08V_125C  111.9   208.5    281.6   8.60   1.794  31.58     1.14
 ============  ===============  ======  =======  ======  =====  =====  ========  ========
 
 The model errors are the largest of the least, average and worst errors. Over
 single-input transitions the pooled figures agree within 10 % on every cell. Over all
 transitions the model misses the least delay on every cell, and the average on
-maj3_x1 (16.45 % and 13.21 %), because a transition that moves two or three inputs is
-faster than any single-input arc. Taken one transition at a time, two single-input
-delays at typ_1p20V_25C miss by 10.1 % (maj3_x1 X fall on 101 to 100 and ha_x1 CO
-fall on 11 to 01), because the model holds each delay at a 0.05 ns input slew and the
-buffered pins see 14 to 81 ps. All these misses are listed in signoff/pending.
+maj3_x1 at typ_1p20V_25C (12.82 %), because a transition that moves two or three inputs is
+faster than any single-input arc. Taken one transition at a time, every single-input
+delay agrees with the model within 10 %. The largest error is 7.6 %, on ha_x1 CO fall
+on 11 to 01 at typ_1p20V_25C and fa_mirror_x1 CO rise on 100 to 110 at
+slow_1p08V_125C. The model holds each delay at a 0.05 ns input slew, while the
+buffered pins see 14 to 81 ps. The misses over all transitions are listed in
+signoff/pending.
 
 The kit comparison (reports/compare.md, written by ``make compare`` on this commit)
 runs the same bench on each cell's kit mapping, built from kit cells extracted from

@@ -191,8 +191,9 @@ simulated.
      - medium
      - Every single-input transition is compared with the model per output and edge
        at both corners.
-     - Project test that fails when any such error exceeds 10 %.
-     - not built yet, listed in signoff/pending
+     - tests/test_matrix.py, which fails when any such error exceeds 10 %.
+     - fixed. Its two listed misses of 10.1 % closed with the seven-by-seven tables
+       of W2, and the largest error is now 7.6 %
 
 3 Layout review
 ===============
@@ -314,10 +315,11 @@ OpenSTA, Yosys, OpenROAD, Icarus and ngspice on them. Its cases are listed below
        input slews, by up to 2.8 ps against a 1 ps step with trtol 0.15. That is
        0.44 of the arcs tolerance. Delays move by less than 0.4 ps.
      - low
-     - None. trtol 0.15 would add about 40 % to the characterisation time, and the
-       worst case stays inside the tolerance.
-     - signoff arcs at both corners.
-     - accepted
+     - None at first. trtol 0.15 would add about 40 % to the characterisation time,
+       and the worst case stays inside the tolerance. Since case W6 the
+       characteriser runs with trtol 0.1 and ends each run once its outputs settle.
+     - signoff arcs at both corners, and reports/transition_dips.md.
+     - superseded by W6
    * - H4
      - The non_unate group without ``when`` pairs its cell_rise with both input
        edges, so OpenSTA without case analysis gives A rise to S rise 298 ps where the
@@ -563,7 +565,7 @@ own clone, and planted small faults in wadsum/matrix.py. Its cases are listed be
        ``make compare``. Run again with the review's eight faults, seven fail a test.
        The eighth drops the check on the direction of the last crossing, which the
        settled-level check already implies.
-     - fixed. The comparison has two listed misses (S3)
+     - fixed
    * - V5
      - An extracted sg13g2_inv_1 in a mapping replaced the fixture's loads, with only
        a warning from ngspice (7.5 % faster on average).
@@ -589,7 +591,8 @@ own clone, and planted small faults in wadsum/matrix.py. Its cases are listed be
      - None yet. The replay applies every moving input at the last crossing (M1),
        and the per-transition misses of S3 are listed with their figures.
      - The S3 comparison in tests/test_matrix.py.
-     - open, listed under S3
+     - fixed. With the seven-by-seven tables of W2 no single-input transition
+       misses 10 %
    * - V8
      - The levels bench counted function errors, but the limits file had no row
        for them, so an inverted output with full levels passed the levels rows.
@@ -824,3 +827,133 @@ search clock, in every written SDC, in ABC's ``-D`` and in global routing. The f
 reads neither BLOCK_CLOCK_NS nor BLOCK_CLOCK_RUN outside the project's own SDC.
 ripple8's wadsum search run, routed again, gave the same figures line for line. The
 stamps routed mac8_kit again, and not mac8_kit_search, when clock.mk changed.
+
+
+9 Views review
+==============
+
+The views were read as a library user would read them, in OpenSTA, Yosys, OpenROAD
+and Icarus and side by side with sg13g2_stdcell, and a random draw of 15 faults was
+made in the measurement and view code (a score, not a gate, seed 20261220). The cases
+below were found and fixed together.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 28 20 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - W1
+     - The LEF had no antenna data, so OpenROAD's antenna check and repair could not
+       see the wadsum pins.
+     - high
+     - Each input carries ANTENNAGATEAREA and each output ANTENNADIFFAREA, on every
+       port layer, measured on the drawn layout (doc/cells.rst).
+     - tests/test_lef.py, hand sums from the CDL and the drawn diffusion, the kit's
+       sg13g2_xor2_1 reproduced, and pins that reach no gate or diffusion.
+       block/antennas.tcl on the routed datapath, in reports/block.md.
+     - fixed
+   * - W2
+     - Tables ended at 1.2 ns and 0.06 pF, so OpenSTA flagged 0.2 pF on S of
+       fa_mirror_x1, a load that a kit x1 cell may drive, and the resizer would
+       buffer it.
+     - high
+     - The tables use the kit's seven-by-seven indices, with loads scaled by drive
+       above the first. max_capacitance is the last load and max_transition
+       2.5074 ns.
+     - tests/test_library.py, 0.2 and 0.3 pF legal and 0.31 pF and 2.51 ns flagged at
+       both corners.
+     - fixed
+   * - W3
+     - No cell_footprint or in_place_swap_mode, while the platform sets
+       MATCH_CELL_FOOTPRINT, so the resizer could not swap an x1 for an x2.
+     - high
+     - One footprint per function (fa, ha, maj3) and
+       ``in_place_swap_mode : match_footprint``. One template pair per drive.
+     - tests/test_views.py, an x2 cell gets its own template; tests/test_library.py.
+     - fixed
+   * - W4
+     - Internal power had no group without ``when``, so a tool without state
+       information read zero.
+     - medium
+     - One group per related pin beside the conditional groups, holding their mean.
+     - tests/test_views.py, the mean with unequal tables in both orders;
+       tests/test_power.py, OpenSTA on the groups without ``when`` alone against
+       ngspice under all four side states (75.6 against 75.5 fJ per cycle).
+     - fixed
+   * - W5
+     - The library header lacked the kit's defaults.
+     - low
+     - The header carries the kit's ten defaults. The wire-load tables are left out,
+       because the flow times placed nets.
+     - tests/test_library.py reads both headers side by side at both corners.
+     - fixed
+   * - W6
+     - Output transition stepped down as input slew rose, in every arc of every cell
+       at both corners (526 entries of the five-by-five tables, up to 0.41 %), where
+       the kit's typical Liberty has none in 50,078.
+     - low
+     - Partly step control. At the typical corner the steps down of more than 0.1 %
+       fall from 102 to 56 with trtol 0.1, and a 2 ps step leaves 46, which are
+       therefore not step control. They stay as measured and the datasheet names
+       where they lie. No data is smoothed.
+     - reports/transition_dips.md, written by tools/probes/transition_dips.py.
+     - fixed, with the physical steps stated in the datasheet
+   * - W7
+     - A mutant starting the input ramp before time zero moved delays by up to 78 %
+       at 1.2 ns slew, and only one test point saw it.
+     - medium
+     - None needed in the product.
+     - tests/test_characterise.py, every PWL time at zero or later and increasing,
+       the quiet lead and the 50 % point at the stated time; tests/test_library.py,
+       every delay table rising with input slew.
+     - fixed
+   * - W8
+     - A mutant swapping the cell and corner arguments of ``matrix.run`` in
+       compare.simulate crashed ``make compare`` with no test failing.
+     - low
+     - None needed in the product.
+     - tests/test_compare.py, compare.simulate against a stub of matrix.run.
+     - fixed
+   * - W9
+     - A mutant swapping the header and rows of the inputs table garbled
+       reports/compare.md with no test failing.
+     - low
+     - None needed in the product.
+     - tests/test_compare.py reads the table's header and a row.
+     - fixed
+   * - W10
+     - A mutant reversing "(cell_rise and cell_fall)" in the Verilog header gave the
+       pairs in the wrong order with no test failing.
+     - low
+     - None needed in the product.
+     - tests/test_views.py, the header's order against the delays of one path whose
+       rise and fall differ.
+     - fixed
+   * - W11
+     - Seven-by-seven tables with a window that grows with slew and load took about
+       3.6 times as long as five-by-five.
+     - medium
+     - Each run ends once its outputs are within 0.5 % of their rails, and the
+       largest step grows with a long window. The tail that stack nodes draw after
+       that is not counted in the internal energy, and a test bounds it.
+     - CI step times on two cores; tests/test_characterise.py,
+       test_energy_tail_after_the_stop.
+     - fixed for three cells; the ten-cell forecast is listed in signoff/pending
+   * - W12
+     - With the new views, the wadsum run of mac8 stopped in the flow's incremental
+       global route after repair_timing had removed buffers (GRT-0116, 65524 tracks
+       of Metal4 overflow at 4 % use). A full global route of the same placement had
+       no overflow. The step failed again with pin swapping off, and passed with
+       buffer removal off.
+     - high
+     - block/mac8/config.mk sets SKIP_BUFFER_REMOVAL for both runs of the pair, and
+       the kit-only runs of mac8 were routed and stored again. README.md tells users
+       of the fragment.
+     - mac8_wadsum in CI, and the stored mac8 kit-only runs.
+     - worked round, the OpenROAD fault listed in signoff/pending
+

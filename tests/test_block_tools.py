@@ -2,6 +2,7 @@
 # test_block_tools.py  netlist cell check and block report on small inputs
 # ------------------------------------------------------------------------------
 
+import shutil
 from pathlib import Path
 
 import pytest
@@ -106,13 +107,19 @@ def pair(folder, wadsum=None, kit=None, search=None):
             figures_file(folder, "ripple8_kit_search", **{"count.fa_mirror_x1": 0, **SEARCH, **search.get("kit", {})})]
 
 
-def report(folder, paths, config=AREA_MODE, clock=None):
+def antennas_file(folder, case="antennas_clear.txt"):
+    return Path(shutil.copy(CASES / case, folder / "datapath_wadsum.antennas"))
+
+
+def report(folder, paths, config=AREA_MODE, clock=None, antennas=None):
     block = folder / "ripple8"
     block.mkdir(exist_ok=True)
     write(block, "config.mk", config)
     write(block, "clock.mk", clock if clock is not None else CLOCK["wadsum" if "AREA_MODE = 1" in config else "kit"])
     out = folder / "block.md"
-    code = blockreport.main(["--out", str(out), "--pair", f"ripple8={block}", *map(str, paths)])
+    antennas = antennas or antennas_file(folder)
+    code = blockreport.main(["--out", str(out), "--pair", f"ripple8={block}", "--antennas", str(antennas),
+                             *map(str, paths)])
     return code, out.read_text() if out.exists() else ""
 
 
@@ -303,12 +310,83 @@ def test_missing_or_garbled_clock_setting_fails(tmp_path, config, clock):
 
 def test_missing_configuration_fails(tmp_path):
     out = tmp_path / "block.md"
-    paths = pair(tmp_path)
-    assert blockreport.main(["--out", str(out), *map(str, paths)]) == 1
-    assert blockreport.main(["--out", str(out), "--pair", f"ripple8={tmp_path / 'none'}", *map(str, paths)]) == 1
+    paths = [*map(str, pair(tmp_path)), "--antennas", str(antennas_file(tmp_path))]
+    assert blockreport.main(["--out", str(out), *paths]) == 1
+    assert blockreport.main(["--out", str(out), "--pair", f"ripple8={tmp_path / 'none'}", *paths]) == 1
     (tmp_path / "ripple8").mkdir()
     write(tmp_path / "ripple8", "config.mk", AREA_MODE)
-    assert blockreport.main(["--out", str(out), "--pair", f"ripple8={tmp_path / 'ripple8'}", *map(str, paths)]) == 1
+    assert blockreport.main(["--out", str(out), "--pair", f"ripple8={tmp_path / 'ripple8'}", *paths]) == 1
+
+
+# ==============================================================================
+# Antennas of the datapath
+# ==============================================================================
+
+ANTENNA_HEAD = ["Run", "wadsum masters", "Inputs with gate area", "Outputs with diffusion area",
+                "Net violations", "Pin violations"]
+
+
+def test_clear_antennas_are_reported(tmp_path):
+    code, text = report(tmp_path, pair(tmp_path))
+    assert code == 0
+    assert row(text, "| Run             | wadsum") == ANTENNA_HEAD
+    assert row(text, "| datapath wadsum") == ["datapath wadsum", "3", "8", "5", "0", "0"]
+    assert "check_antennas found no violation" in text
+
+
+def test_violations_are_reported_not_hidden(tmp_path):
+    code, text = report(tmp_path, pair(tmp_path), antennas=antennas_file(tmp_path, "antennas_violations.txt"))
+    assert code == 0
+    assert row(text, "| datapath wadsum") == ["datapath wadsum", "3", "8", "5", "2", "3"]
+    assert "not clear of antenna violations: check_antennas found 2 net and 3 pin violations" in text
+    assert "found no violation" not in text
+
+
+def test_input_without_gate_area_fails(tmp_path, capsys):
+    code, text = report(tmp_path, pair(tmp_path), antennas=antennas_file(tmp_path, "antennas_no_gate.txt"))
+    assert code == 1 and text == ""
+    assert "fa_mirror_x1 pin A has no gate area in the routed database" in capsys.readouterr().err
+
+
+def test_garbled_antennas_line_fails(tmp_path, capsys):
+    code, _ = report(tmp_path, pair(tmp_path), antennas=antennas_file(tmp_path, "antennas_garbled.txt"))
+    assert code == 1
+    assert "datapath_wadsum.antennas:10: cannot read" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("diff_area.maj3_x1.X = Metal1 0.6324", "diff_area.maj3_x1.X = none", "maj3_x1 pin X has no diffusion area"),
+    ("= Metal1 0.1482", "= Metal1 0", "area 0 on Metal1 is not above zero"),
+    ("= Metal1 0.1482", "= Metal1 big", "area big on Metal1 is not a number"),
+    ("= Metal1 0.1482", "= Metal1", "are not 'LAYER AREA' pairs"),
+    ("pin_violations = 0", "pin_violations = -1", "pin_violations is not a count"),
+    ("net_violations = 0\n", "", "no net_violations"),
+    ("lib = wadsum", "lib = wadsum\nlib = wadsum", "lib given twice"),
+    ("lib = wadsum", "violations = 0", "unknown key violations"),
+    ("masters = fa_mirror_x1 ha_x1 maj3_x1", "masters =", "cannot read"),
+    ("masters = fa_mirror_x1 ha_x1 maj3_x1", "masters = fa_mirror_x1 ha_x1 maj3_x1 inv_x1",
+     "no antenna data on any pin of inv_x1"),
+])
+def test_bad_antennas_value_fails(tmp_path, capsys, old, new, message):
+    path = antennas_file(tmp_path)
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new))
+    assert report(tmp_path, pair(tmp_path), antennas=path)[0] == 1
+    assert message in capsys.readouterr().err
+
+
+def test_missing_or_badly_named_antennas_file_fails(tmp_path, capsys):
+    assert report(tmp_path, pair(tmp_path), antennas=tmp_path / "datapath_wadsum.none.antennas")[0] == 1
+    assert "name is not DESIGN_MAPPING.antennas" in capsys.readouterr().err
+    assert report(tmp_path, pair(tmp_path), antennas=tmp_path / "gone_wadsum.antennas")[0] == 1
+    assert "no such antennas file" in capsys.readouterr().err
+    odd = Path(shutil.copy(CASES / "antennas_clear.txt", tmp_path / "datapath.antennas"))
+    assert report(tmp_path, pair(tmp_path), antennas=odd)[0] == 1
+    out = tmp_path / "block.md"
+    block = tmp_path / "ripple8"
+    assert blockreport.main(["--out", str(out), "--pair", f"ripple8={block}", *map(str, pair(tmp_path))]) == 1
+    assert "no antennas file is given with --antennas" in capsys.readouterr().err
 
 
 # ==============================================================================

@@ -63,12 +63,70 @@ def test_full_adder_arcs():
 
 def test_quiet_states_run_at_the_capacitance_point_only():
     cell = catalogue.cell("maj3_x1")
-    grid = len(characterise.SLEWS_NS) * len(characterise.LOADS_PF)
+    grid = len(characterise.SLEWS_NS) * len(characterise.UNIT_LOADS_PF)
     assert len(characterise.runs(cell)) == 3 * (2 * grid + 2) * 2
 
 
 def test_ramp_gives_the_slew_between_thresholds():
     assert characterise.ramp_ns(0.06) == pytest.approx(0.1)
+
+
+def test_grid_is_the_kits():
+    # sg13g2_stdcell's index_1, and index_2 of its x1 and x2 cells
+    assert characterise.SLEWS_NS == (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)
+    assert characterise.loads_pf(catalogue.cell("maj3_x1")) == (0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)
+    double = catalogue.Cell("maj3_x2", ("A", "B", "C"), {"X": "((A&B)|(A&C)|(B&C))"}, "maj3")
+    assert characterise.loads_pf(double) == (0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6)
+
+
+def test_cell_without_drive_fails():
+    with pytest.raises(catalogue.CatalogueError, match="no _xN drive suffix"):
+        catalogue.Cell("nokit_fa", ("A",), {"X": "A"}).drive
+
+
+# ==============================================================================
+# Stimulus and end of a run
+# ==============================================================================
+
+@pytest.mark.parametrize("slew", range(len(characterise.SLEWS_NS)))
+@pytest.mark.parametrize("rising", [True, False])
+def test_input_ramp_starts_after_time_zero(slew, rising):
+    cell = catalogue.cell("fa_mirror_x1")
+    run = characterise.Run("B", (("A", 1), ("CI", 0)), slew, 0, rising)
+    timing = characterise.schedule(run, cell, TYP)
+    points = characterise.input_points(cell, run, TYP)
+
+    for pin, wave in points.items():
+        times = [time for time, _ in wave]
+        assert times[0] == 0 and all(later > earlier for earlier, later in zip(times, times[1:])), pin
+    ramp = points["B"]
+    assert ramp[1][0] == pytest.approx(characterise.LEAD_NS)
+    assert ramp[2][0] - ramp[1][0] == pytest.approx(characterise.ramp_ns(characterise.SLEWS_NS[slew]))
+    assert (ramp[1][0] + ramp[2][0]) / 2 == pytest.approx(timing.middle)
+    assert [volts for _, volts in ramp] == ([0, 0, 1.2, 1.2] if rising else [1.2, 1.2, 0, 0])
+    assert {volts for _, volts in points["A"]} == {1.2} and {volts for _, volts in points["CI"]} == {0}
+
+
+@pytest.mark.parametrize("rising, expected", [
+    (True,  ["v(co) > 1.194", "v(s) < 0.006"]),
+    (False, ["v(co) < 0.006", "v(s) > 1.194"]),
+])
+def test_run_ends_once_every_output_reaches_its_rail(rising, expected):
+    cell = catalogue.cell("fa_mirror_x1")
+    run = characterise.Run("B", (("A", 1), ("CI", 0)), 2, 0, rising)
+    line = characterise.stop_line(cell, run, TYP)
+    ramp_end = characterise.schedule(run, cell, TYP).ramp_end
+    assert line == f"stop when time > {ramp_end * 1e-9:.9g} " + " ".join(f"when {item}" for item in expected)
+
+
+def test_longest_step_follows_the_window():
+    cell = catalogue.cell("maj3_x1")
+    short = characterise.Run("A", (("B", 0), ("C", 1)), 0, 0, True)
+    long = characterise.Run("A", (("B", 0), ("C", 1)), 6, 6, True)
+    assert characterise.max_step_ps(short, cell, TYP) == characterise.STEP_PS
+    timing = characterise.schedule(long, cell, TYP)
+    assert characterise.max_step_ps(long, cell, TYP) == pytest.approx(1000 * (timing.stop - timing.middle) / 200)
+    assert characterise.max_step_ps(long, cell, TYP) > characterise.STEP_PS
 
 
 # ==============================================================================
@@ -117,6 +175,14 @@ def test_charge_less_standing_current():
     assert characterise.charge(times, amperes, 0, 3e-9) == pytest.approx(100e-6 * 1e-9)
 
 
+def test_standing_current_is_taken_before_the_edge():
+    # A run ends with its load still drawing a little; that current is not leakage.
+    times = [0.0, 1e-9, 2e-9, 3e-9]
+    amperes = [-1e-6, -101e-6, -11e-6, -6e-6]
+    expected = (50e-6 + 55e-6 + 7.5e-6) * 1e-9
+    assert characterise.charge(times, amperes, 0, 3e-9) == pytest.approx(expected)
+
+
 @pytest.mark.parametrize("first, second", [(-5e-6, -1e-6), (-1e-6, -5e-6)])
 def test_charge_windows_add_up(first, second):
     times, amperes = [0, 1, 2, 3, 4], [0, first, 0, second, 0]
@@ -146,7 +212,7 @@ def test_waves_read(tmp_path):
 
 
 @pytest.mark.parametrize("text, message", [
-    ("time v(a) i(vvdd)\n0 0 0\n0.5e-9 1.2 -1e-6\n",     "ends at"),
+    ("time v(a) i(vvdd)\n0 0 0\n0.998e-9 1.2 -1e-6\n",   "ends at"),
     ("time v(a) i(vvdd)\n0 0 0\n1e-9 1.2 nonsense\n",    "line 3"),
     ("time v(a) i(vvdd)\n0 0 0\n1e-9 1.2\n",             "line 3"),
     ("time v(a) i(vvdd)\n0 0 0\n1e-9 nan -1e-6\n",       "line 3"),
@@ -259,6 +325,30 @@ def test_delay_rises_with_load(ideal):
             assert row == sorted(row)
 
 
+def edge_energy(monkeypatch, folder, run, extra_ns=None):
+    cell = catalogue.cell("ha_x1")
+    netlist = REPO / "build/extracted/ha_x1.spice"
+    assert netlist.is_file(), f"{netlist} is built by make before the tests"
+    with monkeypatch.context() as patch:
+        patch.setattr(characterise, "runs", lambda cell: [run])
+        patch.setattr(characterise, "tables", lambda cell, corner, measured, leakage: measured)
+        if extra_ns is not None:
+            window = characterise.window_ns
+            patch.setattr(characterise, "stop_line", lambda cell, run, corner: "* held open")
+            patch.setattr(characterise, "window_ns", lambda slew, load, corner: window(slew, load, corner) + extra_ns)
+        (_, event), = characterise.simulate(cell, TYP, netlist, folder)
+    return event["energy"]
+
+
+def test_energy_tail_after_the_stop(monkeypatch, tmp_path):
+    # Stack nodes keep drawing a few nA after the outputs settle; a run that
+    # ends at its breakpoint leaves that tail out, and this bounds it.
+    run = characterise.Run("B", (("A", 0),), 1, 0, True)
+    stopped = edge_energy(monkeypatch, tmp_path / "stopped", run)
+    held = edge_energy(monkeypatch, tmp_path / "held", run, extra_ns=20)
+    assert 0.75 * held < stopped < held
+
+
 # ==============================================================================
 # Second simulation of the built Liberty
 # ==============================================================================
@@ -299,7 +389,7 @@ def second_simulation(folder, cell_name, netlist, pin, side, output, rising, sle
     (folder / "second.cir").write_text(SECOND.format(
         models=models, netlist=netlist, cell=cell.name, ports=" ".join(port.lower() for port in cell.ports),
         sources="\n".join(sources), pin=pin.lower(), output=output.lower(),
-        loads="\n".join(f"c{name.lower()} {name.lower()} 0 {characterise.LOADS_PF[load_index]}p" for name in cell.outputs),
+        loads="\n".join(f"c{name.lower()} {name.lower()} 0 {characterise.loads_pf(cell)[load_index]}p" for name in cell.outputs),
         edge="rise" if rising else "fall", out_edge="rise" if out_rising else "fall",
         first=low if out_rising else high, second=high if out_rising else low))
     done = subprocess.run(["ngspice", "-b", "second.cir"], cwd=folder, capture_output=True, text=True,

@@ -2,11 +2,12 @@
 # test_compare.py  kit-mapping comparison report
 # ------------------------------------------------------------------------------
 
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
 
-from wadsum import area, catalogue, compare
+from wadsum import area, catalogue, compare, matrix
 from wadsum.characterise import Corner
 from wadsum.compare import CompareError, Result
 
@@ -61,6 +62,34 @@ def test_full_adder_mapping_is_28_sites():
 
 
 # ==============================================================================
+# Runs
+# ==============================================================================
+
+def test_simulate_hands_cell_then_corner_to_the_bench(monkeypatch, tmp_path):
+    half = catalogue.cell("ha_x1")
+    steps = matrix.transitions(half)
+    # 00 to 11 raises CO, 11 to 10 raises S
+    found = [matrix.Switch(steps[0], "CO", True, 2, 40e-12), matrix.Switch(steps[1], "S", True, 1, 60e-12)]
+    calls = []
+
+    def bench(*arguments):
+        calls.append(arguments)
+        return matrix.Outcome(steps, found, {"CO": 7, "S": 8}, 2e-6, 5e-6, None)
+
+    monkeypatch.setattr(matrix, "run", bench)
+    job = compare.Job("kit_ha", "ha_x1", CORNERS[0], tmp_path / "kit_ha.spice", 13, ("sg13g2_and2_1",),
+                      tmp_path / "header.spice", tmp_path / "run", None)
+    got = compare.simulate(job, {(2, "typ_1p20V_25C"): 3e-6})
+
+    assert calls == [(replace(half, name="kit_ha"), "typ_1p20V_25C", 1.2, job.header, job.netlist, job.folder,
+                      None)]
+    assert (got.least, got.average, got.worst) == pytest.approx((40, 50, 60))
+    assert (got.power, got.drive) == pytest.approx((2, 2))
+    assert got.rows[1] == ("11", "10", "S", "rise", pytest.approx(60))
+    assert got.counts == (("CO", 7, 6), ("S", 8, 8)) and got.glitches == 1
+
+
+# ==============================================================================
 # Figures and ratios
 # ==============================================================================
 
@@ -98,6 +127,13 @@ def test_report_names_both_papers_by_title_and_table():
     text = compare.report(results(), CORNERS, "python -m wadsum.compare", [("kit mappings", "benches/kit_mappings.spice")])
     assert compare.FIRST_PAPER in text and "Table I" in text
     assert compare.SECOND_PAPER in text and "Table 2" in text
+
+
+def test_report_lists_the_inputs_read():
+    text = compare.report(results(), CORNERS, "python -m wadsum.compare", [("kit mappings", "benches/kit_mappings.spice")])
+    lines = text.split("The inputs read are listed below.\n\n")[1].split("\n")
+    cells = [[cell.strip() for cell in line.strip("|").split("|")] for line in lines[:3]]
+    assert cells[0] == ["Input", "File"] and cells[2] == ["kit mappings", "`benches/kit_mappings.spice`"]
 
 
 # ==============================================================================

@@ -15,9 +15,11 @@ import pytest
 REPO = Path(__file__).resolve().parent.parent
 KIT_LEF = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef"
 
-from wadsum.layers import BOUNDARY, METAL1, METAL1_LABEL, METAL1_PIN, METAL2, METAL2_LABEL, VIA1
+from wadsum.layers import (ACTIV, BOUNDARY, CONT, GATPOLY, METAL1, METAL1_LABEL, METAL1_PIN, METAL2,
+                           METAL2_LABEL, VIA1)
 
 ROW_HEIGHT = 3780
+KIT_GDS    = KIT_LEF.parent / "gds/sg13g2_stdcell.gds"
 
 
 # ==============================================================================
@@ -57,12 +59,32 @@ class Cell:
         return path
 
 
-def pair_cell():
+# One NMOS of 0.40 x 0.13 um: gate 0.052 um2, drain 0.310 x 0.40 = 0.124 um2
+CHANNEL  = [(300, 400, 1100, 800)]
+SLIVER   = [(300, 400, 660, 800), (700, 600, 705, 605), (790, 400, 1100, 800)]
+CONTACTS = {
+    "gate":   (440, 1600, 600, 1760),
+    "source": (380, 520, 540, 680),
+    "drain":  (900, 520, 1060, 680),
+}
+
+
+def transistor(cell, activ=CHANNEL, contacts=tuple(CONTACTS)):
+    for box in activ:
+        cell.box(ACTIV, *box)
+    cell.box(GATPOLY, 660, 250, 790, 1760)
+    cell.box(GATPOLY, 400, 1600, 790, 1760)
+    for name in contacts:
+        cell.box(CONT, *CONTACTS[name])
+    return cell
+
+
+def pair_cell(**device):
     cell = Cell("pair_x1").rails()
     cell.box(METAL1, 330, -220, 590, 1210)
     cell.box(METAL1, 310, 1520, 625, 1850).label("A", 480, 1680)
     cell.box(METAL1, 855, 610, 1085, 3175).label("X", 970, 1690)
-    return cell
+    return transistor(cell, **device)
 
 
 def jumper_cell():
@@ -126,6 +148,17 @@ def area(rects):
     return region.merged()
 
 
+def antennas(macro, pin):
+    """ANTENNA lines of one pin as {(keyword, layer): value}."""
+    lines = macro["lines"][macro["lines"].index(f"  PIN {pin}"):macro["lines"].index(f"  END {pin}")]
+    found = {}
+    for line in lines:
+        words = line.replace(";", "").split()
+        if words[0].startswith("ANTENNA") and words[0] != "ANTENNAMODEL":
+            found[words[0], words[3]] = float(words[1])
+    return found
+
+
 def expect_failure(tmp_path, paths, message, extra=()):
     out = tmp_path / "out.lef"
     result = run_lef(out, *paths, extra=extra)
@@ -149,6 +182,8 @@ MACRO pair_x1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.052 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.310 1.520 0.625 1.850 ;
@@ -176,6 +211,7 @@ MACRO pair_x1
   PIN X
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.124 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.855 0.610 1.085 3.175 ;
@@ -247,6 +283,7 @@ def test_metal2_jumper_joins_pin_port(tmp_path):
     assert port["Metal2"] == [(0.370, 1.560, 0.570, 2.860)]
     assert "Metal2" not in macro["pins"]["X"]
     assert macro["obs"] == {"Metal2": [(0.960, 0.400, 1.160, 1.400)]}
+    assert antennas(macro, "A") == {("ANTENNAGATEAREA", "Metal1"): 0.052, ("ANTENNAGATEAREA", "Metal2"): 0.052}
     assert macro["lines"][macro["lines"].index("  PIN A"):macro["lines"].index("  END A")][-3:] == [
         "      LAYER Metal2 ;",
         "        RECT 0.370 1.560 0.570 2.860 ;",
@@ -255,7 +292,7 @@ def test_metal2_jumper_joins_pin_port(tmp_path):
 
 
 def test_directions_from_command_line(tmp_path):
-    cell = Cell("inv_x1").rails()
+    cell = transistor(Cell("inv_x1").rails())
     cell.box(METAL1, 310, 1520, 625, 1850).label("IN", 480, 1680)
     cell.box(METAL1, 855, 610, 1085, 3175).label("Y", 970, 1690)
     text = write_lef(tmp_path, cell, extra=("--pin", "IN=input,Y=OUTPUT"))
@@ -278,6 +315,82 @@ def test_output_is_sorted_and_repeatable(tmp_path):
     assert first.read_bytes() == second.read_bytes()
     names = [line.split()[1] for line in first.read_text().splitlines() if line.startswith("MACRO ")]
     assert names == ["jumper_x1", "pair_x1", "zeta_x1"]
+
+
+# ==============================================================================
+# Antenna areas
+# ==============================================================================
+
+def cdl_devices(cell):
+    """CDL transistors as {name: (gate, W um, L um)}."""
+    unit = {"n": 1e-3, "u": 1.0}
+    devices = {}
+    for line in (REPO / "cells" / cell / f"{cell}.cdl").read_text().splitlines():
+        words = line.split()
+        if words and words[0].startswith("M"):
+            size = dict(word.split("=") for word in words[6:])
+            devices[words[0]] = (words[2], *(float(size[k][:-1]) * unit[size[k][-1]] for k in ("w", "l")))
+    return devices
+
+
+def test_built_cell_against_hand_sums(tmp_path):
+    gds = REPO / "build/gds/fa_mirror_x1.gds"
+    out = tmp_path / "fa_mirror_x1.lef"
+    result = run_lef(out, gds)
+    assert result.returncode == 0, result.stderr
+    macro = parse_macros(out.read_text())["fa_mirror_x1"]
+    devices = cdl_devices("fa_mirror_x1")
+
+    # A: gates of MNA1 to MNA4 (0.40 um) and MPA1 to MPA4 (0.72 um), all 0.13 um long
+    on_a = sorted(name for name, (gate, _, _) in devices.items() if gate == "A")
+    assert on_a == ["MNA1", "MNA2", "MNA3", "MNA4", "MPA1", "MPA2", "MPA3", "MPA4"]
+    hand = sum(w * l for gate, w, l in devices.values() if gate == "A")
+    assert hand == pytest.approx(0.5824)
+    assert antennas(macro, "A") == {("ANTENNAGATEAREA", layer): pytest.approx(hand, abs=5e-5)
+                                    for layer in ("Metal1", "Metal2")}
+
+    # CO: the Activ islands off GatPoly under a Cont of the CO port, which are
+    # the end columns of MNCO and MPCO, 0.34 um wide in the kit PCells
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.top_cell()
+    flat = {spec: db.Region(top.begin_shapes_rec(layout.layer(*spec))) for spec in (ACTIV, GATPOLY, CONT)}
+    contacts = flat[CONT] & area(macro["pins"]["CO"]["Metal1"])
+    drains = (flat[ACTIV] - flat[GATPOLY]).interacting(contacts)
+    measured = drains.area() * layout.dbu ** 2
+    assert drains.count() == 2
+    assert measured == pytest.approx(0.34 * (devices["MNCO"][1] + devices["MPCO"][1]), abs=1e-6)
+    assert antennas(macro, "CO") == {("ANTENNADIFFAREA", "Metal1"): pytest.approx(measured, abs=5e-5)}
+
+
+def test_kit_cell_matches_kit_lef(tmp_path):
+    kit = db.Layout()
+    kit.read(str(KIT_GDS))
+    layout = db.Layout()
+    layout.dbu = kit.dbu
+    layout.create_cell("sg13g2_xor2_1").copy_tree(kit.cell("sg13g2_xor2_1"))
+    layout.write(str(tmp_path / "sg13g2_xor2_1.gds"))
+    out = tmp_path / "xor2.lef"
+    result = run_lef(out, tmp_path / "sg13g2_xor2_1.gds")
+    assert result.returncode == 0, result.stderr
+
+    ours = parse_macros(out.read_text())["sg13g2_xor2_1"]
+    theirs = parse_macros((KIT_LEF / "sg13g2_stdcell.lef").read_text())["sg13g2_xor2_1"]
+    for pin in ("A", "B", "X"):
+        assert antennas(ours, pin) == antennas(theirs, pin)
+    assert antennas(ours, "A") == {("ANTENNAGATEAREA", "Metal1"): 0.4433}
+
+
+def test_inout_pin_takes_what_it_reaches(tmp_path):
+    macro = parse_macros(write_lef(tmp_path, pair_cell(), extra=("--pin", "A=INOUT,X=INOUT")))["pair_x1"]
+    assert antennas(macro, "A") == {("ANTENNAGATEAREA", "Metal1"): 0.052}
+    assert antennas(macro, "X") == {("ANTENNADIFFAREA", "Metal1"): 0.124}
+
+
+def test_inout_pin_reaching_nothing_fails(tmp_path):
+    cell = pair_cell(contacts=("source", "drain"))
+    expect_failure(tmp_path, [cell.write(tmp_path)], "inout pin A reaches neither gate nor diffusion",
+                   extra=("--pin", "A=INOUT,X=OUTPUT"))
 
 
 # ==============================================================================
@@ -341,6 +454,23 @@ def metal2_label():
     return jumper_cell().label("A", 470, 2200, spec=METAL2_LABEL)
 
 
+def floating_gate():
+    return pair_cell(contacts=("source", "drain"))
+
+
+def floating_drain():
+    return pair_cell(contacts=("gate", "source"))
+
+
+def gate_sliver():
+    return pair_cell(activ=SLIVER)
+
+
+def poly_short():
+    cell = pair_cell().box(GATPOLY, 790, 1600, 1085, 1760)
+    return cell.box(CONT, 900, 1600, 1060, 1760)
+
+
 FAULTS = [
     (label_off_metal,   "label B at (1.300, 2.000) is not on Metal1"),
     (unknown_name,      "unknown pin name Q"),
@@ -355,6 +485,10 @@ FAULTS = [
     (off_grid,          "off the 5 nm grid"),
     (bare_pin_shape,    "Metal1 pin shape not covered by Metal1"),
     (metal2_label,      "on Metal2 text layer"),
+    (floating_gate,     "input pin A reaches no gate"),
+    (floating_drain,    "output pin X reaches no source or drain diffusion"),
+    (gate_sliver,       "input pin A reaches 25 nm2 of gate"),
+    (poly_short,        "labels A and X are shorted through GatPoly or Activ"),
 ]
 
 

@@ -450,17 +450,12 @@ def test_table_without_model_fails(tmp_path):
         matrix.read_table(tmp_path / "absent.csv")
 
 
-def listed_miss(name, corner, reason):
-    return pytest.param(name, corner, marks=pytest.mark.xfail(strict=True, reason=reason))
-
-
-# Misses listed in signoff/pending under review:S3, with their figures.
 @pytest.mark.parametrize("name, corner", [
     ("fa_mirror_x1", "typ_1p20V_25C"),
     ("fa_mirror_x1", "slow_1p08V_125C"),
-    listed_miss("maj3_x1", "typ_1p20V_25C", "X fall 101 to 100 misses by 10.1 %"),
+    ("maj3_x1", "typ_1p20V_25C"),
     ("maj3_x1", "slow_1p08V_125C"),
-    listed_miss("ha_x1", "typ_1p20V_25C", "CO fall 11 to 01 misses by 10.1 %"),
+    ("ha_x1", "typ_1p20V_25C"),
     ("ha_x1", "slow_1p08V_125C"),
 ])
 def test_every_single_input_transition_within_limit(name, corner):

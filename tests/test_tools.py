@@ -26,6 +26,7 @@ def load(name, path):
 # multi_input imports sizing by name, so both share one module
 sizing = load("sizing", "tools/sizing/sizing.py")
 multi_input = load("multi_input", "tools/probes/multi_input.py")
+transition_dips = load("transition_dips", "tools/probes/transition_dips.py")
 
 FA = next(cell for cell in sizing.CELLS if cell.name == "fa_mirror_x1")
 MAJ = next(cell for cell in sizing.CELLS if cell.name == "maj3_x1")
@@ -548,3 +549,36 @@ def test_probe_least_single_fall_against_second_simulation(tmp_path, maj3_probe)
     assert delay == pytest.approx(pick.delay, rel=0.03)
     reported = float(report_row("maj3_x1", "X", "fall")[2])
     assert delay == pytest.approx(reported, rel=0.03)
+
+
+# ==============================================================================
+# Steps down of output transition
+# ==============================================================================
+
+def transition_record(first, second):
+    column = [0.030, 0.030 * (1 - first / 100), 0.030 * (1 - first / 100) * (1 - second / 100), 0.040]
+    table = [[value, 0.050 + 0.001 * slew] for slew, value in enumerate(column)]
+    rising = [[value + 0.001 * slew for value in row] for slew, row in enumerate(table)]
+    return {"arcs": [{"related": "A", "output": "X", "when": {"B": 0, "C": 1},
+                      "rise_transition": rising, "fall_transition": table}]}
+
+
+@pytest.mark.parametrize("first, second", [(0.101, 0.05), (0.05, 0.101)])
+def test_dips_found_and_ordered(first, second):
+    found = transition_dips.dips(transition_record(first, second))
+    # the second column and the rising table do not step down
+    assert [round(dip[0], 3) for dip in found] == sorted([first, second], reverse=True)
+    largest = found[0]
+    assert largest[1:5] == ("A", "X", "!B&C", "fall_transition")
+    assert largest[5] == (1 if first > second else 2) and largest[6] == 0
+    assert [dip[0] > transition_dips.LARGE for dip in found] == [True, False]
+
+
+def test_dips_count_entries():
+    assert transition_dips.entries(transition_record(0.2, 0.2)) == 16
+
+
+@pytest.mark.parametrize("record", [{}, {"arcs": [{"related": "A"}]}])
+def test_dips_of_a_garbled_record_fail(record):
+    with pytest.raises(KeyError):
+        transition_dips.dips(record)

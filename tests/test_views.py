@@ -40,12 +40,12 @@ def grid(base, per_slew=0.5, per_load=4.0):
     return [[base + per_slew * slew + per_load * load for load in LOADS] for slew in SLEWS]
 
 
-def arc(output, related, when, sense, fall, rise):
+def arc(output, related, when, sense, fall, rise, energy=0.0):
     return {
         "output": output, "related": related, "when": when, "sense": sense,
         "cell_rise": rise, "rise_transition": [[2 * v for v in row] for row in rise],
         "cell_fall": fall, "fall_transition": [[2 * v for v in row] for row in fall],
-        "rise_power": grid(0.004, 0.001, 0.01), "fall_power": grid(0.003, 0.001, 0.01),
+        "rise_power": grid(0.004 + energy, 0.001, 0.01), "fall_power": grid(0.003 + energy, 0.001, 0.01),
     }
 
 
@@ -66,11 +66,14 @@ def characterisation(name, corner="typ_1p20V_25C"):
                 base = scale * (0.03 + 0.02 * position + 0.01 * index + 0.004 * value)
                 fall = grid(base)
                 rise = [[ratio * v for v in row] for row in fall]
-                arcs.append(arc(output, related, when, "positive_unate" if high else "negative_unate", fall, rise))
+                arcs.append(arc(output, related, when, "positive_unate" if high else "negative_unate", fall, rise,
+                                energy=0.0005 * value))
 
     return {
         "generator": "wadsum.characterise",
         "cell": name,
+        "footprint": cell.footprint,
+        "drive": cell.drive,
         "corner": dict(CORNERS[corner]),
         "netlist": f"build/extracted/{name}.spice",
         "inputs": list(cell.inputs),
@@ -159,13 +162,17 @@ def test_library_header_and_units(capsys, tmp_path):
     assert "capacitive_load_unit (1,pf);" in text
     assert library["nom_voltage"] == 1.2 and library["nom_temperature"] == 25 and library["nom_process"] == 1
     assert library["default_max_transition"] == 1.2
+    assert library["default_max_capacitance"] == 0.06
+    assert library["in_place_swap_mode"] == "match_footprint"
+    for key, value in liberty.DEFAULTS:
+        assert str(library[key]) == value
     for key in ("input_threshold_pct", "output_threshold_pct"):
         assert library[f"{key}_rise"] == library[f"{key}_fall"] == 50
     assert library["slew_lower_threshold_pct_rise"] == 20 and library["slew_upper_threshold_pct_fall"] == 80
     assert "voltage_map (VDD, 1.2);" in text and "voltage_map (VSS, 0);" in text
 
-    delay = library.get_groups("lu_table_template")[0]
-    power = library.get_groups("power_lut_template")[0]
+    delay = library.get_groups("lu_table_template", "delay_5x5ds1")[0]
+    power = library.get_groups("power_lut_template", "power_5x5ds1")[0]
     assert delay["variable_1"] == "input_net_transition"
     assert power["variable_1"] == "input_transition_time"
     for template in (delay, power):
@@ -178,6 +185,7 @@ def test_cell_area_pins_and_leakage(capsys, tmp_path):
     cell = library_cell(write_library(capsys, tmp_path), "maj3_x1")
 
     assert cell["area"] == pytest.approx(4.32 * 3.78)
+    assert cell["cell_footprint"].value == "maj3"
     leakage = cell.get_groups("leakage_power")
     assert [g["when"].value for g in leakage][:3] == ["!A&!B&!C", "!A&!B&C", "!A&B&!C"]
     assert [g["value"] for g in leakage] == [30.0 + 2 * i for i in range(8)]
@@ -212,8 +220,8 @@ def test_timing_and_power_groups(capsys, tmp_path):
     assert values(group, "cell_rise") == pytest.approx(1.3 * values(group, "cell_fall"))
 
     power = pin.get_groups("internal_power")
-    assert len(power) == 12 and all("when" in g for g in power)
-    assert [g["related_pin"].value for g in power] == ["A"] * 4 + ["B"] * 4 + ["CI"] * 4
+    assert [(g["related_pin"].value, "when" in g) for g in power] == (
+        [("A", True)] * 4 + [("A", False)] + [("B", True)] * 4 + [("B", False)] + [("CI", True)] * 4 + [("CI", False)])
     assert values(power[0], "rise_power")[0][0] == pytest.approx(0.004 + 0.001 * 0.02 + 0.01 * 0.001)
     assert [len(timing_groups(cell, "CO", pin)) for pin in ("A", "B", "CI")] == [3, 3, 3]
 
@@ -257,6 +265,31 @@ def test_slowest_state_is_elementwise_maximum(capsys, tmp_path, reverse):
     assert values(group, "cell_rise") == pytest.approx(3 * expected)
     assert group["timing_sense"] == "positive_unate"
     assert [t["when"].value for t in timing_groups(cell, "X", "A")[1:]] == ["!B&C", "B&!C"]
+
+
+def power_groups(cell, output, related):
+    pin = cell.get_groups("pin", output)[0]
+    groups = [g for g in pin.get_groups("internal_power") if g["related_pin"].value == related]
+    return [g for g in groups if "when" in g], [g for g in groups if "when" not in g]
+
+
+@pytest.mark.parametrize("reverse", [False, True], ids=["ascending", "descending"])
+def test_power_without_when_is_the_mean(capsys, tmp_path, reverse):
+    data = characterisation("maj3_x1")
+    pair = [a for a in data["arcs"] if a["output"] == "X" and a["related"] == "A"]
+    pair[0]["rise_power"], pair[1]["rise_power"] = grid(0.002), grid(0.010, per_slew=0.3)
+    if reverse:
+        data["arcs"].reverse()
+    code, error = run_liberty(capsys, tmp_path / "out.lib", save(tmp_path, data))
+    assert code == 0, error
+
+    conditional, plain = power_groups(library_cell(tmp_path / "out.lib", "maj3_x1"), "X", "A")
+    assert len(conditional) == 2 and len(plain) == 1
+    expected = (np.array(grid(0.002)) + np.array(grid(0.010, per_slew=0.3))) / 2
+    assert values(plain[0], "rise_power") == pytest.approx(expected)
+    falls = [values(group, "fall_power") for group in conditional]
+    assert not np.allclose(*falls)
+    assert values(plain[0], "fall_power") == pytest.approx((falls[0] + falls[1]) / 2)
 
 
 @pytest.mark.parametrize("senses", [("positive_unate", "negative_unate"), ("negative_unate", "positive_unate")])
@@ -369,7 +402,33 @@ def unknown_sense(folder):
     return [save(folder, data)]
 
 
+def missing_footprint(folder):
+    data = characterisation("maj3_x1")
+    del data["footprint"]
+    return [save(folder, data)]
+
+
+def with_value(key, value):
+    def builder(folder):
+        data = characterisation("maj3_x1")
+        data[key] = value
+        return [save(folder, data)]
+    builder.__name__ = f"{key}_{value}".replace(" ", "_")
+    return builder
+
+
+def loads_apart_in_one_drive(folder):
+    data = characterisation("fa_mirror_x1")
+    data["loads"] = [*LOADS[:-1], 0.07]
+    return [save(folder, characterisation("maj3_x1")), save(folder, data)]
+
+
 JSON_FAULTS = [
+    (missing_footprint,     "no key 'footprint'"),
+    (with_value("footprint", "maj 3"), "footprint 'maj 3' is not a lower-case function name"),
+    (with_value("drive", 0),           "drive 0 is not a positive whole number"),
+    (with_value("drive", "1"),         "drive '1' is not a positive whole number"),
+    (loads_apart_in_one_drive, "loads differ from"),
     (truncated,             "not valid JSON"),
     (missing_file,          "fa_mirror_x1_typ_1p20V_25C.json: no such file"),
     (missing_key,           "arc B -> X when A&!C: no key 'fall_transition'"),
@@ -393,6 +452,25 @@ def test_bad_characterisation_fails(capsys, tmp_path, builder, message):
     out = tmp_path / "out.lib"
     expect_failure(*run_liberty(capsys, out, *builder(tmp_path)), message)
     assert not out.exists()
+
+
+def test_each_drive_has_its_own_template(capsys, tmp_path):
+    lef = tmp_path / "drives.lef"
+    lef.write_text(LEF.read_text().replace("END LIBRARY", "MACRO maj3_x2\n  SIZE 5.76 BY 3.78 ;\nEND maj3_x2\n\nEND LIBRARY"))
+    double = characterisation("maj3_x1")
+    double.update(cell="maj3_x2", drive=2, loads=[LOADS[0], *(2 * load for load in LOADS[1:])])
+    code, error = run_liberty(capsys, tmp_path / "out.lib", save(tmp_path, characterisation("maj3_x1")),
+                              save(tmp_path, double), lef=lef)
+    assert code == 0, error
+
+    library = parse_liberty((tmp_path / "out.lib").read_text())
+    templates = {group.args[0]: group.get_array("index_2").ravel().tolist()
+                 for group in library.get_groups("lu_table_template")}
+    assert templates == {"delay_5x5ds1": LOADS, "delay_5x5ds2": [0.001, 0.007, 0.02, 0.05, 0.12]}
+    assert library["default_max_capacitance"] == 0.06
+    output = library_cell(tmp_path / "out.lib", "maj3_x2").get_groups("pin", "X")[0]
+    assert output["max_capacitance"] == 0.12
+    assert output.get_groups("timing")[0].get_groups("cell_rise")[0].args == ["delay_5x5ds2"]
 
 
 def test_missing_lef_fails(capsys, tmp_path):
@@ -551,6 +629,20 @@ def test_module_text(capsys, tmp_path):
     assert "  assign CO = ((A&B)|(A&CI)|(B&CI));\n  assign S = (A^B^CI);\n" in text
     assert "`ifdef" not in text and text.endswith("endmodule\n`endcelldefine\n")
     assert "    if (B == 1'b0 && CI == 1'b1) (A => CO) = (" in text
+
+
+def test_header_names_the_delay_order(capsys, tmp_path):
+    library = write_library(capsys, tmp_path, cells=("maj3_x1",))
+    code, error = run_verilog(capsys, tmp_path / "out.v", library, slew=SLEWS[2], load=LOADS[3])
+    assert code == 0, error
+    text = (tmp_path / "out.v").read_text()
+    named = re.search(r"^// Path delays are (\w+) and (\w+) at ", text, re.M).groups()
+
+    first, second = specify_paths(text, "maj3_x1")[None, None, "A", "X"]
+    rise, fall = liberty_delays(library_cell(library, "maj3_x1"), "X", "A", None)
+    assert first != pytest.approx(second)
+    assert (first, second) == pytest.approx((rise[2][3], fall[2][3]), rel=1e-5)
+    assert named == ("cell_rise", "cell_fall")
 
 
 def test_function_translation():

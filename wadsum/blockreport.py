@@ -43,6 +43,8 @@ NO_RATIO = {"clock_period_ns", "worst_slack_ns", "buffer_area_um2", "synthesised
 LINE = re.compile(r"^([\w.]+) = (.*)$")
 RUN = re.compile(r"^([a-z0-9]+)_((?:wadsum|kit)(?:_search)?)$")
 STAGE = re.compile(r"^(\w+) (-?\d+(?:\.\d+)?)$")
+PIN_AREA = re.compile(r"^(gate|diff)_area\.(\w+)\.(\w+)$")
+COUNTS = ("net_violations", "pin_violations")
 SETTING = re.compile(r"^\s*(?:export\s+)?(BLOCK_CLOCK_NS|BLOCK_CLOCK_RUN|BLOCK_SEARCH_NS|WADSUM_AREA_MODE)"
                      r"\s*:?=\s*(\S+)\s*$", re.M)
 
@@ -55,24 +57,31 @@ class ReportError(Exception):
 # Figures
 # ==============================================================================
 
-def read_figures(path):
-    path = Path(path)
-    name = path.name.removesuffix(".figures")
-    match = RUN.match(name)
-    if not match or not path.name.endswith(".figures"):
-        raise ReportError(f"{path}: name is not DESIGN_MAPPING.figures or DESIGN_MAPPING_search.figures")
-    lines = read_text(path, "figures file", ReportError).splitlines()
-
-    figures, stages = {}, []
-    for number, line in enumerate(lines, 1):
+def key_values(path, kind):
+    """(line number, key, value) of each 'key = value' line; comment lines are skipped."""
+    found, seen = [], set()
+    for number, line in enumerate(read_text(path, kind, ReportError).splitlines(), 1):
         if line.startswith("#"):
             continue
         parsed = LINE.match(line)
         if not parsed:
             raise ReportError(f"{path}:{number}: cannot read '{line}'")
         key, value = parsed.groups()
-        if key in figures:
+        if key in seen:
             raise ReportError(f"{path}:{number}: {key} given twice")
+        seen.add(key)
+        found.append((number, key, value))
+    return found
+
+
+def read_figures(path):
+    path = Path(path)
+    name = path.name.removesuffix(".figures")
+    match = RUN.match(name)
+    if not match or not path.name.endswith(".figures"):
+        raise ReportError(f"{path}: name is not DESIGN_MAPPING.figures or DESIGN_MAPPING_search.figures")
+    figures, stages = {}, []
+    for number, key, value in key_values(path, "figures file"):
         figures[key] = value
         if key.startswith("stage."):
             stage = STAGE.match(value)
@@ -134,6 +143,79 @@ def collect(paths):
     if not runs:
         raise ReportError("no figures given")
     return runs
+
+
+# ==============================================================================
+# Antennas
+# ==============================================================================
+
+def layer_areas(path, number, text):
+    words = text.split()
+    if not words or len(words) % 2:
+        raise ReportError(f"{path}:{number}: areas are not 'LAYER AREA' pairs")
+    areas = {}
+    for layer, value in zip(words[::2], words[1::2]):
+        try:
+            area = float(value)
+        except ValueError as error:
+            raise ReportError(f"{path}:{number}: area {value} on {layer} is not a number") from error
+        if not math.isfinite(area) or area <= 0:
+            raise ReportError(f"{path}:{number}: area {value} on {layer} is not above zero")
+        areas[layer] = area
+    return areas
+
+
+def read_antennas(path):
+    """Antenna data and check_antennas counts from block/antennas.tcl."""
+    path = Path(path)
+    match = RUN.match(path.name.removesuffix(".antennas"))
+    if not match or not path.name.endswith(".antennas"):
+        raise ReportError(f"{path}: name is not DESIGN_MAPPING.antennas")
+    values, pins = {}, {"gate": set(), "diff": set()}
+    for number, key, value in key_values(path, "antennas file"):
+        values[key] = value
+        area = PIN_AREA.match(key)
+        if area:
+            kind, master, pin = area.groups()
+            if value.strip() == "none":
+                what = "gate" if kind == "gate" else "diffusion"
+                raise ReportError(f"{path}:{number}: {master} pin {pin} has no {what} area in the routed database")
+            layer_areas(path, number, value)
+            pins[kind].add((master, pin))
+        elif key not in ("lib", "masters", *COUNTS):
+            raise ReportError(f"{path}:{number}: unknown key {key}")
+
+    for key in COUNTS:
+        if key not in values:
+            raise ReportError(f"{path}: no {key}")
+        if not values[key].isdigit():
+            raise ReportError(f"{path}: {key} is not a count")
+    masters = values.get("masters", "").split()
+    if not masters:
+        raise ReportError(f"{path}: no wadsum master")
+    without = sorted(set(masters) - {master for kind in pins.values() for master, _ in kind})
+    if without:
+        raise ReportError(f"{path}: no antenna data on any pin of {', '.join(without)}")
+    design, mapping = match.groups()
+    return {"run": f"{design} {mapping}", "source": str(path), "masters": len(masters),
+            "inputs": len(pins["gate"]), "outputs": len(pins["diff"]),
+            "nets": int(values["net_violations"]), "pins": int(values["pin_violations"])}
+
+
+def antenna_text(antennas):
+    row = (antennas["run"], antennas["masters"], antennas["inputs"], antennas["outputs"],
+           antennas["nets"], antennas["pins"])
+    lines = [f"block/antennas.tcl read the wadsum masters' antenna areas from the routed database of the "
+             f"{antennas['run']} run and ran `check_antennas` on it (`{antennas['source']}`).", "",
+             table(("Run", "wadsum masters", "Inputs with gate area", "Outputs with diffusion area",
+                    "Net violations", "Pin violations"), [row], left={0}), ""]
+    if antennas["nets"] or antennas["pins"]:
+        lines.append(f"The {antennas['run']} run is not clear of antenna violations: check_antennas found "
+                     f"{antennas['nets']} net and {antennas['pins']} pin violations.")
+    else:
+        lines.append(f"Every wadsum signal pin of the {antennas['run']} run carries its antenna area, and "
+                     f"check_antennas found no violation.")
+    return lines + [""]
 
 
 # ==============================================================================
@@ -251,7 +333,7 @@ def path_table(design, runs):
     return table(("Run", "Stage", "Cell", "Delay (ns)"), rows, left={0, 2})
 
 
-def render(runs, clocks):
+def render(runs, clocks, antennas):
     pairs = sorted(design for design in clocks if all((design, m) in runs for m in MAPPINGS))
     missing = sorted(set(clocks) - set(pairs))
     if missing:
@@ -329,6 +411,9 @@ def render(runs, clocks):
     out += [table(("Run", *cells), rows, left={0}), ""]
     section += 1
 
+    out += [f"## {section} Antennas", "", *antenna_text(antennas)]
+    section += 1
+
     out += [f"## {section} Runs", "",
             f"Every figure above comes from one invocation of `{COMMAND}` on the runs below.", ""]
     rows = [(f"{design} {mapping}", f"`{runs[design, mapping]['source']}`") for design, mapping in sorted(runs)]
@@ -352,18 +437,21 @@ def main(argv=None):
     parser.add_argument("--out", required=True)
     parser.add_argument("--pair", action="append", type=pair_setting, default=[],
                         help="DESIGN=block/DESIGN, the folder of a pair's config.mk and clock.mk")
+    parser.add_argument("--antennas", help="DESIGN_MAPPING.antennas file from block/antennas.tcl")
     parser.add_argument("figures", nargs="+", help="DESIGN_MAPPING.figures files from block/figures.tcl")
     args = parser.parse_args(argv)
 
     try:
         if not args.pair:
             raise ReportError("no pair is given with --pair")
+        if not args.antennas:
+            raise ReportError("no antennas file is given with --antennas")
         clocks = {design: read_clock(design, path) for design, path in args.pair}
         runs = collect(args.figures)
         for design, clock in clocks.items():
             if all((design, mapping) in runs for mapping in MAPPINGS):
                 check_clocks(design, clock, runs)
-        text = render(runs, clocks)
+        text = render(runs, clocks, read_antennas(args.antennas))
     except ReportError as error:
         print(f"blockreport: {error}", file=sys.stderr)
         return 1

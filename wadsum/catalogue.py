@@ -16,9 +16,10 @@ from dataclasses import dataclass
 
 @dataclass(frozen=True)
 class Cell:
-    name:    str
-    inputs:  tuple
-    outputs: dict
+    name:      str
+    inputs:    tuple
+    outputs:   dict
+    footprint: str = ""      # Liberty cell_footprint, one per function
 
     @property
     def ports(self):
@@ -26,6 +27,14 @@ class Cell:
 
     def evaluate(self, output, levels):
         return evaluate(self.outputs[output], levels)
+
+    @property
+    def drive(self):
+        """Drive strength from the name's _xN suffix, as sg13g2_stdcell's _N."""
+        match = re.search(r"_x(\d+)$", self.name)
+        if match is None:
+            raise CatalogueError(f"{self.name} has no _xN drive suffix")
+        return int(match.group(1))
 
     def vectors(self):
         """Every input state, first input as the slowest-changing bit."""
@@ -35,11 +44,11 @@ class Cell:
 
 CELLS = {
     "fa_mirror_x1": Cell("fa_mirror_x1", ("A", "B", "CI"),
-                         {"CO": "((A&B)|(A&CI)|(B&CI))", "S": "(A^B^CI)"}),
+                         {"CO": "((A&B)|(A&CI)|(B&CI))", "S": "(A^B^CI)"}, "fa"),
     "maj3_x1":      Cell("maj3_x1", ("A", "B", "C"),
-                         {"X": "((A&B)|(A&C)|(B&C))"}),
+                         {"X": "((A&B)|(A&C)|(B&C))"}, "maj3"),
     "ha_x1":        Cell("ha_x1", ("A", "B"),
-                         {"CO": "(A&B)", "S": "(A^B)"}),
+                         {"CO": "(A&B)", "S": "(A^B)"}, "ha"),
 }
 
 

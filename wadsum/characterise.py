@@ -18,8 +18,11 @@ from wadsum.catalogue import CatalogueError, cell as find_cell
 # Grid, thresholds and simulator settings
 # ==============================================================================
 
-SLEWS_NS  = (0.02, 0.05, 0.15, 0.4, 1.2)
-LOADS_PF  = (0.001, 0.004, 0.012, 0.03, 0.06)
+# The index_1 of sg13g2_stdcell's delay and power templates, and the index_2 of
+# its x1 cells. The kit's x2 and x4 cells keep the first load and scale the
+# rest by their drive; loads_pf() does the same.
+SLEWS_NS      = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)
+UNIT_LOADS_PF = (0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)
 
 LOWER     = 0.2
 MIDDLE    = 0.5
@@ -28,13 +31,15 @@ UPPER     = 0.8
 CAP_SLEW  = 1                # slew index of the capacitance runs
 CAP_LOAD  = 0                # load index of the capacitance runs
 LEAD_NS   = 0.05             # quiet time before the ramp
-SETTLED   = 0.02             # share of VDD an output may sit off its rail
-STEP_PS   = 25               # largest transient step
+SETTLED   = 0.02             # share of VDD an output may sit off its rail at the end
+STOP      = 0.005            # share of VDD off its rail at which a run ends
+STEP_PS   = 25               # largest transient step, or 1/200 of a longer window
 
 # trtol well under ngspice's default of 7 keeps enough points on each output
-# edge for its 20 to 80 % time; with the default, light-load slews read up to
-# 14 % long against a 1 ps step.
-OPTIONS   = "method=gear reltol=1e-3 abstol=1e-12 chgtol=1e-16 trtol=0.5"
+# edge for its 20 to 80 % time. With the default, light-load slews read up to
+# 14 % long against a 1 ps step; at 0.5 they still stepped down by up to 0.7 %
+# as input slew rose, at 0.1 by up to 0.2 % (doc/datasheet.rst, section 3).
+OPTIONS   = "method=gear reltol=1e-3 abstol=1e-12 chgtol=1e-16 trtol=0.1"
 
 
 class CharacteriseError(Exception):
@@ -85,6 +90,11 @@ def senses(cell, pin, side):
     return found
 
 
+def loads_pf(cell):
+    """Load index of a cell: the x1 loads, all but the first scaled by its drive."""
+    return (UNIT_LOADS_PF[0], *(round(load * cell.drive, 9) for load in UNIT_LOADS_PF[1:]))
+
+
 @dataclass(frozen=True)
 class Run:
     pin:    str
@@ -108,7 +118,7 @@ def runs(cell):
     """
     return [Run(pin, tuple(side.items()), slew, load, rising)
             for pin in cell.inputs for side in side_states(cell, pin)
-            for slew in range(len(SLEWS_NS)) for load in range(len(LOADS_PF)) for rising in (True, False)
+            for slew in range(len(SLEWS_NS)) for load in range(len(UNIT_LOADS_PF)) for rising in (True, False)
             if senses(cell, pin, side) or (slew, load) == (CAP_SLEW, CAP_LOAD)]
 
 
@@ -123,8 +133,10 @@ def ramp_ns(slew_ns):
 
 
 def window_ns(slew_ns, load_pf, corner):
-    # Wide enough for the slow corner at the heaviest load; measure() fails
-    # on any output that has not settled by its end.
+    # The longest a run may last: wide enough for the slow corner at the
+    # heaviest load. A run ends sooner, once its outputs are within STOP of
+    # their rails (stop_line), and measure() fails on any output that has not
+    # settled by the end of its waveform.
     scale = 1.6 if corner.process == "ss" else 1.0
     return ramp_ns(slew_ns) + scale * (0.5 + 30.0 * load_pf)
 
@@ -133,14 +145,35 @@ def window_ns(slew_ns, load_pf, corner):
 class Schedule:
     middle: float            # 50 % crossing of the input, ns
     ramp:   float
-    stop:   float
+    stop:   float            # end of the window, ns
+
+    @property
+    def ramp_end(self):
+        return self.middle + self.ramp / 2
 
 
-def schedule(run, corner):
-    slew, load = SLEWS_NS[run.slew], LOADS_PF[run.load]
+def schedule(run, cell, corner):
+    slew, load = SLEWS_NS[run.slew], loads_pf(cell)[run.load]
     ramp = ramp_ns(slew)
     middle = LEAD_NS + ramp / 2
     return Schedule(middle, ramp, middle + window_ns(slew, load, corner))
+
+
+def max_step_ps(run, cell, corner):
+    timing = schedule(run, cell, corner)
+    return max(STEP_PS, 1000 * (timing.stop - timing.middle) / 200)
+
+
+def stop_line(cell, run, corner):
+    """ngspice breakpoint that ends a run once its ramp is over and every output is within STOP of its rail."""
+    timing, final = schedule(run, cell, corner), run.levels | {run.pin: int(run.rising)}
+    conditions = [f"when time > {timing.ramp_end * 1e-9:.9g}"]
+    for output in cell.outputs:
+        if cell.evaluate(output, final):
+            conditions.append(f"when v({node(output)}) > {(1 - STOP) * corner.vdd:.6g}")
+        else:
+            conditions.append(f"when v({node(output)}) < {STOP * corner.vdd:.6g}")
+    return "stop " + " ".join(conditions)
 
 
 def pwl(points):
@@ -148,7 +181,7 @@ def pwl(points):
 
 
 def input_points(cell, run, corner):
-    timing, vdd = schedule(run, corner), corner.vdd
+    timing, vdd = schedule(run, cell, corner), corner.vdd
     half = timing.ramp / 2
     before, after = (0, vdd) if run.rising else (vdd, 0)
     points = {}
@@ -194,17 +227,20 @@ def deck(cell, corner, netlist, models, batch):
              ".control",
              "set num_threads=1",
              "set wr_singlescale",
-             "set wr_vecnames",
-             f"save {' '.join(probes(cell))}"]
+             "set wr_vecnames"]
 
     # transient runs
     for index, run in enumerate(batch):
-        timing, points = schedule(run, corner), input_points(cell, run, corner)
+        timing, points = schedule(run, cell, corner), input_points(cell, run, corner)
         lines += [f"alter @v{node(pin)}[pwl] = [ {pwl(points[pin])} ]" for pin in cell.inputs]
-        lines += [f"alter cload_{node(output)} = {LOADS_PF[run.load] * 1e-12:.6g}" for output in cell.outputs]
-        lines += [f"tran 1p {timing.stop:.9g}n 0 {STEP_PS}p",
+        lines += [f"alter cload_{node(output)} = {loads_pf(cell)[run.load] * 1e-12:.6g}" for output in cell.outputs]
+        # delete clears the save list with the breakpoint, so both are set for every run
+        lines += [f"save {' '.join(probes(cell))}",
+                  stop_line(cell, run, corner),
+                  f"tran 1p {timing.stop:.9g}n 0 {max_step_ps(run, cell, corner):.6g}p",
                   f"wrdata run{index}.txt {' '.join(probes(cell))}",
-                  "destroy all"]
+                  "destroy all",
+                  "delete all"]
 
     # leakage
     for index, levels in enumerate(cell.vectors()):
@@ -221,8 +257,8 @@ def deck(cell, corner, netlist, models, batch):
 # ==============================================================================
 
 
-def read_waves(path, columns, stop_ns):
-    """{column: [values]} of a wrdata file, with its time column as 'time'."""
+def read_waves(path, columns, until_ns):
+    """{column: [values]} of a wrdata file that reaches until_ns, with its time column as 'time'."""
     try:
         rows = Path(path).read_text().split("\n")
     except OSError as problem:
@@ -244,8 +280,8 @@ def read_waves(path, columns, stop_ns):
     if len(table) < 2:
         raise CharacteriseError(f"{path}: no waveform")
     waves = dict(zip(["time", *columns], map(list, zip(*table))))
-    if waves["time"][-1] < stop_ns * 1e-9 * (1 - 1e-6):
-        raise CharacteriseError(f"{path}: ends at {waves['time'][-1] * 1e9:.4g} ns, before {stop_ns:.4g} ns")
+    if waves["time"][-1] < until_ns * 1e-9 * (1 - 1e-6):
+        raise CharacteriseError(f"{path}: ends at {waves['time'][-1] * 1e9:.4g} ns, before {until_ns:.4g} ns")
     return waves
 
 
@@ -278,8 +314,12 @@ def edge(times, values, vdd, rising, start, stop, what):
 
 
 def charge(times, amperes, start, stop):
-    """Charge that a source delivers in [start, stop], less its current at stop."""
-    standing = interpolate(times, amperes, stop)
+    """Charge that a source delivers in [start, stop], less its standing current at start.
+
+    At start the cell rests in the state before the edge, so the current there
+    is leakage. The current at stop is not used: a run ends with its load
+    still charging by up to STOP of the swing."""
+    standing = interpolate(times, amperes, start)
     total = 0.0
     for index in range(1, len(times)):
         left, right = max(times[index - 1], start), min(times[index], stop)
@@ -311,11 +351,11 @@ def settled(cell, waves, levels, vdd, time, what):
 
 def measure(cell, run, corner, waves):
     """{'switched': {output: (rising, delay, slew)}, 'energy', 'charge'} of one edge, SI units."""
-    timing, vdd, times = schedule(run, corner), corner.vdd, waves["time"]
-    load = LOADS_PF[run.load] * 1e-12
-    start, end = (timing.middle - timing.ramp / 2) * 1e-9, timing.stop * 1e-9
+    timing, vdd, times = schedule(run, cell, corner), corner.vdd, waves["time"]
+    load = loads_pf(cell)[run.load] * 1e-12
+    start, end = (timing.middle - timing.ramp / 2) * 1e-9, times[-1]
     what = (f"{cell.name} {run.pin} {'rise' if run.rising else 'fall'} with {run.levels}, "
-            f"slew {SLEWS_NS[run.slew]} ns, load {LOADS_PF[run.load]} pF")
+            f"slew {SLEWS_NS[run.slew]} ns, load {loads_pf(cell)[run.load]} pF")
     settled(cell, waves, run.levels | {run.pin: int(run.rising)}, vdd, end, what)
     reference, _ = edge(times, waves[f"v({node(run.pin)})"], vdd, run.rising, start, end, f"{what}: {run.pin}")
 
@@ -324,7 +364,10 @@ def measure(cell, run, corner, waves):
         out_rising = run.rising == (sense == "positive_unate")
         middle, slew = edge(times, waves[f"v({node(output)})"], vdd, out_rising, start, end, f"{what}: {output}")
         switched[output] = (out_rising, middle - reference, slew)
-        charged += load * vdd * out_rising
+        if out_rising:
+            # the load's charge, by the swing the output has made when the run ends
+            volts = waves[f"v({node(output)})"]
+            charged += load * (interpolate(times, volts, end) - interpolate(times, volts, start))
     drawn = charge(times, waves["i(vvdd)"], start, end)
     return {"switched": switched,
             "energy":   (drawn - charged) * vdd,
@@ -347,7 +390,7 @@ def read_leakage(path, cell, levels, vdd):
 
 
 def grid():
-    return [[None] * len(LOADS_PF) for _ in SLEWS_NS]
+    return [[None] * len(UNIT_LOADS_PF) for _ in SLEWS_NS]
 
 
 def when_text(side):
@@ -387,11 +430,13 @@ def tables(cell, corner, measured, leakage):
     return {
         "generator":   "wadsum.characterise",
         "cell":        cell.name,
+        "footprint":   cell.footprint,
+        "drive":       cell.drive,
         "corner":      {"name": corner.name, "process": corner.process, "vdd": corner.vdd, "temp": corner.temp},
         "inputs":      list(cell.inputs),
         "outputs":     dict(cell.outputs),
         "slews":       list(SLEWS_NS),
-        "loads":       list(LOADS_PF),
+        "loads":       list(loads_pf(cell)),
         "arcs":        [arcs[key] for key in sorted(arcs, key=order.get)],
         "capacitance": {pin: {edge: round(sum(values) / len(values) * 1e12, 9) for edge, values in edges.items()}
                         for pin, edges in capacitance.items()},
@@ -430,7 +475,8 @@ def simulate(cell, corner, netlist, folder):
     columns = probes(cell)
     measured = []
     for index, run in enumerate(batch):
-        waves = read_waves(folder / f"run{index}.txt", columns, schedule(run, corner).stop)
+        # a run ends at its breakpoint or at the end of its window, never before its ramp is over
+        waves = read_waves(folder / f"run{index}.txt", columns, schedule(run, cell, corner).ramp_end)
         measured.append((run, measure(cell, run, corner, waves)))
     leakage = [(levels, read_leakage(folder / f"leak{index}.txt", cell, levels, corner.vdd))
                for index, levels in enumerate(cell.vectors())]

@@ -10,8 +10,8 @@ from pathlib import Path
 import klayout.db as db
 
 from wadsum.files import replace_text
-from wadsum.layers import (BOUNDARY, METAL1, METAL1_LABEL, METAL1_PIN, METAL2, METAL2_LABEL,
-                           METAL2_PIN, VIA1, region)
+from wadsum.layers import (ACTIV, BOUNDARY, CONT, GATPOLY, METAL1, METAL1_LABEL, METAL1_PIN, METAL2,
+                           METAL2_LABEL, METAL2_PIN, VIA1, region)
 
 # ==============================================================================
 # Layers and library conventions
@@ -23,6 +23,10 @@ SITE_WIDTH_NM = 480
 ROW_HEIGHT_NM = 3780
 
 GDS_MAGIC = b"\x00\x06\x00\x02"
+
+ANTENNA_MODEL   = "OXIDE1"
+AREA_STEP_NM2   = 100
+STEPS_PER_UM2   = 10000
 
 POWER_USE = {
     "VDD": "POWER",
@@ -53,6 +57,8 @@ class Pin:
     direction: str
     use:       str
     shapes:    dict = field(default_factory=dict)
+    gate_area: int  = 0     # LEF steps of 0.0001 um2
+    diff_area: int  = 0
 
 
 @dataclass
@@ -207,6 +213,76 @@ def connect(metal1, metal2, vias):
 
 
 # ==============================================================================
+# Antenna areas through the devices
+# ==============================================================================
+
+# Diffusion is the source and drain Activ, off GatPoly
+def device_nets(layout, cell):
+    activ = region(layout, cell, ACTIV)
+    poly = region(layout, cell, GATPOLY)
+    layers = {
+        "GatPoly":   poly,
+        "Diffusion": activ - poly,
+        "Cont":      region(layout, cell, CONT),
+        "Metal1":    region(layout, cell, METAL1),
+        "Via1":      region(layout, cell, VIA1),
+        "Metal2":    region(layout, cell, METAL2),
+    }
+    extractor = db.LayoutToNetlist(cell.name, layout.dbu)
+    for name, shapes in layers.items():
+        extractor.register(shapes, name)
+        extractor.connect(shapes)
+    for lower, cut, upper in (("GatPoly",   "Cont", "Metal1"),
+                              ("Diffusion", "Cont", "Metal1"),
+                              ("Metal1",    "Via1", "Metal2")):
+        extractor.connect(layers[lower], layers[cut])
+        extractor.connect(layers[cut], layers[upper])
+    extractor.extract_netlist()
+    return extractor, layers, activ
+
+
+def area_steps(nm2):
+    return (nm2 + AREA_STEP_NM2 // 2) // AREA_STEP_NM2
+
+
+def require_area(pin, nm2, what, where):
+    if not nm2:
+        raise LefError(f"{where}: {pin.direction.lower()} pin {pin.name} reaches no {what}")
+    if not area_steps(nm2):
+        raise LefError(f"{where}: {pin.direction.lower()} pin {pin.name} reaches {nm2} nm2 of {what}, "
+                       f"under the {AREA_STEP_NM2} nm2 step of the LEF")
+
+
+def measure_antennas(layout, cell, named, pins, where):
+    extractor, layers, activ = device_nets(layout, cell)
+    scale = (layout.dbu * 1000) ** 2
+    points = {}
+    for name, point in named:
+        points.setdefault(name, point)
+
+    owners = {}
+    for pin in pins:
+        net = extractor.probe_net(layers["Metal1"], points[pin.name])
+        # GatPoly and Cont join nets past the drawn metal
+        other = owners.setdefault(net.cluster_id, pin.name)
+        if other != pin.name:
+            raise LefError(f"{where}: labels {other} and {pin.name} are shorted through GatPoly or Activ")
+        if pin.use != "SIGNAL":
+            continue
+
+        gate_nm2 = round((extractor.shapes_of_net(net, layers["GatPoly"], True) & activ).area() * scale)
+        diff_nm2 = round(extractor.shapes_of_net(net, layers["Diffusion"], True).area() * scale)
+        if pin.direction == "INPUT":
+            require_area(pin, gate_nm2, "gate (GatPoly over Activ)", where)
+        elif pin.direction == "OUTPUT":
+            require_area(pin, diff_nm2, "source or drain diffusion (Activ off GatPoly)", where)
+        elif not (area_steps(gate_nm2) or area_steps(diff_nm2)):
+            raise LefError(f"{where}: inout pin {pin.name} reaches neither gate nor diffusion")
+        pin.gate_area = area_steps(gate_nm2)
+        pin.diff_area = area_steps(diff_nm2)
+
+
+# ==============================================================================
 # Pins and obstructions
 # ==============================================================================
 
@@ -274,6 +350,7 @@ def read_macro(path, directions):
             if owned:
                 pin.shapes[layer] = rectangles(owned, dbu, where)
         pins.append(pin)
+    measure_antennas(layout, cell, named, pins, where)
 
     # Everything else
     pin_roots = set(by_name.values())
@@ -292,6 +369,21 @@ def read_macro(path, directions):
 
 def rect_line(box, indent):
     return f"{' ' * indent}RECT {' '.join(microns(v) for v in box)} ;"
+
+
+# four places, trailing zeros dropped as in the kit
+def area_text(steps):
+    return f"{steps // STEPS_PER_UM2}.{steps % STEPS_PER_UM2:04d}".rstrip("0").rstrip(".")
+
+
+# One line per port layer, as the kit does for its pins on Metal2
+def antenna_lines(pin):
+    lines = [f"    ANTENNADIFFAREA {area_text(pin.diff_area)} LAYER {layer} ;"
+             for layer in pin.shapes if pin.diff_area]
+    if pin.gate_area:
+        lines.append(f"    ANTENNAMODEL {ANTENNA_MODEL} ;")
+        lines += [f"      ANTENNAGATEAREA {area_text(pin.gate_area)} LAYER {layer} ;" for layer in pin.shapes]
+    return lines
 
 
 def macro_lines(macro):
@@ -313,6 +405,7 @@ def macro_lines(macro):
         ]
         if pin.use in ("POWER", "GROUND"):
             lines.append("    SHAPE ABUTMENT ;")
+        lines += antenna_lines(pin)
         lines.append("    PORT")
         for layer, boxes in pin.shapes.items():
             lines.append(f"      LAYER {layer} ;")

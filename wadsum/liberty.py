@@ -21,6 +21,18 @@ SENSES        = ("positive_unate", "negative_unate")
 POWER_PIN  = "VDD"
 GROUND_PIN = "VSS"
 
+# Library defaults as sg13g2_stdcell writes them; the maximum capacitance and
+# transition follow from the x1 tables.
+DEFAULTS = (
+    ("default_cell_leakage_power",    "0"),
+    ("default_fanout_load",           "1"),
+    ("default_inout_pin_cap",         "0.006"),
+    ("default_input_pin_cap",         "0.006"),
+    ("default_leakage_power_density", "0"),
+    ("default_max_fanout",            "8"),
+    ("default_output_pin_cap",        "0"),
+)
+
 
 class LibertyError(Exception):
     pass
@@ -39,6 +51,8 @@ class Arc:
 class Characterisation:
     path:        str
     cell:        str
+    footprint:   str
+    drive:       int
     corner:      dict
     inputs:      list
     outputs:     dict
@@ -143,8 +157,15 @@ def read_characterisation(path):
     if not isinstance(outputs, dict) or not outputs:
         raise LibertyError(f"{where}: outputs is not an object of functions")
 
+    footprint, drive = need(raw, "footprint", where), need(raw, "drive", where)
+    if not isinstance(footprint, str) or not re.fullmatch(r"[a-z][a-z0-9]*", footprint):
+        raise LibertyError(f"{where}: footprint {footprint!r} is not a lower-case function name")
+    if isinstance(drive, bool) or not isinstance(drive, int) or drive < 1:
+        raise LibertyError(f"{where}: drive {drive!r} is not a positive whole number")
+
     data = Characterisation(
-        path=where, cell=str(need(raw, "cell", where)), corner=corner, inputs=inputs, outputs=outputs,
+        path=where, cell=str(need(raw, "cell", where)), footprint=footprint, drive=drive,
+        corner=corner, inputs=inputs, outputs=outputs,
         slews=axis(raw, "slews", where), loads=axis(raw, "loads", where),
         arcs=[], capacitance={}, leakage=[])
 
@@ -235,8 +256,8 @@ def sdf_condition(names, state):
     return " && ".join(f"{name} == 1'b{level}" for name, level in zip(names, state))
 
 
-def template_names(slews, loads):
-    size = f"{len(slews)}x{len(loads)}"
+def template_names(data):
+    size = f"{len(data.slews)}x{len(data.loads)}ds{data.drive}"
     return f"delay_{size}", f"power_{size}"
 
 
@@ -281,11 +302,20 @@ def timing_lines(related, side_names, arc_side, sense, tables, delay, slews, loa
     return ["timing () {", *indented(lines, 2), "}"]
 
 
-def power_lines(arc, side_names, power, slews, loads):
-    lines = [f'related_pin : "{arc.related}";', f'when : "{condition(side_names, arc.side)}";']
+def power_lines(related, when, tables, power, slews, loads):
+    lines = [f'related_pin : "{related}";']
+    if when is not None:
+        lines.append(f'when : "{when}";')
     for name in POWER_TABLES:
-        lines += table_lines(name, power, arc.tables[name], slews, loads)
+        lines += table_lines(name, power, tables[name], slews, loads)
     return ["internal_power () {", *indented(lines, 2), "}"]
+
+
+def mean_power(arcs):
+    """Group without when: element-wise mean over the side states, taken as equally likely."""
+    return {name: [[sum(cells) / len(cells) for cells in zip(*rows)]
+                   for rows in zip(*(arc.tables[name] for arc in arcs))]
+            for name in POWER_TABLES}
 
 
 def output_pin_lines(data, output, delay, power):
@@ -311,9 +341,14 @@ def output_pin_lines(data, output, delay, power):
         for arc in group:
             lines += timing_lines(related, side_names, arc.side, arc.sense, arc.tables, delay, slews, loads)
 
-    for arc in arcs:
-        side_names = [name for name in data.inputs if name != arc.related]
-        lines += power_lines(arc, side_names, power, slews, loads)
+    for related in data.inputs:
+        group = [arc for arc in arcs if arc.related == related]
+        if not group:
+            continue
+        side_names = [name for name in data.inputs if name != related]
+        for arc in group:
+            lines += power_lines(related, condition(side_names, arc.side), arc.tables, power, slews, loads)
+        lines += power_lines(related, None, mean_power(group), power, slews, loads)
     return [f"pin ({output}) {{", *indented(lines, 2), "}"]
 
 
@@ -331,10 +366,12 @@ def input_pin_lines(data, name):
     return [f"pin ({name}) {{", *indented(lines, 2), "}"]
 
 
-def cell_lines(data, area, delay, power):
+def cell_lines(data, area):
+    delay, power = template_names(data)
     values = [value for _, value in data.leakage]
     lines = [
         f"area : {text(area)};",
+        f'cell_footprint : "{data.footprint}";',
         f"cell_leakage_power : {text(sum(values) / len(values))};",
     ]
     for state, value in data.leakage:
@@ -351,10 +388,26 @@ def cell_lines(data, area, delay, power):
     return [f"cell ({data.cell}) {{", *indented(lines, 2), "}"]
 
 
+def template_lines(data):
+    delay, power = template_names(data)
+    lines = []
+    for kind, name, slew_variable in (("lu_table_template", delay, "input_net_transition"),
+                                      ("power_lut_template", power, "input_transition_time")):
+        lines += [
+            f"{kind} ({name}) {{",
+            f"  variable_1 : {slew_variable};",
+            "  variable_2 : total_output_net_capacitance;",
+            f"  index_1 {index_text(data.slews)};",
+            f"  index_2 {index_text(data.loads)};",
+            "}",
+        ]
+    return lines
+
+
 def library_text(characterisations, areas):
     first = characterisations[0]
-    corner, slews, loads = first.corner, first.slews, first.loads
-    delay, power = template_names(slews, loads)
+    corner, slews = first.corner, first.slews
+    weakest = min(characterisations, key=lambda data: data.drive)
 
     header = [
         "/*",
@@ -373,7 +426,10 @@ def library_text(characterisations, areas):
         "current_unit : \"1uA\";",
         "leakage_power_unit : \"1pW\";",
         "pulling_resistance_unit : \"1kohm\";",
+        *(f"{name} : {value};" for name, value in DEFAULTS),
+        f"default_max_capacitance : {text(max(weakest.loads))};",
         f"default_max_transition : {text(max(slews))};",
+        "in_place_swap_mode : match_footprint;",
         "input_threshold_pct_fall : 50;",
         "input_threshold_pct_rise : 50;",
         "output_threshold_pct_fall : 50;",
@@ -396,24 +452,15 @@ def library_text(characterisations, areas):
         f"default_operating_conditions : {corner['name']};",
     ]
 
-    # Templates
-    lines += [
-        f"lu_table_template ({delay}) {{",
-        "  variable_1 : input_net_transition;",
-        "  variable_2 : total_output_net_capacitance;",
-        f"  index_1 {index_text(slews)};",
-        f"  index_2 {index_text(loads)};",
-        "}",
-        f"power_lut_template ({power}) {{",
-        "  variable_1 : input_transition_time;",
-        "  variable_2 : total_output_net_capacitance;",
-        f"  index_1 {index_text(slews)};",
-        f"  index_2 {index_text(loads)};",
-        "}",
-    ]
+    # Templates, one pair per drive
+    drives = {}
+    for data in characterisations:
+        drives.setdefault(data.drive, data)
+    for drive in sorted(drives):
+        lines += template_lines(drives[drive])
 
     for data in characterisations:
-        lines += cell_lines(data, areas[data.cell], delay, power)
+        lines += cell_lines(data, areas[data.cell])
 
     body = [f"library (wadsum_{corner['name']}) {{", *indented(lines, 2), "}"]
     return "\n".join(header + body) + "\n"
@@ -425,7 +472,7 @@ def library_text(characterisations, areas):
 
 def check_together(characterisations, areas, lef):
     first = characterisations[0]
-    cells = {}
+    cells, drives = {}, {}
     for data in characterisations:
         if data.corner != first.corner:
             raise LibertyError(
@@ -433,8 +480,12 @@ def check_together(characterisations, areas, lef):
                 f"({text(data.corner['vdd'])} V, {text(data.corner['temp'])} C), "
                 f"{first.path} is {first.corner['name']} "
                 f"({text(first.corner['vdd'])} V, {text(first.corner['temp'])} C)")
-        if data.slews != first.slews or data.loads != first.loads:
-            raise LibertyError(f"{data.path}: slews or loads differ from {first.path}; one template serves all cells")
+        if data.slews != first.slews:
+            raise LibertyError(f"{data.path}: slews differ from {first.path}; the templates share one slew index")
+        other = drives.setdefault(data.drive, data)
+        if data.loads != other.loads:
+            raise LibertyError(f"{data.path}: loads differ from {other.path} of the same drive x{data.drive}; "
+                               f"one template serves each drive")
         if data.cell in cells:
             raise LibertyError(f"cell {data.cell} given twice: {cells[data.cell]} and {data.path}")
         cells[data.cell] = data.path

@@ -62,6 +62,14 @@ SYNTH_OPERATIONS_ARGS, so the fragment stops when either is set with the area mo
 It also stops when the design sets its own ADDER_MAP_FILE, or its own
 SYNTH_OPERATIONS_ARGS in the area mode, because the flow takes only one of each.
 
+The views follow sg13g2_stdcell: seven-by-seven tables on the kit's indices, the
+kit's max_capacitance and max_transition for each drive, a cell_footprint per
+function with `in_place_swap_mode : match_footprint`, and antenna areas on every pin of
+the LEF. The flow's OpenROAD can stop in its incremental global route after
+repair_timing removes a buffer (GRT-0116 with a very large Metal4 overflow while the
+design uses a few percent of its tracks). block/mac8 met this, and
+`export SKIP_BUFFER_REMOVAL = 1` in the design's config.mk avoids it.
+
 The platform's `make lvs` does not compare as installed. The CDL schematic of each
 cell is cells/CELL/CELL.cdl, for a design's own LVS. signoff's routed check runs the
 block LVS of this project.
@@ -94,7 +102,7 @@ Two commands are used.
 | Command     | Result                                                                                                                                                           |
 |-------------|------------------------------------------------------------------------------------------------------------------------------------------------------------------|
 | `make`      | builds the library: layouts (build/gds/), extracted netlists (build/extracted/), characterisation tables (build/char/), LEF, Liberty and Verilog (build/lef/, build/lib/, build/verilog/), area report (build/reports/area.md), transition matrix against the kit mappings (build/reports/compare.md) |
-| `make test` | builds the library, checks every cell against the row template and OpenROAD pin access, routes the wadsum side of the blocks and writes their report against the stored kit-only figures (build/block/, build/reports/block.md), runs pytest, runs `signoff run signoff/wadsum.toml` (with the matrix and levels benches of every cell at both corners) and prints signoff/pending |
+| `make test` | builds the library, checks every cell against the row template and OpenROAD pin access, routes the wadsum side of the blocks and writes their report against the stored kit-only figures, with `check_antennas` on the routed datapath (build/block/, build/reports/block.md), runs pytest, runs `signoff run signoff/wadsum.toml` (with the matrix and levels benches of every cell at both corners) and prints signoff/pending |
 
 The kit-only block runs read no wadsum file, so `make test` does not route them. Their
 figures are stored in block/reference/ by `make kit-reference`, with a digest of every
@@ -128,7 +136,7 @@ committed.
 | benches/      | kit gate mappings that the kit comparison simulates       |
 | tools/sizing/ | sizing study of the internal stages                      |
 | tools/probes/ | probe of multi-input transitions on extracted netlists   |
-| reports/      | generated reports (area, blocks, kit comparison, sizing, multi-input probe), committed with their generator |
+| reports/      | generated reports (area, blocks, kit comparison, sizing, multi-input and transition-dip probes), committed with their generator |
 | doc/          | datasheet.rst, cells.rst, design_review.rst              |
 | tests/        | pytest, with inputs in cases/, fixtures/ and faults/     |
 | .ci/          | run, the CI entry point                                  |

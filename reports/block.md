@@ -16,9 +16,9 @@ The following table gives each pair at its clock.
 
 | Block   | Mapping   | Clock (ns) | Set by, minimum period               | wadsum slack (ns) | Kit-only slack (ns) | Cell area ratio | Power ratio | Result                                      |
 |---------|-----------|-----------:|--------------------------------------|------------------:|--------------------:|----------------:|------------:|---------------------------------------------|
-| mac8    | fragment  |       3.90 | kit-only search at 3.00 ns, 3.538 ns |            -0.250 |               0.235 |            0.68 |        0.78 | missed: wadsum misses the clock by 0.250 ns |
-| mul4x4  | area mode |       2.00 | wadsum search at 1.50 ns, 1.815 ns   |             0.113 |               0.413 |            0.81 |        0.83 | holds                                       |
-| ripple8 | area mode |       1.91 | wadsum search at 1.40 ns, 1.731 ns   |             0.190 |               0.864 |            0.88 |        0.91 | holds                                       |
+| mac8    | fragment  |       3.94 | kit-only search at 3.00 ns, 3.573 ns |            -0.159 |               0.283 |            0.69 |        0.78 | missed: wadsum misses the clock by 0.159 ns |
+| mul4x4  | area mode |       1.97 | wadsum search at 1.50 ns, 1.782 ns   |             0.111 |               0.386 |            0.81 |        0.83 | holds                                       |
+| ripple8 | area mode |       1.86 | wadsum search at 1.40 ns, 1.683 ns   |             0.166 |               0.814 |            0.88 |        0.91 | holds                                       |
 
 ## 3 mac8
 
@@ -26,85 +26,85 @@ The following table sets the wadsum run of mac8 beside its kit-only run.
 
 | Figure                                 |  wadsum | Kit only | wadsum / kit |
 |----------------------------------------|--------:|---------:|-------------:|
-| Clock period (ns)                      |    3.90 |     3.90 |              |
-| Least slack (ns)                       |  -0.250 |    0.235 |              |
-| Minimum period (ns)                    |   4.150 |    3.665 |         1.13 |
-| Cell area (um2)                        |  8132.1 |  11880.7 |         0.68 |
-| Cell area without registers (um2)      |  6299.6 |  10050.0 |         0.63 |
-| Buffer area, clock tree excluded (um2) |   831.0 |   1438.8 |              |
+| Clock period (ns)                      |    3.94 |     3.94 |              |
+| Least slack (ns)                       |  -0.159 |    0.283 |              |
+| Minimum period (ns)                    |   4.099 |    3.657 |         1.12 |
+| Cell area (um2)                        |  8202.9 |  11947.8 |         0.69 |
+| Cell area without registers (um2)      |  6372.2 |  10113.5 |         0.63 |
+| Buffer area, clock tree excluded (um2) |   892.7 |   1460.6 |              |
 | Core area (um2)                        | 22360.7 |  34762.1 |         0.64 |
-| Instances, fill excluded               |     526 |     1060 |         0.50 |
+| Instances, fill excluded               |     538 |     1057 |         0.51 |
 | Instances after synthesis              |     391 |      907 |              |
-| Cells resized                          |      17 |       23 |              |
+| Cells resized                          |      19 |       34 |              |
 | Cells removed                          |      20 |       73 |              |
-| Buffers, clock tree excluded           |     106 |      177 |              |
-| Routed wire length (um)                |   10182 |    20637 |         0.49 |
-| Vias                                   |    2812 |     6195 |         0.45 |
-| Longest register-to-register path (ns) |   4.034 |    3.541 |         1.14 |
-| Power, total (uW)                      |  7094.0 |   9106.5 |         0.78 |
-| Power, combinational cells (uW)        |  5841.6 |   7875.2 |         0.74 |
+| Buffers, clock tree excluded           |     118 |      174 |              |
+| Routed wire length (um)                |   10077 |    20541 |         0.49 |
+| Vias                                   |    2879 |     6285 |         0.46 |
+| Longest register-to-register path (ns) |   3.982 |    3.537 |         1.13 |
+| Power, total (uW)                      |  7043.9 |   9018.0 |         0.78 |
+| Power, combinational cells (uW)        |  5795.6 |   7804.5 |         0.74 |
 
 The path of least slack of each run is given below, one stage per cell output, each with its delay from the previous output, wire included.
 
 | Run         | Stage | Cell            | Delay (ns) |
 |-------------|------:|-----------------|-----------:|
-| mac8 wadsum |     1 | sg13g2_dfrbpq_2 |      0.208 |
-| mac8 wadsum |     2 | sg13g2_and2_1   |      0.114 |
-| mac8 wadsum |     3 | fa_mirror_x1    |      0.189 |
-| mac8 wadsum |     4 | fa_mirror_x1    |      0.295 |
-| mac8 wadsum |     5 | sg13g2_xnor2_1  |      0.113 |
-| mac8 wadsum |     6 | fa_mirror_x1    |      0.285 |
-| mac8 wadsum |     7 | fa_mirror_x1    |      0.181 |
-| mac8 wadsum |     8 | fa_mirror_x1    |      0.180 |
-| mac8 wadsum |     9 | fa_mirror_x1    |      0.182 |
-| mac8 wadsum |    10 | fa_mirror_x1    |      0.183 |
-| mac8 wadsum |    11 | fa_mirror_x1    |      0.191 |
-| mac8 wadsum |    12 | fa_mirror_x1    |      0.173 |
-| mac8 wadsum |    13 | maj3_x1         |      0.118 |
-| mac8 wadsum |    14 | maj3_x1         |      0.130 |
-| mac8 wadsum |    15 | fa_mirror_x1    |      0.200 |
-| mac8 wadsum |    16 | sg13g2_xnor2_1  |      0.104 |
-| mac8 wadsum |    17 | sg13g2_xnor2_1  |      0.112 |
-| mac8 wadsum |    18 | sg13g2_xnor2_1  |      0.108 |
-| mac8 wadsum |    19 | maj3_x1         |      0.133 |
-| mac8 wadsum |    20 | sg13g2_inv_1    |      0.034 |
-| mac8 wadsum |    21 | maj3_x1         |      0.138 |
-| mac8 wadsum |    22 | fa_mirror_x1    |      0.190 |
-| mac8 wadsum |    23 | sg13g2_buf_1    |      0.086 |
-| mac8 wadsum |    24 | sg13g2_nand3b_1 |      0.126 |
-| mac8 wadsum |    25 | sg13g2_and2_1   |      0.097 |
-| mac8 wadsum |    26 | sg13g2_o21ai_1  |      0.097 |
-| mac8 wadsum |    27 | sg13g2_nand2b_1 |      0.066 |
-| mac8 kit    |     1 | sg13g2_dfrbpq_2 |      0.240 |
-| mac8 kit    |     2 | sg13g2_buf_2    |      0.129 |
-| mac8 kit    |     3 | sg13g2_a22oi_1  |      0.079 |
-| mac8 kit    |     4 | sg13g2_o21ai_1  |      0.178 |
-| mac8 kit    |     5 | sg13g2_xor2_1   |      0.187 |
-| mac8 kit    |     6 | sg13g2_o21ai_1  |      0.106 |
-| mac8 kit    |     7 | sg13g2_buf_2    |      0.108 |
-| mac8 kit    |     8 | sg13g2_nand2_1  |      0.044 |
-| mac8 kit    |     9 | sg13g2_xnor2_1  |      0.153 |
-| mac8 kit    |    10 | sg13g2_nand3b_1 |      0.128 |
-| mac8 kit    |    11 | sg13g2_a221oi_1 |      0.212 |
-| mac8 kit    |    12 | sg13g2_nor3_2   |      0.087 |
-| mac8 kit    |    13 | sg13g2_buf_8    |      0.093 |
-| mac8 kit    |    14 | sg13g2_a221oi_1 |      0.226 |
-| mac8 kit    |    15 | sg13g2_buf_2    |      0.144 |
-| mac8 kit    |    16 | sg13g2_and3_1   |      0.121 |
-| mac8 kit    |    17 | sg13g2_a21o_1   |      0.069 |
-| mac8 kit    |    18 | sg13g2_a221oi_1 |      0.100 |
-| mac8 kit    |    19 | sg13g2_nor2_1   |      0.109 |
-| mac8 kit    |    20 | sg13g2_o21ai_1  |      0.096 |
-| mac8 kit    |    21 | sg13g2_a21oi_1  |      0.121 |
-| mac8 kit    |    22 | sg13g2_a21oi_2  |      0.083 |
-| mac8 kit    |    23 | sg13g2_buf_1    |      0.116 |
-| mac8 kit    |    24 | sg13g2_o21ai_1  |      0.149 |
-| mac8 kit    |    25 | sg13g2_nand2b_1 |      0.111 |
-| mac8 kit    |    26 | sg13g2_nand4_1  |      0.139 |
-| mac8 kit    |    27 | sg13g2_a21o_1   |      0.148 |
-| mac8 kit    |    28 | sg13g2_a21oi_1  |      0.065 |
+| mac8 wadsum |     1 | sg13g2_dfrbpq_2 |      0.202 |
+| mac8 wadsum |     2 | sg13g2_buf_2    |      0.095 |
+| mac8 wadsum |     3 | sg13g2_and2_1   |      0.099 |
+| mac8 wadsum |     4 | fa_mirror_x1    |      0.289 |
+| mac8 wadsum |     5 | fa_mirror_x1    |      0.296 |
+| mac8 wadsum |     6 | fa_mirror_x1    |      0.294 |
+| mac8 wadsum |     7 | fa_mirror_x1    |      0.302 |
+| mac8 wadsum |     8 | fa_mirror_x1    |      0.182 |
+| mac8 wadsum |     9 | fa_mirror_x1    |      0.169 |
+| mac8 wadsum |    10 | fa_mirror_x1    |      0.179 |
+| mac8 wadsum |    11 | fa_mirror_x1    |      0.163 |
+| mac8 wadsum |    12 | maj3_x1         |      0.114 |
+| mac8 wadsum |    13 | maj3_x1         |      0.125 |
+| mac8 wadsum |    14 | fa_mirror_x1    |      0.176 |
+| mac8 wadsum |    15 | sg13g2_buf_1    |      0.085 |
+| mac8 wadsum |    16 | sg13g2_xnor2_1  |      0.088 |
+| mac8 wadsum |    17 | sg13g2_xnor2_1  |      0.107 |
+| mac8 wadsum |    18 | sg13g2_xnor2_1  |      0.112 |
+| mac8 wadsum |    19 | maj3_x1         |      0.138 |
+| mac8 wadsum |    20 | sg13g2_inv_1    |      0.029 |
+| mac8 wadsum |    21 | maj3_x1         |      0.118 |
+| mac8 wadsum |    22 | fa_mirror_x1    |      0.184 |
+| mac8 wadsum |    23 | sg13g2_buf_2    |      0.094 |
+| mac8 wadsum |    24 | sg13g2_nand3b_1 |      0.112 |
+| mac8 wadsum |    25 | sg13g2_and2_1   |      0.090 |
+| mac8 wadsum |    26 | sg13g2_o21ai_1  |      0.081 |
+| mac8 wadsum |    27 | sg13g2_nand2b_1 |      0.059 |
+| mac8 kit    |     1 | sg13g2_dfrbpq_2 |      0.207 |
+| mac8 kit    |     2 | sg13g2_buf_8    |      0.094 |
+| mac8 kit    |     3 | sg13g2_buf_8    |      0.083 |
+| mac8 kit    |     4 | sg13g2_buf_1    |      0.091 |
+| mac8 kit    |     5 | sg13g2_a21o_1   |      0.122 |
+| mac8 kit    |     6 | sg13g2_a21oi_1  |      0.066 |
+| mac8 kit    |     7 | sg13g2_or4_1    |      0.233 |
+| mac8 kit    |     8 | sg13g2_a21o_1   |      0.141 |
+| mac8 kit    |     9 | sg13g2_and2_2   |      0.111 |
+| mac8 kit    |    10 | sg13g2_a21o_1   |      0.123 |
+| mac8 kit    |    11 | sg13g2_nand2_1  |      0.075 |
+| mac8 kit    |    12 | sg13g2_a221oi_1 |      0.106 |
+| mac8 kit    |    13 | sg13g2_buf_1    |      0.096 |
+| mac8 kit    |    14 | sg13g2_or3_1    |      0.141 |
+| mac8 kit    |    15 | sg13g2_a221oi_1 |      0.182 |
+| mac8 kit    |    16 | sg13g2_and3_2   |      0.193 |
+| mac8 kit    |    17 | sg13g2_o21ai_1  |      0.074 |
+| mac8 kit    |    18 | sg13g2_a221oi_1 |      0.209 |
+| mac8 kit    |    19 | sg13g2_a21oi_1  |      0.113 |
+| mac8 kit    |    20 | sg13g2_o21ai_1  |      0.155 |
+| mac8 kit    |    21 | sg13g2_nand3_1  |      0.148 |
+| mac8 kit    |    22 | sg13g2_a21oi_2  |      0.168 |
+| mac8 kit    |    23 | sg13g2_a21oi_2  |      0.092 |
+| mac8 kit    |    24 | sg13g2_o21ai_1  |      0.097 |
+| mac8 kit    |    25 | sg13g2_buf_2    |      0.110 |
+| mac8 kit    |    26 | sg13g2_nand3_1  |      0.102 |
+| mac8 kit    |    27 | sg13g2_a21o_1   |      0.144 |
+| mac8 kit    |    28 | sg13g2_a21oi_2  |      0.060 |
 
-In the kit-only run of mac8, synthesis gave 907 kit instances, with every adder spread over kit gates, as the kit has no adder cell. The flow then resized 23 of them and removed 73, and the routed block holds 177 buffers (1438.8 um2) outside the clock tree. Its path of least slack passes 28 stages: dfrbpq_2 0.240, buf_2 0.129, a22oi_1 0.079, o21ai_1 0.178, xor2_1 0.187, o21ai_1 0.106, buf_2 0.108, nand2_1 0.044, xnor2_1 0.153, nand3b_1 0.128, a221oi_1 0.212, nor3_2 0.087, buf_8 0.093, a221oi_1 0.226, buf_2 0.144, and3_1 0.121, a21o_1 0.069, a221oi_1 0.100, nor2_1 0.109, o21ai_1 0.096, a21oi_1 0.121, a21oi_2 0.083, buf_1 0.116, o21ai_1 0.149, nand2b_1 0.111, nand4_1 0.139, a21o_1 0.148, a21oi_1 0.065 ns.
+In the kit-only run of mac8, synthesis gave 907 kit instances, with every adder spread over kit gates, as the kit has no adder cell. The flow then resized 34 of them and removed 73, and the routed block holds 174 buffers (1460.6 um2) outside the clock tree. Its path of least slack passes 28 stages: dfrbpq_2 0.207, buf_8 0.094, buf_8 0.083, buf_1 0.091, a21o_1 0.122, a21oi_1 0.066, or4_1 0.233, a21o_1 0.141, and2_2 0.111, a21o_1 0.123, nand2_1 0.075, a221oi_1 0.106, buf_1 0.096, or3_1 0.141, a221oi_1 0.182, and3_2 0.193, o21ai_1 0.074, a221oi_1 0.209, a21oi_1 0.113, o21ai_1 0.155, nand3_1 0.148, a21oi_2 0.168, a21oi_2 0.092, o21ai_1 0.097, buf_2 0.110, nand3_1 0.102, a21o_1 0.144, a21oi_2 0.060 ns.
 
 ## 4 mul4x4
 
@@ -112,47 +112,47 @@ The following table sets the wadsum run of mul4x4 beside its kit-only run.
 
 | Figure                                 | wadsum | Kit only | wadsum / kit |
 |----------------------------------------|-------:|---------:|-------------:|
-| Clock period (ns)                      |   2.00 |     2.00 |              |
-| Least slack (ns)                       |  0.113 |    0.413 |              |
-| Minimum period (ns)                    |  1.887 |    1.587 |         1.19 |
-| Cell area (um2)                        | 1656.5 |   2041.2 |         0.81 |
+| Clock period (ns)                      |   1.97 |     1.97 |              |
+| Least slack (ns)                       |  0.111 |    0.386 |              |
+| Minimum period (ns)                    |  1.859 |    1.585 |         1.17 |
+| Cell area (um2)                        | 1658.4 |   2041.2 |         0.81 |
 | Cell area without registers (um2)      |  872.7 |   1257.4 |         0.69 |
 | Buffer area, clock tree excluded (um2) |  116.1 |    166.9 |              |
 | Core area (um2)                        | 4349.1 |   5550.2 |         0.78 |
 | Instances, fill excluded               |     85 |      146 |         0.58 |
 | Instances after synthesis              |     49 |      111 |              |
-| Cells resized                          |      0 |        0 |              |
+| Cells resized                          |      1 |        0 |              |
 | Cells removed                          |      1 |        9 |              |
 | Buffers, clock tree excluded           |     16 |       23 |              |
-| Routed wire length (um)                |   1435 |     2562 |         0.56 |
-| Vias                                   |    384 |      789 |         0.49 |
-| Longest register-to-register path (ns) |  1.779 |    1.466 |         1.21 |
-| Power, total (uW)                      | 1052.1 |   1271.7 |         0.83 |
-| Power, combinational cells (uW)        |  306.6 |    476.0 |         0.64 |
+| Routed wire length (um)                |   1446 |     2451 |         0.59 |
+| Vias                                   |    403 |      779 |         0.52 |
+| Longest register-to-register path (ns) |  1.746 |    1.467 |         1.19 |
+| Power, total (uW)                      | 1065.3 |   1284.2 |         0.83 |
+| Power, combinational cells (uW)        |  303.0 |    480.9 |         0.63 |
 
 The path of least slack of each run is given below, one stage per cell output, each with its delay from the previous output, wire included.
 
 | Run           | Stage | Cell            | Delay (ns) |
 |---------------|------:|-----------------|-----------:|
-| mul4x4 wadsum |     1 | sg13g2_dfrbpq_1 |      0.206 |
-| mul4x4 wadsum |     2 | sg13g2_and2_1   |      0.120 |
-| mul4x4 wadsum |     3 | fa_mirror_x1    |      0.302 |
-| mul4x4 wadsum |     4 | fa_mirror_x1    |      0.285 |
-| mul4x4 wadsum |     5 | fa_mirror_x1    |      0.191 |
-| mul4x4 wadsum |     6 | fa_mirror_x1    |      0.178 |
-| mul4x4 wadsum |     7 | fa_mirror_x1    |      0.178 |
-| mul4x4 wadsum |     8 | fa_mirror_x1    |      0.170 |
-| mul4x4 wadsum |     9 | ha_x1           |      0.149 |
-| mul4x4 kit    |     1 | sg13g2_dfrbpq_1 |      0.228 |
-| mul4x4 kit    |     2 | sg13g2_xnor2_1  |      0.138 |
-| mul4x4 kit    |     3 | sg13g2_mux2_1   |      0.128 |
-| mul4x4 kit    |     4 | sg13g2_a221oi_1 |      0.369 |
+| mul4x4 wadsum |     1 | sg13g2_dfrbpq_1 |      0.213 |
+| mul4x4 wadsum |     2 | sg13g2_and2_1   |      0.116 |
+| mul4x4 wadsum |     3 | fa_mirror_x1    |      0.295 |
+| mul4x4 wadsum |     4 | fa_mirror_x1    |      0.278 |
+| mul4x4 wadsum |     5 | fa_mirror_x1    |      0.183 |
+| mul4x4 wadsum |     6 | fa_mirror_x1    |      0.172 |
+| mul4x4 wadsum |     7 | fa_mirror_x1    |      0.173 |
+| mul4x4 wadsum |     8 | fa_mirror_x1    |      0.165 |
+| mul4x4 wadsum |     9 | ha_x1           |      0.151 |
+| mul4x4 kit    |     1 | sg13g2_dfrbpq_1 |      0.201 |
+| mul4x4 kit    |     2 | sg13g2_buf_1    |      0.166 |
+| mul4x4 kit    |     3 | sg13g2_nand2_2  |      0.114 |
+| mul4x4 kit    |     4 | sg13g2_a221oi_1 |      0.381 |
 | mul4x4 kit    |     5 | sg13g2_xor2_1   |      0.204 |
 | mul4x4 kit    |     6 | sg13g2_a22oi_1  |      0.118 |
-| mul4x4 kit    |     7 | sg13g2_o21ai_1  |      0.151 |
+| mul4x4 kit    |     7 | sg13g2_o21ai_1  |      0.152 |
 | mul4x4 kit    |     8 | sg13g2_xor2_1   |      0.124 |
 
-In the kit-only run of mul4x4, synthesis gave 111 kit instances, with every adder spread over kit gates, as the kit has no adder cell. The flow then resized 0 of them and removed 9, and the routed block holds 23 buffers (166.9 um2) outside the clock tree. Its path of least slack passes 8 stages: dfrbpq_1 0.228, xnor2_1 0.138, mux2_1 0.128, a221oi_1 0.369, xor2_1 0.204, a22oi_1 0.118, o21ai_1 0.151, xor2_1 0.124 ns.
+In the kit-only run of mul4x4, synthesis gave 111 kit instances, with every adder spread over kit gates, as the kit has no adder cell. The flow then resized 0 of them and removed 9, and the routed block holds 23 buffers (166.9 um2) outside the clock tree. Its path of least slack passes 8 stages: dfrbpq_1 0.201, buf_1 0.166, nand2_2 0.114, a221oi_1 0.381, xor2_1 0.204, a22oi_1 0.118, o21ai_1 0.152, xor2_1 0.124 ns.
 
 ## 5 ripple8
 
@@ -160,9 +160,9 @@ The following table sets the wadsum run of ripple8 beside its kit-only run.
 
 | Figure                                 | wadsum | Kit only | wadsum / kit |
 |----------------------------------------|-------:|---------:|-------------:|
-| Clock period (ns)                      |   1.91 |     1.91 |              |
-| Least slack (ns)                       |  0.190 |    0.864 |              |
-| Minimum period (ns)                    |  1.720 |    1.046 |         1.64 |
+| Clock period (ns)                      |   1.86 |     1.86 |              |
+| Least slack (ns)                       |  0.166 |    0.814 |              |
+| Minimum period (ns)                    |  1.694 |    1.046 |         1.62 |
 | Cell area (um2)                        | 1952.3 |   2229.9 |         0.88 |
 | Cell area without registers (um2)      |  727.6 |   1005.2 |         0.72 |
 | Buffer area, clock tree excluded (um2) |  181.4 |    181.4 |              |
@@ -172,25 +172,25 @@ The following table sets the wadsum run of ripple8 beside its kit-only run.
 | Cells resized                          |      0 |        0 |              |
 | Cells removed                          |      1 |        1 |              |
 | Buffers, clock tree excluded           |     25 |       25 |              |
-| Routed wire length (um)                |   1677 |     2175 |         0.77 |
-| Vias                                   |    343 |      604 |         0.57 |
-| Longest register-to-register path (ns) |  1.606 |    0.919 |         1.75 |
-| Power, total (uW)                      | 1427.2 |   1560.4 |         0.91 |
-| Power, combinational cells (uW)        |  212.1 |    324.1 |         0.65 |
+| Routed wire length (um)                |   1622 |     2175 |         0.75 |
+| Vias                                   |    349 |      604 |         0.58 |
+| Longest register-to-register path (ns) |  1.578 |    0.919 |         1.72 |
+| Power, total (uW)                      | 1459.2 |   1602.3 |         0.91 |
+| Power, combinational cells (uW)        |  213.5 |    332.9 |         0.64 |
 
 The path of least slack of each run is given below, one stage per cell output, each with its delay from the previous output, wire included.
 
 | Run            | Stage | Cell            | Delay (ns) |
 |----------------|------:|-----------------|-----------:|
-| ripple8 wadsum |     1 | sg13g2_dfrbpq_1 |      0.176 |
-| ripple8 wadsum |     2 | ha_x1           |      0.083 |
-| ripple8 wadsum |     3 | fa_mirror_x1    |      0.182 |
-| ripple8 wadsum |     4 | fa_mirror_x1    |      0.182 |
-| ripple8 wadsum |     5 | fa_mirror_x1    |      0.181 |
-| ripple8 wadsum |     6 | fa_mirror_x1    |      0.179 |
-| ripple8 wadsum |     7 | fa_mirror_x1    |      0.179 |
-| ripple8 wadsum |     8 | fa_mirror_x1    |      0.179 |
-| ripple8 wadsum |     9 | fa_mirror_x1    |      0.266 |
+| ripple8 wadsum |     1 | sg13g2_dfrbpq_1 |      0.184 |
+| ripple8 wadsum |     2 | ha_x1           |      0.106 |
+| ripple8 wadsum |     3 | fa_mirror_x1    |      0.164 |
+| ripple8 wadsum |     4 | fa_mirror_x1    |      0.168 |
+| ripple8 wadsum |     5 | fa_mirror_x1    |      0.176 |
+| ripple8 wadsum |     6 | fa_mirror_x1    |      0.173 |
+| ripple8 wadsum |     7 | fa_mirror_x1    |      0.167 |
+| ripple8 wadsum |     8 | fa_mirror_x1    |      0.168 |
+| ripple8 wadsum |     9 | fa_mirror_x1    |      0.272 |
 | ripple8 kit    |     1 | sg13g2_dfrbpq_1 |      0.205 |
 | ripple8 kit    |     2 | sg13g2_a22oi_1  |      0.109 |
 | ripple8 kit    |     3 | sg13g2_nor4_2   |      0.203 |
@@ -217,7 +217,17 @@ The following table counts the wadsum instances in each routed block.
 | ripple8 wadsum        |            7 |     1 |       0 |
 | ripple8 wadsum_search |            7 |     1 |       0 |
 
-## 7 Runs
+## 7 Antennas
+
+block/antennas.tcl read the wadsum masters' antenna areas from the routed database of the datapath wadsum run and ran `check_antennas` on it (`build/block/datapath_wadsum.antennas`).
+
+| Run             | wadsum masters | Inputs with gate area | Outputs with diffusion area | Net violations | Pin violations |
+|-----------------|---------------:|----------------------:|----------------------------:|---------------:|---------------:|
+| datapath wadsum |              3 |                     8 |                           5 |              0 |              0 |
+
+Every wadsum signal pin of the datapath wadsum run carries its antenna area, and check_antennas found no violation.
+
+## 8 Runs
 
 Every figure above comes from one invocation of `make block-report` on the runs below.
 
