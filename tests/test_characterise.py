@@ -129,6 +129,14 @@ def test_longest_step_follows_the_window():
     assert characterise.max_step_ps(long, cell, TYP) > characterise.STEP_PS
 
 
+@pytest.mark.parametrize("window_ns, step_ps", [(4.999, 25.0), (5.0, 25.0), (5.002, 25.01)])
+def test_longest_step_at_the_crossover(monkeypatch, window_ns, step_ps):
+    # 200 steps of 25 ps fill 5 ns after the input's 50 % point
+    monkeypatch.setattr(characterise, "window_ns", lambda slew, load, corner: window_ns)
+    run = characterise.Run("A", (("B", 0), ("C", 1)), 0, 0, True)
+    assert characterise.max_step_ps(run, catalogue.cell("maj3_x1"), TYP) == pytest.approx(step_ps)
+
+
 # ==============================================================================
 # Crossings and edges
 # ==============================================================================

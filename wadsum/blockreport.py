@@ -74,12 +74,17 @@ def key_values(path, kind):
     return found
 
 
+def run_of(path, suffix, names):
+    """(design, mapping) from a file named DESIGN_MAPPING and suffix."""
+    match = RUN.match(path.name.removesuffix(suffix))
+    if not match or not path.name.endswith(suffix):
+        raise ReportError(f"{path}: name is not {names}")
+    return match
+
+
 def read_figures(path):
     path = Path(path)
-    name = path.name.removesuffix(".figures")
-    match = RUN.match(name)
-    if not match or not path.name.endswith(".figures"):
-        raise ReportError(f"{path}: name is not DESIGN_MAPPING.figures or DESIGN_MAPPING_search.figures")
+    match = run_of(path, ".figures", "DESIGN_MAPPING.figures or DESIGN_MAPPING_search.figures")
     figures, stages = {}, []
     for number, key, value in key_values(path, "figures file"):
         figures[key] = value
@@ -168,9 +173,7 @@ def layer_areas(path, number, text):
 def read_antennas(path):
     """Antenna data and check_antennas counts from block/antennas.tcl."""
     path = Path(path)
-    match = RUN.match(path.name.removesuffix(".antennas"))
-    if not match or not path.name.endswith(".antennas"):
-        raise ReportError(f"{path}: name is not DESIGN_MAPPING.antennas")
+    match = run_of(path, ".antennas", "DESIGN_MAPPING.antennas")
     values, pins = {}, {"gate": set(), "diff": set()}
     for number, key, value in key_values(path, "antennas file"):
         values[key] = value
