@@ -15,6 +15,8 @@ LIMITS   := signoff/wadsum.limits.toml
 
 # Verilog delays are read at the matrix bench's drive: an sg13g2_buf_1 edge
 # into the pin, and four sg13g2_inv_1 inputs (2.87 fF each) on every output.
+# The characteriser's runs that move two or more inputs at once use that drive
+# itself (wadsum/bench.py), and the model's multi-input paths are fitted to them.
 VERILOG_SLEW_NS := 0.05
 VERILOG_LOAD_PF := 0.0115
 

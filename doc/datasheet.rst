@@ -158,16 +158,8 @@ over the four ngspice cycles. Both are tests/test_power.py at typ_1p20V_25C. Pin
 0.0966 ns and the lightest load, averaged over the side states, per edge. Leakage is the
 DC power of all sources at each input state, and the cell's figure is their mean.
 
-The Verilog model takes every delay from the Liberty groups at an input slew of
-0.05 ns and a load of 0.0115 pF, the load of four sg13g2_inv_1 inputs. The typical
-corner is the default branch, and the macro slow_1p08V_125C (``-Dslow_1p08V_125C`` in
-Icarus) selects the slow one.
-Icarus Verilog applies the delays only with ``-gspecify``. An SDF written by OpenSTA
-holds the group without ``when`` as an IOPATH without COND, and Icarus 13 ignores COND,
-so after SDF annotation every path takes its slowest side state. In the run of review
-case H2 (doc/design_review.rst), 000 to 100 gave S its rise in 470.8 ps against
-268.7 ps from the slow branch. For conditional delays, simulate without SDF at a
-compiled corner.
+Transitions that move two or more inputs at once are characterised apart, in the
+matrix bench's drive rather than with ideal ramps (section 4.3).
 
 4.2 Figures
 -----------
@@ -199,9 +191,103 @@ maj3_x1       4.38    3.77    2.03
 ha_x1         4.73    5.17    none
 ============  ======  ======  ======
 
-Delays of transitions that move two or three inputs at once are not in these views
-yet. Such a transition is up to 37 % faster than the fastest single-input transition
-(section 7), and the Verilog model gives it a single-input delay.
+4.3 Verilog model
+-----------------
+
+The Verilog model takes every single-input delay from the Liberty groups at an input
+slew of 0.05 ns and a load of 0.0115 pF, the load of four sg13g2_inv_1 inputs. The
+typical corner is the default branch, and the macro slow_1p08V_125C
+(``-Dslow_1p08V_125C`` in Icarus) selects the slow one. Icarus Verilog applies the
+delays only with ``-gspecify``.
+
+Two or three inputs that change together often switch an output faster than any one of
+them alone. maj3_x1 X falls in 83.7 ps on 011 to 000 at typ_1p20V_25C, against
+132.0 ps for its fastest single-input change. Liberty arcs cannot hold such delays, so
+the characteriser also runs every transition that moves two or more inputs and switches
+an output, from the DC operating point of the state before. These runs use the matrix
+bench's drive (each input through sg13g2_buf_1 from a 0.05 ns ramp, each output loaded
+by four sg13g2_inv_1 inputs), and a delay runs from the last moving input's 50 %
+crossing to the output's last 50 % crossing. With ideal ramps at the model's 0.05 ns
+slew, the same delays read 12 to 17 % slower than the bench measures, because the
+buffered pins switch in 14 to 81 ps and the inputs cross a few picoseconds apart. The
+delays go into the Liberty file as the user-defined attributes below, which OpenSTA and
+Yosys read without a warning.
+
+==========================  =======  =================================================
+Attribute                   Group    Value
+==========================  =======  =================================================
+wadsum_multi_input_pins     cell     input order of the state vectors, such as "A B CI"
+wadsum_multi_input_drive    cell     how the inputs were driven and the outputs loaded
+wadsum_multi_input_rise     pin      "BEFORE>AFTER DELAY, ..." in ns, one entry per
+                                     transition that raises the output
+wadsum_multi_input_fall     pin      the same for the transitions that lower it
+==========================  =======  =================================================
+
+The Verilog writer turns them into edge-sensitive conditional paths, such as
+``if (A == 1'b1 && B == 1'b1) (posedge C => (X +: C)) = 0.0900;``. A path is written
+for an input only in a final state of the other inputs in which that input alone
+cannot switch the output, so it never fires on a single-input change. Its edge is the
+one that moves the output in the input's own sense, so an input that moves against the
+output (C falling on maj3_x1 001 to 110) does not enable it. Full adders and maj3_x1
+get six such paths per corner on CO or X, ha_x1 two on CO, and S none, because every
+single input switches S. When several inputs change at one instant, Icarus takes the
+shortest enabled path among them. Each path delay is one of its own transitions'
+delays, chosen to give the least sum of squared relative errors over all listed
+transitions of that output.
+
+Each output takes its new level one ``#0`` step after the inputs change. With a plain
+continuous assignment, Icarus 13 sometimes chose a path on a partly updated input
+state, depending on the order of the assignments. In test models with random delays it
+differed from the final-state reading on up to 22 of 64 full-adder switches, and with
+the ``#0`` step on none. tests/test_views.py compares Icarus with the writer's own
+reading on every transition of the built model, in both assignment orders. Yosys reads
+the outputs as plain logic once ``proc`` has run, as in the equivalence proofs of
+tests/test_techmap.py.
+
+The paths fire only for inputs that change at the same instant and in the same
+scheduling region. Inputs that arrive apart get single-input delays, and the matrix
+bench therefore applies every input of a transition at the last one's crossing. With
+one blocking and one non-blocking assignment at the same instant, the output is
+evaluated between the two, and the first input's single-input path decides
+(maj3_x1 011 to 000, tests/test_views.py). The paths also hold only without SDF, at the two
+compiled corners. An SDF written by OpenSTA from the slow-corner Liberty file has no
+entry for them, since their delays are not timing arcs. Icarus 13 discards COND entries
+and writes each IOPATH without COND onto every path between its two pins, edge paths
+included, so after annotation every path takes its slowest side state and a
+multi-input change takes the slow single-input delay of its fastest moving input.
+Annotated onto the typical branch, maj3_x1 011 to 000 gives 216.4 ps, against
+134.2 ps from the slow branch without SDF and 84.9 ps from the typical branch. For
+fa_mirror_x1 CO on 011 to 000 the figures are 284.2, 178.9 and 112.7 ps
+(tests/test_sdf.py). For conditional and multi-input delays, simulate without SDF at a
+compiled corner.
+
+The table below gives the matrix bench's agreement between the extracted cells and
+the model at both corners, from ``signoff run signoff/wadsum.toml`` on this commit
+(matrix_CELL, section 7). Each figure is the error of the model's least, average or
+worst delay over all 56 transitions (12 for ha_x1) against the cell's.
+
+============  =================  ==========  ============  ==========
+Cell          Corner             Least (%)   Average (%)   Worst (%)
+============  =================  ==========  ============  ==========
+fa_mirror_x1  typ_1p20V_25C      2.18        5.61          1.59
+fa_mirror_x1  slow_1p08V_125C    2.73        7.48          3.49
+maj3_x1       typ_1p20V_25C      1.36        1.64          5.82
+maj3_x1       slow_1p08V_125C    1.78        0.94          8.59
+ha_x1         typ_1p20V_25C      0.27        2.12          1.98
+ha_x1         slow_1p08V_125C    0.28        1.24          1.14
+============  =================  ==========  ============  ==========
+
+A path conditioned on the final state cannot tell every multi-input change apart
+from the single-input changes into the same state, and S gets no such path. Taken one
+at a time, S of fa_mirror_x1 on the changes that move all three inputs misses by 41 to
+45 % where the inputs end in a mixed state (110 to 001 gives 156.8 ps in the model
+against 283.6 ps at typ_1p20V_25C) and by 24 to 36 % on 000 to 111 and 111 to 000.
+maj3_x1 reads 10 to 16 % slow where one input moves against the output (100 to 011),
+and at slow_1p08V_125C fa_mirror_x1 CO reads 10.5 and 11.2 % fast on 000 to 110 and
+000 to 101, two-input changes slower than either single one. The worst delay of
+maj3_x1 at slow_1p08V_125C, 268.2 ps on 000 to 110, is also such a change, which the
+model gives 244.0 ps. These figures are from ``make compare`` on this commit, and
+these misses are listed in signoff/pending. The pooled rows above pass.
 
 5 Area
 ======
@@ -336,7 +422,8 @@ The same transitions then run through build/verilog/wadsum.v in Icarus with
 transition is applied at the crossing of the last one. The model's least, average and
 worst delay are compared with the netlist's over all transitions and over the
 transitions that move one input. Inputs that arrive apart get single-input delays in
-the model, as in the bench's reference.
+the model, as in the bench's reference, and inputs that move together take the
+multi-input paths of section 4.3.
 
 The figures below are from ``signoff run signoff/wadsum.toml --only spec`` on this
 commit (build/signoff/wadsum/spec/). Both levels are at the rails for every cell
@@ -348,24 +435,22 @@ Cell          Corner           Least   Average  Worst   Power  PDP    Model     
                                (ps)    (ps)     (ps)    (uW)   (fJ)   error,    error,
                                                                       all (%)   single (%)
 ============  ===============  ======  =======  ======  =====  =====  ========  ========
-fa_mirror_x1  typ_1p20V_25C    110.3   204.9    305.9   11.78  2.415  42.15     1.67
-fa_mirror_x1  slow_1p08V_125C  174.2   330.1    492.1   9.22   3.043  42.40     3.56
-maj3_x1       typ_1p20V_25C    83.7    129.8    164.6   5.26   0.683  64.58     4.36
-maj3_x1       slow_1p08V_125C  131.8   207.5    268.2   4.13   0.857  61.70     2.31
-ha_x1         typ_1p20V_25C    70.4    130.5    174.8   10.98  1.432  39.92     5.99
-ha_x1         slow_1p08V_125C  111.9   208.5    281.6   8.60   1.794  31.58     1.14
+fa_mirror_x1  typ_1p20V_25C    110.3   204.9    305.9   11.78  2.415  5.61      1.67
+fa_mirror_x1  slow_1p08V_125C  174.2   330.1    492.1   9.22   3.043  7.48      3.56
+maj3_x1       typ_1p20V_25C    83.7    129.8    164.6   5.26   0.683  5.82      4.36
+maj3_x1       slow_1p08V_125C  131.8   207.5    268.2   4.13   0.857  8.59      2.31
+ha_x1         typ_1p20V_25C    70.4    130.5    174.8   10.98  1.432  2.12      5.99
+ha_x1         slow_1p08V_125C  111.9   208.5    281.6   8.60   1.794  1.24      1.14
 ============  ===============  ======  =======  ======  =====  =====  ========  ========
 
-The model errors are the largest of the least, average and worst errors. Over
-single-input transitions the pooled figures agree within 10 % on every cell. Over all
-transitions the model misses the least delay on every cell, and the average on
-maj3_x1 at typ_1p20V_25C (12.82 %), because a transition that moves two or three inputs is
-faster than any single-input arc. Taken one transition at a time, every single-input
+The model errors are the largest of the least, average and worst errors, and the pooled
+figures agree within 10 % on every cell at both corners, over all transitions and over
+single-input transitions. Taken one transition at a time, every single-input
 delay agrees with the model within 10 %. The largest error is 7.6 %, on ha_x1 CO fall
 on 11 to 01 at typ_1p20V_25C and fa_mirror_x1 CO rise on 100 to 110 at
-slow_1p08V_125C. The model holds each delay at a 0.05 ns input slew, while the
-buffered pins see 14 to 81 ps. The misses over all transitions are listed in
-signoff/pending.
+slow_1p08V_125C. The model holds each single-input delay at a 0.05 ns input slew,
+while the buffered pins see 14 to 81 ps. The multi-input changes that miss one at a
+time are given in section 4.3.
 
 The kit comparison (reports/compare.md, written by ``make compare`` on this commit)
 runs the same bench on each cell's kit mapping, built from kit cells extracted from
@@ -409,6 +494,7 @@ The heat map below shows the same delays. It is written by the same run of
 
 Every item of the library that is not met yet is listed, with its reason, in
 signoff/pending. The list includes the cells not drawn yet, the spec rows of those
-cells, and the all-transition agreement rows that the built cells miss. The site goals of fa_mirror_x1 (20 sites), maj3_x1 (9 sites)
-and ha_x1 (12 sites) pass, judged on the boundary area that signoff's lvs check
-reports.
+cells, the multi-input changes that the Verilog model misses one at a time, and the
+edge paths that signoff's liberty check reads as single-input arcs. The site goals of
+fa_mirror_x1 (20 sites), maj3_x1 (9 sites) and ha_x1 (12 sites) pass, judged on the
+boundary area that signoff's lvs check reports.

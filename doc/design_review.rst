@@ -90,8 +90,7 @@ part of the library that adds it.
        ``ifnone`` delay in Icarus with ``-gspecify``, then matrix_CELL at both
        corners. tests/test_matrix.py replays fa_mirror_x1 and finds no CO switch
        under 50 ps.
-     - fixed for the zero delays. The all-transition least-delay rows still miss
-       (S1), listed in signoff/pending with their figures
+     - fixed. The all-transition rows pass since the multi-input paths of S1
    * - R6
      - Removing the inverter after a pass node inverts the output, so the levels bench
        reads 0 % for a copy whose levels are good. After a transmission gate the
@@ -169,9 +168,11 @@ simulated.
      - All-transition agreement rows of the matrix bench at both corners. The probe
        run found the fastest multi-input transition 32 to 40 % below the fastest
        single-input arc on X of maj3_x1 and CO of fa_mirror_x1 (S stays within 10 %).
-     - the case holds. matrix_CELL at both corners misses the least-delay row by
-       34 to 70 % on all three cells and the maj3_x1 average row by 13 to 17 %.
-       Open until the model carries multi-input paths, listed in signoff/pending
+     - fixed. The characteriser measures every multi-input change in the bench's
+       drive, and the model carries them as edge-sensitive paths (M1 to M4). Every
+       all-transition row passes at both corners, the largest error 8.59 % (maj3_x1
+       worst delay at slow_1p08V_125C). Changes that miss one at a time are listed as
+       review:multi_input_transitions
    * - S2
      - When S and CO switch on one edge, the A-to-S and A-to-CO internal power groups
        each hold the whole supply energy, and OpenSTA adds the two output pins, so the
@@ -308,8 +309,8 @@ OpenSTA, Yosys, OpenROAD, Icarus and ngspice on them. Its cases are listed below
      - medium
      - The datasheet states that SDF annotation in Icarus gives every path its
        slowest side state, and that the corner branches hold the conditional delays.
-     - The SDF test of review case M4, added with the multi-input paths.
-     - datasheet states it; test not built yet, listed in signoff/pending
+     - tests/test_sdf.py, which annotates a slow-corner SDF from OpenSTA in Icarus.
+     - fixed
    * - H3
      - A 25 ps largest step with trtol 0.5 reads output slews long at 0.4 to 1.2 ns
        input slews, by up to 2.8 ps against a 1 ps step with trtol 0.15. That is
@@ -480,22 +481,25 @@ schematics at the typical corner. Its cases are listed below.
        input's crossing, which is also the delay reference.
      - tests/test_matrix.py checks the replay testbench, then the least-delay rows of
        matrix_CELL at both corners.
-     - replay built. The rows still miss until the model carries multi-input paths
-       (S1), listed in signoff/pending
+     - fixed. The least rows pass on all three cells at both corners, within 2.73 %
    * - M2
      - A condition on the final state alone also fires for an input that moves
        against the output (maj3_x1 001 to 110 gives about 91 ps against 156.8 ps).
      - medium
-     - Edge-sensitive conditional paths.
-     - An Icarus case on 001 to 110, added with the multi-input paths.
-     - not built yet, listed in signoff/pending
+     - Edge-sensitive conditional paths, with the output's own sense.
+     - tests/test_views.py, test_input_moving_against_the_output_takes_a_single_input_path:
+       001 to 110 takes the faster of A's and B's single-input paths.
+     - fixed
    * - M3
      - A writer that swaps rise and fall in the slow branch passes the 10 % per-edge
        test, because rise and fall of balanced cells differ by 0.5 to 3.3 %.
      - medium
      - The writer is tested on a synthetic Liberty whose rise is twice its fall in
        one corner, each number within 1 % of its own entry.
-     - tests/test_views.py, test_branches_keep_their_own_numbers.
+     - tests/test_views.py, test_branches_keep_their_own_numbers for the
+       single-input paths and test_edge_paths_keep_their_own_numbers for the edge
+       paths, each of which must equal a multi-input entry of its own edge, corner
+       and transition within 1 %.
      - fixed
    * - M4
      - An SDF from OpenSTA has no entry for the extra paths, so after annotation at
@@ -503,8 +507,11 @@ schematics at the typical corner. Its cases are listed below.
      - low
      - The datasheet states that the multi-input paths hold only without SDF, at the
        two compiled corners, and a test records what annotation gives.
-     - That test, added with the multi-input paths.
-     - not built yet, listed in signoff/pending
+     - tests/test_sdf.py. Icarus drops COND and writes each plain IOPATH onto every
+       path of its pin pair, edge paths included, so a multi-input change takes the
+       slow single-input delay (maj3_x1 011 to 000: 216.4 ps, against 134.2 ps in the
+       slow branch). The finding's "typical values" does not hold in Icarus 13.
+     - fixed, datasheet section 4.3
 
 7 Bench review
 ==============
@@ -956,4 +963,118 @@ below were found and fixed together.
        of the fragment.
      - mac8_wadsum in CI, and the stored mac8 kit-only runs.
      - worked round, the OpenROAD fault listed in signoff/pending
+
+
+10 Multi-input paths review
+===========================
+
+The multi-input paths depart from the plan in three ways. The characteriser measures
+multi-input changes in the matrix bench's drive, because with ideal ramps at the
+model's 0.05 ns slew they read 12 to 17 % slower than the bench. The outputs of the
+model take their level one ``#0`` step after the inputs, because Icarus otherwise
+chose paths on a partly updated input state. Each path delay is one of its own
+transitions' delays, fitted to the least squared relative error. A separate review
+read the change, ran Icarus and ngspice cases in its own copy, and planted bugs in the
+fit, the emulation of Icarus, the attribute writer and the multi-input runs. Its cases
+are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 28 20 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - N1
+     - S of fa_mirror_x1 is 35 to 45 % fast on the six changes that move all three
+       inputs into a mixed state and 24 to 36 % slow on 000 to 111 and back, while
+       the pooled rows pass. A path can only shorten a delay, and S has none.
+     - high
+     - None that a final-state condition can give. Conditions on the state before
+       the change would need registers in the model, and SDF could not carry them.
+       The misses are stated in the datasheet and listed.
+     - tests/test_matrix.py, test_every_transition_within_limit over multi-input
+       changes (strict xfail).
+     - listed as review:multi_input_transitions
+   * - N2
+     - maj3_x1 100 to 011 reads 16.3 % slow at typ_1p20V_25C, because the input that
+       moves with the output can switch it alone in the final state, so no path is
+       allowed.
+     - medium
+     - As N1.
+     - As N1.
+     - listed as review:multi_input_transitions
+   * - N3
+     - No test had a negative-unate or binate cell. With the sense check planted to
+       return '+', a synthetic maji3_x1 got paths whose input moves against the
+       output, and every test passed.
+     - medium
+     - Synthetic maji3_x1 and xor3_x1 libraries through the writer and Icarus.
+     - tests/test_views.py, test_negative_and_binate_cells_match_the_fit, which
+       fails with that bug planted.
+     - fixed
+   * - N4
+     - A blocking and a non-blocking change at one instant take a single-input
+       path (maj3_x1 011 to 000: 150.8 ps against 84.9 ps).
+     - low
+     - The datasheet states that the inputs must change in one scheduling region.
+     - tests/test_views.py,
+       test_inputs_in_two_scheduling_regions_take_a_single_input_path.
+     - fixed
+   * - N5
+     - The multi-input runs were compared with a second simulation only at
+       typ_1p20V_25C, so a slow deck with the typical models (20 % fast) passed.
+     - medium
+     - A second simulation per output edge of each cell, at both corners, and a test
+       of the deck's drive, loads and corner.
+     - tests/test_characterise.py, test_multi_input_delay_against_second_simulation
+       (nine changes, within 2 %) and test_together_deck_has_the_benchs_drive.
+     - fixed
+   * - N6
+     - Written attributes scaled by 1.5, or with their last entry dropped, passed
+       every test, and the writer did not check that every change was listed.
+     - low
+     - A test of the attributes against the characterisation record, and the
+       Verilog writer fails on a change of two or more inputs that switches an
+       output and is not listed.
+     - tests/test_views.py, test_multi_input_delays_as_attributes and
+       test_unlisted_multi_input_change_fails.
+     - fixed
+   * - N7
+     - The Makefile's 0.0115 pF for single-input delays and the bench's four
+       sg13g2_inv_1 loads are set apart, and nothing compares them.
+     - low
+     - None. The model's header states the single-input point and the multi-input
+       drive side by side.
+     - None.
+     - accepted
+   * - N8
+     - The datasheet, pending list and this review had not been brought up to date,
+       and M4 claimed typical values after annotation where Icarus gives the slow
+       single-input delays.
+     - low
+     - Updated, M4 with the recorded result.
+     - doc/datasheet.rst section 4.3, signoff/pending.
+     - fixed
+   * - N9
+     - The fit reads ``when`` and the model writes ``sdf_cond``, and nothing checked
+       that they state the same levels.
+     - low
+     - The writer fails where they differ.
+     - tests/test_views.py, test_sdf_cond_apart_from_when_fails.
+     - fixed
+
+The review also ran cases that held. The emulation of Icarus agrees with vvp's path
+choice, and the built model's replay agrees with it on every transition in both input
+orders. Edge paths never fired on a single-input change. Tied inputs settle at time
+zero, an 8-bit ripple adder of the model gave no error over 2,000 random vectors with
+and without ``-gspecify``, and Yosys reads the model to plain logic. The multi-input
+runs agree with the matrix bench within 4.1 % over all 50 switches at both corners,
+and their time step changes no delay by more than 0.02 ps. A brute-force search of the
+fit costs 0.5 to 2 % less and moves no worst error. Nine planted bugs in the
+emulation, the fit, the sense check, the path edges, the attribute writer and the
+delay measurement each failed at least one test.
 

@@ -138,6 +138,82 @@ def test_longest_step_at_the_crossover(monkeypatch, window_ns, step_ps):
 
 
 # ==============================================================================
+# Inputs moving together
+# ==============================================================================
+
+@pytest.mark.parametrize("name, count", [("maj3_x1", 20), ("fa_mirror_x1", 20), ("ha_x1", 2)])
+def test_together_runs_move_two_or_more_inputs_and_switch_an_output(name, count):
+    # ha_x1 01 to 10 switches nothing, so only 00 to 11 and back remain
+    cell = catalogue.cell(name)
+    found = characterise.together_runs(cell)
+    assert len(found) == len(set(found)) == count
+    for run in found:
+        assert len(run.moved(cell)) >= 2 and characterise.switched_outputs(cell, run)
+
+
+def test_inputs_moving_together_ramp_at_once():
+    cell = catalogue.cell("maj3_x1")
+    run = characterise.Together((0, 1, 1), (1, 0, 0))
+    points = characterise.input_points(cell, run, TYP)
+    assert points["B"] == points["C"]
+    assert [volts for _, volts in points["A"]] == [0, 0, 1.2, 1.2]
+    assert [volts for _, volts in points["B"]] == [1.2, 1.2, 0, 0]
+    assert points["A"][2][0] - points["A"][1][0] == pytest.approx(characterise.RAMP_NS)
+    assert [time for time, _ in points["A"]] == [time for time, _ in points["B"]]
+    assert characterise.switched_outputs(cell, run) == {"X": False}
+
+
+TOGETHER_TIMES = [time * 1e-9 for time in (0, 0.9, 1.0, 1.1, 1.2, 1.3, 1.4, 3.0)]
+
+
+def together_waves(first, second, output):
+    """Waves of maj3_x1 011 to 000: first pin falls through 0.6 V at 1.0 ns, second at 1.1 ns."""
+    return {"time": TOGETHER_TIMES, "v(a)": [0.0] * 8,
+            f"v({first})": [1.2, 1.2, 0.6, 0.0, 0.0, 0.0, 0.0, 0.0],
+            f"v({second})": [1.2, 1.2, 1.2, 0.6, 0.0, 0.0, 0.0, 0.0],
+            "v(x)": output}
+
+
+@pytest.mark.parametrize("first, second", [("b", "c"), ("c", "b")])
+def test_together_delay_runs_from_the_last_input(first, second):
+    cell, run = catalogue.cell("maj3_x1"), characterise.Together((0, 1, 1), (0, 0, 0))
+    waves = together_waves(first, second, [1.2, 1.2, 1.2, 1.2, 1.2, 0.6, 0.0, 0.0])
+    rising, delay = characterise.measure_together(cell, run, TYP, waves)["X"]
+    assert not rising and delay == pytest.approx(0.2e-9)
+
+
+def test_together_delay_takes_the_last_output_crossing():
+    cell, run = catalogue.cell("maj3_x1"), characterise.Together((0, 1, 1), (0, 0, 0))
+    waves = together_waves("b", "c", [1.2, 1.2, 1.2, 0.0, 1.2, 0.6, 0.0, 0.0])
+    assert characterise.measure_together(cell, run, TYP, waves)["X"][1] == pytest.approx(0.2e-9)
+
+
+def test_together_output_that_never_switches_fails():
+    cell, run = catalogue.cell("maj3_x1"), characterise.Together((0, 1, 1), (0, 0, 0))
+    waves = together_waves("b", "c", [0.0] * 8)
+    with pytest.raises(CharacteriseError, match="X never falls through half VDD"):
+        characterise.measure_together(cell, run, TYP, waves)
+
+
+def test_together_output_off_its_rail_fails():
+    cell, run = catalogue.cell("maj3_x1"), characterise.Together((0, 1, 1), (0, 0, 0))
+    waves = together_waves("b", "c", [1.2, 1.2, 1.2, 1.2, 1.2, 0.6, 0.1, 0.1])
+    with pytest.raises(CharacteriseError, match="0 V expected"):
+        characterise.measure_together(cell, run, TYP, waves)
+
+
+def test_together_record_is_sorted_by_output_and_edge():
+    cell = catalogue.cell("fa_mirror_x1")
+    together = [(characterise.Together((1, 1, 1), (0, 0, 0)), {"S": (False, 2e-10), "CO": (False, 1e-10)}),
+                (characterise.Together((0, 0, 0), (1, 1, 0)), {"CO": (True, 1.5e-10)})]
+    record = characterise.multi_input_record(cell, together)
+    assert record["drive"].startswith("sg13g2_buf_1 from a 0.05 ns ramp into each input, 4 sg13g2_inv_1")
+    assert [(entry["output"], entry["edge"], entry["before"], entry["after"], entry["delay"])
+            for entry in record["switches"]] == [("CO", "fall", "111", "000", 0.1), ("CO", "rise", "000", "110", 0.15),
+                                                 ("S", "fall", "111", "000", 0.2)]
+
+
+# ==============================================================================
 # Crossings and edges
 # ==============================================================================
 
@@ -339,7 +415,8 @@ def edge_energy(monkeypatch, folder, run, extra_ns=None):
     assert netlist.is_file(), f"{netlist} is built by make before the tests"
     with monkeypatch.context() as patch:
         patch.setattr(characterise, "runs", lambda cell: [run])
-        patch.setattr(characterise, "tables", lambda cell, corner, measured, leakage: measured)
+        patch.setattr(characterise, "together_runs", lambda cell: [])
+        patch.setattr(characterise, "tables", lambda cell, corner, measured, leakage, multi_input: measured)
         if extra_ns is not None:
             window = characterise.window_ns
             patch.setattr(characterise, "stop_line", lambda cell, run, corner: "* held open")
@@ -362,12 +439,12 @@ def test_energy_tail_after_the_stop(monkeypatch, tmp_path):
 # ==============================================================================
 
 SECOND = """\
-* second simulation of one edge from its settled state
-.lib {models} mos_tt
-.include {netlist}
-.temp 25
+* {title}
+.lib {models} mos_{process}
+{includes}
+.temp {temp}
 .option method=gear reltol=1e-4
-vvdd vdd 0 1.2
+vvdd vdd 0 {vdd}
 vvss vss 0 0
 {sources}
 xdut {ports} {cell}
@@ -375,8 +452,7 @@ xdut {ports} {cell}
 .control
 set num_threads=1
 tran 0.1p 4n 0 1p
-meas tran delay trig v({pin}) val=0.6 {edge}=1 targ v({output}) val=0.6 {out_edge}=1
-meas tran slew trig v({output}) val={first} {out_edge}=1 targ v({output}) val={second} {out_edge}=1
+{measures}
 quit
 .endc
 .end
@@ -394,12 +470,16 @@ def second_simulation(folder, cell_name, netlist, pin, side, output, rising, sle
     low, high = 0.2 * vdd, 0.8 * vdd
     models, spiceinit = characterise.kit_paths()
     shutil.copy(spiceinit, folder / ".spiceinit")
+    edge, out_edge = "rise" if rising else "fall", "rise" if out_rising else "fall"
+    first, second = (low, high) if out_rising else (high, low)
+    measures = [f"meas tran delay trig v({pin.lower()}) val=0.6 {edge}=1 targ v({output.lower()}) val=0.6 {out_edge}=1",
+                f"meas tran slew trig v({output.lower()}) val={first} {out_edge}=1 "
+                f"targ v({output.lower()}) val={second} {out_edge}=1"]
     (folder / "second.cir").write_text(SECOND.format(
-        models=models, netlist=netlist, cell=cell.name, ports=" ".join(port.lower() for port in cell.ports),
-        sources="\n".join(sources), pin=pin.lower(), output=output.lower(),
-        loads="\n".join(f"c{name.lower()} {name.lower()} 0 {characterise.loads_pf(cell)[load_index]}p" for name in cell.outputs),
-        edge="rise" if rising else "fall", out_edge="rise" if out_rising else "fall",
-        first=low if out_rising else high, second=high if out_rising else low))
+        title="second simulation of one edge from its settled state", models=models, process="tt", temp=25, vdd=1.2,
+        includes=f".include {netlist}", cell=cell.name, ports=" ".join(port.lower() for port in cell.ports),
+        sources="\n".join(sources), measures="\n".join(measures),
+        loads="\n".join(f"c{name.lower()} {name.lower()} 0 {characterise.loads_pf(cell)[load_index]}p" for name in cell.outputs)))
     done = subprocess.run(["ngspice", "-b", "second.cir"], cwd=folder, capture_output=True, text=True,
                           env=dict(os.environ, PDK="ihp-sg13g2"))
     measured = dict(re.findall(r"^(delay|slew)\s*=\s*(\S+)", done.stdout, re.M))
@@ -456,3 +536,85 @@ def test_liberty_against_second_simulation(tmp_path, cell, pin, side, output, sl
         assert table[f"{word}_transition"] == pytest.approx(slew, rel=0.03, abs=0.001)
     if apart:
         assert abs(measured["rise"][1] / measured["fall"][1] - 1) > 0.06
+
+
+# ==============================================================================
+# Second simulation of the multi-input delays
+# ==============================================================================
+
+SLOW = characterise.Corner("slow_1p08V_125C", "ss", 1.08, 125.0)
+
+
+def together_simulation(folder, cell_name, corner, before, after, output):
+    """Delay in ns from the last moving input's crossing, buffered inputs and inverter loads, by .meas."""
+    cell, vdd = catalogue.cell(cell_name), corner.vdd
+    levels = {pin: (int(old) * vdd, int(new) * vdd) for pin, old, new in zip(cell.inputs, before, after)}
+    moving = [pin for pin, (old, new) in levels.items() if old != new]
+    sources = []
+    for pin, (old, new) in levels.items():
+        sources += [f"v{pin.lower()}r {pin.lower()}r 0 pwl(0 {old} 1n {old} 1.05n {new})",
+                    f"xb{pin.lower()} {pin.lower()} {pin.lower()}r vdd vss sg13g2_buf_1"]
+    loads = [f"xl{name.lower()}{number} {name.lower()}l{number} {name.lower()} vdd vss sg13g2_inv_1"
+             for name in cell.outputs for number in range(4)]
+    out_rising = cell.evaluate(output, dict(zip(cell.inputs, map(int, after)))) == 1
+    measures = [f"meas tran t{pin.lower()} when v({pin.lower()})={vdd / 2} {'fall' if old > new else 'rise'}=1"
+                for pin, (old, new) in levels.items() if pin in moving]
+    measures.append(f"meas tran tout when v({output.lower()})={vdd / 2} {'rise' if out_rising else 'fall'}=last")
+    models, spiceinit = characterise.kit_paths()
+    shutil.copy(spiceinit, folder / ".spiceinit")
+    kit = characterise.kit_root() / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+    (folder / "together.cir").write_text(SECOND.format(
+        title="second simulation of inputs that move together", models=models, process=corner.process,
+        temp=f"{corner.temp:g}", vdd=f"{vdd:g}",
+        includes=f".include {kit}\n.include {REPO / f'build/extracted/{cell.name}.spice'}", cell=cell.name,
+        ports=" ".join(port.lower() for port in cell.ports), sources="\n".join(sources), loads="\n".join(loads),
+        measures="\n".join(measures)))
+    done = subprocess.run(["ngspice", "-b", "together.cir"], cwd=folder, capture_output=True, text=True,
+                          env=dict(os.environ, PDK="ihp-sg13g2"))
+    measured = {name: float(value) for name, value in re.findall(r"^(t\w+)\s*=\s*(\S+)", done.stdout, re.M)}
+    assert set(measured) == {f"t{pin.lower()}" for pin in moving} | {"tout"}, done.stdout[-2000:]
+    return (measured["tout"] - max(measured[f"t{pin.lower()}"] for pin in moving)) * 1e9
+
+
+def built_multi_input(corner, cell_name, output, edge):
+    library = parse_liberty((REPO / f"build/lib/wadsum_{corner.name}.lib").read_text())
+    cell = library.get_groups("cell", cell_name)[0]
+    text = cell.get_groups("pin", output)[0][f"wadsum_multi_input_{edge}"]
+    entries = {}
+    for entry in filter(None, (part.strip() for part in str(getattr(text, "value", text)).split(","))):
+        vectors, delay = entry.split()
+        entries[tuple(vectors.split(">"))] = float(delay)
+    return entries
+
+
+# one change per output edge of each cell, both corners among them
+@pytest.mark.parametrize("cell, corner, before, after, output, edge", [
+    ("maj3_x1",      TYP,  "011", "000", "X",  "fall"),
+    ("maj3_x1",      SLOW, "011", "000", "X",  "fall"),
+    ("maj3_x1",      SLOW, "100", "111", "X",  "rise"),
+    ("fa_mirror_x1", TYP,  "100", "111", "CO", "rise"),
+    ("fa_mirror_x1", SLOW, "011", "000", "CO", "fall"),
+    ("fa_mirror_x1", TYP,  "110", "001", "S",  "rise"),
+    ("fa_mirror_x1", SLOW, "111", "000", "S",  "fall"),
+    ("ha_x1",        TYP,  "11",  "00",  "CO", "fall"),
+    ("ha_x1",        SLOW, "00",  "11",  "CO", "rise"),
+], ids=lambda value: value.name if isinstance(value, characterise.Corner) else None)
+def test_multi_input_delay_against_second_simulation(tmp_path, cell, corner, before, after, output, edge):
+    for path in (REPO / f"build/lib/wadsum_{corner.name}.lib", REPO / f"build/extracted/{cell}.spice"):
+        assert path.is_file(), f"{path} is built by make before the tests"
+    listed = built_multi_input(corner, cell, output, edge)[before, after]
+    assert listed == pytest.approx(together_simulation(tmp_path, cell, corner, before, after, output), rel=0.02)
+
+
+def test_together_deck_has_the_benchs_drive():
+    cell = catalogue.cell("fa_mirror_x1")
+    batch = characterise.together_runs(cell)
+    deck = characterise.together_deck(cell, SLOW, Path("cell.spice"), Path("models.lib"), batch)
+    lines = deck.splitlines()
+    assert ".lib models.lib mos_ss" in lines and ".temp 125" in lines and "vvdd vdd 0 1.08" in lines
+    assert sorted(line.split()[0] for line in lines if line.endswith(f" {characterise.DRIVER}")) == \
+        ["xbuf_a", "xbuf_b", "xbuf_ci"]
+    assert len([line for line in lines if line.endswith(f" {characterise.LOAD}")]) == 2 * characterise.LOADS
+    assert [line for line in lines if line.startswith("xdut ")] == ["xdut co s a b ci vdd vss fa_mirror_x1"]
+    assert sum(line.startswith("tran ") for line in lines) == len(batch) == 20
+    assert sum(line.startswith("alter @va_ramp[pwl]") for line in lines) == len(batch)

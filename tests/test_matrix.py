@@ -430,15 +430,25 @@ def table_rows(delays):
 def test_single_input_errors_largest_first(order):
     rows = table_rows([("000", "100", 1, "rise", 100.0, 105.0), ("001", "101", 1, "rise", 100.0, 88.0),
                        ("000", "110", 2, "rise", 100.0, 150.0)][::order])
-    errors = matrix.single_input_errors(rows)
+    errors = matrix.transition_errors(rows)
     assert [round(error) for error, *_ in errors[("S", "rise")]] == [12, 5]
     assert errors[("S", "rise")][0][1:] == ("001", "101")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_multi_input_errors_leave_single_input_rows_out(order):
+    rows = table_rows([("000", "100", 1, "rise", 100.0, 150.0), ("000", "110", 2, "rise", 100.0, 120.0),
+                       ("000", "111", 3, "rise", 100.0, 95.0)][::order])
+    errors = matrix.transition_errors(rows, single=False)
+    assert [round(error) for error, *_ in errors[("S", "rise")]] == [20, 5]
+    assert matrix.transition_misses(rows, 19.9, single=False) == [("S", "rise", pytest.approx(20), "000", "110")]
+    assert not matrix.transition_misses(rows, 20.1, single=False)
 
 
 @pytest.mark.parametrize("model, missed", [(109.9, False), (110.1, True), (90.1, False), (89.9, True)])
 def test_single_input_limit(model, missed):
     rows = table_rows([("000", "100", 1, "rise", 100.0, model), ("001", "101", 1, "rise", 100.0, 100.0)])
-    assert bool(matrix.single_input_misses(rows, 10)) == missed
+    assert bool(matrix.transition_misses(rows, 10)) == missed
 
 
 def test_table_without_model_fails(tmp_path):
@@ -450,18 +460,24 @@ def test_table_without_model_fails(tmp_path):
         matrix.read_table(tmp_path / "absent.csv")
 
 
-@pytest.mark.parametrize("name, corner", [
-    ("fa_mirror_x1", "typ_1p20V_25C"),
-    ("fa_mirror_x1", "slow_1p08V_125C"),
-    ("maj3_x1", "typ_1p20V_25C"),
-    ("maj3_x1", "slow_1p08V_125C"),
-    ("ha_x1", "typ_1p20V_25C"),
-    ("ha_x1", "slow_1p08V_125C"),
+MULTI_INPUT_MISS = pytest.mark.xfail(strict=True, reason=(
+    "paths conditioned on the final state cannot tell these multi-input changes from single-input ones "
+    "into the same state, and S has none: fa_mirror_x1 S misses by 24 to 45 % on changes of all three "
+    "inputs, maj3_x1 X by 10 to 16 % where one input moves against it "
+    "(signoff/pending review:multi_input_transitions)"))
+CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C")
+
+
+@pytest.mark.parametrize("name, corner, single", [
+    *((name, corner, True) for name in ("fa_mirror_x1", "maj3_x1", "ha_x1") for corner in CORNERS),
+    *(pytest.param(name, corner, False, marks=MULTI_INPUT_MISS) for name in ("fa_mirror_x1", "maj3_x1")
+      for corner in CORNERS),
+    *((name, corner, False) for name in ("ha_x1",) for corner in CORNERS),
 ])
-def test_every_single_input_transition_within_limit(name, corner):
+def test_every_transition_within_limit(name, corner, single):
     # make compare replays the model for every wadsum cell at both corners
     rows = matrix.read_table(COMPARED / f"{name}_{corner}" / "matrix.csv")
-    errors = matrix.single_input_errors(rows)
+    errors = matrix.transition_errors(rows, single)
     cell = find_cell(name)
-    assert {output for output, _ in errors} == set(cell.outputs)
-    assert not matrix.single_input_misses(rows, LIMIT_PCT)
+    assert {output for output, _ in errors} == ({"CO"} if name == "ha_x1" and not single else set(cell.outputs))
+    assert not matrix.transition_misses(rows, LIMIT_PCT, single)

@@ -61,6 +61,7 @@ rename {top} gold
 design -stash gold
 read_verilog {kit_models} {WADSUM_MODEL} {netlist}
 hierarchy -check -top {top}
+proc
 flatten
 rename {top} gate
 design -stash gate

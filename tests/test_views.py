@@ -2,6 +2,7 @@
 # test_views.py  Liberty and Verilog writers on synthetic results
 # ------------------------------------------------------------------------------
 
+import itertools
 import json
 import re
 import shutil
@@ -49,9 +50,9 @@ def arc(output, related, when, sense, fall, rise, energy=0.0):
     }
 
 
-def characterisation(name, corner="typ_1p20V_25C"):
+def characterisation(name, corner="typ_1p20V_25C", cell=None):
     """Results shaped as wadsum.characterise writes them; every arc's base delay is its own."""
-    cell = catalogue.cell(name)
+    cell = cell or catalogue.cell(name)
     ratio, scale = RISE_OVER_FALL[corner], SCALE[corner]
     arcs = []
     for position, output in enumerate(cell.outputs):
@@ -70,6 +71,7 @@ def characterisation(name, corner="typ_1p20V_25C"):
                                 energy=0.0005 * value))
 
     return {
+        "multi_input": multi_input(cell, corner),
         "generator": "wadsum.characterise",
         "cell": name,
         "footprint": cell.footprint,
@@ -85,6 +87,29 @@ def characterisation(name, corner="typ_1p20V_25C"):
                         for i, pin in enumerate(cell.inputs)},
         "leakage": [{"when": state, "value": 30.0 + 2 * i} for i, state in enumerate(cell.vectors())],
     }
+
+
+DRIVE = "sg13g2_buf_1 from a 0.05 ns ramp into each input, 4 sg13g2_inv_1 inputs on each output"
+
+
+def multi_input(cell, corner):
+    """A delay per output switch of every transition that moves two or more inputs.
+
+    Each is below the cell's single-input delays, distinct, and its rise is
+    RISE_OVER_FALL times the fall it would have."""
+    ratio, scale = RISE_OVER_FALL[corner], SCALE[corner]
+    states = ["".join(map(str, levels.values())) for levels in cell.vectors()]
+    switches = []
+    for number, (before, after) in enumerate((b, a) for b in states for a in states):
+        if sum(x != y for x, y in zip(before, after)) < 2:
+            continue
+        for position, output in enumerate(cell.outputs):
+            old, new = (cell.evaluate(output, dict(zip(cell.inputs, map(int, vector)))) for vector in (before, after))
+            if old != new:
+                fall = scale * (0.03 + 0.0005 * number + 0.001 * position)
+                switches.append({"before": before, "after": after, "output": output,
+                                 "edge": "rise" if new else "fall", "delay": ratio * fall if new else fall})
+    return {"drive": DRIVE, "switches": switches}
 
 
 def save(folder, data, stem=None):
@@ -108,9 +133,13 @@ def run_verilog(capsys, out, *libraries, slew=0.04, load=0.0115):
     return code, capsys.readouterr().err
 
 
-def write_library(capsys, folder, corner="typ_1p20V_25C", cells=("fa_mirror_x1", "maj3_x1")):
+def write_library(capsys, folder, corner="typ_1p20V_25C", cells=("fa_mirror_x1", "maj3_x1"), multi=True):
     folder = Path(folder)
-    paths = [save(folder, characterisation(name, corner)) for name in cells]
+    records = [characterisation(name, corner) for name in cells]
+    for record in records:
+        if not multi:
+            record["multi_input"]["switches"] = []
+    paths = [save(folder, record) for record in records]
     out = folder / f"wadsum_{corner}.lib"
     code, error = run_liberty(capsys, out, *paths)
     assert code == 0, error
@@ -224,6 +253,35 @@ def test_timing_and_power_groups(capsys, tmp_path):
         [("A", True)] * 4 + [("A", False)] + [("B", True)] * 4 + [("B", False)] + [("CI", True)] * 4 + [("CI", False)])
     assert values(power[0], "rise_power")[0][0] == pytest.approx(0.004 + 0.001 * 0.02 + 0.01 * 0.001)
     assert [len(timing_groups(cell, "CO", pin)) for pin in ("A", "B", "CI")] == [3, 3, 3]
+
+
+def test_multi_input_delays_as_attributes(capsys, tmp_path):
+    out = write_library(capsys, tmp_path, cells=("fa_mirror_x1",))
+    text = out.read_text()
+    for name, group, kind in (("wadsum_multi_input_pins", "cell", "string"),
+                              ("wadsum_multi_input_drive", "cell", "string"),
+                              ("wadsum_multi_input_rise", "pin", "string"),
+                              ("wadsum_multi_input_fall", "pin", "string")):
+        assert f"  define ({name}, {group}, {kind});\n" in text
+    cell = library_cell(out, "fa_mirror_x1")
+    assert cell["wadsum_multi_input_pins"].value == "A B CI"
+    assert cell["wadsum_multi_input_drive"].value == DRIVE
+
+    record = characterisation("fa_mirror_x1")["multi_input"]["switches"]
+    for output in ("CO", "S"):
+        for edge in ("rise", "fall"):
+            listed = multi_entries(cell, output, edge)
+            expected = {(entry["before"], entry["after"]): entry["delay"] for entry in record
+                        if (entry["output"], entry["edge"]) == (output, edge)}
+            assert listed.keys() == expected.keys() and listed
+            for key, delay in expected.items():
+                assert listed[key] == pytest.approx(delay, rel=1e-5)
+
+
+def test_cell_without_multi_input_changes_has_empty_lists(capsys, tmp_path):
+    out = write_library(capsys, tmp_path, cells=("maj3_x1",), multi=False)
+    pin = library_cell(out, "maj3_x1").get_groups("pin", "X")[0]
+    assert (pin["wadsum_multi_input_rise"].value, pin["wadsum_multi_input_fall"].value) == ("", "")
 
 
 def test_output_is_repeatable(capsys, tmp_path):
@@ -423,7 +481,44 @@ def loads_apart_in_one_drive(folder):
     return [save(folder, characterisation("maj3_x1")), save(folder, data)]
 
 
+def with_switch(key, value):
+    def builder(folder):
+        data = characterisation("maj3_x1")
+        data["multi_input"]["switches"][2][key] = value
+        return [save(folder, data)]
+    builder.__name__ = f"switch_{key}_{value}".replace(" ", "_")
+    return builder
+
+
+def missing_multi_input(folder):
+    data = characterisation("maj3_x1")
+    del data["multi_input"]
+    return [save(folder, data)]
+
+
+def repeated_switch(folder):
+    data = characterisation("maj3_x1")
+    data["multi_input"]["switches"].append(dict(data["multi_input"]["switches"][0]))
+    return [save(folder, data)]
+
+
+def quoted_drive(folder):
+    data = characterisation("maj3_x1")
+    data["multi_input"]["drive"] = 'four "inv_1" loads'
+    return [save(folder, data)]
+
+
 JSON_FAULTS = [
+    (missing_multi_input,   "no key 'multi_input'"),
+    (with_switch("before", "01"),      "'01' is not a level for each of A B C"),
+    (with_switch("after", "0x1"),      "'0x1' is not a level for each of A B C"),
+    (with_switch("after", "010"),      "moves fewer than two inputs"),
+    (with_switch("output", "Y"),       "output Y is not an output of maj3_x1"),
+    (with_switch("edge", "up"),        "edge 'up' is not rise or fall"),
+    (with_switch("delay", 0),          "delay 0.0 is not positive"),
+    (with_switch("delay", "fast"),     "'fast' is not a number"),
+    (repeated_switch,       "given twice"),
+    (quoted_drive,          "is not a plain description"),
     (missing_footprint,     "no key 'footprint'"),
     (with_value("footprint", "maj 3"), "footprint 'maj 3' is not a lower-case function name"),
     (with_value("drive", 0),           "drive 0 is not a positive whole number"),
@@ -540,10 +635,10 @@ def test_bilinear_outside_fails(slew, load):
         verilog.interpolate(HAND_SLEWS, HAND_LOADS, HAND_VALUES, slew, load)
 
 
-def specify_paths(text, module):
-    """(branch, condition, related, output) -> (rise, fall) for one module; branch None without corners."""
+def branch_lines(text, module):
+    """(branch, line) of one module's lines; branch None outside corner branches."""
     body = re.search(rf"module {module} \(.*?endmodule", text, re.S).group(0)
-    paths, branch = {}, None
+    branch = None
     for line in body.splitlines():
         line = line.strip()
         if line.startswith(("`ifdef", "`elsif")):
@@ -552,6 +647,13 @@ def specify_paths(text, module):
             branch = "default"
         elif line == "`endif":
             branch = None
+        yield branch, line
+
+
+def specify_paths(text, module):
+    """(branch, condition, related, output) -> (rise, fall) for one module; branch None without corners."""
+    paths = {}
+    for branch, line in branch_lines(text, module):
         match = re.match(r"(?:if \((.*)\)|ifnone) \((\w+) => (\w+)\) = \(([^,]+), ([^)]+)\);", line)
         if match:
             condition, related, output, rise, fall = match.groups()
@@ -626,7 +728,10 @@ def test_module_text(capsys, tmp_path):
     assert "input slew 0.04 ns and load 0.0115 pF" in text
     assert "`timescale 1ns/10fs\n" in text
     assert "`celldefine\nmodule fa_mirror_x1 (CO, S, A, B, CI);\n  output CO, S;\n  input A, B, CI;\n" in text
-    assert "  assign CO = ((A&B)|(A&CI)|(B&CI));\n  assign S = (A^B^CI);\n" in text
+    assert ("  reg CO_value, S_value;\n\n  assign CO = CO_value;\n  assign S = S_value;\n"
+            "  always @(A or B or CI) #0 begin\n    CO_value = ((A&B)|(A&CI)|(B&CI));\n"
+            "    S_value = (A^B^CI);\n  end\n") in text
+    assert f"// {DRIVE}.\n" in text
     assert "`ifdef" not in text and text.endswith("endmodule\n`endcelldefine\n")
     assert "    if (B == 1'b0 && CI == 1'b1) (A => CO) = (" in text
 
@@ -709,20 +814,40 @@ endmodule
 """
 
 
+def carry_delays(folder):
+    """CO changes of BENCH on the model in folder: 110, 000, 111, 001, 101."""
+    (folder / "bench.v").write_text(BENCH)
+    build = subprocess.run(["iverilog", "-gspecify", "-g2012", "-o", "bench.vvp", "wadsum.v", "bench.v"],
+                           cwd=folder, capture_output=True, text=True)
+    assert build.returncode == 0, build.stdout + build.stderr
+    run = subprocess.run(["vvp", "-n", "bench.vvp"], cwd=folder, capture_output=True, text=True)
+    changes = [line.split()[1:] for line in run.stdout.splitlines() if line.startswith("CO ")]
+    assert [level for level, _ in changes] == ["1", "0", "1", "0", "1"], run.stdout
+    return [float(delay) for _, delay in changes]
+
+
+def edge_paths(text, module):
+    """(branch, state, edge, related, output) -> delay of the edge-sensitive paths of one module."""
+    paths = {}
+    for branch, line in branch_lines(text, module):
+        match = re.match(r"if \((.*)\) \((posedge|negedge) (\w+) => \((\w+) ([+-]): \3\)\) = ([^;]+);", line)
+        if match:
+            condition, edge, related, output, _, delay = match.groups()
+            state = tuple(re.findall(r"(\w+) == 1'b([01])", condition))
+            paths[branch, tuple((name, int(level)) for name, level in state), edge, related, output] = float(delay)
+    return paths
+
+
 def test_icarus_takes_ifnone_and_if_paths(capsys, tmp_path):
+    # with its edge paths taken out, every change takes level-sensitive or ifnone paths
     library = write_library(capsys, tmp_path, cells=("fa_mirror_x1",))
     model = tmp_path / "wadsum.v"
     code, error = run_verilog(capsys, model, library)
     assert code == 0, error
-    (tmp_path / "bench.v").write_text(BENCH)
-
-    build = subprocess.run(["iverilog", "-gspecify", "-g2012", "-o", "bench.vvp", "wadsum.v", "bench.v"],
-                           cwd=tmp_path, capture_output=True, text=True)
-    assert build.returncode == 0, build.stdout + build.stderr
-    run = subprocess.run(["vvp", "-n", "bench.vvp"], cwd=tmp_path, capture_output=True, text=True)
-    changes = [line.split()[1:] for line in run.stdout.splitlines() if line.startswith("CO ")]
-    assert [level for level, _ in changes] == ["1", "0", "1", "0", "1"], run.stdout
-    measured = [float(delay) for _, delay in changes]
+    lines = model.read_text().splitlines(keepends=True)
+    model.write_text("".join(line for line in lines if "edge " not in line))
+    assert len(lines) - len(model.read_text().splitlines()) == 6
+    measured = carry_delays(tmp_path)
 
     # Icarus takes the shortest of the paths whose inputs changed together.
     paths = specify_paths(model.read_text(), "fa_mirror_x1")
@@ -735,6 +860,31 @@ def test_icarus_takes_ifnone_and_if_paths(capsys, tmp_path):
     taken = paths[None, "B == 1'b0 && CI == 1'b1", "A", "CO"][0]
     assert taken < 0.99 * ifnone["A"][0]
     assert measured[4] == pytest.approx(taken, rel=0.01)
+
+
+def test_icarus_takes_edge_paths(capsys, tmp_path):
+    library = write_library(capsys, tmp_path, cells=("fa_mirror_x1",))
+    model = tmp_path / "wadsum.v"
+    code, error = run_verilog(capsys, model, library)
+    assert code == 0, error
+    measured = carry_delays(tmp_path)
+    edges = edge_paths(model.read_text(), "fa_mirror_x1")
+
+    # 110 to 000: A and B fall into a state where neither alone moves CO
+    falling = [edges[None, (("B", 0), ("CI", 0)), "negedge", "A", "CO"],
+               edges[None, (("A", 0), ("CI", 0)), "negedge", "B", "CO"]]
+    assert measured[1] == pytest.approx(min(falling), rel=0.001)
+
+    # 000 to 111: all three rise
+    rising = [edges[None, (("B", 1), ("CI", 1)), "posedge", "A", "CO"],
+              edges[None, (("A", 1), ("CI", 1)), "posedge", "B", "CO"],
+              edges[None, (("A", 1), ("B", 1)), "posedge", "CI", "CO"]]
+    assert measured[2] == pytest.approx(min(rising), rel=0.001)
+
+    # the single-input change 001 to 101 still takes its level-sensitive path
+    paths = specify_paths(model.read_text(), "fa_mirror_x1")
+    assert measured[4] == pytest.approx(paths[None, "B == 1'b0 && CI == 1'b1", "A", "CO"][0], rel=0.001)
+    assert max(falling + rising) < 0.9 * measured[4]
 
 
 @pytest.mark.parametrize("defines", [[], ["-Dslow_1p08V_125C"]])
@@ -834,3 +984,378 @@ def test_verilog_command_line(tmp_path, capsys):
     result = subprocess.run(command, cwd=REPO, capture_output=True, text=True)
     assert result.returncode == 1
     assert result.stderr.startswith("verilog: error: ") and "no such Liberty file" in result.stderr
+
+
+# ==============================================================================
+# Verilog: multi-input paths
+# ==============================================================================
+
+def run_icarus(folder, model, bench, defines=()):
+    (folder / "bench.v").write_text(bench)
+    build = subprocess.run(["iverilog", "-gspecify", "-g2012", *defines, "-o", "bench.vvp", str(model), "bench.v"],
+                           cwd=folder, capture_output=True, text=True)
+    assert build.returncode == 0, build.stdout + build.stderr
+    run = subprocess.run(["vvp", "-n", "bench.vvp"], cwd=folder, capture_output=True, text=True)
+    assert run.returncode == 0, run.stdout + run.stderr
+    return run.stdout
+
+
+MAJORITY_BENCH = """\
+`timescale 1ns/10fs
+module bench;
+  reg A, B, C;
+  wire X;
+  realtime start;
+  maj3_x1 majority (X, A, B, C);
+  always @(X) $display("X %b %.6f", X, $realtime - start);
+  initial begin
+    start = 0; {{A, B, C}} = 3'b{first}; #5;
+{steps}
+    $finish;
+  end
+endmodule
+"""
+
+
+def majority_changes(capsys, folder, first, steps):
+    """Model text and X's (level, delay ns) changes in Icarus, each step timed from its start."""
+    library = write_library(capsys, folder, cells=("maj3_x1",))
+    model = folder / "wadsum.v"
+    code, error = run_verilog(capsys, model, library)
+    assert code == 0, error
+    bench = MAJORITY_BENCH.format(first=first, steps="\n".join(f"    start = $realtime; {step} #5;" for step in steps))
+    changes = [line.split()[1:] for line in run_icarus(folder, model, bench).splitlines() if line.startswith("X ")]
+    return model.read_text(), [(level, float(delay)) for level, delay in changes]
+
+
+def test_input_moving_against_the_output_takes_a_single_input_path(capsys, tmp_path):
+    # 001 to 110: C falls while X rises, so the posedge C path must not fire
+    text, changes = majority_changes(capsys, tmp_path, "001", ["A = 1'b1; B = 1'b1; C = 1'b0;",
+                                                               "{A, B, C} = 3'b000;", "{A, B, C} = 3'b111;"])
+    assert [level for level, _ in changes] == ["0", "1", "0", "1"]
+    measured = [delay for _, delay in changes]
+
+    paths = specify_paths(text, "maj3_x1")
+    single = min(paths[None, "B == 1'b1 && C == 1'b0", "A", "X"][0], paths[None, "A == 1'b1 && C == 1'b0", "B", "X"][0])
+    fast = edge_paths(text, "maj3_x1")[None, (("A", 1), ("B", 1)), "posedge", "C", "X"]
+    assert fast < 0.9 * single
+    assert measured[1] == pytest.approx(single, rel=0.001)
+
+    # 000 to 111 takes the fastest of the three posedge paths
+    rising = [delay for (_, _, edge, _, _), delay in edge_paths(text, "maj3_x1").items() if edge == "posedge"]
+    assert len(rising) == 3 and measured[3] == pytest.approx(min(rising), rel=0.001)
+
+
+def test_inputs_in_two_scheduling_regions_take_a_single_input_path(capsys, tmp_path):
+    # A blocking and a non-blocking change at one instant: the output is
+    # evaluated between them, so B's single-input path decides 011 to 000.
+    text, changes = majority_changes(capsys, tmp_path, "011", ["B = 1'b0; C <= 1'b0;"])
+    assert [level for level, _ in changes] == ["1", "0"]
+    single = specify_paths(text, "maj3_x1")[None, "A == 1'b0 && C == 1'b1", "B", "X"][1]
+    fast = edge_paths(text, "maj3_x1")[None, (("A", 0), ("B", 0)), "negedge", "C", "X"]
+    assert fast < 0.9 * single
+    assert changes[1][1] == pytest.approx(single, rel=0.001)
+
+
+def multi_entries(cell, output, edge):
+    """{(before, after): delay} of one output edge's wadsum_multi_input attribute."""
+    text = cell.get_groups("pin", output)[0][f"wadsum_multi_input_{edge}"]
+    text = text.value if hasattr(text, "value") else str(text)
+    entries = {}
+    for entry in filter(None, (part.strip() for part in text.split(","))):
+        vectors, delay = entry.split()
+        before, after = vectors.split(">")
+        entries[before, after] = float(delay)
+    return entries
+
+
+def enabling(model_inputs, state, related, rising, entries):
+    """Delays of the entries that move related in the path's edge into the path's state."""
+    found = []
+    for (before, after), delay in entries.items():
+        levels = dict(zip(model_inputs, map(int, after)))
+        moved = before[model_inputs.index(related)] != after[model_inputs.index(related)]
+        if moved and levels[related] == int(rising) and all(levels[name] == level for name, level in state):
+            found.append(delay)
+    return found
+
+
+def test_edge_paths_keep_their_own_numbers(capsys, tmp_path):
+    # rise is 2.0 times fall in the slow corner and 1.3 times in the typical one
+    libraries = {corner: write_library(capsys, tmp_path / corner, corner)
+                 for corner in ("typ_1p20V_25C", "slow_1p08V_125C")}
+    out = tmp_path / "out.v"
+    code, error = run_verilog(capsys, out, libraries["typ_1p20V_25C"], libraries["slow_1p08V_125C"])
+    assert code == 0, error
+    text = out.read_text()
+
+    for module in ("fa_mirror_x1", "maj3_x1"):
+        cells = {"default": library_cell(libraries["typ_1p20V_25C"], module),
+                 "slow_1p08V_125C": library_cell(libraries["slow_1p08V_125C"], module)}
+        inputs = list(catalogue.cell(module).inputs)
+        paths = edge_paths(text, module)
+        assert {branch for branch, *_ in paths} == {"default", "slow_1p08V_125C"}
+        assert len(paths) == 12
+        for (branch, state, edge, related, output), delay in paths.items():
+            rising = edge == "posedge"
+            own = enabling(inputs, state, related, rising, multi_entries(cells[branch], output, "rise" if rising else "fall"))
+            other = enabling(inputs, state, related, rising, multi_entries(cells[branch], output, "fall" if rising else "rise"))
+            assert own and not other
+            assert min(abs(delay / entry - 1) for entry in own) < 0.01, (branch, state, edge, related, output)
+
+
+def drop_attribute(name, pin="X"):
+    def garble(text):
+        start = text.index(f"pin ({pin})")
+        line = re.search(rf"^\s*{name} : [^\n]*\n", text[start:], re.M)
+        return text[:start + line.start()] + text[start + line.end():]
+    garble.__name__ = f"without_{name}"
+    return garble
+
+
+def replace_in_attribute(name, old, new):
+    def garble(text):
+        line = re.search(rf"^\s*{name} : [^\n]*$", text, re.M)
+        assert old in line.group(0)
+        return text[:line.start()] + line.group(0).replace(old, new, 1) + text[line.end():]
+    garble.__name__ = f"{name}_{new}".replace(" ", "_").replace(">", "_to_").replace('"', "")
+    return garble
+
+
+MULTI_GARBLES = [
+    (drop_attribute("wadsum_multi_input_fall"), "wadsum_multi_input_fall is missing"),
+    (drop_attribute("wadsum_multi_input_rise"), "wadsum_multi_input_rise is missing"),
+    (replace_in_attribute("wadsum_multi_input_drive", DRIVE, ""), "no wadsum_multi_input_drive"),
+    (replace_in_attribute("wadsum_multi_input_pins", '"A B C"', '"A B D"'), "are not the inputs A B C"),
+    (replace_in_attribute("wadsum_multi_input_fall", "011>000 0.", "011>000 x."), "has no number for its delay"),
+    (replace_in_attribute("wadsum_multi_input_fall", "011>000", "011-000"), "is not BEFORE>AFTER DELAY"),
+    (replace_in_attribute("wadsum_multi_input_fall", "011>000", "011>00"), "does not give a level to each of"),
+    (replace_in_attribute("wadsum_multi_input_fall", "011>000", "011>001"), "moves fewer than two inputs"),
+    (replace_in_attribute("wadsum_multi_input_fall", "011>000", "000>011"), "X does not fall on 000 to 011"),
+    (replace_in_attribute("wadsum_multi_input_fall", "011>000", "101>000"), "is given twice"),
+]
+
+
+@pytest.mark.parametrize("garble, message", MULTI_GARBLES, ids=[g[0].__name__ for g in MULTI_GARBLES])
+def test_garbled_multi_input_delays_fail(capsys, tmp_path, garble, message):
+    library = write_library(capsys, tmp_path, cells=("maj3_x1",))
+    library.write_text(garble(library.read_text()))
+    expect_failure(*run_verilog(capsys, tmp_path / "out.v", library), message)
+    assert not (tmp_path / "out.v").exists()
+
+
+def test_unlisted_multi_input_change_fails(capsys, tmp_path):
+    library = write_library(capsys, tmp_path, cells=("maj3_x1",), multi=False)
+    expect_failure(*run_verilog(capsys, tmp_path / "out.v", library),
+                   "pin X has no multi-input delay for 000 to 011 (A B C)")
+
+
+def test_sdf_cond_apart_from_when_fails(capsys, tmp_path):
+    library = write_library(capsys, tmp_path, cells=("maj3_x1",))
+    text = library.read_text()
+    assert text.count('sdf_cond : "B == 1\'b0 && C == 1\'b1";') == 1
+    library.write_text(text.replace('sdf_cond : "B == 1\'b0 && C == 1\'b1";', 'sdf_cond : "B == 1\'b1 && C == 1\'b1";'))
+    expect_failure(*run_verilog(capsys, tmp_path / "out.v", library), "does not state the same levels")
+
+
+def test_drives_apart_between_corners_fail(capsys, tmp_path):
+    typical = write_library(capsys, tmp_path / "typ", "typ_1p20V_25C", cells=("maj3_x1",))
+    slow = write_library(capsys, tmp_path / "slow", "slow_1p08V_125C", cells=("maj3_x1",))
+    slow.write_text(slow.read_text().replace("4 sg13g2_inv_1", "2 sg13g2_inv_1"))
+    expect_failure(*run_verilog(capsys, tmp_path / "out.v", typical, slow), "multi-input delays name 2 drives")
+
+
+# ==============================================================================
+# Verilog: fitting the multi-input paths
+# ==============================================================================
+
+def majority_model(entries, single=0.15):
+    """A maj3_x1 model with equal single-input paths and the given MultiSwitch entries."""
+    inputs = ["A", "B", "C"]
+    model = verilog.Model("maj3_x1", ["X"], inputs, {"X": "((A&B)|(A&C)|(B&C))"}, [])
+    for pin in inputs:
+        others = [name for name in inputs if name != pin]
+        model.paths.append(verilog.TimingPath("X", pin, None, single, single, None))
+        for levels in ((0, 1), (1, 0)):
+            model.paths.append(verilog.TimingPath("X", pin, "cond", single, single, dict(zip(others, levels))))
+    model.multi = [verilog.MultiSwitch("X", rising, before, after, delay) for rising, before, after, delay in entries]
+    return model
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_fit_takes_the_cheaper_of_unequal_delays(reverse):
+    # 011 to 000 alone uses C's path with B's, 101 to 000 C's with A's: C's
+    # path is fitted to the smaller error over both of its transitions
+    entries = [(False, (0, 1, 1), (0, 0, 0), 0.08), (False, (1, 0, 1), (0, 0, 0), 0.10)]
+    model = majority_model(entries[::-1] if reverse else entries)
+    edges = verilog.fit_edges(model, "test")
+    fitted = {(edge.related, edge.rising): edge.delay for edge in edges}
+    assert set(fitted) == {("A", False), ("B", False), ("C", False)}
+    assert fitted["B", False] == pytest.approx(0.08)
+    assert fitted["A", False] == pytest.approx(0.10)
+    assert fitted["C", False] in (pytest.approx(0.08), pytest.approx(0.10))
+    for rising, before, after, delay in entries:
+        assert verilog.simulated_delay(model, "X", before, after, edges) == pytest.approx(delay)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_fit_weighs_relative_errors(reverse):
+    # Three measurements of one change: 0.05 misses the others by 50 and 55 %
+    # of their own delays, the median 0.10 misses 0.05 by 100 %.
+    delays = [0.05, 0.10, 0.11]
+    model = majority_model([(True, (0, 0, 0), (1, 1, 1), delay) for delay in (delays[::-1] if reverse else delays)])
+    edges = verilog.fit_edges(model, "test")
+    assert verilog.simulated_delay(model, "X", (0, 0, 0), (1, 1, 1), edges) == pytest.approx(0.05)
+
+
+def test_fit_never_goes_above_a_single_input_path():
+    # a multi-input change slower than the single-input paths keeps them
+    model = majority_model([(True, (0, 0, 0), (1, 1, 1), 0.30)])
+    edges = verilog.fit_edges(model, "test")
+    assert verilog.simulated_delay(model, "X", (0, 0, 0), (1, 1, 1), edges) == pytest.approx(0.30)
+    model = majority_model([(True, (1, 0, 0), (1, 1, 1), 0.30)], single=0.12)
+    model.paths = [path for path in model.paths if path.state is not None or path.related != "B"]
+    edges = verilog.fit_edges(model, "test")
+    assert verilog.simulated_delay(model, "X", (1, 0, 0), (1, 1, 1), edges) == pytest.approx(0.30)
+
+
+def test_fit_that_does_not_settle_fails(monkeypatch):
+    monkeypatch.setattr(verilog, "FIT_PASSES", 1)
+    entries = [(False, (0, 1, 1), (0, 0, 0), 0.08), (False, (1, 0, 1), (0, 0, 0), 0.10),
+               (False, (1, 1, 0), (0, 0, 0), 0.11), (False, (1, 1, 1), (0, 0, 0), 0.09)]
+    with pytest.raises(verilog.VerilogError, match="did not settle in 1 passes"):
+        verilog.fit_edges(majority_model(entries), "test")
+
+
+# ==============================================================================
+# Verilog: the built model
+# ==============================================================================
+
+BUILT_MODEL = REPO / "build/verilog/wadsum.v"
+BUILT_CORNERS = {"default": "typ_1p20V_25C", "slow_1p08V_125C": "slow_1p08V_125C"}
+
+
+def built_point():
+    text = BUILT_MODEL.read_text()
+    match = re.search(r"^// Path delays are cell_rise and cell_fall at input slew (\S+) ns and load (\S+) pF\.$",
+                      text, re.M)
+    assert match, f"{BUILT_MODEL} names no slew and load"
+    return float(match.group(1)), float(match.group(2))
+
+
+def test_built_edge_paths_come_from_the_library():
+    # Stands in for signoff's liberty check on the edge paths, which it reads
+    # as single-input arcs (signoff/pending).
+    assert BUILT_MODEL.is_file(), f"{BUILT_MODEL} is written by make before the tests"
+    text = BUILT_MODEL.read_text()
+    for branch, corner in BUILT_CORNERS.items():
+        library = parse_liberty((REPO / f"build/lib/wadsum_{corner}.lib").read_text())
+        for module in catalogue.CELLS:
+            cell = library.get_groups("cell", module)[0]
+            inputs = list(catalogue.cell(module).inputs)
+            for (where, state, edge, related, output), delay in edge_paths(text, module).items():
+                if where != branch:
+                    continue
+                rising = edge == "posedge"
+                own = enabling(inputs, state, related, rising,
+                               multi_entries(cell, output, "rise" if rising else "fall"))
+                assert own and min(abs(delay / entry - 1) for entry in own) < 1e-5, (module, branch, related, output)
+
+            # every level-sensitive path within its tables, as signoff's check holds
+            for (where, condition, related, output), (rise, fall) in specify_paths(text, module).items():
+                if where != branch:
+                    continue
+                groups = [t for t in timing_groups(cell, output, related)
+                          if (t["sdf_cond"].value if "sdf_cond" in t else None) == condition]
+                assert len(groups) == 1
+                for name, delay in (("cell_rise", rise), ("cell_fall", fall)):
+                    table = values(groups[0], name)
+                    assert table.min() <= delay <= table.max(), (module, branch, condition, related, output, name)
+
+
+def replay_bench(cell, order):
+    """Every ordered pair of input states, moving inputs changed in one time step in the given order."""
+    states = list(itertools.product((0, 1), repeat=len(cell.inputs)))
+    lines = ["`timescale 1ns/10fs", "module bench;", f"  reg {', '.join(cell.inputs)};",
+             f"  wire {', '.join(cell.outputs)};", "  realtime start;",
+             f"  {cell.name} dut ({', '.join(f'.{port}({port})' for port in (*cell.outputs, *cell.inputs))});"]
+    lines += [f'  always @({output}) $display("{output} %b %.6f", {output}, $realtime - start);'
+              for output in cell.outputs]
+    lines += ["  initial begin"]
+    for number, (before, after) in enumerate((b, a) for b in states for a in states if a != b):
+        lines.append("    " + " ".join(f"{pin} = 1'b{level};" for pin, level in zip(cell.inputs, before)) + " #5;")
+        lines.append(f'    $display("T {number} %.6f", $realtime); start = $realtime;')
+        moved = [pin for pin, old, new in zip(cell.inputs, before, after) if old != new]
+        lines.append("    " + " ".join(f"{pin} = 1'b{after[cell.inputs.index(pin)]};"
+                                       for pin in sorted(moved, key=order.index)) + " #5;")
+    lines += ["    $finish;", "  end", "endmodule", ""]
+    return "\n".join(lines), [(b, a) for b in states for a in states if a != b]
+
+
+def icarus_against_fit(tmp_path, path, model, cell, defines=()):
+    """Icarus on every transition, inputs assigned in both orders, against verilog.simulated_delay."""
+    checked = 0
+    for order in (list(cell.inputs), list(cell.inputs)[::-1]):
+        bench, pairs = replay_bench(cell, order)
+        folder = tmp_path / "".join(order)
+        folder.mkdir()
+        found, current = {}, None
+        for line in run_icarus(folder, path, bench, defines).splitlines():
+            words = line.split()
+            if words[0] == "T":
+                current = int(words[1])
+            elif words[0] in cell.outputs and current is not None and 0 < float(words[2]) < 5:
+                found.setdefault((current, words[0]), float(words[2]))
+        for number, (before, after) in enumerate(pairs):
+            for output in cell.outputs:
+                levels = [cell.evaluate(output, dict(zip(cell.inputs, state))) for state in (before, after)]
+                if levels[0] == levels[1]:
+                    assert (number, output) not in found
+                    continue
+                expected = verilog.simulated_delay(model, output, before, after, model.edges)
+                assert found[number, output] == pytest.approx(expected, abs=2e-5), (order, before, after, output)
+                checked += 1
+    switching = sum(cell.evaluate(output, dict(zip(cell.inputs, before))) != cell.evaluate(output, dict(zip(cell.inputs, after)))
+                    for before, after in pairs for output in cell.outputs)
+    assert checked == 2 * switching
+
+
+@pytest.mark.parametrize("module", list(catalogue.CELLS))
+@pytest.mark.parametrize("branch", list(BUILT_CORNERS))
+def test_built_model_in_icarus_matches_the_fit(tmp_path, module, branch):
+    # second simulation of verilog.simulated_delay, which the fit relies on
+    assert BUILT_MODEL.is_file(), f"{BUILT_MODEL} is written by make before the tests"
+    corner, models = verilog.read_corner(REPO / f"build/lib/wadsum_{BUILT_CORNERS[branch]}.lib", *built_point())
+    defines = [] if branch == "default" else [f"-D{branch}"]
+    icarus_against_fit(tmp_path, BUILT_MODEL, models[module], catalogue.cell(module), defines)
+
+
+OTHER_SENSES = {
+    "maji3_x1": catalogue.Cell("maji3_x1", ("A", "B", "C"), {"X": "!((A&B)|(A&C)|(B&C))"}, "maji3"),
+    "xor3_x1":  catalogue.Cell("xor3_x1", ("A", "B", "C"), {"X": "(A^B^C)"}, "xor3"),
+}
+
+
+@pytest.mark.parametrize("name", list(OTHER_SENSES))
+def test_negative_and_binate_cells_match_the_fit(capsys, tmp_path, name):
+    # maji3_x1 falls as an input rises, so its edge paths run against their edge;
+    # every single input switches xor3_x1, so it has none
+    cell = OTHER_SENSES[name]
+    lef = tmp_path / "cells.lef"
+    lef.write_text(LEF.read_text().replace("END LIBRARY", f"MACRO {name}\n  SIZE 3.84 BY 3.78 ;\nEND {name}\n\nEND LIBRARY"))
+    library = tmp_path / "cells.lib"
+    code, error = run_liberty(capsys, library, save(tmp_path, characterisation(name, cell=cell)), lef=lef)
+    assert code == 0, error
+    out = tmp_path / "out.v"
+    code, error = run_verilog(capsys, out, library)
+    assert code == 0, error
+
+    edges = edge_paths(out.read_text(), name)
+    if name == "maji3_x1":
+        assert len(edges) == 6
+        assert "if (B == 1'b1 && C == 1'b1) (posedge A => (X -: A))" in out.read_text()
+        assert "if (A == 1'b0 && B == 1'b0) (negedge C => (X -: C))" in out.read_text()
+    else:
+        assert not edges
+    _, models = verilog.read_corner(library, 0.04, 0.0115)
+    icarus_against_fit(tmp_path, out, models[name], cell)

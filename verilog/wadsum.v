@@ -2,6 +2,13 @@
 //   build/lib/wadsum_typ_1p20V_25C.lib  (typ_1p20V_25C, default)
 //   build/lib/wadsum_slow_1p08V_125C.lib  (slow_1p08V_125C, `ifdef slow_1p08V_125C)
 // Path delays are cell_rise and cell_fall at input slew 0.05 ns and load 0.0115 pF.
+// Edge-sensitive paths carry the delays of transitions that move two or more
+// inputs at once (wadsum_multi_input_rise and _fall), fitted for inputs that
+// change at one instant; each holds one of its own transitions' delays and
+// moves its output one way only. Those delays were measured with
+// sg13g2_buf_1 from a 0.05 ns ramp into each input, 4 sg13g2_inv_1 inputs on each output; from the last input's 50 % crossing.
+// Outputs take their level one #0 step after the inputs, so that every path
+// condition reads the inputs' final state.
 
 `timescale 1ns/10fs
 
@@ -9,9 +16,14 @@
 module fa_mirror_x1 (CO, S, A, B, CI);
   output CO, S;
   input A, B, CI;
+  reg CO_value, S_value;
 
-  assign CO = ((A&B)|(A&CI)|(B&CI));
-  assign S = (A^B^CI);
+  assign CO = CO_value;
+  assign S = S_value;
+  always @(A or B or CI) #0 begin
+    CO_value = ((A&B)|(A&CI)|(B&CI));
+    S_value = (A^B^CI);
+  end
 
   specify
 `ifdef slow_1p08V_125C
@@ -39,6 +51,12 @@ module fa_mirror_x1 (CO, S, A, B, CI);
     if (A == 1'b0 && B == 1'b1) (CI => S) = (0.4483, 0.432707);
     if (A == 1'b1 && B == 1'b0) (CI => S) = (0.464106, 0.429846);
     if (A == 1'b1 && B == 1'b1) (CI => S) = (0.32763, 0.253122);
+    if (B == 1'b0 && CI == 1'b0) (negedge A => (CO +: A)) = 0.182396;
+    if (B == 1'b1 && CI == 1'b1) (posedge A => (CO +: A)) = 0.195596;
+    if (A == 1'b0 && CI == 1'b0) (negedge B => (CO +: B)) = 0.182396;
+    if (A == 1'b1 && CI == 1'b1) (posedge B => (CO +: B)) = 0.195596;
+    if (A == 1'b0 && B == 1'b0) (negedge CI => (CO +: CI)) = 0.178913;
+    if (A == 1'b1 && B == 1'b1) (posedge CI => (CO +: CI)) = 0.189613;
 `else
     ifnone (A => CO) = (0.18827, 0.194168);
     if (B == 1'b0 && CI == 1'b1) (A => CO) = (0.185392, 0.193276);
@@ -64,6 +82,12 @@ module fa_mirror_x1 (CO, S, A, B, CI);
     if (A == 1'b0 && B == 1'b1) (CI => S) = (0.284477, 0.270686);
     if (A == 1'b1 && B == 1'b0) (CI => S) = (0.293846, 0.268515);
     if (A == 1'b1 && B == 1'b1) (CI => S) = (0.202604, 0.163852);
+    if (B == 1'b0 && CI == 1'b0) (negedge A => (CO +: A)) = 0.114777;
+    if (B == 1'b1 && CI == 1'b1) (posedge A => (CO +: A)) = 0.121701;
+    if (A == 1'b0 && CI == 1'b0) (negedge B => (CO +: B)) = 0.114777;
+    if (A == 1'b1 && CI == 1'b1) (posedge B => (CO +: B)) = 0.121701;
+    if (A == 1'b0 && B == 1'b0) (negedge CI => (CO +: CI)) = 0.112703;
+    if (A == 1'b1 && B == 1'b1) (posedge CI => (CO +: CI)) = 0.117958;
 `endif
   endspecify
 endmodule
@@ -73,8 +97,12 @@ endmodule
 module maj3_x1 (X, A, B, C);
   output X;
   input A, B, C;
+  reg X_value;
 
-  assign X = ((A&B)|(A&C)|(B&C));
+  assign X = X_value;
+  always @(A or B or C) #0 begin
+    X_value = ((A&B)|(A&C)|(B&C));
+  end
 
   specify
 `ifdef slow_1p08V_125C
@@ -87,6 +115,12 @@ module maj3_x1 (X, A, B, C);
     ifnone (C => X) = (0.221949, 0.216364);
     if (A == 1'b0 && B == 1'b1) (C => X) = (0.215582, 0.213152);
     if (A == 1'b1 && B == 1'b0) (C => X) = (0.221949, 0.215074);
+    if (B == 1'b0 && C == 1'b0) (negedge A => (X +: A)) = 0.143738;
+    if (B == 1'b1 && C == 1'b1) (posedge A => (X +: A)) = 0.155494;
+    if (A == 1'b0 && C == 1'b0) (negedge B => (X +: B)) = 0.143738;
+    if (A == 1'b1 && C == 1'b1) (posedge B => (X +: B)) = 0.155494;
+    if (A == 1'b0 && B == 1'b0) (negedge C => (X +: C)) = 0.134159;
+    if (A == 1'b1 && B == 1'b1) (posedge C => (X +: C)) = 0.143554;
 `else
     ifnone (A => X) = (0.154918, 0.155039);
     if (B == 1'b0 && C == 1'b1) (A => X) = (0.154182, 0.155008);
@@ -97,6 +131,12 @@ module maj3_x1 (X, A, B, C);
     ifnone (C => X) = (0.141568, 0.141435);
     if (A == 1'b0 && B == 1'b1) (C => X) = (0.137797, 0.139524);
     if (A == 1'b1 && B == 1'b0) (C => X) = (0.141568, 0.140457);
+    if (B == 1'b0 && C == 1'b0) (negedge A => (X +: A)) = 0.0909154;
+    if (B == 1'b1 && C == 1'b1) (posedge A => (X +: A)) = 0.0974261;
+    if (A == 1'b0 && C == 1'b0) (negedge B => (X +: B)) = 0.0909154;
+    if (A == 1'b1 && C == 1'b1) (posedge B => (X +: B)) = 0.0974261;
+    if (A == 1'b0 && B == 1'b0) (negedge C => (X +: C)) = 0.0848665;
+    if (A == 1'b1 && B == 1'b1) (posedge C => (X +: C)) = 0.0899795;
 `endif
   endspecify
 endmodule
@@ -106,9 +146,14 @@ endmodule
 module ha_x1 (CO, S, A, B);
   output CO, S;
   input A, B;
+  reg CO_value, S_value;
 
-  assign CO = (A&B);
-  assign S = (A^B);
+  assign CO = CO_value;
+  assign S = S_value;
+  always @(A or B) #0 begin
+    CO_value = (A&B);
+    S_value = (A^B);
+  end
 
   specify
 `ifdef slow_1p08V_125C
@@ -122,6 +167,8 @@ module ha_x1 (CO, S, A, B);
     ifnone (B => S) = (0.278414, 0.242394);
     if (A == 1'b0) (B => S) = (0.214406, 0.215103);
     if (A == 1'b1) (B => S) = (0.278414, 0.242394);
+    if (B == 1'b0) (negedge A => (CO +: A)) = 0.112209;
+    if (A == 1'b0) (negedge B => (CO +: B)) = 0.112209;
 `else
     ifnone (A => CO) = (0.122887, 0.100878);
     if (B == 1'b1) (A => CO) = (0.122887, 0.100878);
@@ -133,6 +180,8 @@ module ha_x1 (CO, S, A, B);
     ifnone (B => S) = (0.17829, 0.155135);
     if (A == 1'b0) (B => S) = (0.13698, 0.140728);
     if (A == 1'b1) (B => S) = (0.17829, 0.155135);
+    if (B == 1'b0) (negedge A => (CO +: A)) = 0.0705729;
+    if (A == 1'b0) (negedge B => (CO +: B)) = 0.0705729;
 `endif
   endspecify
 endmodule

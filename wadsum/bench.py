@@ -12,6 +12,14 @@ from pathlib import Path
 
 PDK = "ihp-sg13g2"
 
+# The drive of the transition-matrix bench, which the characteriser's runs
+# that move two or more inputs share: each input through a kit buffer from an
+# ideal ramp, each output loaded by kit inverter inputs.
+DRIVER  = "sg13g2_buf_1"
+LOAD    = "sg13g2_inv_1"
+RAMP_NS = 0.05               # ideal ramp into each input buffer, 0 to 100 %
+LOADS   = 4                  # sg13g2_inv_1 inputs on every output
+
 
 class BenchError(Exception):
     pass
@@ -82,6 +90,14 @@ def subcircuit_ports(text, name):
     if not match:
         raise BenchError(f"the netlist has no subcircuit {name}")
     return [port for port in match.group(1).split() if "=" not in port]
+
+
+def instance(name, subcircuit, ports, nodes):
+    """SPICE instance line that connects each port of a subcircuit to its node."""
+    missing = [port for port in ports if port not in nodes]
+    if missing:
+        raise BenchError(f"{subcircuit} has ports {', '.join(missing)} that the bench does not drive")
+    return f"{name} {' '.join(nodes[port] for port in ports)} {subcircuit}"
 
 
 # ==============================================================================

@@ -11,7 +11,8 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from wadsum.bench import BenchError, kit_root, printed_values, run_ngspice
+from wadsum.bench import (DRIVER, LOAD, LOADS, RAMP_NS, BenchError, instance, kit_root, kit_subcircuits,
+                          printed_values, run_ngspice, subcircuit_ports)
 from wadsum.catalogue import CatalogueError, cell as find_cell
 
 # ==============================================================================
@@ -34,6 +35,7 @@ LEAD_NS   = 0.05             # quiet time before the ramp
 SETTLED   = 0.02             # share of VDD an output may sit off its rail at the end
 STOP      = 0.005            # share of VDD off its rail at which a run ends
 STEP_PS   = 25               # largest transient step, or 1/200 of a longer window
+TOGETHER_WINDOW_NS = 2.0     # longest multi-input run, the time the matrix bench gives a transition
 
 # trtol well under ngspice's default of 7 keeps enough points on each output
 # edge for its 20 to 80 % time. With the default, light-load slews read up to
@@ -107,6 +109,49 @@ class Run:
     def levels(self):
         return dict(self.side)
 
+    def slew_ns(self, cell):
+        return SLEWS_NS[self.slew]
+
+    def load_pf(self, cell):
+        return loads_pf(cell)[self.load]
+
+    def ramp(self, cell):
+        return ramp_ns(self.slew_ns(cell))
+
+    def window(self, cell, corner):
+        return window_ns(self.slew_ns(cell), self.load_pf(cell), corner)
+
+    def start(self, cell):
+        return self.levels | {self.pin: int(not self.rising)}
+
+    def final(self, cell):
+        return self.levels | {self.pin: int(self.rising)}
+
+
+@dataclass(frozen=True)
+class Together:
+    """Two or more inputs moved at once from one state to another, in the matrix bench's drive.
+
+    Each input is driven through DRIVER from an ideal RAMP_NS ramp, and each
+    output loaded by LOADS inputs of LOAD."""
+    before: tuple            # levels in the order of the cell's inputs
+    after:  tuple
+
+    def ramp(self, cell):
+        return RAMP_NS
+
+    def window(self, cell, corner):
+        return TOGETHER_WINDOW_NS
+
+    def start(self, cell):
+        return dict(zip(cell.inputs, self.before))
+
+    def final(self, cell):
+        return dict(zip(cell.inputs, self.after))
+
+    def moved(self, cell):
+        return [pin for pin, old, new in zip(cell.inputs, self.before, self.after) if old != new]
+
 
 def runs(cell):
     """One run per input edge, side state and grid point.
@@ -120,6 +165,27 @@ def runs(cell):
             for pin in cell.inputs for side in side_states(cell, pin)
             for slew in range(len(SLEWS_NS)) for load in range(len(UNIT_LOADS_PF)) for rising in (True, False)
             if senses(cell, pin, side) or (slew, load) == (CAP_SLEW, CAP_LOAD)]
+
+
+def together_runs(cell):
+    """One run per ordered pair of states that differ in two or more inputs and switch an output.
+
+    The Verilog model's multi-input paths are fitted to these delays."""
+    states = [tuple(levels.values()) for levels in cell.vectors()]
+    found = []
+    for before in states:
+        for after in states:
+            run = Together(before, after)
+            if len(run.moved(cell)) >= 2 and switched_outputs(cell, run):
+                found.append(run)
+    return found
+
+
+def switched_outputs(cell, run):
+    """{output: rising} of the outputs whose level differs between the run's start and final states."""
+    start, final = run.start(cell), run.final(cell)
+    return {output: bool(cell.evaluate(output, final)) for output in cell.outputs
+            if cell.evaluate(output, start) != cell.evaluate(output, final)}
 
 
 # ==============================================================================
@@ -153,10 +219,9 @@ class Schedule:
 
 
 def schedule(run, cell, corner):
-    slew, load = SLEWS_NS[run.slew], loads_pf(cell)[run.load]
-    ramp = ramp_ns(slew)
+    ramp = run.ramp(cell)
     middle = LEAD_NS + ramp / 2
-    return Schedule(middle, ramp, middle + window_ns(slew, load, corner))
+    return Schedule(middle, ramp, middle + run.window(cell, corner))
 
 
 def max_step_ps(run, cell, corner):
@@ -166,7 +231,7 @@ def max_step_ps(run, cell, corner):
 
 def stop_line(cell, run, corner):
     """ngspice breakpoint that ends a run once its ramp is over and every output is within STOP of its rail."""
-    timing, final = schedule(run, cell, corner), run.levels | {run.pin: int(run.rising)}
+    timing, final = schedule(run, cell, corner), run.final(cell)
     conditions = [f"when time > {timing.ramp_end * 1e-9:.9g}"]
     for output in cell.outputs:
         if cell.evaluate(output, final):
@@ -181,17 +246,18 @@ def pwl(points):
 
 
 def input_points(cell, run, corner):
+    """Every input that moves ramps at the same time; the others hold their level."""
     timing, vdd = schedule(run, cell, corner), corner.vdd
     half = timing.ramp / 2
-    before, after = (0, vdd) if run.rising else (vdd, 0)
+    start, final = run.start(cell), run.final(cell)
     points = {}
     for pin in cell.inputs:
-        if pin == run.pin:
+        before, after = start[pin] * vdd, final[pin] * vdd
+        if before != after:
             points[pin] = [(0, before), (timing.middle - half, before), (timing.middle + half, after),
                            (timing.stop + 1, after)]
         else:
-            level = run.levels[pin] * vdd
-            points[pin] = [(0, level), (timing.stop + 1, level)]
+            points[pin] = [(0, before), (timing.stop + 1, before)]
     return points
 
 
@@ -209,15 +275,32 @@ def probes(cell):
             + [f"i(v{node(pin)})" for pin in (*cell.inputs, "VDD")])
 
 
+def run_lines(cell, corner, run, source, columns, waves):
+    """Control lines of one transient run: input waves on the sources v<pin><source>, then the run."""
+    timing, points = schedule(run, cell, corner), input_points(cell, run, corner)
+    lines = [f"alter @v{node(pin)}{source}[pwl] = [ {pwl(points[pin])} ]" for pin in cell.inputs]
+    # delete clears the save list with the breakpoint, so both are set for every run
+    return lines + [f"save {' '.join(columns)}",
+                    stop_line(cell, run, corner),
+                    f"tran 1p {timing.stop:.9g}n 0 {max_step_ps(run, cell, corner):.6g}p",
+                    f"wrdata {waves} {' '.join(columns)}",
+                    "destroy all",
+                    "delete all"]
+
+
+def deck_header(title, corner, netlist, models):
+    return [f"* {title}",
+            f".lib {models} mos_{corner.process}",
+            f".include {netlist}",
+            f".temp {corner.temp:g}",
+            f".option {OPTIONS}",
+            ""]
+
+
 def deck(cell, corner, netlist, models, batch):
     ports = " ".join(node(port) for port in cell.ports)
     first = input_points(cell, batch[0], corner)
-    lines = [f"* {cell.name} at {corner.name}",
-             f".lib {models} mos_{corner.process}",
-             f".include {netlist}",
-             f".temp {corner.temp:g}",
-             f".option {OPTIONS}",
-             "",
+    lines = [*deck_header(f"{cell.name} at {corner.name}", corner, netlist, models),
              f"vvdd vdd 0 {corner.vdd:g}",
              "vvss vss 0 0",
              *(f"v{node(pin)} {node(pin)} 0 pwl({pwl(first[pin])})" for pin in cell.inputs),
@@ -231,16 +314,8 @@ def deck(cell, corner, netlist, models, batch):
 
     # transient runs
     for index, run in enumerate(batch):
-        timing, points = schedule(run, cell, corner), input_points(cell, run, corner)
-        lines += [f"alter @v{node(pin)}[pwl] = [ {pwl(points[pin])} ]" for pin in cell.inputs]
-        lines += [f"alter cload_{node(output)} = {loads_pf(cell)[run.load] * 1e-12:.6g}" for output in cell.outputs]
-        # delete clears the save list with the breakpoint, so both are set for every run
-        lines += [f"save {' '.join(probes(cell))}",
-                  stop_line(cell, run, corner),
-                  f"tran 1p {timing.stop:.9g}n 0 {max_step_ps(run, cell, corner):.6g}p",
-                  f"wrdata run{index}.txt {' '.join(probes(cell))}",
-                  "destroy all",
-                  "delete all"]
+        lines += [f"alter cload_{node(output)} = {run.load_pf(cell) * 1e-12:.6g}" for output in cell.outputs]
+        lines += run_lines(cell, corner, run, "", probes(cell), f"run{index}.txt")
 
     # leakage
     for index, levels in enumerate(cell.vectors()):
@@ -248,6 +323,37 @@ def deck(cell, corner, netlist, models, batch):
                   for pin in cell.inputs]
         lines += ["op", f"print {' '.join(f'i(v{node(port)})' for port in (*cell.inputs, 'VDD'))} > leak{index}.txt",
                   "destroy all"]
+    lines += ["quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def together_probes(cell):
+    return [f"v({node(pin)})" for pin in (*cell.inputs, *cell.outputs)]
+
+
+def together_deck(cell, corner, netlist, models, batch):
+    """Deck of the multi-input runs: the matrix bench's drivers and loads around the cell."""
+    kit = kit_subcircuits([DRIVER, LOAD])
+    driver_ports, load_ports = subcircuit_ports(kit, DRIVER), subcircuit_ports(kit, LOAD)
+    first = input_points(cell, batch[0], corner)
+    lines = [*deck_header(f"{cell.name} at {corner.name}, inputs moving together", corner, netlist, models),
+             kit,
+             "",
+             f"vvdd vdd 0 {corner.vdd:g}",
+             "vvss vss 0 0"]
+    for pin in cell.inputs:
+        lines += [f"v{node(pin)}_ramp {node(pin)}_ramp 0 pwl({pwl(first[pin])})",
+                  instance(f"xbuf_{node(pin)}", DRIVER, driver_ports,
+                           {"A": f"{node(pin)}_ramp", "X": node(pin), "VDD": "vdd", "VSS": "vss"})]
+    lines.append(instance("xdut", cell.name, cell.ports,
+                          {port: node(port) for port in cell.ports} | {"VDD": "vdd", "VSS": "vss"}))
+    for output in cell.outputs:
+        lines += [instance(f"xload_{node(output)}{number}", LOAD, load_ports,
+                           {"A": node(output), "Y": f"{node(output)}_load{number}", "VDD": "vdd", "VSS": "vss"})
+                  for number in range(1, LOADS + 1)]
+    lines += ["", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    for index, run in enumerate(batch):
+        lines += run_lines(cell, corner, run, "_ramp", together_probes(cell), f"together{index}.txt")
     lines += ["quit", ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -374,6 +480,29 @@ def measure(cell, run, corner, waves):
             "charge":   abs(charge(times, waves[f"i(v{node(run.pin)})"], start, end))}
 
 
+def measure_together(cell, run, corner, waves):
+    """{output: (rising, delay)} of the outputs that a multi-input run switches, SI units.
+
+    As in the matrix bench, a delay runs from the last moving input's 50 %
+    crossing to the output's last 50 % crossing, so a glitch before the edge
+    is passed over."""
+    timing, vdd, times = schedule(run, cell, corner), corner.vdd, waves["time"]
+    start, end = (timing.middle - timing.ramp / 2) * 1e-9, times[-1]
+    before, after = ("".join(map(str, levels)) for levels in (run.before, run.after))
+    what, final = f"{cell.name} {before} to {after} with the inputs moving together", run.final(cell)
+    settled(cell, waves, final, vdd, end, what)
+    reference = max(crossing(times, waves[f"v({node(pin)})"], vdd / 2, bool(final[pin]), start, end,
+                             f"{what}: {pin}") for pin in run.moved(cell))
+
+    switched = {}
+    for output, rising in switched_outputs(cell, run).items():
+        found = crossings(times, waves[f"v({node(output)})"], vdd / 2, rising, start, end)
+        if not found:
+            raise CharacteriseError(f"{what}: {output} never {'rises' if rising else 'falls'} through half VDD")
+        switched[output] = (rising, found[-1] - reference)
+    return switched
+
+
 def read_leakage(path, cell, levels, vdd):
     """Power from all sources at one DC state, in watts."""
     currents = printed_values(path, CharacteriseError)
@@ -397,7 +526,24 @@ def when_text(side):
     return "&".join(name if level else f"!{name}" for name, level in side.items())
 
 
-def tables(cell, corner, measured, leakage):
+DRIVE_TEXT = (f"{DRIVER} from a {RAMP_NS:g} ns ramp into each input, {LOADS} {LOAD} inputs on each output; "
+              "from the last input's 50 % crossing")
+
+
+def multi_input_record(cell, together):
+    """Delays of the transitions that move two or more inputs, per output edge, in ns."""
+    switches = []
+    for run, switched in together:
+        for output, (rising, delay) in switched.items():
+            switches.append({"before": "".join(map(str, run.before)), "after": "".join(map(str, run.after)),
+                             "output": output, "edge": "rise" if rising else "fall",
+                             "delay": round(delay * 1e9, 7)})
+    order = {output: index for index, output in enumerate(cell.outputs)}
+    switches.sort(key=lambda entry: (order[entry["output"]], entry["edge"], entry["before"], entry["after"]))
+    return {"drive": DRIVE_TEXT, "switches": switches}
+
+
+def tables(cell, corner, measured, leakage, multi_input):
     """The characterisation record, in Liberty units (ns, pF, pJ, pW)."""
     arcs, capacitance = {}, {pin: {"rise": [], "fall": []} for pin in cell.inputs}
     for run, event in measured:
@@ -441,6 +587,7 @@ def tables(cell, corner, measured, leakage):
         "capacitance": {pin: {edge: round(sum(values) / len(values) * 1e12, 9) for edge, values in edges.items()}
                         for pin, edges in capacitance.items()},
         "leakage":     [{"when": levels, "value": round(watts * 1e12, 6)} for levels, watts in leakage],
+        "multi_input": multi_input,
     }
 
 
@@ -466,21 +613,25 @@ def simulate(cell, corner, netlist, folder):
     models, _ = kit_paths()
     shutil.rmtree(folder, ignore_errors=True)
 
-    batch = runs(cell)
+    batch, moving = runs(cell), together_runs(cell)
     try:
         run_ngspice(deck(cell, corner, netlist, models, batch), folder, "deck")
+        if moving:
+            run_ngspice(together_deck(cell, corner, netlist, models, moving), folder, "together")
     except BenchError as problem:
         raise CharacteriseError(f"{cell.name} at {corner.name}: {problem}") from None
 
-    columns = probes(cell)
-    measured = []
-    for index, run in enumerate(batch):
-        # a run ends at its breakpoint or at the end of its window, never before its ramp is over
-        waves = read_waves(folder / f"run{index}.txt", columns, schedule(run, cell, corner).ramp_end)
-        measured.append((run, measure(cell, run, corner, waves)))
+    # a run ends at its breakpoint or at the end of its window, never before its ramp is over
+    measured = [(run, measure(cell, run, corner, read_waves(folder / f"run{index}.txt", probes(cell),
+                                                             schedule(run, cell, corner).ramp_end)))
+                for index, run in enumerate(batch)]
+    together = [(run, measure_together(cell, run, corner, read_waves(folder / f"together{index}.txt",
+                                                                      together_probes(cell),
+                                                                      schedule(run, cell, corner).ramp_end)))
+                for index, run in enumerate(moving)]
     leakage = [(levels, read_leakage(folder / f"leak{index}.txt", cell, levels, corner.vdd))
                for index, levels in enumerate(cell.vectors())]
-    return tables(cell, corner, measured, leakage)
+    return tables(cell, corner, measured, leakage, multi_input_record(cell, together))
 
 
 # ==============================================================================

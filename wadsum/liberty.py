@@ -21,6 +21,17 @@ SENSES        = ("positive_unate", "negative_unate")
 POWER_PIN  = "VDD"
 GROUND_PIN = "VSS"
 
+# User-defined attributes, declared with define(): delays of transitions that
+# move two or more inputs at once, which Liberty arcs cannot hold. Each output
+# pin lists them per edge as "BEFORE>AFTER DELAY, ...", with the levels in the
+# order of the cell's wadsum_multi_input_pins, and wadsum_multi_input_drive
+# says how they were driven and loaded; wadsum.verilog reads them back.
+MULTI_PINS  = "wadsum_multi_input_pins"
+MULTI_DRIVE = "wadsum_multi_input_drive"
+MULTI_EDGE  = {"rise": "wadsum_multi_input_rise", "fall": "wadsum_multi_input_fall"}
+DEFINES = ((MULTI_PINS, "cell", "string"), (MULTI_DRIVE, "cell", "string"),
+           (MULTI_EDGE["rise"], "pin", "string"), (MULTI_EDGE["fall"], "pin", "string"))
+
 # Library defaults as sg13g2_stdcell writes them; the maximum capacitance and
 # transition follow from the x1 tables.
 DEFAULTS = (
@@ -48,6 +59,12 @@ class Arc:
 
 
 @dataclass
+class MultiInput:
+    drive:    str            # how the inputs were driven and the outputs loaded
+    switches: dict           # (output, edge) -> [(before, after, delay ns)]
+
+
+@dataclass
 class Characterisation:
     path:        str
     cell:        str
@@ -61,6 +78,7 @@ class Characterisation:
     arcs:        list
     capacitance: dict
     leakage:     list
+    multi_input: MultiInput = None
 
 
 # ==============================================================================
@@ -205,7 +223,40 @@ def read_characterisation(path):
     if missing:
         raise LibertyError(f"{where}: no leakage for {', '.join(missing)}")
     data.leakage = sorted(states.items())
+    data.multi_input = read_multi_input(need(raw, "multi_input", where), data, f"{where}: multi_input")
     return data
+
+
+def read_multi_input(record, data, where):
+    """Delays of transitions that move two or more inputs; the Verilog writer checks them against the function."""
+    drive = need(record, "drive", where)
+    if not isinstance(drive, str) or not drive.strip() or '"' in drive:
+        raise LibertyError(f"{where}: drive {drive!r} is not a plain description")
+    entries = need(record, "switches", where)
+    if not isinstance(entries, list):
+        raise LibertyError(f"{where}: switches is not a list")
+    switches, seen = {}, set()
+    for index, entry in enumerate(entries):
+        at = f"{where}: switches[{index}]"
+        before, after = (need(entry, key, at) for key in ("before", "after"))
+        for vector in (before, after):
+            if not isinstance(vector, str) or not re.fullmatch(r"[01]+", vector) or len(vector) != len(data.inputs):
+                raise LibertyError(f"{at}: {vector!r} is not a level for each of {' '.join(data.inputs)}")
+        if sum(a != b for a, b in zip(before, after)) < 2:
+            raise LibertyError(f"{at}: {before} to {after} moves fewer than two inputs")
+        output, edge = need(entry, "output", at), need(entry, "edge", at)
+        if output not in data.outputs:
+            raise LibertyError(f"{at}: output {output} is not an output of {data.cell}")
+        if edge not in ("rise", "fall"):
+            raise LibertyError(f"{at}: edge {edge!r} is not rise or fall")
+        delay = number(need(entry, "delay", at), f"{at}: delay")
+        if delay <= 0:
+            raise LibertyError(f"{at}: delay {delay} is not positive")
+        if (output, before, after) in seen:
+            raise LibertyError(f"{at}: {output} on {before} to {after} given twice")
+        seen.add((output, before, after))
+        switches.setdefault((output, edge), []).append((before, after, delay))
+    return MultiInput(drive, {key: sorted(values) for key, values in switches.items()})
 
 
 def binary_states(count):
@@ -329,6 +380,11 @@ def output_pin_lines(data, output, delay, power):
         f"min_capacitance : {text(min(loads))};",
     ]
 
+    for edge in ("rise", "fall"):
+        entries = data.multi_input.switches.get((output, edge), [])
+        listed = ", ".join(f"{before}>{after} {text(delay)}" for before, after, delay in entries)
+        lines.append(f'{MULTI_EDGE[edge]} : "{listed}";')
+
     arcs = sorted((arc for arc in data.arcs if arc.output == output),
                   key=lambda arc: (data.inputs.index(arc.related), arc.side))
     for related in data.inputs:
@@ -373,6 +429,8 @@ def cell_lines(data, area):
         f"area : {text(area)};",
         f'cell_footprint : "{data.footprint}";',
         f"cell_leakage_power : {text(sum(values) / len(values))};",
+        f'{MULTI_PINS} : "{" ".join(data.inputs)}";',
+        f'{MULTI_DRIVE} : "{data.multi_input.drive}";',
     ]
     for state, value in data.leakage:
         lines += ["leakage_power () {", f"  value : {text(value)};",
@@ -450,6 +508,7 @@ def library_text(characterisations, areas):
         f"  voltage : {text(corner['vdd'])};",
         "}",
         f"default_operating_conditions : {corner['name']};",
+        *(f"define ({name}, {group}, {kind});" for name, group, kind in DEFINES),
     ]
 
     # Templates, one pair per drive

@@ -11,7 +11,8 @@ from bisect import bisect_left, bisect_right
 from dataclasses import dataclass
 from pathlib import Path
 
-from wadsum.bench import BenchError, kit_subcircuits, run_ngspice, setting, subcircuit_ports
+from wadsum.bench import (DRIVER, LOAD, LOADS, RAMP_NS, BenchError, instance, kit_subcircuits, run_ngspice,
+                          setting, subcircuit_ports)
 from wadsum.catalogue import CatalogueError, cell as find_cell
 from wadsum.characterise import OPTIONS, CharacteriseError, crossings, interpolate, node, read_waves
 
@@ -19,15 +20,12 @@ from wadsum.characterise import OPTIONS, CharacteriseError, crossings, interpola
 # Stimulus
 # ==============================================================================
 
+# The drive (DRIVER, RAMP_NS, LOAD, LOADS) is in wadsum.bench, shared with the
+# characteriser's multi-input runs.
 SETTLE_NS   = 2.0            # before the first transition
 STEP_NS     = 2.0            # time given to each transition
-RAMP_NS     = 0.05           # ideal ramp into each input buffer
-LOADS       = 4              # sg13g2_inv_1 inputs on every output
 MAX_STEP_PS = 10
 SETTLED     = 0.1            # share of VDD an output may sit off its rail at the end of a step
-
-DRIVER      = "sg13g2_buf_1"
-LOAD        = "sg13g2_inv_1"
 
 
 @dataclass(frozen=True)
@@ -96,13 +94,6 @@ def columns(cell, dut=True):
     if not dut:
         return [f"v({node(pin)})" for pin in cell.inputs] + ["i(vdrive)"]
     return [f"v({node(pin)})" for pin in (*cell.inputs, *cell.outputs)] + ["i(vdut)", "i(vdrive)"]
-
-
-def instance(name, subcircuit, ports, nodes):
-    missing = [port for port in ports if port not in nodes]
-    if missing:
-        raise BenchError(f"{subcircuit} has ports {', '.join(missing)} that the bench does not drive")
-    return f"{name} {' '.join(nodes[port] for port in ports)} {subcircuit}"
 
 
 def ramps(cell, steps, vdd):
@@ -410,19 +401,22 @@ def read_table(path):
     return rows
 
 
-def single_input_errors(rows):
-    """{(output, edge): [(error %, before, after)]} of the single-input transitions, largest error first."""
+def transition_errors(rows, single=True):
+    """{(output, edge): [(error %, before, after)]}, largest error first.
+
+    Over the single-input transitions, or with single false over those that
+    move two or more inputs."""
     found = {}
     for row in rows:
-        if row["moved"] == 1:
+        if (row["moved"] == 1) == single:
             error = abs(100 * (row["model_ps"] / row["delay_ps"] - 1))
             found.setdefault((row["output"], row["edge"]), []).append((error, row["before"], row["after"]))
     return {key: sorted(values, reverse=True) for key, values in found.items()}
 
 
-def single_input_misses(rows, limit_pct):
+def transition_misses(rows, limit_pct, single=True):
     """(output, edge, error %, before, after) of the worst transition of each output edge above the limit."""
-    return [(output, edge, *worst[0]) for (output, edge), worst in single_input_errors(rows).items()
+    return [(output, edge, *worst[0]) for (output, edge), worst in transition_errors(rows, single).items()
             if worst[0][0] > limit_pct]
 
 

@@ -3,10 +3,12 @@
 # ------------------------------------------------------------------------------
 
 import argparse
+import itertools
+import math
 import re
 import sys
 from bisect import bisect_right
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from liberty.parser import ExceptionWithLineNum, parse_liberty
@@ -22,6 +24,17 @@ LOAD_VARIABLES = ("total_output_net_capacitance",)
 
 IDENTIFIER = re.compile(r"[A-Za-z_][A-Za-z0-9_$]*\Z")
 FUNCTION_TOKEN = re.compile(r"\s*(?:([A-Za-z_]\w*)|([01])|(\S))")
+WHEN_LITERAL = re.compile(r"\s*(!?)\s*([A-Za-z_]\w*)\s*\Z")
+
+# User-defined attributes that wadsum.liberty declares with define(): the
+# delays of transitions that move two or more inputs at once, per output edge,
+# and the drive they were measured in.
+MULTI_PINS  = "wadsum_multi_input_pins"
+MULTI_DRIVE = "wadsum_multi_input_drive"
+MULTI_EDGES = {"rise": "wadsum_multi_input_rise", "fall": "wadsum_multi_input_fall"}
+MULTI_ENTRY = re.compile(r"([01]+)>([01]+) (\S+)\Z")
+
+FIT_PASSES = 50              # coordinate-descent passes over the keys of one output
 
 
 class VerilogError(Exception):
@@ -32,9 +45,32 @@ class VerilogError(Exception):
 class TimingPath:
     output:    str
     related:   str
-    condition: str
+    condition: str           # sdf_cond text, None for ifnone
     rise:      float
     fall:      float
+    state:     dict = None   # levels of the other inputs that the condition names
+
+
+@dataclass
+class MultiSwitch:
+    """One transition that moves two or more inputs, from the Liberty attribute."""
+    output: str
+    rising: bool
+    before: tuple            # levels in the order of the model's inputs
+    after:  tuple
+    delay:  float            # ns
+
+
+@dataclass
+class EdgePath:
+    """Edge-sensitive conditional path of one input into a state where it alone cannot switch the output."""
+    output:  str
+    related: str
+    state:   tuple           # ((name, level), ...) of the other inputs
+    rising:  bool            # edge of the related input
+    sense:   str             # '+' or '-'
+    delay:   float           # ns, one edge of the output only
+    uses:    list = field(default_factory=list)    # the MultiSwitch entries that enable it
 
 
 @dataclass
@@ -44,6 +80,9 @@ class Model:
     inputs:    list
     functions: dict
     paths:     list
+    multi:     list = field(default_factory=list)  # MultiSwitch
+    edges:     list = field(default_factory=list)  # EdgePath, fitted
+    drive:     str = ""                            # of the multi-input delays
 
 
 # ==============================================================================
@@ -207,6 +246,20 @@ def verilog_function(function, inputs, where):
     return "".join(parts)
 
 
+def when_state(when, related, inputs, where):
+    """{name: level} of a when that is a conjunction of the other inputs' levels."""
+    state = {}
+    for part in when.split("&"):
+        match = WHEN_LITERAL.match(part)
+        if match is None:
+            raise VerilogError(f"{where}: when {when} is not a conjunction of input levels")
+        name = match.group(2)
+        if name not in inputs or name == related or name in state:
+            raise VerilogError(f"{where}: when {when} names {name}, which is not another input once")
+        state[name] = 0 if match.group(1) else 1
+    return state
+
+
 def cell_model(cell, templates, slew, load, where):
     pins = cell.get_groups("pin")
     directions = {}
@@ -259,9 +312,198 @@ def cell_model(cell, templates, slew, load, where):
             for pin_name in related.split():
                 if pin_name not in inputs:
                     raise VerilogError(f"{at}: related pin {pin_name} is not an input")
-                paths.append(TimingPath(output, pin_name, condition, *delays))
+                state = when_state(when, pin_name, inputs, at) if when is not None else None
+                if state is not None and condition != state_condition(sorted(state.items(), key=lambda item:
+                                                                             inputs.index(item[0]))):
+                    raise VerilogError(f"{at}: sdf_cond {condition} does not state the same levels")
+                paths.append(TimingPath(output, pin_name, condition, *delays, state))
 
-    return Model(group_name(cell, where), outputs, inputs, functions, paths)
+    model = Model(group_name(cell, where), outputs, inputs, functions, paths)
+    model.drive = attribute(cell, MULTI_DRIVE, where)
+    if not model.drive:
+        raise VerilogError(f"{where}: no {MULTI_DRIVE}; the Liberty file carries no multi-input delays")
+    model.multi = multi_switches(cell, pins, model, where)
+    model.edges = fit_edges(model, where)
+    return model
+
+
+# ==============================================================================
+# Multi-input delays
+# ==============================================================================
+
+def level(model, output, levels):
+    """Value of an output's Verilog expression at 0/1 input levels.
+
+    Python ranks ~, &, ^ and | as Verilog does, and the low bit of its
+    two's-complement integers is the Verilog bit."""
+    names = {name: f"_{index}" for index, name in enumerate(model.inputs)}
+    text = re.sub(r"1'b([01])", r"\1", model.functions[output])
+    text = re.sub(r"[A-Za-z_]\w*", lambda match: names[match.group(0)], text)
+    return eval(text, {"__builtins__": {}}, {names[name]: int(levels[name]) for name in model.inputs}) & 1
+
+
+def unateness(model, output, pin):
+    """'+' or '-' where the output follows or opposes pin in every state, None otherwise."""
+    others = [name for name in model.inputs if name != pin]
+    senses = set()
+    for values in itertools.product((0, 1), repeat=len(others)):
+        state = dict(zip(others, values))
+        low, high = level(model, output, state | {pin: 0}), level(model, output, state | {pin: 1})
+        if low != high:
+            senses.add("+" if high else "-")
+    return senses.pop() if len(senses) == 1 else None
+
+
+def multi_switches(cell, pins, model, where):
+    """The MultiSwitch entries of a Liberty cell, checked against its function."""
+    order = attribute(cell, MULTI_PINS, where)
+    if order is None:
+        raise VerilogError(f"{where}: no {MULTI_PINS}; the Liberty file carries no multi-input delays")
+    order = order.split()
+    if sorted(order) != sorted(model.inputs) or len(set(order)) != len(order):
+        raise VerilogError(f"{where}: {MULTI_PINS} {' '.join(order)} are not the inputs {' '.join(model.inputs)}")
+
+    found, seen = [], set()
+    for pin in pins:
+        output = group_name(pin, where)
+        if output not in model.outputs:
+            continue
+        for edge, key in MULTI_EDGES.items():
+            at = f"{where}: pin {output}: {key}"
+            text = attribute(pin, key, f"{where}: pin {output}")
+            if text is None:
+                raise VerilogError(f"{at} is missing")
+            for entry in filter(None, (part.strip() for part in text.split(","))):
+                found.append(multi_entry(entry, order, model, output, edge == "rise", at))
+                label = (output, found[-1].before, found[-1].after)
+                if label in seen:
+                    raise VerilogError(f"{at}: {entry} is given twice")
+                seen.add(label)
+
+    # every change of two or more inputs that switches an output must be listed
+    states = list(itertools.product((0, 1), repeat=len(model.inputs)))
+    for output in model.outputs:
+        for before, after in itertools.product(states, states):
+            moved = sum(old != new for old, new in zip(before, after))
+            levels = [level(model, output, dict(zip(model.inputs, state))) for state in (before, after)]
+            if moved >= 2 and levels[0] != levels[1] and (output, before, after) not in seen:
+                vectors = ["".join(str(dict(zip(model.inputs, state))[name]) for name in order)
+                           for state in (before, after)]
+                raise VerilogError(f"{where}: pin {output} has no multi-input delay for {vectors[0]} to {vectors[1]} "
+                                   f"({' '.join(order)})")
+    return found
+
+
+def multi_entry(entry, order, model, output, rising, where):
+    match = MULTI_ENTRY.match(entry)
+    if match is None:
+        raise VerilogError(f"{where}: entry {entry!r} is not BEFORE>AFTER DELAY")
+    before, after, delay = match.groups()
+    if len(before) != len(order) or len(after) != len(order):
+        raise VerilogError(f"{where}: entry {entry!r} does not give a level to each of {' '.join(order)}")
+    try:
+        delay = float(delay)
+    except ValueError:
+        raise VerilogError(f"{where}: entry {entry!r} has no number for its delay") from None
+    if not (math.isfinite(delay) and delay > 0):
+        raise VerilogError(f"{where}: entry {entry!r} has a delay that is not positive")
+    start = {name: int(bit) for name, bit in zip(order, before)}
+    final = {name: int(bit) for name, bit in zip(order, after)}
+    if sum(start[name] != final[name] for name in order) < 2:
+        raise VerilogError(f"{where}: entry {entry!r} moves fewer than two inputs")
+    if level(model, output, start) != int(not rising) or level(model, output, final) != int(rising):
+        raise VerilogError(f"{where}: {output} does not {'rise' if rising else 'fall'} on {before} to {after}")
+    return MultiSwitch(output, rising, tuple(start[name] for name in model.inputs),
+                       tuple(final[name] for name in model.inputs), delay)
+
+
+def matches(state, levels):
+    return all(levels[name] == value for name, value in dict(state).items())
+
+
+def simulated_delay(model, output, before, after, edges):
+    """Delay that Icarus 13 gives the output when every moving input changes at one instant.
+
+    Among the paths of the moving inputs, Icarus takes the shortest of those
+    whose condition holds in the final state (an edge path also needs its
+    edge); ifnone paths count only where none holds. The outputs are assigned
+    one #0 step after the inputs, so the conditions read the final state."""
+    final = dict(zip(model.inputs, after))
+    rising = bool(level(model, output, final))
+    moving = [name for name, old, new in zip(model.inputs, before, after) if old != new]
+    found = [path.rise if rising else path.fall for path in model.paths
+             if path.output == output and path.related in moving and path.state is not None
+             and matches(path.state, final)]
+    found += [edge.delay for edge in edges if edge.output == output and edge.related in moving
+              and matches(edge.state, final) and edge.rising == bool(final[edge.related])]
+    if not found:
+        found = [path.rise if rising else path.fall for path in model.paths
+                 if path.output == output and path.related in moving and path.state is None]
+    if not found:
+        raise VerilogError(f"{model.name}: no path of {' '.join(moving)} reaches {output}")
+    return min(found)
+
+
+def edge_keys(model):
+    """EdgePath per input and final state that some multi-input switch can use, delay not yet set.
+
+    A path is written for an input only in a final state of the other inputs
+    in which it alone cannot switch the output, so it never fires on a
+    single-input change; its edge moves the output in the input's sense, so an
+    input that moves against the output does not enable it."""
+    keys = {}
+    for switch in model.multi:
+        final = dict(zip(model.inputs, switch.after))
+        for pin, old, new in zip(model.inputs, switch.before, switch.after):
+            if old == new:
+                continue
+            if level(model, switch.output, final | {pin: 1 - new}) != level(model, switch.output, final):
+                continue
+            sense = unateness(model, switch.output, pin)
+            if sense is None or (bool(new) == switch.rising) != (sense == "+"):
+                continue
+            state = tuple((name, final[name]) for name in model.inputs if name != pin)
+            key = (switch.output, pin, state, bool(new))
+            keys.setdefault(key, EdgePath(switch.output, pin, state, bool(new), sense, None)).uses.append(switch)
+    order = {name: index for index, name in enumerate(model.outputs + model.inputs)}
+    return sorted(keys.values(), key=lambda edge: (order[edge.output], order[edge.related], edge.state, edge.rising))
+
+
+def fit_cost(model, output, switches, edges):
+    return sum((simulated_delay(model, output, switch.before, switch.after, edges) / switch.delay - 1) ** 2
+               for switch in switches)
+
+
+def fit_edges(model, where):
+    """Delays of the edge paths, each one of its own switches' delays, by least squared relative error.
+
+    Coordinate descent over each path's candidates; a change is taken only
+    where it lowers the cost, so the passes end."""
+    edges = edge_keys(model)
+    for output in model.outputs:
+        switches = [switch for switch in model.multi if switch.output == output]
+        mine = [edge for edge in edges if edge.output == output]
+        for edge in mine:
+            candidates = sorted({switch.delay for switch in edge.uses})
+            edge.delay = candidates[(len(candidates) - 1) // 2]
+        for _ in range(FIT_PASSES):
+            changed = False
+            for edge in mine:
+                start = kept = edge.delay
+                best = fit_cost(model, output, switches, edges)
+                for candidate in sorted({switch.delay for switch in edge.uses}):
+                    edge.delay = candidate
+                    cost = fit_cost(model, output, switches, edges)
+                    if cost < best * (1 - 1e-12):
+                        kept, best = candidate, cost
+                edge.delay = kept
+                changed |= kept != start
+            if not changed:
+                break
+        else:
+            raise VerilogError(f"{where}: the fit of {output}'s multi-input paths did not settle "
+                               f"in {FIT_PASSES} passes")
+    return edges
 
 
 def read_corner(path, slew, load):
@@ -309,24 +551,37 @@ def delay_text(value):
     return f"{value:.6g}"
 
 
+def state_condition(state):
+    return " && ".join(f"{name} == 1'b{value}" for name, value in state)
+
+
 def path_lines(model):
     lines = []
     for path in model.paths:
         arc = f"({path.related} => {path.output}) = ({delay_text(path.rise)}, {delay_text(path.fall)});"
         lines.append(f"    if ({path.condition}) {arc}" if path.condition else f"    ifnone {arc}")
+    for edge in model.edges:
+        word = "posedge" if edge.rising else "negedge"
+        lines.append(f"    if ({state_condition(edge.state)}) ({word} {edge.related} => "
+                     f"({edge.output} {edge.sense}: {edge.related})) = {delay_text(edge.delay)};")
     return lines
 
 
 def module_lines(cell, corners):
     model = corners[0][1][cell]
     ports = model.outputs + model.inputs
+    values = [f"{output}_value" for output in model.outputs]
     lines = [
         "`celldefine",
         f"module {cell} ({', '.join(ports)});",
         f"  output {', '.join(model.outputs)};",
         f"  input {', '.join(model.inputs)};",
+        f"  reg {', '.join(values)};",
         "",
-        *(f"  assign {output} = {model.functions[output]};" for output in model.outputs),
+        *(f"  assign {output} = {value};" for output, value in zip(model.outputs, values)),
+        f"  always @({' or '.join(model.inputs)}) #0 begin",
+        *(f"    {value} = {model.functions[output]};" for output, value in zip(model.outputs, values)),
+        "  end",
     ]
 
     # First corner is the default branch; the others are chosen by macro.
@@ -345,6 +600,14 @@ def module_lines(cell, corners):
     return lines
 
 
+def drive(corners):
+    """The one drive that every cell's multi-input delays name, in every corner."""
+    found = {model.drive for _, models in corners for model in models.values()}
+    if len(found) != 1:
+        raise VerilogError(f"the cells' multi-input delays name {len(found)} drives: {' | '.join(sorted(found))}")
+    return found.pop()
+
+
 def verilog_text(corners, paths, slew, load):
     lines = [f"// Written by {GENERATOR} from the Liberty corners below; do not edit."]
     for position, ((name, _), path) in enumerate(zip(corners, paths)):
@@ -352,6 +615,13 @@ def verilog_text(corners, paths, slew, load):
         lines.append(f"//   {path}  ({name}, {choice})")
     lines += [
         f"// Path delays are cell_rise and cell_fall at input slew {slew:g} ns and load {load:g} pF.",
+        "// Edge-sensitive paths carry the delays of transitions that move two or more",
+        "// inputs at once (wadsum_multi_input_rise and _fall), fitted for inputs that",
+        "// change at one instant; each holds one of its own transitions' delays and",
+        "// moves its output one way only. Those delays were measured with",
+        f"// {drive(corners)}.",
+        "// Outputs take their level one #0 step after the inputs, so that every path",
+        "// condition reads the inputs' final state.",
         "",
         "`timescale 1ns/10fs",
         "",
