@@ -16,6 +16,7 @@ from liberty.tokenized import UnexpectedEndOfFile, UnexpectedToken
 from liberty.types import EscapedString
 
 from wadsum.files import replace_text
+from wadsum.liberty import sdf_condition
 
 GENERATOR = "wadsum.verilog"
 
@@ -313,8 +314,8 @@ def cell_model(cell, templates, slew, load, where):
                 if pin_name not in inputs:
                     raise VerilogError(f"{at}: related pin {pin_name} is not an input")
                 state = when_state(when, pin_name, inputs, at) if when is not None else None
-                if state is not None and condition != state_condition(sorted(state.items(), key=lambda item:
-                                                                             inputs.index(item[0]))):
+                named = [name for name in inputs if state and name in state]
+                if state is not None and condition != sdf_condition(named, [state[name] for name in named]):
                     raise VerilogError(f"{at}: sdf_cond {condition} does not state the same levels")
                 paths.append(TimingPath(output, pin_name, condition, *delays, state))
 
@@ -551,10 +552,6 @@ def delay_text(value):
     return f"{value:.6g}"
 
 
-def state_condition(state):
-    return " && ".join(f"{name} == 1'b{value}" for name, value in state)
-
-
 def path_lines(model):
     lines = []
     for path in model.paths:
@@ -562,7 +559,8 @@ def path_lines(model):
         lines.append(f"    if ({path.condition}) {arc}" if path.condition else f"    ifnone {arc}")
     for edge in model.edges:
         word = "posedge" if edge.rising else "negedge"
-        lines.append(f"    if ({state_condition(edge.state)}) ({word} {edge.related} => "
+        names, levels = zip(*edge.state)
+        lines.append(f"    if ({sdf_condition(names, levels)}) ({word} {edge.related} => "
                      f"({edge.output} {edge.sense}: {edge.related})) = {delay_text(edge.delay)};")
     return lines
 
