@@ -367,8 +367,8 @@ that synthesis and the resizer work against a clock they cannot meet. Its path o
 least slack must run from register to register, because the port delays of the SDC
 scale with the clock. Each clock is
 rounded up to 10 ps and written in block/BLOCK/clock.mk. The kit-only runs read no
-wadsum file, so their figures are stored in block/reference/ with a digest of every
-input by ``make kit-reference``, and CI routes only the wadsum side.
+wadsum file, so their figures are stored in block/reference/ by ``make kit-reference``
+with a digest of each part of their inputs, and CI routes only the wadsum side.
 
 The figures below are from reports/block.md, written by ``make block-report`` on this
 commit at the typical corner. The cell area leaves out fill cells.

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# reference.py  stored kit-only block figures and their input digest
+# reference.py  stored kit-only block figures and their input digests
 # ------------------------------------------------------------------------------
 
 import argparse
@@ -25,11 +25,20 @@ CLOCK = "clock.mk"
 FLOW = ("Makefile", "scripts", "platforms/common", "platforms/ihp-sg13g2")
 TOOLS = (("openroad", "-version"), ("yosys", "-V"))
 
-# The version strings name only a release, so the programs the flow runs are
-# hashed as well: each command, the binary its wrapper starts, and Yosys's
-# data folder with its techmap and ABC scripts.
-PROGRAMS = ("openroad", "openroad.bin", "yosys", "yosys.bin", "yosys-abc")
+# The version strings name only a release, so the binaries that the flow runs
+# are hashed as well. The openroad and yosys commands on PATH are two-line
+# wrappers that the machine writes when it starts, so the binaries they start
+# stand for them.
+PROGRAMS = ("openroad.bin", "yosys.bin", "yosys-abc")
 DATA = ("yosys-config", "--datdir")
+
+# Yosys's data folder holds its techmap files and ABC scripts. Its plugins/
+# (eqy, ghdl, slang) are compiled when the machine starts, so their bytes
+# differ from machine to machine, and the flow loads none of them.
+DATA_SKIPPED = ("plugins",)
+
+# One digest per component, in the order they are stored
+COMPONENTS = ("block", "flow", "programs", "yosys_data", "versions")
 
 
 class ReferenceError(Exception):
@@ -37,13 +46,13 @@ class ReferenceError(Exception):
 
 
 # ==============================================================================
-# Digest
+# Inputs
 # ==============================================================================
 
-def input_files(design, repo, flow_home, search=False):
-    """Every file that a kit-only run of design reads, with the name it is hashed
-    under. A search run is given its clock on the command line, so the pair's
-    clock in clock.mk is not among its inputs."""
+def block_files(design, repo, search=False):
+    """Files of the repository that a kit-only run of design reads, with the
+    name each is hashed under. A search run is given its clock on the command
+    line, so the pair's clock in clock.mk is not among its inputs."""
     folder = repo / "block" / design
     if not (folder / "config.mk").is_file():
         raise ReferenceError(f"{folder}/config.mk: no such block configuration")
@@ -54,7 +63,11 @@ def input_files(design, repo, flow_home, search=False):
         if not (repo / name).is_file():
             raise ReferenceError(f"{repo / name}: no such file")
         files.append((name, repo / name))
+    return files
 
+
+def flow_files(flow_home):
+    files = []
     for name in FLOW:
         root = flow_home / name
         if root.is_file():
@@ -65,6 +78,28 @@ def input_files(design, repo, flow_home, search=False):
         else:
             raise ReferenceError(f"{root}: no such flow input")
     return files
+
+
+def program_files(programs=PROGRAMS):
+    files = []
+    for program in programs:
+        path = shutil.which(program)
+        if path is None:
+            raise ReferenceError(f"{program}: not on PATH")
+        files.append((f"program/{program}", Path(path)))
+    return files
+
+
+def data_files(data=DATA):
+    try:
+        result = subprocess.run(data, capture_output=True, text=True, timeout=120)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise ReferenceError(f"{data[0]}: cannot read the data folder ({error})") from error
+    folder = Path(result.stdout.strip())
+    if result.returncode != 0 or not result.stdout.strip() or not folder.is_dir():
+        raise ReferenceError(f"{' '.join(data)}: no data folder")
+    return [(f"data/{path.relative_to(folder)}", path) for path in sorted(folder.rglob("*"))
+            if path.is_file() and path.relative_to(folder).parts[0] not in DATA_SKIPPED]
 
 
 def tool_versions(tools=TOOLS):
@@ -81,32 +116,68 @@ def tool_versions(tools=TOOLS):
     return versions
 
 
-def program_files(programs=PROGRAMS, data=DATA):
-    files = []
-    for program in programs:
-        path = shutil.which(program)
-        if path is None:
-            raise ReferenceError(f"{program}: not on PATH")
-        files.append((f"program/{program}", Path(path)))
-    try:
-        result = subprocess.run(data, capture_output=True, text=True, timeout=120)
-    except (OSError, subprocess.TimeoutExpired) as error:
-        raise ReferenceError(f"{data[0]}: cannot read the data folder ({error})") from error
-    folder = Path(result.stdout.strip())
-    if result.returncode != 0 or not result.stdout.strip() or not folder.is_dir():
-        raise ReferenceError(f"{' '.join(data)}: no data folder")
-    files += [(f"data/{path.relative_to(folder)}", path) for path in sorted(folder.rglob("*")) if path.is_file()]
-    return files
+# ==============================================================================
+# Digests
+# ==============================================================================
 
-
-def digest(design, repo=REPO, flow_home=None, tools=TOOLS, programs=PROGRAMS, data=DATA, search=False):
-    flow_home = Path(flow_home or os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
+def hash_files(files):
     total = hashlib.sha256()
-    for name, path in input_files(design, Path(repo), flow_home, search) + program_files(programs, data):
+    for name, path in files:
         total.update(name.encode() + b"\0" + hashlib.sha256(path.read_bytes()).digest())
-    for version in tool_versions(tools):
-        total.update(version.encode() + b"\0")
     return total.hexdigest()
+
+
+def digests(design, repo=REPO, flow_home=None, tools=None, programs=None, data=None, search=False):
+    """Digest of each component of a kit-only run's inputs, and 'total' over them."""
+    flow_home = Path(flow_home or os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
+    tools, programs, data = tools or TOOLS, programs or PROGRAMS, data or DATA
+    parts = {
+        "block": hash_files(block_files(design, Path(repo), search)),
+        "flow": hash_files(flow_files(flow_home)),
+        "programs": hash_files(program_files(programs)),
+        "yosys_data": hash_files(data_files(data)),
+        "versions": hashlib.sha256("".join(f"{line}\0" for line in tool_versions(tools)).encode()).hexdigest(),
+    }
+    total = hashlib.sha256()
+    for component in COMPONENTS:
+        total.update(f"{component}\0{parts[component]}\0".encode())
+    parts["total"] = total.hexdigest()
+    return parts
+
+
+def digest(design, repo=REPO, flow_home=None, tools=None, programs=None, data=None, search=False):
+    return digests(design, repo, flow_home, tools, programs, data, search)["total"]
+
+
+def digest_lines(parts):
+    return "".join(f"digest.{component} = {parts[component]}\n" for component in COMPONENTS) + \
+        f"digest = {parts['total']}\n"
+
+
+def read_digests(path, kind):
+    """Component digests and total of a stamp or a stored reference."""
+    found = {}
+    for line in read_text(path, kind, ReferenceError).splitlines():
+        if not line.startswith("digest"):
+            continue
+        key, _, value = line.partition("=")
+        key, value = key.strip(), value.strip()
+        name = "total" if key == "digest" else key.removeprefix("digest.")
+        if name not in COMPONENTS + ("total",) or name in found or len(value) != 64:
+            raise ReferenceError(f"{path}: cannot read '{line}'")
+        found[name] = value
+    missing = [name for name in COMPONENTS + ("total",) if name not in found]
+    if missing:
+        raise ReferenceError(f"{path}: no digest of {', '.join(missing)}")
+    return found
+
+
+def changed(old, new):
+    """Components whose digests differ, or 'total' alone when only the sum does."""
+    names = [component for component in COMPONENTS if old[component] != new[component]]
+    if not names and old["total"] != new["total"]:
+        names = ["total"]
+    return names
 
 
 # ==============================================================================
@@ -114,41 +185,41 @@ def digest(design, repo=REPO, flow_home=None, tools=TOOLS, programs=PROGRAMS, da
 # ==============================================================================
 
 def stored_digest(path):
-    lines = read_text(path, "kit-only reference", ReferenceError).splitlines()
-    values = [line.split("=", 1)[1].strip() for line in lines if line.startswith("digest =")]
-    if len(values) != 1 or len(values[0]) != 64:
-        raise ReferenceError(f"{path}: no single digest line")
-    return values[0]
+    return read_digests(path, "kit-only reference")["total"]
 
 
 def write_stamp(design, out, repo=REPO, flow_home=None, search=False):
-    """The digest of the present inputs, rewritten only when it changes, so a
+    """The digests of the present inputs, rewritten only when they change, so a
     run that depends on the stamp is made again exactly when an input moves."""
-    value = digest(design, repo, flow_home, search=search)
+    text = digest_lines(digests(design, repo, flow_home, search=search))
     out = Path(out)
-    if not out.is_file() or out.read_text().strip() != value:
-        replace_text(out, value + "\n")
+    if not out.is_file() or out.read_text() != text:
+        replace_text(out, text)
 
 
 def write(design, figures, stamp, out, repo=REPO, flow_home=None, search=False):
-    """Store figures of a run whose inputs had the digest in stamp when it started."""
+    """Store figures of a run whose inputs had the digests in stamp when it started."""
     text = read_text(figures, "figures file", ReferenceError)
     if any(line.startswith("digest") for line in text.splitlines()):
         raise ReferenceError(f"{figures}: already holds a digest")
-    run = read_text(stamp, "run stamp", ReferenceError).strip()
-    present = digest(design, repo, flow_home, search=search)
-    if run != present:
-        raise ReferenceError(f"{figures}: its inputs have changed since the run (run {run[:12]}, "
-                             f"now {present[:12]}); route it again")
-    replace_text(out, f"{HEADER}\n{text.rstrip()}\ndigest = {present}\n")
+    run = read_digests(stamp, "run stamp")
+    present = digests(design, repo, flow_home, search=search)
+    names = changed(run, present)
+    if names:
+        raise ReferenceError(f"{figures}: its inputs have changed since the run ({', '.join(names)}: "
+                             f"run {run['total'][:12]}, now {present['total'][:12]}); route it again")
+    replace_text(out, f"{HEADER}\n{text.rstrip()}\n{digest_lines(present)}")
 
 
 def check(design, path, repo=REPO, flow_home=None, search=False):
-    """Raise unless the stored digest equals that of the present inputs."""
-    stored, present = stored_digest(path), digest(design, repo, flow_home, search=search)
-    if stored != present:
+    """Raise unless every stored digest equals that of the present inputs."""
+    stored = read_digests(path, "kit-only reference")
+    present = digests(design, repo, flow_home, search=search)
+    names = changed(stored, present)
+    if names:
         raise ReferenceError(f"{path}: stale, its inputs have changed since {COMMAND} "
-                             f"(stored {stored[:12]}, now {present[:12]})")
+                             f"({', '.join(names)}: stored {stored['total'][:12]}, "
+                             f"now {present['total'][:12]})")
 
 
 # ==============================================================================

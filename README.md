@@ -105,8 +105,11 @@ Two commands are used.
 | `make test` | builds the library, checks every cell against the row template and OpenROAD pin access, routes the wadsum side of the blocks and writes their report against the stored kit-only figures, with `check_antennas` on the routed datapath (build/block/, build/reports/block.md), runs pytest, runs `signoff run signoff/wadsum.toml` (with the matrix and levels benches of every cell at both corners) and prints signoff/pending |
 
 The kit-only block runs read no wadsum file, so `make test` does not route them. Their
-figures are stored in block/reference/ by `make kit-reference`, with a digest of every
-input, and a test fails once a stored digest no longer matches.
+figures are stored in block/reference/ by `make kit-reference`, with a digest of each
+part of their inputs (block files, flow files, programs, Yosys data, tool versions),
+and a test fails, naming the part, once a stored digest no longer matches. Files that
+a machine writes when it starts, such as the Yosys plugins, are left out, so a
+reference stored on one machine holds on every machine of the kind.
 
 Characterisation runs one single-threaded ngspice process for each cell and corner, so
 `make -jN` shares N cores among them, and `make compare COMPARE_JOBS=N` does the same for the matrix runs of the kit comparison. Each block run uses two threads, so `make -jN`
