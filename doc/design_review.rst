@@ -735,8 +735,8 @@ code, and ran them on copies in a folder of its own. Its cases are listed below.
      - ``openroad -version`` names only the release, and the ABC binary and Yosys's
        data folder were not hashed.
      - medium
-     - The digest holds the openroad, yosys and yosys-abc programs and the data
-       folder. The block part of the root Makefile (two threads) stays out, because
+     - The digest holds the openroad.bin, yosys.bin and yosys-abc programs and the
+       data folder. The block part of the root Makefile (two threads) stays out, because
        a run on one thread gave the same figures line for line.
      - tests/test_reference.py.
      - fixed
@@ -769,7 +769,8 @@ code, and ran them on copies in a folder of its own. Its cases are listed below.
      - None here. The plan is outside the project, and the figures of mac8 are in
        reports/block.md.
      - None.
-     - open, listed in signoff/pending
+     - closed. The plan's Section 8 now quotes mac8's own figures, 4.099 ns through
+       the fragment against 3.573 ns kit-only
 
 The review also ran cases that held. The fragment keeps a design's own
 ADDITIONAL_LEFS and ADDITIONAL_GDS, and works with SYNTH_HIERARCHICAL. The buffer
@@ -800,7 +801,7 @@ ripple8's wadsum search run again at three clocks. Its cases are listed below.
        rules out 1.50 ns for ripple8. The rule is written in the datasheet and the
        report. The plan is outside the project and stays as it is.
      - tests/test_block_tools.py, search clocks just inside and past 15 %.
-     - fixed here, the plan's wording listed in signoff/pending
+     - fixed. The plan's Section 8 now states the rule
    * - G2
      - Each clock holds only while its search result stays within 2 to 7 ps, so a
        change in the cells' timing moves an area-mode clock by a step, and the
@@ -834,6 +835,36 @@ search clock, in every written SDC, in ABC's ``-D`` and in global routing. The f
 reads neither BLOCK_CLOCK_NS nor BLOCK_CLOCK_RUN outside the project's own SDC.
 ripple8's wadsum search run, routed again, gave the same figures line for line. The
 stamps routed mac8_kit again, and not mac8_kit_search, when clock.mk changed.
+
+A clean clone of main then failed CI on another machine of the same kind. The case is
+listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 28 20 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - K1
+     - All four stored kit-only references read as stale on a fresh machine, although
+       no input had changed. The digest covered Yosys's plugins/ (eqy, ghdl, slang)
+       and the openroad and yosys wrappers on PATH, which the machine writes when it
+       starts, and it stored one total, so the changed part could not be named.
+     - high
+     - The digest leaves out the data folder's plugins/, which the flow never loads,
+       and hashes the binaries that the wrappers start in place of the wrappers. A
+       digest of each component (block inputs, flow files, programs, Yosys data,
+       tool versions) is stored beside the total, and a stale reference names the
+       components that changed.
+     - tests/test_reference.py on a small data folder, where a changed plugin leaves
+       the digest alone and a changed techmap file changes the Yosys data digest
+       only, and the stale message names each changed component. The references
+       were stored again by ``make kit-reference``.
+     - fixed
 
 
 9 Views review
@@ -1078,3 +1109,108 @@ fit costs 0.5 to 2 % less and moves no worst error. Nine planted bugs in the
 emulation, the fit, the sense check, the path edges, the attribute writer and the
 delay measurement each failed at least one test.
 
+
+
+11 Next-release review
+======================
+
+The next release (a 4:2 compressor, carry-select cells, x4 drives, a side-state screen
+for the compressor's arcs and a budget for fourteen cells) was searched for failing
+cases before any of it was built. The search read the kit's CDL and Liberty and the
+flow's synth.tcl, and ran Yosys 0.69 on a small multiplier. Its findings carry the
+letter X here because section 7 already uses V. They are V1 to V7 of the wadsum plan
+review, Section 6, in the same order. No part of the next release is built yet, so no
+test or run covers them, and each part stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 28 20 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - X1
+     - An inverting carry-select mux of two tristate inverters is not one stage from
+       its select. With A0 = 1 and A1 = 0, a rising S raises Y only through the pMOS
+       gated by S inverted, so that edge waits for the select inverter, as in the
+       kit's nor2b_1 and a21oi_1. A 16-bit adder of four 4-bit blocks gains three
+       inverter delays on its carry path.
+     - high
+     - The carry-select cell is chosen by a study that builds a 16-bit carry-select
+       adder of extracted cells with an inverting mux, a mux taking both select
+       polarities from a dual-rail carry, and a cell that merges the sum XOR with the
+       select, against the kit's mux2_1. The winner is drawn.
+     - The study's report and the chosen cell's matrix bench.
+     - not built yet
+   * - X2
+     - An inverting chain does not alternate. The second block receives the inverted
+       carry and passes it on inverted, so every later block sees an inverted carry.
+       An unswapped second block adds 0x0FFF and 0x0001 wrongly (c12 = 0), and every
+       muxed sum is inverted.
+     - high
+     - Every block after the first swaps its data inputs, the sums are complemented,
+       and the study counts that cost.
+     - An exhaustive 16-bit check of the study's adder in Icarus, then the
+       carry-select block.
+     - not built yet
+   * - X3
+     - A carry-select cell at x4 cannot meet 12.5 sites at the drive of inv_4. The
+       kit's einvn_4 takes 13 sites for one tristate stage, so two stages and a
+       select inverter need about 20 to 24 sites, above the 15-site kit mapping.
+     - high
+     - The carry-select rows and goals are left out of the locked limits file until
+       the study has chosen the cell, and its x4 form is sized from a column count.
+     - The locked rows, added with the chosen cell.
+     - not built yet. The locked file holds no carry-select row
+   * - X4
+     - The budget did not add up. A third off 35 minutes of CPU leaves 23.3,
+       cmp42_x1 adds 8 and the other cells about 2.5, so characterisation alone
+       takes about 17 minutes on two cores, and CI passes 60 minutes before signoff's
+       own growth (the cmp42_x1 matrix simulates 1986 ns per corner against 114 ns
+       for a full adder).
+     - high
+     - The CI budget is rebuilt from two-core step times with the levers that pay for
+       the new cells, and a cell is added only where the measured budget has room. A
+       cell that does not fit stands in signoff/pending with its figures.
+     - Step times printed by every CI run.
+     - not built yet. The levers are listed in signoff/pending
+   * - X5
+     - A side-state screen that splits a group on every change of its slowest state
+       undoes itself. States 0000 and 0110 of A to S pass the same stages and differ
+       only by solver noise, so their order flips between points and the group is
+       split, which leaves cmp42_x1 at 7840 runs per corner plus the screen. Even
+       perfect merging leaves the 21 groups that the senses force, 2648 runs per
+       corner.
+     - high
+     - One group per input, output and sense (21 groups), the full table of the
+       slowest state, a split only where another state is slower by more than 2 %,
+       and a budget taken from the 21-group floor at the cell's own measured run time.
+     - The screen's check on fa_mirror_x1 against its full per-state tables.
+     - not built yet
+   * - X6
+     - The planted screen fault could pass. A group of 100, 97 and 94 ps whose first
+       state is the slowest still gets the right table from "the first state".
+     - low
+     - The fault runs the table of the fastest state, and it is listed as not
+       catchable if no group's states differ by more than 5 % and 2 ps at signoff's
+       grid point.
+     - The [[fault]] entry, added with the screen.
+     - not built yet
+   * - X7
+     - The pairing of full adders into compressors finds no pairs. maccmap on a 4x4
+       $macc gives two 8-bit $fa cells, and ``extract`` with two chained one-bit $fa
+       finds none.
+     - low
+     - The split into one-bit slots comes first, or the area mode maps $mul itself
+       under ``-noalumacc``.
+     - A techmap test that counts cmp42_x1 in mul4x4.
+     - not built yet
+
+The same search found the following sound: the switch counts (512 of 992 transitions
+for each of S, CO and CY of the compressor, 32 of 56 for a mux), the compressor's
+function, 7840 runs per corner for its arcs written in full, the kit mappings of 10
+and 15 sites, the absence of an inverting mux from the kit, and the order of the flow
+(``-extra-map``, then extract_fa and ADDER_MAP_FILE back to back).
