@@ -2,6 +2,7 @@
 # test_characterise.py  characteriser measurements and second simulations
 # ------------------------------------------------------------------------------
 
+import json
 import os
 import re
 import shutil
@@ -179,13 +180,13 @@ def test_together_delay_runs_from_the_last_input(first, second):
     cell, run = catalogue.cell("maj3_x1"), characterise.Together((0, 1, 1), (0, 0, 0))
     waves = together_waves(first, second, [1.2, 1.2, 1.2, 1.2, 1.2, 0.6, 0.0, 0.0])
     rising, delay = characterise.measure_together(cell, run, TYP, waves)["X"]
-    assert not rising and delay == pytest.approx(0.2e-9)
+    assert not rising and delay == pytest.approx(0.2e-9, rel=1e-6, abs=0)
 
 
 def test_together_delay_takes_the_last_output_crossing():
     cell, run = catalogue.cell("maj3_x1"), characterise.Together((0, 1, 1), (0, 0, 0))
     waves = together_waves("b", "c", [1.2, 1.2, 1.2, 0.0, 1.2, 0.6, 0.0, 0.0])
-    assert characterise.measure_together(cell, run, TYP, waves)["X"][1] == pytest.approx(0.2e-9)
+    assert characterise.measure_together(cell, run, TYP, waves)["X"][1] == pytest.approx(0.2e-9, rel=1e-6, abs=0)
 
 
 def test_together_output_that_never_switches_fails():
@@ -222,7 +223,7 @@ RISING = [0.0, 0.0, 1.2, 1.2]
 
 
 def test_crossing_just_inside_window():
-    assert characterise.crossing(TIMES, RISING, 0.6, True, 0, 1.5e-9 + 1e-15, "X") == pytest.approx(1.5e-9)
+    assert characterise.crossing(TIMES, RISING, 0.6, True, 0, 1.5e-9 + 1e-15, "X") == pytest.approx(1.5e-9, rel=1e-6, abs=0)
 
 
 def test_crossing_just_outside_window_fails():
@@ -249,14 +250,14 @@ def test_glitch_fails():
 def test_edge_of_a_ramp(rising):
     volts = [0.0, 1.2] if rising else [1.2, 0.0]
     middle, slew = characterise.edge([1e-9, 2e-9], volts, 1.2, rising, 0, 3e-9, "X")
-    assert middle == pytest.approx(1.5e-9)
-    assert slew == pytest.approx(0.6e-9)
+    assert middle == pytest.approx(1.5e-9, rel=1e-6, abs=0)
+    assert slew == pytest.approx(0.6e-9, rel=1e-6, abs=0)
 
 
 def test_charge_less_standing_current():
     times = [0.0, 1e-9, 2e-9, 3e-9]
     amperes = [-1e-6, -101e-6, -1e-6, -1e-6]
-    assert characterise.charge(times, amperes, 0, 3e-9) == pytest.approx(100e-6 * 1e-9)
+    assert characterise.charge(times, amperes, 0, 3e-9) == pytest.approx(100e-6 * 1e-9, rel=1e-6, abs=0)
 
 
 def test_standing_current_is_taken_before_the_edge():
@@ -264,7 +265,7 @@ def test_standing_current_is_taken_before_the_edge():
     times = [0.0, 1e-9, 2e-9, 3e-9]
     amperes = [-1e-6, -101e-6, -11e-6, -6e-6]
     expected = (50e-6 + 55e-6 + 7.5e-6) * 1e-9
-    assert characterise.charge(times, amperes, 0, 3e-9) == pytest.approx(expected)
+    assert characterise.charge(times, amperes, 0, 3e-9) == pytest.approx(expected, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("first, second", [(-5e-6, -1e-6), (-1e-6, -5e-6)])
@@ -318,7 +319,7 @@ def test_leakage_read(tmp_path):
     cell = catalogue.cell("maj3_x1")
     path = tmp_path / "leak0.txt"
     path.write_text("i(va) = 0\ni(vb) = 0\ni(vc) = 0\ni(vvdd) = -1.000000e-10\n")
-    assert characterise.read_leakage(path, cell, {"A": 0, "B": 0, "C": 0}, 1.2) == pytest.approx(1.2e-10)
+    assert characterise.read_leakage(path, cell, {"A": 0, "B": 0, "C": 0}, 1.2) == pytest.approx(1.2e-10, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("text, message", [
@@ -354,6 +355,17 @@ def test_command_line_failure_exits_non_zero(tmp_path):
     assert not (tmp_path / "out.json").exists()
 
 
+@pytest.mark.parametrize("arcs, states", [(2, 3), (3, 2)])
+def test_command_line_counts_the_arcs_written(monkeypatch, capsys, tmp_path, arcs, states):
+    record = {"arcs": [{}] * arcs, "leakage": [{}] * states}
+    monkeypatch.setattr(characterise, "simulate", lambda cell, corner, netlist, folder: record)
+    out = tmp_path / "out.json"
+    characterise.main(["maj3_x1", "--corner", "typ_1p20V_25C", "--limits", str(LIMITS),
+                       "--netlist", str(IDEAL), "--out", str(out)])
+    printed = re.search(r", (\d+) arcs written to ", capsys.readouterr().out)
+    assert printed and int(printed.group(1)) == len(json.loads(out.read_text())["arcs"]) == arcs
+
+
 @pytest.mark.parametrize("share, settles", [(0.019, True), (0.021, False)])
 def test_settled_limit(share, settles):
     cell = catalogue.cell("maj3_x1")
@@ -387,14 +399,14 @@ def test_capacitance_by_hand(ideal):
     # charge over swing of the bare input capacitors: 5, 3 and 2 fF
     for pin, farads in (("A", 5e-15), ("B", 3e-15), ("C", 2e-15)):
         for edge in ("rise", "fall"):
-            assert ideal["capacitance"][pin][edge] * 1e-12 == pytest.approx(farads, rel=0.03)
+            assert ideal["capacitance"][pin][edge] * 1e-12 == pytest.approx(farads, rel=0.03, abs=0)
 
 
 def test_energy_by_hand(ideal):
     # A rising output draws the load's and its own 2 fF from VDD; the load's
     # C V^2 is not internal, so 2 fF x 1.2 V squared is left. A fall draws nothing.
     for arc in ideal["arcs"]:
-        assert arc["rise_power"][0][0] * 1e-12 == pytest.approx(2e-15 * 1.2 ** 2, rel=0.05)
+        assert arc["rise_power"][0][0] * 1e-12 == pytest.approx(2e-15 * 1.2 ** 2, rel=0.05, abs=0)
         assert abs(arc["fall_power"][0][0]) * 1e-12 < 0.1e-15
 
 

@@ -2,6 +2,7 @@
 # test_compare.py  kit-mapping comparison report
 # ------------------------------------------------------------------------------
 
+import re
 from dataclasses import replace
 from pathlib import Path
 
@@ -121,6 +122,24 @@ def test_matrix_rows_show_both_outputs():
     vectors, rows = compare.matrix_rows(chosen, ["CO", "S"])
     assert vectors[0] == "000" and rows[0][0] == "000"
     assert rows[0][1] == "" and rows[0][2] == "- / 160" and rows[0][8] == "123 / 159"
+
+
+def test_matrix_rules_are_as_wide_as_their_columns():
+    # The first column is widest in its head, the others in their rows.
+    chosen = Result("fa_mirror_x1", "fa_mirror_x1", "typ", 20, (), 1, 1, 1, 1, 0,
+                    (("000", "111", "CO", "rise", 123.4), ("000", "111", "S", "rise", 158.6),
+                     ("000", "001", "S", "rise", 160.2)), ())
+    lines = compare.matrix_rst(chosen, ["CO", "S"], "python -m wadsum.compare").split("\n")
+    rules = [line for line in lines if line.startswith("=")]
+    assert len(rules) == 3 and len(set(rules)) == 1
+    spans = [match.span() for match in re.finditer("=+", rules[0])]
+    assert len(spans) == 9
+    table = lines[lines.index(rules[0]):-1]
+    for line in table:
+        assert all(char == " " or any(start <= place < end for start, end in spans)
+                   for place, char in enumerate(line)), line
+    for start, end in spans:
+        assert max(len(line[start:end].rstrip()) for line in table if line not in rules) == end - start
 
 
 def test_report_names_both_papers_by_title_and_table():

@@ -74,7 +74,7 @@ def switches(delays, moved=1):
 
 @pytest.mark.parametrize("delays", [[3e-12, 1e-12, 2e-12], [1e-12, 3e-12, 2e-12], [2e-12, 3e-12, 1e-12]])
 def test_spread_in_any_order(delays):
-    assert matrix.spread(delays) == pytest.approx((1e-12, 2e-12, 3e-12))
+    assert matrix.spread(delays) == pytest.approx((1e-12, 2e-12, 3e-12), rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("model_scale", [0.8, 1.25])
@@ -177,8 +177,8 @@ def test_delay_from_the_last_input(a_at, b_at):
              "i(vdut)": [0.0] * len(times), "i(vdrive)": [0.0] * len(times)}
     short = [steps[0]]
     found, _, inputs_at, _ = matrix.measure(AND2, short, waves, 1.2)
-    assert inputs_at[0] == pytest.approx(2.035e-9)
-    assert found[0].delay == pytest.approx(60e-12)
+    assert inputs_at[0] == pytest.approx(2.035e-9, rel=1e-6, abs=0)
+    assert found[0].delay == pytest.approx(60e-12, rel=1e-6, abs=0)
     assert found[0].moved == 2
 
 
@@ -226,7 +226,7 @@ def test_replay_missing_or_extra_change_fails():
     steps = matrix.transitions(cell)
     starts = [2.1e-9, 4.1e-9]
     good = {"X": [(0.1e-9, "0"), (2.2e-9, "1"), (4.2e-9, "0")]}
-    assert matrix.model_delays(cell, steps, starts, good)[(0, "X")] == pytest.approx(0.1e-9)
+    assert matrix.model_delays(cell, steps, starts, good)[(0, "X")] == pytest.approx(0.1e-9, rel=1e-6, abs=0)
     with pytest.raises(BenchError, match="changes 0 times"):
         matrix.model_delays(cell, steps, starts, {"X": [(0.1e-9, "0"), (4.2e-9, "0")]})
     with pytest.raises(BenchError, match="before the first transition"):
@@ -342,7 +342,7 @@ meas tran delay trig v(a) val=0.6 rise=1 targ v(s) val=0.6 rise=1
 """
     log = bench.run_ngspice(deck, tmp_path, "second")
     second = float(re.search(r"^delay\s*=\s*(\S+)", log.read_text(), re.M).group(1))
-    assert float(rows[0]["delay_ps"]) * 1e-12 == pytest.approx(second, rel=0.01)
+    assert float(rows[0]["delay_ps"]) * 1e-12 == pytest.approx(second, rel=0.01, abs=0)
 
 
 def with_capacitor(tmp_path, node, farads):

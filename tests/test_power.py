@@ -121,8 +121,8 @@ def test_edge_energy_counts_once(tmp_path):
     simulated = ngspice_energy(tmp_path) - leakage * cycle
 
     # two outputs, each charging its load once a cycle
-    assert switching * cycle == pytest.approx(2 * LOAD_PF * 1e-12 * VDD ** 2, rel=1e-3)
-    assert opensta == pytest.approx(simulated, rel=0.08)
+    assert switching * cycle == pytest.approx(2 * LOAD_PF * 1e-12 * VDD ** 2, rel=1e-3, abs=0)
+    assert opensta == pytest.approx(simulated, rel=0.08, abs=0)
     assert abs((opensta + internal * cycle) / simulated - 1) > 0.2
 
 
@@ -175,4 +175,4 @@ def test_power_without_state_information(tmp_path):
         folder.mkdir()
         energies.append(ngspice_energy(folder, GRID_SLEW_NS, GRID_LOAD_PF, b, ci))
     simulated = sum(energies) / len(energies) - leakage * cycle
-    assert opensta == pytest.approx(simulated, rel=0.08)
+    assert opensta == pytest.approx(simulated, rel=0.08, abs=0)
