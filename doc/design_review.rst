@@ -995,6 +995,48 @@ below were found and fixed together.
      - mac8_wadsum in CI, and the stored mac8 kit-only runs.
      - worked round, the OpenROAD fault listed in signoff/pending
 
+A second random draw of 15 faults in the same code (seed 20261221, a score and not a
+gate) left the three weaknesses below. Each new or tightened test was run against its
+fault on a copy and failed there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 28 20 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - W13
+     - The characteriser's message could give the count of leakage states as the
+       count of arcs written, and no test read it.
+     - low
+     - A test of the message.
+     - tests/test_characterise.py, test_command_line_counts_the_arcs_written, with
+       more arcs than leakage states and fewer.
+     - fixed
+   * - W14
+     - Rules of the matrix table one character short passed every test. Docutils
+       then reports a malformed table, and the matrix drops out of the datasheet.
+     - low
+     - A test that every cell fits under its rule and that each rule is no wider
+       than its widest cell.
+     - tests/test_compare.py, test_matrix_rules_are_as_wide_as_their_columns.
+     - fixed
+   * - W15
+     - pytest.approx adds an absolute tolerance of 1e-12, more than the charges under
+       test (about 1e-13 C), so a charge halved by a window that starts too early
+       passed both charge tests.
+     - medium
+     - Every approx in tests/ on a value under about 1e-9 takes a relative tolerance
+       and no absolute one, so a factor of 2 fails.
+     - tests/test_characterise.py, test_charge_less_standing_current and
+       test_standing_current_is_taken_before_the_edge, and the tightened checks in
+       tests/test_matrix.py and tests/test_power.py.
+     - fixed
+
 
 10 Multi-input paths review
 ===========================
