@@ -190,7 +190,7 @@ def test_stored_reference_holds_each_component_and_the_total(stubs, tmp_path):
     assert lines[1] == "cell_area_um2 = 1.0"
     assert [line.split(" = ")[0] for line in lines[2:]] == \
         [f"digest.{name}" for name in reference.COMPONENTS] + ["digest"]
-    assert reference.stored_digest(stored) == reference.digest("ripple8", repo, flow)
+    assert reference.read_digests(stored, "kit-only reference") == reference.digests("ripple8", repo, flow)
 
 
 def test_figures_of_a_run_on_older_inputs_are_not_stored(stubs, tmp_path):
@@ -233,17 +233,18 @@ def complete(**changes):
                                   complete(digest="12ab"), complete(**{"digest.flow": None}),
                                   complete() + "digest = " + "1" * 64 + "\n",
                                   complete() + "digest.plugins = " + "2" * 64 + "\n",
-                                  complete(**{"digest.yosys_data": "0" * 63})])
+                                  complete(**{"digest.yosys_data": "0" * 63}),
+                                  complete() + "cell area 1.0\n"])
 def test_garbled_stored_digest_fails(tmp_path, text):
     path = tmp_path / "ripple8_kit.figures"
     path.write_text(text)
     with pytest.raises(reference.ReferenceError):
-        reference.stored_digest(path)
+        reference.read_digests(path, "kit-only reference")
 
 
 def test_missing_stored_reference_fails(tmp_path):
     with pytest.raises(reference.ReferenceError, match="no such kit-only reference"):
-        reference.stored_digest(tmp_path / "none_kit.figures")
+        reference.read_digests(tmp_path / "none_kit.figures", "kit-only reference")
 
 
 def test_missing_input_fails(copy):
@@ -252,7 +253,7 @@ def test_missing_input_fails(copy):
     with pytest.raises(reference.ReferenceError, match="constraint.sdc"):
         digest(copy)
     with pytest.raises(reference.ReferenceError, match="no such block configuration"):
-        reference.digest("nodesign", repo, flow, TOOLS, ("sh",), ("echo", str(data_folder(copy))))
+        reference.digests("nodesign", repo, flow, TOOLS, ("sh",), ("echo", str(data_folder(copy))))
 
 
 def test_missing_flow_folder_fails(copy):
@@ -271,7 +272,7 @@ def test_missing_program_or_data_folder_fails(copy):
     with pytest.raises(reference.ReferenceError, match="not on PATH"):
         digest(copy, programs=("nokit-abc",))
     with pytest.raises(reference.ReferenceError, match="no data folder"):
-        reference.digest("ripple8", *copy, TOOLS, ("sh",), ("echo", str(copy[1].parent / "none")))
+        reference.digests("ripple8", *copy, TOOLS, ("sh",), ("echo", str(copy[1].parent / "none")))
 
 
 def test_figures_holding_a_digest_are_not_stored_again(stubs, tmp_path):

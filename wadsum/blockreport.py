@@ -8,7 +8,7 @@ import re
 import sys
 from pathlib import Path
 
-from wadsum.files import read_text, replace_text
+from wadsum.files import key_values, read_text, replace_text
 from wadsum.markdown import table
 
 COMMAND = "make block-report"
@@ -40,7 +40,6 @@ ROWS = (
 NUMBERS = {key for key, _, _ in ROWS if key != "worst_path_ns"} | {"abc_clock_ps"}
 NO_RATIO = {"clock_period_ns", "worst_slack_ns", "buffer_area_um2", "synthesised_instances", "resized", "removed",
             "buffers"}
-LINE = re.compile(r"^([\w.]+) = (.*)$")
 RUN = re.compile(r"^([a-z0-9]+)_((?:wadsum|kit)(?:_search)?)$")
 STAGE = re.compile(r"^(\w+) (-?\d+(?:\.\d+)?)$")
 PIN_AREA = re.compile(r"^(gate|diff)_area\.(\w+)\.(\w+)$")
@@ -57,23 +56,6 @@ class ReportError(Exception):
 # Figures
 # ==============================================================================
 
-def key_values(path, kind):
-    """(line number, key, value) of each 'key = value' line; comment lines are skipped."""
-    found, seen = [], set()
-    for number, line in enumerate(read_text(path, kind, ReportError).splitlines(), 1):
-        if line.startswith("#"):
-            continue
-        parsed = LINE.match(line)
-        if not parsed:
-            raise ReportError(f"{path}:{number}: cannot read '{line}'")
-        key, value = parsed.groups()
-        if key in seen:
-            raise ReportError(f"{path}:{number}: {key} given twice")
-        seen.add(key)
-        found.append((number, key, value))
-    return found
-
-
 def run_of(path, suffix, names):
     """(design, mapping) from a file named DESIGN_MAPPING and suffix."""
     match = RUN.match(path.name.removesuffix(suffix))
@@ -86,7 +68,7 @@ def read_figures(path):
     path = Path(path)
     match = run_of(path, ".figures", "DESIGN_MAPPING.figures or DESIGN_MAPPING_search.figures")
     figures, stages = {}, []
-    for number, key, value in key_values(path, "figures file"):
+    for number, key, value in key_values(path, "figures file", ReportError):
         figures[key] = value
         if key.startswith("stage."):
             stage = STAGE.match(value)
@@ -175,7 +157,7 @@ def read_antennas(path):
     path = Path(path)
     match = run_of(path, ".antennas", "DESIGN_MAPPING.antennas")
     values, pins = {}, {"gate": set(), "diff": set()}
-    for number, key, value in key_values(path, "antennas file"):
+    for number, key, value in key_values(path, "antennas file", ReportError):
         values[key] = value
         area = PIN_AREA.match(key)
         if area:

@@ -1,9 +1,12 @@
 # ------------------------------------------------------------------------------
-# files.py  whole-file writes for the view writers
+# files.py  whole-file reads and writes
 # ------------------------------------------------------------------------------
 
 import os
+import re
 from pathlib import Path
+
+LINE = re.compile(r"^([\w.]+) = (.*)$")
 
 
 def replace_text(path, text):
@@ -27,3 +30,20 @@ def read_text(path, kind, error):
         raise error(f"{path}: {kind} is not text") from None
     except OSError as failure:
         raise error(f"{path}: cannot read {kind}: {failure.strerror}") from None
+
+
+def key_values(path, kind, error):
+    """(line number, key, value) of each 'key = value' line; comment lines are skipped."""
+    found, seen = [], set()
+    for number, line in enumerate(read_text(path, kind, error).splitlines(), 1):
+        if line.startswith("#"):
+            continue
+        parsed = LINE.match(line)
+        if not parsed:
+            raise error(f"{path}:{number}: cannot read '{line}'")
+        key, value = parsed.groups()
+        if key in seen:
+            raise error(f"{path}:{number}: {key} given twice")
+        seen.add(key)
+        found.append((number, key, value))
+    return found

@@ -10,7 +10,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from wadsum.files import read_text, replace_text
+from wadsum.files import key_values, read_text, replace_text
 
 REPO = Path(__file__).resolve().parent.parent
 COMMAND = "make kit-reference"
@@ -145,10 +145,6 @@ def digests(design, repo=REPO, flow_home=None, tools=None, programs=None, data=N
     return parts
 
 
-def digest(design, repo=REPO, flow_home=None, tools=None, programs=None, data=None, search=False):
-    return digests(design, repo, flow_home, tools, programs, data, search)["total"]
-
-
 def digest_lines(parts):
     return "".join(f"digest.{component} = {parts[component]}\n" for component in COMPONENTS) + \
         f"digest = {parts['total']}\n"
@@ -157,14 +153,12 @@ def digest_lines(parts):
 def read_digests(path, kind):
     """Component digests and total of a stamp or a stored reference."""
     found = {}
-    for line in read_text(path, kind, ReferenceError).splitlines():
-        if not line.startswith("digest"):
+    for number, key, value in key_values(path, kind, ReferenceError):
+        if not key.startswith("digest"):
             continue
-        key, _, value = line.partition("=")
-        key, value = key.strip(), value.strip()
         name = "total" if key == "digest" else key.removeprefix("digest.")
-        if name not in COMPONENTS + ("total",) or name in found or len(value) != 64:
-            raise ReferenceError(f"{path}: cannot read '{line}'")
+        if name not in COMPONENTS + ("total",) or len(value) != 64:
+            raise ReferenceError(f"{path}:{number}: cannot read digest '{key} = {value}'")
         found[name] = value
     missing = [name for name in COMPONENTS + ("total",) if name not in found]
     if missing:
@@ -183,10 +177,6 @@ def changed(old, new):
 # ==============================================================================
 # Stored figures
 # ==============================================================================
-
-def stored_digest(path):
-    return read_digests(path, "kit-only reference")["total"]
-
 
 def write_stamp(design, out, repo=REPO, flow_home=None, search=False):
     """The digests of the present inputs, rewritten only when they change, so a

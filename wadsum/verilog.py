@@ -314,9 +314,10 @@ def cell_model(cell, templates, slew, load, where):
                 if pin_name not in inputs:
                     raise VerilogError(f"{at}: related pin {pin_name} is not an input")
                 state = when_state(when, pin_name, inputs, at) if when is not None else None
-                named = [name for name in inputs if state and name in state]
-                if state is not None and condition != sdf_condition(named, [state[name] for name in named]):
-                    raise VerilogError(f"{at}: sdf_cond {condition} does not state the same levels")
+                if state is not None:
+                    named = [name for name in inputs if name in state]
+                    if condition != sdf_condition(named, [state[name] for name in named]):
+                        raise VerilogError(f"{at}: sdf_cond {condition} does not state the same levels")
                 paths.append(TimingPath(output, pin_name, condition, *delays, state))
 
     model = Model(group_name(cell, where), outputs, inputs, functions, paths)
