@@ -183,6 +183,7 @@ BLOCK_WORK     := build/block
 BLOCK_CORES    := 2
 REFERENCE      := block/reference
 PLATFORM_LIB   := $(FLOW_HOME)/platforms/ihp-sg13g2/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+KIT_MODEL      := $(FLOW_HOME)/platforms/ihp-sg13g2/verilog/sg13g2_stdcell.v
 ORFS           := $(MAKE) -j1 --no-print-directory -f $(FLOW_HOME)/Makefile WORK_HOME=$(CURDIR)/$(BLOCK_WORK) NUM_CORES=$(BLOCK_CORES)
 
 search_clock = $(shell sed -n 's/^export BLOCK_SEARCH_NS *= *//p' block/$(1)/config.mk)
@@ -207,12 +208,22 @@ $(BLOCK_WORK)/$(1)_$(3).done: $(filter-out $(if $(findstring _search,$(3)),block
 	  || { tail -n 40 $(BLOCK_WORK)/$(1)_$(3).log; exit 1; }
 	touch $$@
 
-$(BLOCK_WORK)/$(1)_$(3).figures: $(BLOCK_WORK)/$(1)_$(3).done block/figures.tcl
+# The routed netlist against its RTL, zero-delay, with the activity it dumps
+$(BLOCK_WORK)/$(1)_$(3).gatesim: $(BLOCK_WORK)/$(1)_$(3).done wadsum/gatesim.py $(if $(filter wadsum,$(2)),$(VERILOG)) | venv
+	rm -rf $(BLOCK_WORK)/$(1)_$(3).sim
+	$(PY) -m wadsum.gatesim --netlist $(BLOCK_WORK)/results/ihp-sg13g2/$(1)/$(3)/6_final.v \
+	  --sdc $(BLOCK_WORK)/results/ihp-sg13g2/$(1)/$(3)/6_final.sdc --kit-model $(KIT_MODEL) \
+	  $(if $(filter wadsum,$(2)),--model $(VERILOG)) --folder $(BLOCK_WORK)/$(1)_$(3).sim --out $$@ \
+	  --rtl $$$$($(ORFS) DESIGN_CONFIG=$(CURDIR)/block/$(1)/config.mk MAPPING=$(2) print-VERILOG_FILES | sed -n 's/^VERILOG_FILES: //p')
+
+$(BLOCK_WORK)/$(1)_$(3).figures: $(BLOCK_WORK)/$(1)_$(3).done $(BLOCK_WORK)/$(1)_$(3).gatesim block/figures.tcl
 	RESULTS=$(BLOCK_WORK)/results/ihp-sg13g2/$(1)/$(3) ROUTE_LOG=$(BLOCK_WORK)/logs/ihp-sg13g2/$(1)/$(3)/5_2_route.log \
-	  OUT=$$@.tmp WADSUM_CELLS="$(CELLS)" \
+	  OUT=$$@.tmp WADSUM_CELLS="$(CELLS)" VCD=$(BLOCK_WORK)/$(1)_$(3).sim/activity.vcd \
 	  LIBS="$(PLATFORM_LIB) $(if $(filter wadsum,$(2)),build/lib/wadsum_typ_1p20V_25C.lib)" \
 	  openroad -no_init -exit block/figures.tcl > $(BLOCK_WORK)/$(1)_$(3).figures.log 2>&1 \
 	  || { cat $(BLOCK_WORK)/$(1)_$(3).figures.log; exit 1; }
+	sed -n 's/^\(seed\|cycles\|registers\|outputs\|mismatches\|unknown\) = /gatesim.\1 = /p' \
+	  $(BLOCK_WORK)/$(1)_$(3).gatesim >> $$@.tmp
 	mv $$@.tmp $$@
 endef
 $(foreach run,$(BLOCK_RUNS) $(KIT_RUNS),$(eval $(call block_run,$(word 1,$(subst _, ,$(run))),$(word 2,$(subst _, ,$(run))),$(patsubst $(word 1,$(subst _, ,$(run)))_%,%,$(run)))))

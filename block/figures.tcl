@@ -2,20 +2,21 @@
 # figures.tcl  area, worst path and power of a routed block
 # ------------------------------------------------------------------------------
 
-# Run by openroad -exit with RESULTS, ROUTE_LOG, LIBS, WADSUM_CELLS and OUT in
-# the environment. Each figure is written as one `name = value` line.
+# Run by openroad -exit with RESULTS, ROUTE_LOG, LIBS, WADSUM_CELLS, VCD and OUT
+# in the environment. Each figure is written as one `name = value` line.
 
 proc fail { message } {
   puts stderr "figures: $message"
   exit 1
 }
 
-foreach name { RESULTS ROUTE_LOG LIBS OUT WADSUM_CELLS } {
+foreach name { RESULTS ROUTE_LOG LIBS OUT WADSUM_CELLS VCD } {
   if { ![info exists ::env($name)] } { fail "$name is not set" }
 }
 foreach file { clock_period.txt 1_2_yosys.v 6_final.odb 6_final.sdc 6_final.spef } {
   if { ![file exists $::env(RESULTS)/$file] } { fail "$::env(RESULTS)/$file is missing" }
 }
+if { ![file exists $::env(VCD)] } { fail "$::env(VCD) is missing" }
 
 # ==============================================================================
 # Design
@@ -231,11 +232,26 @@ if { [llength $wadsum_outputs] > 0 } {
 # Power
 # ==============================================================================
 
-# Every data input toggles on half of the clock cycles, as random operands do.
+# Propagated: every data input toggles on half of the clock cycles, as random
+# operands do, and OpenSTA carries that activity through the gates.
 set_power_activity -input -activity 0.5
 set power [sta::design_power [sta::cmd_scene]]
 figure power_total_uw [format %.3f [expr {[lindex $power 3] * 1e6}]]
 figure power_combinational_uw [format %.3f [expr {[lindex $power 11] * 1e6}]]
+
+# Simulated: the activity of every pin from the zero-delay simulation of the
+# netlist (wadsum.gatesim), which leaves glitches out
+read_vcd -scope gatesim_bench/dut $::env(VCD)
+set annotation [sta::with_output_to_variable report { report_activity_annotation }]
+if { ![regexp -line {^vcd\s+([0-9]+)$} $report line annotated] } { fail "no VCD annotation count" }
+if { ![regexp -line {^unannotated\s+([0-9]+)$} $report line unannotated] } { fail "no unannotated pin count" }
+if { $annotated == 0 || $unannotated != 0 } {
+  fail "$::env(VCD) annotates $annotated pins and leaves $unannotated without activity"
+}
+set power [sta::design_power [sta::cmd_scene]]
+figure activity_pins $annotated
+figure power_simulated_total_uw [format %.3f [expr {[lindex $power 3] * 1e6}]]
+figure power_simulated_combinational_uw [format %.3f [expr {[lindex $power 11] * 1e6}]]
 
 set out [open $::env(OUT) w]
 puts $out [join $figures "\n"]

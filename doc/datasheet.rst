@@ -244,6 +244,15 @@ reading on every transition of the built model, in both assignment orders. Yosys
 the outputs as plain logic once ``proc`` has run, as in the equivalence proofs of
 tests/test_techmap.py.
 
+An initial block also computes the outputs once at time zero, after a ``#0`` step. An
+output whose inputs never change therefore holds the cell's function from the start.
+The block stands inside ```ifndef SYNTHESIS``, because Yosys rejects a computed initial
+value. A model that computed the outputs only on an input change left such a
+cell at X for the whole simulation, and every register behind it too.
+tests/test_views.py sets every input state of every cell four ways (at declaration and
+never changed, at time zero in port order and in reverse order, and after a ``#0``
+step), at both compiled corners, with and without ``-gspecify``.
+
 The paths fire only for inputs that change at the same instant and in the same
 scheduling region. Inputs that arrive apart get single-input delays, and the matrix
 bench therefore applies every input of a transition at the last one's crossing. With
@@ -370,6 +379,19 @@ rounded up to 10 ps and written in block/BLOCK/clock.mk. The kit-only runs read 
 wadsum file, so their figures are stored in block/reference/ by ``make kit-reference``
 with a digest of each part of their inputs, and CI routes only the wadsum side.
 
+Each routed netlist is simulated in Icarus Verilog against the block's RTL
+(wadsum/gatesim.py), kit cells on the platform's Verilog model and wadsum cells on
+verilog/wadsum.v, for 2000 cycles at the block's clock with random inputs from seed 1.
+Every register and output bit must equal the RTL's on every cycle, with no unknown
+level, and every run does. The simulation has no delays. Its VCD gives OpenSTA the
+activity of every pin, and that power, read with the final SPEF, is the figure of merit.
+Zero-delay activity leaves out glitches. On one fa_mirror_x1 the method agrees with
+ngspice to 0.1 % when one input changes per cycle, and reads 4.9 % low when all three
+inputs take random levels (reports/activity_power.md, written by
+``python tools/probes/activity_power.py``). OpenSTA's propagated estimate, with every
+input at activity 0.5 and no simulation, is kept in reports/block.md for reference. It
+strays far from simulated activity through chains of adders, so no result is judged on it.
+
 The figures below are from reports/block.md, written by ``make block-report`` on this
 commit at the typical corner. The cell area leaves out fill cells.
 
@@ -381,18 +403,19 @@ Clock (ns)                         3.94      3.94      1.86      1.86      1.97 
 Least slack (ns)                   -0.159    0.283     0.166     0.814     0.111     0.386
 Cell area (um2)                    8202.9    11947.8   1952.3    2229.9    1658.4    2041.2
 Cell area without registers (um2)  6372.2    10113.5   727.6     1005.2    872.7     1257.4
-Power, total (uW)                  7043.9    9018.0    1459.2    1602.3    1065.3    1284.2
-Power, combinational cells (uW)    5795.6    7804.5    213.5     332.9     303.0     480.9
+Power, total (uW)                  1615.5    2163.9    1343.7    1434.4    848.7     1023.4
+Power, combinational cells (uW)    617.4     1144.3    97.0      165.7     117.4     240.2
 =================================  ========  ========  ========  ========  ========  ========
 
-Through the fragment, mac8 takes 0.69 of the kit-only cell area and 0.78 of its power,
+Through the fragment, mac8 takes 0.69 of the kit-only cell area and 0.75 of its power,
 but it misses the kit-only clock by 0.159 ns. Its path of least slack passes 10
 fa_mirror_x1 and 4 maj3_x1, with the full adders at 0.16 to 0.30 ns each, and it
 stands in signoff/pending until the x2 drives. Both runs of mac8 keep their buffers
 (``SKIP_BUFFER_REMOVAL``), because the flow's incremental global route stopped on the
 wadsum run when repair_timing removed them (design review, case W12). In the area
 mode, ripple8 and mul4x4 meet their clocks with 0.88 and 0.81 of the kit-only cell
-area and 0.91 and 0.83 of its power. Their ripple chains give minimum periods of 1.694
+area and 0.94 and 0.83 of its power. The flip-flops and clock tree, which both runs of a
+pair share, draw most of that power, and the combinational cells alone take 0.59 and 0.49. Their ripple chains give minimum periods of 1.694
 and 1.859 ns at those clocks, against 1.046 and 1.585 ns for the kit-only runs, which
 is the cost of the area mode.
 

@@ -867,6 +867,55 @@ listed below.
      - fixed
 
 
+The issue "Gate-level simulation: outputs stuck at X from time zero, and block power
+from simulated activity" reported two more cases, seen on a routed 16x16
+multiply-accumulate that the project did not write. Its figures below are the
+issue's. They are listed below with their fixes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 28 20 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - K2
+     - verilog/wadsum.v computed an output only when an input changed after time
+       zero, so a cell whose inputs never changed held X for the whole simulation.
+       The upper accumulator bits of a routed 16x16 multiply-accumulate with 220
+       fa_mirror_x1 ended at X, while its kit-only netlist agreed with the RTL.
+     - high
+     - An initial block computes every output once at time zero, after a ``#0`` step,
+       beside the block that follows each input change. It stands inside ```ifndef
+       SYNTHESIS``, since Yosys rejects a computed initial value and reads the model in
+       the equivalence proofs.
+       Every routed block is simulated against its RTL (wadsum.gatesim), and a
+       mismatch or an unknown register fails the run.
+     - tests/test_views.py sets every input state of every cell four ways at time
+       zero, and a copy of the old model leaves the held ones at X.
+       tests/test_gatesim.py plants a carry fault in a copy of the model
+       (tests/faults/gatesim_carry.patch), which the comparison must see. ``make
+       blocks`` simulates every routed run for 2000 cycles.
+     - fixed
+   * - K3
+     - Block power came from OpenSTA with every input at activity 0.5, carried through
+       the gates without simulation. Through chains of full adders and XOR gates
+       that estimate strays far from simulated activity. On the same
+       multiply-accumulate it gave the wadsum run 1.10 times the kit-only power,
+       against 0.79 from the activity of a 2000-cycle simulation.
+     - medium
+     - Each routed run's power is read with the activity of its gate-level
+       simulation (``read_vcd``) and its final SPEF, and that figure sets the pairs'
+       power ratio and the area mode's power test. The propagated figure stays
+       beside it for reference.
+     - tests/test_block.py against OpenSTA's text report, tests/test_activity_power.py
+       against ngspice on fa_mirror_x1, and tests/test_block_tools.py with the two
+       estimates pointing opposite ways.
+     - fixed
+
 9 Views review
 ==============
 

@@ -11,8 +11,10 @@ import pytest
 PLATFORM_LIB = Path("/opt/orfs/flow/platforms/ihp-sg13g2/lib/sg13g2_stdcell_typ_1p20V_25C.lib")
 
 
-# The kit's own Verilog models use edge-sensitive ifnone paths that Icarus
-# rejects, so kit cells are simulated from models Yosys writes from Liberty.
+# Icarus does not support the edge-sensitive ifnone paths of the kit's own
+# Verilog models and reports each one, so these tests simulate kit cells from
+# models that Yosys writes from the Liberty. wadsum.gatesim takes the kit's
+# models as the platform ships them.
 @pytest.fixture(scope="session")
 def kit_models(tmp_path_factory):
     path = tmp_path_factory.mktemp("kit") / "kit_cells.v"

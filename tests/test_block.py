@@ -289,12 +289,23 @@ def test_power_figures_match_the_text_report(tmp_path):
     assert rows["Combinational"] == pytest.approx(values["power_combinational_uw"], rel=1e-3)
 
 
+def test_simulated_power_figures_match_the_text_report(tmp_path):
+    vcd = WORK / "ripple8_wadsum.sim/activity.vcd"
+    text = opensta("ripple8/wadsum", [f"read_vcd -scope gatesim_bench/dut {vcd}", "report_power -digits 6"], tmp_path)
+    rows = {match.group(1): float(match.group(2)) * 1e6
+            for match in re.finditer(r"^(Combinational|Total)\s+\S+\s+\S+\s+\S+\s+(\S+)", text, re.M)}
+    values = figures("ripple8_wadsum")
+    assert rows["Total"] == pytest.approx(values["power_simulated_total_uw"], rel=1e-3)
+    assert rows["Combinational"] == pytest.approx(values["power_simulated_combinational_uw"], rel=1e-3)
+    assert values["power_simulated_total_uw"] < 0.99 * values["power_total_uw"]
+
+
 # ==============================================================================
 # Figures script on missing and garbled inputs
 # ==============================================================================
 
-def run_figures(tmp_path, results, route_log):
-    env = {"PATH": os.environ["PATH"], "HOME": str(tmp_path), "RESULTS": str(results),
+def run_figures(tmp_path, results, route_log, vcd=WORK / "ripple8_wadsum.sim/activity.vcd"):
+    env = {"PATH": os.environ["PATH"], "HOME": str(tmp_path), "RESULTS": str(results), "VCD": str(vcd),
            "ROUTE_LOG": str(route_log), "OUT": str(tmp_path / "out.figures"), "WADSUM_CELLS": "fa_mirror_x1",
            "LIBS": f"{PLATFORM}/lib/sg13g2_stdcell_typ_1p20V_25C.lib {WADSUM_LIB}"}
     result = subprocess.run(["openroad", "-no_init", "-exit", str(REPO / "block/figures.tcl")],
@@ -311,6 +322,20 @@ def test_figures_fail_without_an_input(tmp_path, missing):
             (results / name).symlink_to(RESULTS / "ripple8/wadsum" / name)
     code, output, written = run_figures(tmp_path, results, WORK / "logs/ihp-sg13g2/ripple8/wadsum/5_2_route.log")
     assert code != 0 and f"{missing} is missing" in output and not written
+
+
+def test_figures_fail_without_a_vcd(tmp_path):
+    code, output, written = run_figures(tmp_path, RESULTS / "ripple8/wadsum",
+                                        WORK / "logs/ihp-sg13g2/ripple8/wadsum/5_2_route.log", tmp_path / "none.vcd")
+    assert code != 0 and "none.vcd is missing" in output and not written
+
+
+def test_figures_fail_on_a_vcd_of_another_block(tmp_path):
+    # mul4x4's simulation holds none of ripple8's adder nets
+    code, output, written = run_figures(tmp_path, RESULTS / "ripple8/wadsum",
+                                        WORK / "logs/ihp-sg13g2/ripple8/wadsum/5_2_route.log",
+                                        WORK / "mul4x4_wadsum.sim/activity.vcd")
+    assert code != 0 and "without activity" in output and not written
 
 
 def test_figures_fail_on_a_garbled_synthesis_clock(tmp_path):

@@ -74,6 +74,9 @@ FIGURES = {
     "wire_length_um": 3000, "vias": 800, "clock_period_ns": 1.91, "worst_slack_ns": 0.1799,
     "min_period_ns": 1.7301, "abc_clock_ps": 1910, "path_ends": "register register", "stage.01": "sg13g2_dfrbpq_1 0.2", "stage.02": "sg13g2_nor2_1 0.1",
     "register_paths_ns": "1.0 0.5", "power_total_uw": 500.0, "power_combinational_uw": 100.0,
+    "power_simulated_total_uw": 300.0, "power_simulated_combinational_uw": 60.0,
+    "gatesim.seed": 1, "gatesim.cycles": 2000, "gatesim.registers": 25, "gatesim.outputs": 9,
+    "gatesim.mismatches": 0, "gatesim.unknown": 0,
 }
 
 AREA_MODE = """
@@ -162,12 +165,33 @@ def test_pair_holds_only_with_less_area(tmp_path, wadsum, kit, result):
     assert code == 0 and row(text, "| ripple8 ")[-1] == result
 
 
-@pytest.mark.parametrize("wadsum, kit, holds", [(400.0, 500.0, True), (500.0, 400.0, False)])
-def test_area_mode_pair_is_judged_on_power(tmp_path, wadsum, kit, holds):
-    paths = pair(tmp_path, wadsum={"cell_area_um2": 900.0, "power_total_uw": wadsum},
-                 kit={"power_total_uw": kit})
+@pytest.mark.parametrize("wadsum, kit, holds", [(400.0, 500.0, True), (500.0, 400.0, False), (500.0, 500.0, False)])
+def test_area_mode_pair_is_judged_on_simulated_power(tmp_path, wadsum, kit, holds):
+    # the propagated figures point the other way and are not read
+    paths = pair(tmp_path, wadsum={"cell_area_um2": 900.0, "power_simulated_total_uw": wadsum,
+                                   "power_total_uw": 1000.0 - wadsum},
+                 kit={"power_simulated_total_uw": kit, "power_total_uw": 1000.0 - kit})
     code, text = report(tmp_path, paths)
     assert code == 0 and (row(text, "| ripple8 ")[-1] == "holds") == holds
+    assert row(text, "| ripple8 ")[-2] == f"{wadsum / kit:.2f}"
+    assert row(text, "| Power, total (uW)")[1:] == [f"{wadsum:.1f}", f"{kit:.1f}", f"{wadsum / kit:.2f}"]
+
+
+def test_gate_level_simulation_of_every_run_is_tabled(tmp_path):
+    code, text = report(tmp_path, pair(tmp_path, kit={"gatesim.registers": 24}))
+    assert code == 0
+    section = text[text.index("Gate-level simulation"):]
+    assert row(section, "| ripple8 wadsum ") == ["ripple8 wadsum", "1", "2000", "25", "9", "0", "0"]
+    assert row(section, "| ripple8 kit ") == ["ripple8 kit", "1", "2000", "24", "9", "0", "0"]
+    assert row(section, "| ripple8 kit_search ") == ["ripple8 kit_search", "1", "2000", "25", "9", "0", "0"]
+
+
+@pytest.mark.parametrize("change", [{"gatesim.mismatches": 1}, {"gatesim.unknown": 3}, {"gatesim.registers": 0},
+                                    {"gatesim.cycles": 1999}, {"gatesim.seed": 2}, {"gatesim.cycles": None},
+                                    {"gatesim.unknown": "x"}, {"power_simulated_total_uw": None}])
+@pytest.mark.parametrize("side", ["wadsum", "kit"])
+def test_gate_level_simulation_that_failed_or_differs_fails(tmp_path, change, side):
+    assert report(tmp_path, pair(tmp_path, **{side: change}))[0] == 1
 
 
 def test_kit_only_miss_is_reported(tmp_path):

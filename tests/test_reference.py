@@ -34,6 +34,7 @@ def copy(tmp_path):
     for name in ("block/ripple8", "block/rtl"):
         shutil.copytree(REPO / name, repo / name)
     for name in reference.SHARED:
+        (repo / name).parent.mkdir(parents=True, exist_ok=True)
         shutil.copy(REPO / name, repo / name)
     for name in reference.FLOW:
         (flow / name).mkdir(parents=True)

@@ -730,7 +730,8 @@ def test_module_text(capsys, tmp_path):
     assert "`celldefine\nmodule fa_mirror_x1 (CO, S, A, B, CI);\n  output CO, S;\n  input A, B, CI;\n" in text
     assert ("  reg CO_value, S_value;\n\n  assign CO = CO_value;\n  assign S = S_value;\n"
             "  always @(A or B or CI) #0 begin\n    CO_value = ((A&B)|(A&CI)|(B&CI));\n"
-            "    S_value = (A^B^CI);\n  end\n") in text
+            "    S_value = (A^B^CI);\n  end\n`ifndef SYNTHESIS\n  initial begin\n    #0;\n"
+            "    CO_value = ((A&B)|(A&CI)|(B&CI));\n    S_value = (A^B^CI);\n  end\n`endif\n") in text
     assert f"// {DRIVE}.\n" in text
     assert "`ifdef" not in text and text.endswith("endmodule\n`endcelldefine\n")
     assert "    if (B == 1'b0 && CI == 1'b1) (A => CO) = (" in text
@@ -786,8 +787,8 @@ def test_three_corners_chain(capsys, tmp_path):
     assert code == 0, error
     lines = (tmp_path / "out.v").read_text().splitlines()
     marks = [line for line in lines if line.startswith("`") and not line.startswith("`timescale")]
-    assert marks == ["`celldefine", "`ifdef slow_1p08V_125C", "`elsif fast_1p32V_m40C", "`else", "`endif",
-                     "`endcelldefine"]
+    assert marks == ["`celldefine", "`ifndef SYNTHESIS", "`endif", "`ifdef slow_1p08V_125C", "`elsif fast_1p32V_m40C",
+                     "`else", "`endif", "`endcelldefine"]
 
 
 # ==============================================================================
@@ -1328,6 +1329,75 @@ def test_built_model_in_icarus_matches_the_fit(tmp_path, module, branch):
     corner, models = verilog.read_corner(REPO / f"build/lib/wadsum_{BUILT_CORNERS[branch]}.lib", *built_point())
     defines = [] if branch == "default" else [f"-D{branch}"]
     icarus_against_fit(tmp_path, BUILT_MODEL, models[module], catalogue.cell(module), defines)
+
+
+# Each input state is held by four instances: inputs set where they are
+# declared and never changed, set at time zero in the port order, set at time
+# zero in the reverse order, and set after a #0 step.
+TIME_ZERO_WAYS = ("held", "forward", "reverse", "after_step")
+
+
+def time_zero_bench(cell):
+    lines = ["`timescale 1ns/1ps", "module bench;"]
+    checks = []
+    for number, levels in enumerate(cell.vectors()):
+        for way in TIME_ZERO_WAYS:
+            name = f"{way}_{number}"
+            values = {pin: f"{name}_{pin}" for pin in cell.inputs}
+            outputs = {pin: f"{name}_{pin}" for pin in cell.outputs}
+            if way == "held":
+                lines += [f"  reg {values[pin]} = 1'b{levels[pin]};" for pin in cell.inputs]
+            else:
+                lines += [f"  reg {values[pin]};" for pin in cell.inputs]
+                order = list(cell.inputs) if way != "reverse" else list(reversed(cell.inputs))
+                step = "#0 " if way == "after_step" else ""
+                lines.append("  initial begin " + step
+                             + " ".join(f"{values[pin]} = 1'b{levels[pin]};" for pin in order) + " end")
+            lines += [f"  wire {outputs[pin]};" for pin in cell.outputs]
+            ports = [f".{pin}({values[pin]})" for pin in cell.inputs] + [f".{pin}({outputs[pin]})" for pin in cell.outputs]
+            lines.append(f"  {cell.name} {name} ({', '.join(ports)});")
+            checks += [(f"{name} {pin}", outputs[pin], cell.evaluate(pin, levels)) for pin in cell.outputs]
+    lines.append("  initial begin")
+    lines.append("    #5;")
+    lines += [f'    $display("{label} %b", {wire});' for label, wire, _ in checks]
+    lines += ["    $finish;", "  end", "endmodule", ""]
+    return "\n".join(lines), {label: str(level) for label, _, level in checks}
+
+
+@pytest.mark.parametrize("module", list(catalogue.CELLS))
+@pytest.mark.parametrize("branch", list(BUILT_CORNERS))
+@pytest.mark.parametrize("timed", [False, True], ids=["zero_delay", "specify"])
+def test_built_model_holds_its_function_from_time_zero(tmp_path, module, branch, timed):
+    assert BUILT_MODEL.is_file(), f"{BUILT_MODEL} is written by make before the tests"
+    text, expected = time_zero_bench(catalogue.cell(module))
+    (tmp_path / "bench.v").write_text(text)
+    options = (["-gspecify"] if timed else []) + ([] if branch == "default" else [f"-D{branch}"])
+    build = subprocess.run(["iverilog", *options, "-g2012", "-o", "bench.vvp", str(BUILT_MODEL), "bench.v"],
+                           cwd=tmp_path, capture_output=True, text=True)
+    assert build.returncode == 0, build.stdout + build.stderr
+    run = subprocess.run(["vvp", "-n", "bench.vvp"], cwd=tmp_path, capture_output=True, text=True)
+    found = dict(line.rsplit(" ", 1) for line in run.stdout.splitlines() if line.startswith(TIME_ZERO_WAYS))
+    assert found == expected
+
+
+def test_time_zero_bench_sees_a_model_that_waits_for_a_change(tmp_path):
+    # the model as issue 11 left it computes an output only after an input changes
+    assert BUILT_MODEL.is_file(), f"{BUILT_MODEL} is written by make before the tests"
+    cell = catalogue.cell("maj3_x1")
+    old = re.sub(r"`ifndef SYNTHESIS\n  initial begin\n    #0;\n(?:    \w+_value = .*\n)+  end\n`endif\n", "",
+                 BUILT_MODEL.read_text())
+    assert old != BUILT_MODEL.read_text()
+    (tmp_path / "old.v").write_text(old)
+    text, expected = time_zero_bench(cell)
+    (tmp_path / "bench.v").write_text(text)
+    build = subprocess.run(["iverilog", "-g2012", "-o", "bench.vvp", "old.v", "bench.v"],
+                           cwd=tmp_path, capture_output=True, text=True)
+    assert build.returncode == 0, build.stdout + build.stderr
+    run = subprocess.run(["vvp", "-n", "bench.vvp"], cwd=tmp_path, capture_output=True, text=True)
+    found = dict(line.rsplit(" ", 1) for line in run.stdout.splitlines() if line.startswith(TIME_ZERO_WAYS))
+    assert len(found) == len(expected)
+    stuck = {label for label, level in found.items() if level == "x"}
+    assert stuck == {label for label in expected if label.startswith("held_")}
 
 
 OTHER_SENSES = {

@@ -8,7 +8,8 @@
 // moves its output one way only. Those delays were measured with
 // sg13g2_buf_1 from a 0.05 ns ramp into each input, 4 sg13g2_inv_1 inputs on each output; from the last input's 50 % crossing.
 // Outputs take their level one #0 step after the inputs, so that every path
-// condition reads the inputs' final state.
+// condition reads the inputs' final state, and once at time zero, so that
+// an output whose inputs never change still holds the cell's function.
 
 `timescale 1ns/10fs
 
@@ -24,6 +25,13 @@ module fa_mirror_x1 (CO, S, A, B, CI);
     CO_value = ((A&B)|(A&CI)|(B&CI));
     S_value = (A^B^CI);
   end
+`ifndef SYNTHESIS
+  initial begin
+    #0;
+    CO_value = ((A&B)|(A&CI)|(B&CI));
+    S_value = (A^B^CI);
+  end
+`endif
 
   specify
 `ifdef slow_1p08V_125C
@@ -103,6 +111,12 @@ module maj3_x1 (X, A, B, C);
   always @(A or B or C) #0 begin
     X_value = ((A&B)|(A&C)|(B&C));
   end
+`ifndef SYNTHESIS
+  initial begin
+    #0;
+    X_value = ((A&B)|(A&C)|(B&C));
+  end
+`endif
 
   specify
 `ifdef slow_1p08V_125C
@@ -154,6 +168,13 @@ module ha_x1 (CO, S, A, B);
     CO_value = (A&B);
     S_value = (A^B);
   end
+`ifndef SYNTHESIS
+  initial begin
+    #0;
+    CO_value = (A&B);
+    S_value = (A^B);
+  end
+`endif
 
   specify
 `ifdef slow_1p08V_125C

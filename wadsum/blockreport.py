@@ -9,6 +9,7 @@ import sys
 from pathlib import Path
 
 from wadsum.files import key_values, read_text, replace_text
+from wadsum.gatesim import CYCLES as GATESIM_CYCLES, SEED as GATESIM_SEED, WARM_UP as GATESIM_WARM_UP
 from wadsum.markdown import table
 
 COMMAND = "make block-report"
@@ -34,9 +35,14 @@ ROWS = (
     ("wire_length_um",         "Routed wire length (um)",               "{:.0f}"),
     ("vias",                   "Vias",                                  "{:.0f}"),
     ("worst_path_ns",          "Longest register-to-register path (ns)", "{:.3f}"),
-    ("power_total_uw",         "Power, total (uW)",                     "{:.1f}"),
-    ("power_combinational_uw", "Power, combinational cells (uW)",       "{:.1f}"),
+    ("power_simulated_total_uw",         "Power, total (uW)",                            "{:.1f}"),
+    ("power_simulated_combinational_uw", "Power, combinational cells (uW)",              "{:.1f}"),
+    ("power_total_uw",                   "Power at propagated activity, total (uW)",     "{:.1f}"),
+    ("power_combinational_uw",           "Power at propagated activity, combinational (uW)", "{:.1f}"),
 )
+# Gate-level simulation of the routed netlist against its RTL (wadsum.gatesim)
+GATESIM = ("gatesim.seed", "gatesim.cycles", "gatesim.registers", "gatesim.outputs", "gatesim.mismatches",
+           "gatesim.unknown")
 NUMBERS = {key for key, _, _ in ROWS if key != "worst_path_ns"} | {"abc_clock_ps"}
 NO_RATIO = {"clock_period_ns", "worst_slack_ns", "buffer_area_um2", "synthesised_instances", "resized", "removed",
             "buffers"}
@@ -88,11 +94,22 @@ def read_figures(path):
     if abs(figures["abc_clock_ps"] - 1000 * figures["clock_period_ns"]) > 0.5:
         raise ReportError(f"{path}: synthesis targeted {figures['abc_clock_ps']:.0f} ps, "
                           f"but the run was timed at {figures['clock_period_ns']:.4f} ns")
+    for key in GATESIM:
+        if key not in figures:
+            raise ReportError(f"{path}: no {key}")
     for key, value in figures.items():
-        if key.startswith("count."):
+        if key.startswith(("count.", "gatesim.")):
             if not value.isdigit():
                 raise ReportError(f"{path}: {key} is not a count")
             figures[key] = int(value)
+    if figures["gatesim.mismatches"] or figures["gatesim.unknown"]:
+        raise ReportError(f"{path}: the gate-level simulation gave {figures['gatesim.mismatches']} mismatches "
+                          f"and {figures['gatesim.unknown']} unknown register bits")
+    if figures["gatesim.registers"] == 0:
+        raise ReportError(f"{path}: the gate-level simulation compared no register")
+    if (figures["gatesim.seed"], figures["gatesim.cycles"]) != (GATESIM_SEED, GATESIM_CYCLES):
+        raise ReportError(f"{path}: the gate-level simulation ran {figures['gatesim.cycles']} cycles with seed "
+                          f"{figures['gatesim.seed']}, not {GATESIM_CYCLES} with seed {GATESIM_SEED}")
     if not stages:
         raise ReportError(f"{path}: no stage of the path of least slack")
     figures["stages"] = [(cell, delay) for _, cell, delay in sorted(stages)]
@@ -284,9 +301,9 @@ def verdict(clock, wadsum, kit):
     if wadsum["cell_area_um2"] >= kit["cell_area_um2"]:
         misses.append(f"wadsum cell area {wadsum['cell_area_um2']:.1f} um2 is not under "
                       f"{kit['cell_area_um2']:.1f} um2")
-    if clock["area_mode"] and wadsum["power_total_uw"] >= kit["power_total_uw"]:
-        misses.append(f"wadsum power {wadsum['power_total_uw']:.1f} uW is not under "
-                      f"{kit['power_total_uw']:.1f} uW")
+    if clock["area_mode"] and wadsum["power_simulated_total_uw"] >= kit["power_simulated_total_uw"]:
+        misses.append(f"wadsum power {wadsum['power_simulated_total_uw']:.1f} uW is not under "
+                      f"{kit['power_simulated_total_uw']:.1f} uW")
     return misses
 
 
@@ -357,8 +374,22 @@ def render(runs, clocks, antennas):
         "The minimum period is the clock period less the least setup slack, taken only where the path of "
         "least slack runs from register to register, since the port delays scale with the clock. The longest "
         "register-to-register path runs from the launching register's clock pin, so it holds "
-        "clock to Q but not the clock tree's insertion delay. Power is OpenSTA's report with "
-        "every data input toggling on half of the clock cycles.",
+        "clock to Q but not the clock tree's insertion delay.",
+        "",
+        "Power is OpenSTA's report with the activity of every pin read from a simulation of the routed "
+        "netlist (wadsum.gatesim). Icarus Verilog runs the netlist's 6_final.v beside the block's RTL for "
+        f"{GATESIM_CYCLES} clock cycles at the block's clock, with seed {GATESIM_SEED}, after "
+        f"{GATESIM_WARM_UP} cycles that are neither compared nor recorded. Every data input takes a "
+        "random value each cycle. That includes mac8's clear, so mac8 clears its accumulator on "
+        "about half of the cycles. Kit cells take the "
+        "platform's Verilog model (platforms/ihp-sg13g2/verilog/sg13g2_stdcell.v) and wadsum cells "
+        "take verilog/wadsum.v. The simulation has no delays, so the activity leaves out glitches, "
+        "and a timed simulation could only add toggles to it. reports/activity_power.md "
+        "compares the method with ngspice on one full adder. Every register and every output bit must "
+        "equal the RTL's on every cycle, with no unknown level, or the run fails. The propagated figure "
+        "beside it is OpenSTA's estimate with every data input toggling on half of the clock cycles and "
+        "that activity carried through the gates without simulation. Through chains of full adders and "
+        "XOR gates that estimate strays far from simulated activity, so it is given for reference only.",
         "",
         "## 2 Pairs",
         "",
@@ -373,7 +404,7 @@ def render(runs, clocks, antennas):
                      f"{'kit-only' if clock['run'] == 'kit' else 'wadsum'} search at {clock['search']:.2f} ns, "
                      f"{runs[design, clock['run'] + SEARCH]['min_period_ns']:.3f} ns", f"{wadsum['worst_slack_ns']:.3f}",
                      f"{kit['worst_slack_ns']:.3f}", ratio(wadsum["cell_area_um2"], kit["cell_area_um2"]),
-                     ratio(wadsum["power_total_uw"], kit["power_total_uw"]),
+                     ratio(wadsum["power_simulated_total_uw"], kit["power_simulated_total_uw"]),
                      "holds" if not misses else "missed: " + "; ".join(misses)))
     out += [table(("Block", "Mapping", "Clock (ns)", "Set by, minimum period", "wadsum slack (ns)",
                    "Kit-only slack (ns)", "Cell area ratio", "Power ratio", "Result"), rows, left={0, 1, 3, 8}),
@@ -394,6 +425,14 @@ def render(runs, clocks, antennas):
     rows = [(f"{design} {mapping}", *(runs[design, mapping].get(f"count.{cell}", 0) for cell in cells))
             for design, mapping in sorted(runs)]
     out += [table(("Run", *cells), rows, left={0}), ""]
+    section += 1
+
+    out += [f"## {section} Gate-level simulation", "",
+            "The following table gives the gate-level simulation of each run against its RTL.", ""]
+    rows = [(f"{design} {mapping}", *(runs[design, mapping][key] for key in GATESIM))
+            for design, mapping in sorted(runs)]
+    out += [table(("Run", "Seed", "Cycles", "Registers", "Output bits", "Mismatches", "Unknown"), rows, left={0}),
+            "", "Every run agrees with its RTL on every register and output bit, with no unknown level.", ""]
     section += 1
 
     out += [f"## {section} Antennas", "", *antenna_text(antennas)]

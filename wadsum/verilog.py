@@ -581,6 +581,15 @@ def module_lines(cell, corners):
         f"  always @({' or '.join(model.inputs)}) #0 begin",
         *(f"    {value} = {model.functions[output]};" for output, value in zip(model.outputs, values)),
         "  end",
+        # Inputs set before the always block first waits are never seen as a
+        # change, so the outputs are also computed once at time zero. Yosys
+        # rejects a computed initial value, and synthesis tools skip the block.
+        "`ifndef SYNTHESIS",
+        "  initial begin",
+        "    #0;",
+        *(f"    {value} = {model.functions[output]};" for output, value in zip(model.outputs, values)),
+        "  end",
+        "`endif",
     ]
 
     # First corner is the default branch; the others are chosen by macro.
@@ -620,7 +629,8 @@ def verilog_text(corners, paths, slew, load):
         "// moves its output one way only. Those delays were measured with",
         f"// {drive(corners)}.",
         "// Outputs take their level one #0 step after the inputs, so that every path",
-        "// condition reads the inputs' final state.",
+        "// condition reads the inputs' final state, and once at time zero, so that",
+        "// an output whose inputs never change still holds the cell's function.",
         "",
         "`timescale 1ns/10fs",
         "",

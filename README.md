@@ -70,6 +70,13 @@ repair_timing removes a buffer (GRT-0116 with a very large Metal4 overflow while
 design uses a few percent of its tracks). block/mac8 met this, and
 `export SKIP_BUFFER_REMOVAL = 1` in the design's config.mk avoids it.
 
+A routed netlist with wadsum cells simulates in Icarus Verilog with verilog/wadsum.v
+beside the platform's model of the kit cells
+(platforms/ihp-sg13g2/verilog/sg13g2_stdcell.v). Without `-gspecify` the simulation has
+no delays. With it, the wadsum cells take their path delays at the typical corner, or at
+the slow corner with `-Dslow_1p08V_125C`. `make test` simulates every routed block in
+this way against its RTL (wadsum/gatesim.py).
+
 The platform's `make lvs` does not compare as installed. The CDL schematic of each
 cell is cells/CELL/CELL.cdl, for a design's own LVS. signoff's routed check runs the
 block LVS of this project.
@@ -87,7 +94,7 @@ machine's PATH (/usr/local/bin/signoff) and is not installed by the project.
 | ngspice 45                                  | machine image    | characterisation, sizing study and probes                 |
 | OpenROAD, OpenSTA, Yosys                    | machine image    | pin access, the blocks, and reading the LEF and Liberty in tests |
 | OpenROAD-flow-scripts ($FLOW_HOME)          | machine image    | placing and routing the blocks on the ihp-sg13g2 platform |
-| Icarus Verilog 13                           | machine image    | simulating the Verilog model in tests                     |
+| Icarus Verilog 13                           | machine image    | simulating the Verilog model, and each routed block against its RTL |
 | GNU make                                    | machine image    | build                                                     |
 | Python 3.11                                 | machine image    | LEF writer, row and site checks, tests                    |
 | klayout, PyYAML, liberty-parser, matplotlib, pytest | PyPI, into .venv | GDS access, row template, reading Liberty, the delay heat map, tests |
@@ -102,11 +109,12 @@ Two commands are used.
 | Command     | Result                                                                                                                                                           |
 |-------------|------------------------------------------------------------------------------------------------------------------------------------------------------------------|
 | `make`      | builds the library: layouts (build/gds/), extracted netlists (build/extracted/), characterisation tables (build/char/), LEF, Liberty and Verilog (build/lef/, build/lib/, build/verilog/), area report (build/reports/area.md), transition matrix against the kit mappings (build/reports/compare.md) |
-| `make test` | builds the library, checks every cell against the row template and OpenROAD pin access, routes the wadsum side of the blocks and writes their report against the stored kit-only figures, with `check_antennas` on the routed datapath (build/block/, build/reports/block.md), runs pytest, runs `signoff run signoff/wadsum.toml` (with the matrix and levels benches of every cell at both corners) and prints signoff/pending |
+| `make test` | builds the library, checks every cell against the row template and OpenROAD pin access, routes the wadsum side of the blocks, simulates each routed netlist against its RTL and writes their report against the stored kit-only figures, with `check_antennas` on the routed datapath (build/block/, build/reports/block.md), runs pytest, runs `signoff run signoff/wadsum.toml` (with the matrix and levels benches of every cell at both corners) and prints signoff/pending |
 
 The kit-only block runs read no wadsum file, so `make test` does not route them. Their
 figures are stored in block/reference/ by `make kit-reference`, with a digest of each
-part of their inputs (block files, flow files, programs, Yosys data, tool versions),
+part of their inputs (block files and the gate-level testbench writer, flow files,
+programs, Yosys data, tool versions),
 and a test fails, naming the part, once a stored digest no longer matches. Files that
 a machine writes when it starts, such as the Yosys plugins, are left out, so a
 reference stored on one machine holds on every machine of the kind.
@@ -130,7 +138,7 @@ committed.
 | cells/CELL/   | CELL.cdl (schematic) and CELL.rb (layout macro)          |
 | layout/       | Ruby modules used by every layout macro                  |
 | tech/         | measure_kit.py and the row template it writes (row.yaml) |
-| wadsum/       | Python package: characteriser, matrix and levels benches, LEF, Liberty and Verilog writers, area, block and comparison reports, row and site checks |
+| wadsum/       | Python package: characteriser, matrix and levels benches, LEF, Liberty and Verilog writers, gate-level simulation of the blocks, area, block and comparison reports, row and site checks |
 | lef/          | committed copy of the generated LEF                      |
 | lib/          | committed copies of the generated Liberty, one per corner |
 | verilog/      | committed copy of the generated Verilog model            |
@@ -138,8 +146,8 @@ committed.
 | block/        | flow fragment (wadsum.mk), RTL, adder techmap, flow settings, SDC and stored kit-only figures of the routed blocks |
 | benches/      | kit gate mappings that the kit comparison simulates       |
 | tools/sizing/ | sizing study of the internal stages                      |
-| tools/probes/ | probe of multi-input transitions on extracted netlists   |
-| reports/      | generated reports (area, blocks, kit comparison, sizing, multi-input and transition-dip probes), committed with their generator |
+| tools/probes/ | probes on extracted netlists: multi-input transitions, transition dips, activity power against ngspice |
+| reports/      | generated reports (area, blocks, kit comparison, sizing, multi-input, transition-dip and activity-power probes), committed with their generator |
 | doc/          | datasheet.rst, cells.rst, design_review.rst              |
 | tests/        | pytest, with inputs in cases/, fixtures/ and faults/     |
 | .ci/          | run, the CI entry point                                  |

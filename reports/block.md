@@ -8,7 +8,9 @@ Each block registers its inputs and outputs with kit flip-flops and runs through
 
 The two runs of a pair do not hold the same adders in other cells. ABC and the resizer restructure kit gates across adder bits, while a wadsum cell stays whole. A pair through the fragment keeps the platform's adder architecture and runs at the kit-only run's minimum period plus 10 %, where the wadsum run must meet the clock with less cell area. A pair in the area mode maps adders to ripple chains of wadsum cells and runs at the wadsum run's minimum period plus 10 %, where it is judged on cell area and power. The minimum period comes from a search run of the same flow at BLOCK_SEARCH_NS in the block's config.mk, at least 15 % under the period the run reaches, so synthesis and the resizer work against a clock they cannot meet. Each clock is rounded up to 10 ps and written in the block's clock.mk with the run that sets it. A kit-only search run is stored like the kit-only run.
 
-The figures are read by block/figures.tcl from each run's 6_final.odb with its 6_final.spef, at the typical corner (typ_1p20V_25C). Cell area leaves out fill cells. The minimum period is the clock period less the least setup slack, taken only where the path of least slack runs from register to register, since the port delays scale with the clock. The longest register-to-register path runs from the launching register's clock pin, so it holds clock to Q but not the clock tree's insertion delay. Power is OpenSTA's report with every data input toggling on half of the clock cycles.
+The figures are read by block/figures.tcl from each run's 6_final.odb with its 6_final.spef, at the typical corner (typ_1p20V_25C). Cell area leaves out fill cells. The minimum period is the clock period less the least setup slack, taken only where the path of least slack runs from register to register, since the port delays scale with the clock. The longest register-to-register path runs from the launching register's clock pin, so it holds clock to Q but not the clock tree's insertion delay.
+
+Power is OpenSTA's report with the activity of every pin read from a simulation of the routed netlist (wadsum.gatesim). Icarus Verilog runs the netlist's 6_final.v beside the block's RTL for 2000 clock cycles at the block's clock, with seed 1, after 8 cycles that are neither compared nor recorded. Every data input takes a random value each cycle. That includes mac8's clear, so mac8 clears its accumulator on about half of the cycles. Kit cells take the platform's Verilog model (platforms/ihp-sg13g2/verilog/sg13g2_stdcell.v) and wadsum cells take verilog/wadsum.v. The simulation has no delays, so the activity leaves out glitches, and a timed simulation could only add toggles to it. reports/activity_power.md compares the method with ngspice on one full adder. Every register and every output bit must equal the RTL's on every cycle, with no unknown level, or the run fails. The propagated figure beside it is OpenSTA's estimate with every data input toggling on half of the clock cycles and that activity carried through the gates without simulation. Through chains of full adders and XOR gates that estimate strays far from simulated activity, so it is given for reference only.
 
 ## 2 Pairs
 
@@ -16,33 +18,35 @@ The following table gives each pair at its clock.
 
 | Block   | Mapping   | Clock (ns) | Set by, minimum period               | wadsum slack (ns) | Kit-only slack (ns) | Cell area ratio | Power ratio | Result                                      |
 |---------|-----------|-----------:|--------------------------------------|------------------:|--------------------:|----------------:|------------:|---------------------------------------------|
-| mac8    | fragment  |       3.94 | kit-only search at 3.00 ns, 3.573 ns |            -0.159 |               0.283 |            0.69 |        0.78 | missed: wadsum misses the clock by 0.159 ns |
+| mac8    | fragment  |       3.94 | kit-only search at 3.00 ns, 3.573 ns |            -0.159 |               0.283 |            0.69 |        0.75 | missed: wadsum misses the clock by 0.159 ns |
 | mul4x4  | area mode |       1.97 | wadsum search at 1.50 ns, 1.782 ns   |             0.111 |               0.386 |            0.81 |        0.83 | holds                                       |
-| ripple8 | area mode |       1.86 | wadsum search at 1.40 ns, 1.683 ns   |             0.166 |               0.814 |            0.88 |        0.91 | holds                                       |
+| ripple8 | area mode |       1.86 | wadsum search at 1.40 ns, 1.683 ns   |             0.166 |               0.814 |            0.88 |        0.94 | holds                                       |
 
 ## 3 mac8
 
 The following table sets the wadsum run of mac8 beside its kit-only run.
 
-| Figure                                 |  wadsum | Kit only | wadsum / kit |
-|----------------------------------------|--------:|---------:|-------------:|
-| Clock period (ns)                      |    3.94 |     3.94 |              |
-| Least slack (ns)                       |  -0.159 |    0.283 |              |
-| Minimum period (ns)                    |   4.099 |    3.657 |         1.12 |
-| Cell area (um2)                        |  8202.9 |  11947.8 |         0.69 |
-| Cell area without registers (um2)      |  6372.2 |  10113.5 |         0.63 |
-| Buffer area, clock tree excluded (um2) |   892.7 |   1460.6 |              |
-| Core area (um2)                        | 22360.7 |  34762.1 |         0.64 |
-| Instances, fill excluded               |     538 |     1057 |         0.51 |
-| Instances after synthesis              |     391 |      907 |              |
-| Cells resized                          |      19 |       34 |              |
-| Cells removed                          |      20 |       73 |              |
-| Buffers, clock tree excluded           |     118 |      174 |              |
-| Routed wire length (um)                |   10077 |    20541 |         0.49 |
-| Vias                                   |    2879 |     6285 |         0.46 |
-| Longest register-to-register path (ns) |   3.982 |    3.537 |         1.13 |
-| Power, total (uW)                      |  7043.9 |   9018.0 |         0.78 |
-| Power, combinational cells (uW)        |  5795.6 |   7804.5 |         0.74 |
+| Figure                                           |  wadsum | Kit only | wadsum / kit |
+|--------------------------------------------------|--------:|---------:|-------------:|
+| Clock period (ns)                                |    3.94 |     3.94 |              |
+| Least slack (ns)                                 |  -0.159 |    0.283 |              |
+| Minimum period (ns)                              |   4.099 |    3.657 |         1.12 |
+| Cell area (um2)                                  |  8202.9 |  11947.8 |         0.69 |
+| Cell area without registers (um2)                |  6372.2 |  10113.5 |         0.63 |
+| Buffer area, clock tree excluded (um2)           |   892.7 |   1460.6 |              |
+| Core area (um2)                                  | 22360.7 |  34762.1 |         0.64 |
+| Instances, fill excluded                         |     538 |     1057 |         0.51 |
+| Instances after synthesis                        |     391 |      907 |              |
+| Cells resized                                    |      19 |       34 |              |
+| Cells removed                                    |      20 |       73 |              |
+| Buffers, clock tree excluded                     |     118 |      174 |              |
+| Routed wire length (um)                          |   10077 |    20541 |         0.49 |
+| Vias                                             |    2879 |     6285 |         0.46 |
+| Longest register-to-register path (ns)           |   3.982 |    3.537 |         1.13 |
+| Power, total (uW)                                |  1615.5 |   2163.9 |         0.75 |
+| Power, combinational cells (uW)                  |   617.4 |   1144.3 |         0.54 |
+| Power at propagated activity, total (uW)         |  7043.9 |   9018.0 |         0.78 |
+| Power at propagated activity, combinational (uW) |  5795.6 |   7804.5 |         0.74 |
 
 The path of least slack of each run is given below, one stage per cell output, each with its delay from the previous output, wire included.
 
@@ -110,25 +114,27 @@ In the kit-only run of mac8, synthesis gave 907 kit instances, with every adder 
 
 The following table sets the wadsum run of mul4x4 beside its kit-only run.
 
-| Figure                                 | wadsum | Kit only | wadsum / kit |
-|----------------------------------------|-------:|---------:|-------------:|
-| Clock period (ns)                      |   1.97 |     1.97 |              |
-| Least slack (ns)                       |  0.111 |    0.386 |              |
-| Minimum period (ns)                    |  1.859 |    1.585 |         1.17 |
-| Cell area (um2)                        | 1658.4 |   2041.2 |         0.81 |
-| Cell area without registers (um2)      |  872.7 |   1257.4 |         0.69 |
-| Buffer area, clock tree excluded (um2) |  116.1 |    166.9 |              |
-| Core area (um2)                        | 4349.1 |   5550.2 |         0.78 |
-| Instances, fill excluded               |     85 |      146 |         0.58 |
-| Instances after synthesis              |     49 |      111 |              |
-| Cells resized                          |      1 |        0 |              |
-| Cells removed                          |      1 |        9 |              |
-| Buffers, clock tree excluded           |     16 |       23 |              |
-| Routed wire length (um)                |   1446 |     2451 |         0.59 |
-| Vias                                   |    403 |      779 |         0.52 |
-| Longest register-to-register path (ns) |  1.746 |    1.467 |         1.19 |
-| Power, total (uW)                      | 1065.3 |   1284.2 |         0.83 |
-| Power, combinational cells (uW)        |  303.0 |    480.9 |         0.63 |
+| Figure                                           | wadsum | Kit only | wadsum / kit |
+|--------------------------------------------------|-------:|---------:|-------------:|
+| Clock period (ns)                                |   1.97 |     1.97 |              |
+| Least slack (ns)                                 |  0.111 |    0.386 |              |
+| Minimum period (ns)                              |  1.859 |    1.585 |         1.17 |
+| Cell area (um2)                                  | 1658.4 |   2041.2 |         0.81 |
+| Cell area without registers (um2)                |  872.7 |   1257.4 |         0.69 |
+| Buffer area, clock tree excluded (um2)           |  116.1 |    166.9 |              |
+| Core area (um2)                                  | 4349.1 |   5550.2 |         0.78 |
+| Instances, fill excluded                         |     85 |      146 |         0.58 |
+| Instances after synthesis                        |     49 |      111 |              |
+| Cells resized                                    |      1 |        0 |              |
+| Cells removed                                    |      1 |        9 |              |
+| Buffers, clock tree excluded                     |     16 |       23 |              |
+| Routed wire length (um)                          |   1446 |     2451 |         0.59 |
+| Vias                                             |    403 |      779 |         0.52 |
+| Longest register-to-register path (ns)           |  1.746 |    1.467 |         1.19 |
+| Power, total (uW)                                |  848.7 |   1023.4 |         0.83 |
+| Power, combinational cells (uW)                  |  117.4 |    240.2 |         0.49 |
+| Power at propagated activity, total (uW)         | 1065.3 |   1284.2 |         0.83 |
+| Power at propagated activity, combinational (uW) |  303.0 |    480.9 |         0.63 |
 
 The path of least slack of each run is given below, one stage per cell output, each with its delay from the previous output, wire included.
 
@@ -158,25 +164,27 @@ In the kit-only run of mul4x4, synthesis gave 111 kit instances, with every adde
 
 The following table sets the wadsum run of ripple8 beside its kit-only run.
 
-| Figure                                 | wadsum | Kit only | wadsum / kit |
-|----------------------------------------|-------:|---------:|-------------:|
-| Clock period (ns)                      |   1.86 |     1.86 |              |
-| Least slack (ns)                       |  0.166 |    0.814 |              |
-| Minimum period (ns)                    |  1.694 |    1.046 |         1.62 |
-| Cell area (um2)                        | 1952.3 |   2229.9 |         0.88 |
-| Cell area without registers (um2)      |  727.6 |   1005.2 |         0.72 |
-| Buffer area, clock tree excluded (um2) |  181.4 |    181.4 |              |
-| Core area (um2)                        | 4800.9 |   5515.8 |         0.87 |
-| Instances, fill excluded               |     91 |      136 |         0.67 |
-| Instances after synthesis              |     34 |       79 |              |
-| Cells resized                          |      0 |        0 |              |
-| Cells removed                          |      1 |        1 |              |
-| Buffers, clock tree excluded           |     25 |       25 |              |
-| Routed wire length (um)                |   1622 |     2175 |         0.75 |
-| Vias                                   |    349 |      604 |         0.58 |
-| Longest register-to-register path (ns) |  1.578 |    0.919 |         1.72 |
-| Power, total (uW)                      | 1459.2 |   1602.3 |         0.91 |
-| Power, combinational cells (uW)        |  213.5 |    332.9 |         0.64 |
+| Figure                                           | wadsum | Kit only | wadsum / kit |
+|--------------------------------------------------|-------:|---------:|-------------:|
+| Clock period (ns)                                |   1.86 |     1.86 |              |
+| Least slack (ns)                                 |  0.166 |    0.814 |              |
+| Minimum period (ns)                              |  1.694 |    1.046 |         1.62 |
+| Cell area (um2)                                  | 1952.3 |   2229.9 |         0.88 |
+| Cell area without registers (um2)                |  727.6 |   1005.2 |         0.72 |
+| Buffer area, clock tree excluded (um2)           |  181.4 |    181.4 |              |
+| Core area (um2)                                  | 4800.9 |   5515.8 |         0.87 |
+| Instances, fill excluded                         |     91 |      136 |         0.67 |
+| Instances after synthesis                        |     34 |       79 |              |
+| Cells resized                                    |      0 |        0 |              |
+| Cells removed                                    |      1 |        1 |              |
+| Buffers, clock tree excluded                     |     25 |       25 |              |
+| Routed wire length (um)                          |   1622 |     2175 |         0.75 |
+| Vias                                             |    349 |      604 |         0.58 |
+| Longest register-to-register path (ns)           |  1.578 |    0.919 |         1.72 |
+| Power, total (uW)                                | 1343.7 |   1434.4 |         0.94 |
+| Power, combinational cells (uW)                  |   97.0 |    165.7 |         0.59 |
+| Power at propagated activity, total (uW)         | 1459.2 |   1602.3 |         0.91 |
+| Power at propagated activity, combinational (uW) |  213.5 |    332.9 |         0.64 |
 
 The path of least slack of each run is given below, one stage per cell output, each with its delay from the previous output, wire included.
 
@@ -217,7 +225,26 @@ The following table counts the wadsum instances in each routed block.
 | ripple8 wadsum        |            7 |     1 |       0 |
 | ripple8 wadsum_search |            7 |     1 |       0 |
 
-## 7 Antennas
+## 7 Gate-level simulation
+
+The following table gives the gate-level simulation of each run against its RTL.
+
+| Run                   | Seed | Cycles | Registers | Output bits | Mismatches | Unknown |
+|-----------------------|-----:|-------:|----------:|------------:|-----------:|--------:|
+| datapath wadsum       |    1 |   2000 |        34 |          18 |          0 |       0 |
+| mac8 kit              |    1 |   2000 |        37 |          20 |          0 |       0 |
+| mac8 kit_search       |    1 |   2000 |        37 |          20 |          0 |       0 |
+| mac8 wadsum           |    1 |   2000 |        37 |          20 |          0 |       0 |
+| mul4x4 kit            |    1 |   2000 |        16 |           8 |          0 |       0 |
+| mul4x4 wadsum         |    1 |   2000 |        16 |           8 |          0 |       0 |
+| mul4x4 wadsum_search  |    1 |   2000 |        16 |           8 |          0 |       0 |
+| ripple8 kit           |    1 |   2000 |        25 |           9 |          0 |       0 |
+| ripple8 wadsum        |    1 |   2000 |        25 |           9 |          0 |       0 |
+| ripple8 wadsum_search |    1 |   2000 |        25 |           9 |          0 |       0 |
+
+Every run agrees with its RTL on every register and output bit, with no unknown level.
+
+## 8 Antennas
 
 block/antennas.tcl read the wadsum masters' antenna areas from the routed database of the datapath wadsum run and ran `check_antennas` on it (`build/block/datapath_wadsum.antennas`).
 
@@ -227,7 +254,7 @@ block/antennas.tcl read the wadsum masters' antenna areas from the routed databa
 
 Every wadsum signal pin of the datapath wadsum run carries its antenna area, and check_antennas found no violation.
 
-## 8 Runs
+## 9 Runs
 
 Every figure above comes from one invocation of `make block-report` on the runs below.
 
