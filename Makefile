@@ -222,7 +222,7 @@ $(BLOCK_WORK)/$(1)_$(3).figures: $(BLOCK_WORK)/$(1)_$(3).done $(BLOCK_WORK)/$(1)
 	  LIBS="$(PLATFORM_LIB) $(if $(filter wadsum,$(2)),build/lib/wadsum_typ_1p20V_25C.lib)" \
 	  openroad -no_init -exit block/figures.tcl > $(BLOCK_WORK)/$(1)_$(3).figures.log 2>&1 \
 	  || { cat $(BLOCK_WORK)/$(1)_$(3).figures.log; exit 1; }
-	sed -n 's/^\(seed\|cycles\|registers\|outputs\|mismatches\|unknown\) = /gatesim.\1 = /p' \
+	sed -n 's/^\(seed\|cycles\|held\|registers\|outputs\|mismatches\|unknown\) = /gatesim.\1 = /p' \
 	  $(BLOCK_WORK)/$(1)_$(3).gatesim >> $$@.tmp
 	mv $$@.tmp $$@
 endef

@@ -246,8 +246,8 @@ tests/test_techmap.py.
 
 An initial block also computes the outputs once at time zero, after a ``#0`` step. An
 output whose inputs never change therefore holds the cell's function from the start.
-The block stands inside ```ifndef SYNTHESIS``, because Yosys rejects a computed initial
-value. A model that computed the outputs only on an input change left such a
+The block stands inside ```ifndef SYNTHESIS`` and ```ifndef YOSYS``, because Yosys
+rejects a computed initial value. A model that computed the outputs only on an input change left such a
 cell at X for the whole simulation, and every register behind it too.
 tests/test_views.py sets every input state of every cell four ways (at declaration and
 never changed, at time zero in port order and in reverse order, and after a ``#0``
@@ -381,9 +381,14 @@ with a digest of each part of their inputs, and CI routes only the wadsum side.
 
 Each routed netlist is simulated in Icarus Verilog against the block's RTL
 (wadsum/gatesim.py), kit cells on the platform's Verilog model and wadsum cells on
-verilog/wadsum.v, for 2000 cycles at the block's clock with random inputs from seed 1.
-Every register and output bit must equal the RTL's on every cycle, with no unknown
-level, and every run does. The simulation has no delays. Its VCD gives OpenSTA the
+verilog/wadsum.v, at the block's clock with seed 1. 1000 cycles hold the inputs in runs
+of 50, so that mac8's accumulator climbs to its upper bits, and 2000 cycles then give
+every input a random value. Every register and output bit must equal the RTL's a
+quarter period after each clock edge, with no unknown level. Every register must also
+take both levels, and no two registers may hold the same level on every cycle, so that
+each is tested on its own. Every run passes. The simulation has no delays beyond 10 ps
+from clock to Q on the kit's flip-flops, which keeps a register from racing the clock
+tree. Its VCD gives OpenSTA the
 activity of every pin, and that power, read with the final SPEF, is the figure of merit.
 Zero-delay activity leaves out glitches. On one fa_mirror_x1 the method agrees with
 ngspice to 0.1 % when one input changes per cycle, and reads 4.9 % low when all three
@@ -403,8 +408,8 @@ Clock (ns)                         3.94      3.94      1.86      1.86      1.97 
 Least slack (ns)                   -0.159    0.283     0.166     0.814     0.111     0.386
 Cell area (um2)                    8202.9    11947.8   1952.3    2229.9    1658.4    2041.2
 Cell area without registers (um2)  6372.2    10113.5   727.6     1005.2    872.7     1257.4
-Power, total (uW)                  1615.5    2163.9    1343.7    1434.4    848.7     1023.4
-Power, combinational cells (uW)    617.4     1144.3    97.0      165.7     117.4     240.2
+Power, total (uW)                  1616.2    2164.8    1343.6    1434.2    847.9     1022.3
+Power, combinational cells (uW)    617.5     1144.8    97.0      165.6     117.1     239.5
 =================================  ========  ========  ========  ========  ========  ========
 
 Through the fragment, mac8 takes 0.69 of the kit-only cell area and 0.75 of its power,

@@ -890,8 +890,8 @@ issue's. They are listed below with their fixes.
      - high
      - An initial block computes every output once at time zero, after a ``#0`` step,
        beside the block that follows each input change. It stands inside ```ifndef
-       SYNTHESIS``, since Yosys rejects a computed initial value and reads the model in
-       the equivalence proofs.
+       SYNTHESIS`` and ```ifndef YOSYS``, since Yosys rejects a computed initial value
+       and reads the model in the equivalence proofs.
        Every routed block is simulated against its RTL (wadsum.gatesim), and a
        mismatch or an unknown register fails the run.
      - tests/test_views.py sets every input state of every cell four ways at time
@@ -1305,3 +1305,90 @@ for each of S, CO and CY of the compressor, 32 of 56 for a mux), the compressor'
 function, 7840 runs per corner for its arcs written in full, the kit mappings of 10
 and 15 sites, the absence of an inverting mux from the kit, and the order of the flow
 (``-extra-map``, then extract_fa and ADDER_MAP_FILE back to back).
+
+
+12 Gate-level simulation review
+===============================
+
+The gate-level simulation of the blocks and the power from its activity were read by a
+reviewer who had not written them, who ran each case below in Icarus 13, OpenSTA and
+Yosys on the routed netlists and on small netlists written for the purpose. The cases
+below were fixed before the first release of the simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 28 20 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - Y1
+     - With a random clear on half of the cycles, mac8's accumulator stays under 2^16,
+       so acc[17] to acc[19] always equal acc[16]. A routed netlist that loads acc[19]
+       from acc[18]'s next value passed with no mismatch.
+     - high
+     - 1000 cycles with the inputs held in runs of 50 come before the random cycles.
+       A run fails unless every register takes both levels and no two registers hold
+       the same level on every compared cycle.
+     - tests/test_gatesim.py loads acc[19] of the routed mac8 from acc[18]'s data and
+       must see mismatches. Unit cases give registers that stay still or move together.
+     - fixed
+   * - Y2
+     - The RTL's placed cells were renamed to their golden models only where the cell
+       name began a line. ``(* keep *) maj3_x1 stage (...)`` on one line kept the
+       model under test on both sides, and a maj3_x1 fault passed.
+     - medium
+     - Every whole-word use of a library cell name in the RTL copy is renamed.
+     - tests/test_gatesim.py on a placed cell after an attribute and before ``#(``.
+     - fixed
+   * - Y3
+     - Registers were compared in the time step of the falling edge, before a register
+       of that edge updated, so a register moved to the rising edge passed.
+     - medium
+     - Registers and outputs are compared a quarter period after each edge, and
+       inputs change a quarter period before the rising edge.
+     - tests/test_gatesim.py, a falling-edge register clocked on the rising edge.
+     - fixed
+   * - Y4
+     - A register that an asynchronous set loads with 1 is built from a reset-only kit
+       cell holding its complement (``$_DFF_PN1_``), and a correct netlist failed.
+     - medium
+     - Such a register on a cell without SET_B is compared through its complement.
+     - tests/test_gatesim.py on tests/cases/gatesim/registers_netlist.v.
+     - fixed
+   * - Y5
+     - A register inside a generate block (``stage[0].r$_DFF_P_``) was rejected as not
+       naming its RTL register.
+     - low
+     - Generate-block and instance segments are taken into the RTL path.
+     - the same case.
+     - fixed
+   * - Y6
+     - Without delays a register whose clock came three buffers after another's took
+       that one's new value in the same edge. Every routed block had its flip-flops
+       at one clock depth, so no run showed it.
+     - low
+     - The testbench compiles a copy of the kit's model with 10 ps on every flip-flop
+       output.
+     - tests/test_gatesim.py, where the same netlist fails without the copy.
+     - fixed
+   * - Y7
+     - ``read_verilog -nosynthesis`` stopped on the time-zero block of
+       verilog/wadsum.v.
+     - low
+     - The block also stands inside ```ifndef YOSYS``.
+     - tests/test_views.py reads the built model in Yosys with and without
+       ``-nosynthesis``.
+     - fixed
+
+The review also ran cases that held. Inputs set at time zero in seven ways gave the
+right outputs in Icarus 13 and in Verilator 5.046. Timescales of 10 fs and 1 ps were
+read at the right rate by ``read_vcd``. Bus registers, a register in a submodule and two
+registers merged by synthesis mapped to the right RTL bits. In every block the cells of
+each type reach every input state between them. Both runs of each pair take the same
+stimulus. With delays from an SDF written by OpenSTA, the power ratios of ripple8 and
+mul4x4 were 0.927 and 0.743 against 0.937 and 0.83 without delays, so neither area-mode
+result changes. That timed run of mac8 did not give a usable result.

@@ -75,7 +75,7 @@ FIGURES = {
     "min_period_ns": 1.7301, "abc_clock_ps": 1910, "path_ends": "register register", "stage.01": "sg13g2_dfrbpq_1 0.2", "stage.02": "sg13g2_nor2_1 0.1",
     "register_paths_ns": "1.0 0.5", "power_total_uw": 500.0, "power_combinational_uw": 100.0,
     "power_simulated_total_uw": 300.0, "power_simulated_combinational_uw": 60.0,
-    "gatesim.seed": 1, "gatesim.cycles": 2000, "gatesim.registers": 25, "gatesim.outputs": 9,
+    "gatesim.seed": 1, "gatesim.held": 1000, "gatesim.cycles": 2000, "gatesim.registers": 25, "gatesim.outputs": 9,
     "gatesim.mismatches": 0, "gatesim.unknown": 0,
 }
 
@@ -181,13 +181,14 @@ def test_gate_level_simulation_of_every_run_is_tabled(tmp_path):
     code, text = report(tmp_path, pair(tmp_path, kit={"gatesim.registers": 24}))
     assert code == 0
     section = text[text.index("Gate-level simulation"):]
-    assert row(section, "| ripple8 wadsum ") == ["ripple8 wadsum", "1", "2000", "25", "9", "0", "0"]
-    assert row(section, "| ripple8 kit ") == ["ripple8 kit", "1", "2000", "24", "9", "0", "0"]
-    assert row(section, "| ripple8 kit_search ") == ["ripple8 kit_search", "1", "2000", "25", "9", "0", "0"]
+    assert row(section, "| ripple8 wadsum ") == ["ripple8 wadsum", "1", "1000", "2000", "25", "9", "0", "0"]
+    assert row(section, "| ripple8 kit ") == ["ripple8 kit", "1", "1000", "2000", "24", "9", "0", "0"]
+    assert row(section, "| ripple8 kit_search ") == ["ripple8 kit_search", "1", "1000", "2000", "25", "9", "0", "0"]
 
 
 @pytest.mark.parametrize("change", [{"gatesim.mismatches": 1}, {"gatesim.unknown": 3}, {"gatesim.registers": 0},
                                     {"gatesim.cycles": 1999}, {"gatesim.seed": 2}, {"gatesim.cycles": None},
+                                    {"gatesim.held": 999}, {"gatesim.held": None},
                                     {"gatesim.unknown": "x"}, {"power_simulated_total_uw": None}])
 @pytest.mark.parametrize("side", ["wadsum", "kit"])
 def test_gate_level_simulation_that_failed_or_differs_fails(tmp_path, change, side):

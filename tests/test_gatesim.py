@@ -2,6 +2,7 @@
 # test_gatesim.py  netlists against their RTL in Icarus
 # ------------------------------------------------------------------------------
 
+import re
 import shutil
 import subprocess
 import sys
@@ -21,6 +22,9 @@ FAULT = REPO / "tests/faults/gatesim_carry.patch"
 
 # Register bits of each block's RTL
 REGISTERS = {"ripple8": 25, "mul4x4": 16, "mac8": 37, "datapath": 34}
+# RTL files of each block beside its own, as its config.mk lists them
+RTL = {"ripple8": ("adder8",), "mul4x4": ("multiplier4",), "mac8": (),
+       "datapath": ("adder8", "multiplier4", "comparator8")}
 WADSUM_RUNS = ("datapath_wadsum", "ripple8_wadsum", "ripple8_wadsum_search", "mul4x4_wadsum",
                "mul4x4_wadsum_search", "mac8_wadsum")
 
@@ -50,8 +54,9 @@ def test_small_netlist_agrees_with_its_rtl(tmp_path, capsys):
     code, out = run_case(tmp_path)
     assert code == 0, capsys.readouterr().err
     values = {key: value for _, key, value in key_values(out, "result", gatesim.GatesimError)}
-    assert values | {"vcd": ""} == {"design": "adder1", "seed": "1", "cycles": "200", "clock_ns": "2.0",
-                                    "registers": "5", "outputs": "2", "mismatches": "0", "unknown": "0", "vcd": ""}
+    assert values | {"vcd": ""} == {"design": "adder1", "seed": "1", "cycles": "200", "held": "1000",
+                                    "clock_ns": "2.0", "registers": "5", "outputs": "2", "mismatches": "0",
+                                    "unknown": "0", "vcd": ""}
     vcd = Path(values["vcd"])
     assert vcd.stat().st_size > 0 and "$scope module dut $end" in vcd.read_text()
 
@@ -62,21 +67,25 @@ def test_clock_and_seed_follow_the_inputs(tmp_path):
                                     tmp_path / "sim", seed=7, cycles=20)
     assert (figures["clock_ns"], figures["seed"], figures["cycles"]) == (3.0, 7, 20)
     bench = (tmp_path / "sim/bench.v").read_text()
-    assert "integer seed = 7," in bench and "#1.500000 clk = 1'b1;" in bench
+    assert "integer seed = 7," in bench and "#0.750000 clk = 1'b1;" in bench
 
 
 def test_planted_carry_fault_is_seen(tmp_path, capsys):
     # the patch drops one term of fa_mirror_x1's carry in a copy of the model
-    copy = tmp_path / "copy"
-    (copy / "verilog").mkdir(parents=True)
-    shutil.copy(MODEL, copy / "verilog/wadsum.v")
-    applied = subprocess.run(["patch", "-p1", "-d", str(copy), "-i", str(FAULT)], capture_output=True, text=True)
-    assert applied.returncode == 0, applied.stdout + applied.stderr
-    assert (copy / "verilog/wadsum.v").read_text() != MODEL.read_text()
-    code, out = run_case(tmp_path, model=copy / "verilog/wadsum.v")
+    code, out = run_case(tmp_path, model=patched_model(tmp_path, MODEL))
     assert code == 1 and not out.exists()
     assert "differs from its RTL" in capsys.readouterr().err
     assert "mismatch cycle" in (tmp_path / "sim/vvp.log").read_text()
+
+
+def patched_model(folder, model):
+    copy = folder / "copy"
+    (copy / "verilog").mkdir(parents=True)
+    shutil.copy(model, copy / "verilog/wadsum.v")
+    applied = subprocess.run(["patch", "-p1", "-d", str(copy), "-i", str(FAULT)], capture_output=True, text=True)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+    assert (copy / "verilog/wadsum.v").read_text() != Path(model).read_text()
+    return copy / "verilog/wadsum.v"
 
 
 def test_swapped_outputs_are_seen(tmp_path, capsys):
@@ -93,7 +102,7 @@ def test_register_left_unknown_fails(tmp_path, capsys):
     assert code == 1
     log = (tmp_path / "sim/vvp.log").read_text()
     assert "unknown cycle 8 c_q x" in log
-    assert int(gatesim.SUMMARY.search(log).group(5)) > 0
+    assert int(gatesim.SUMMARY.search(log).group(6)) > 0
 
 
 # ==============================================================================
@@ -110,7 +119,8 @@ def test_register_names_map_to_the_rtl():
 
 def test_kit_flip_flops_and_latches_are_told_apart():
     state = gatesim.state_modules(KIT_MODEL.read_text())
-    assert state["sg13g2_dfrbpq_1"] is True and state["sg13g2_dlhq_1"] is False
+    assert state["sg13g2_dfrbpq_1"].flop and not state["sg13g2_dlhq_1"].flop
+    assert state["sg13g2_sdfbbp_1"].set_pin and not state["sg13g2_dfrbpq_1"].set_pin
     assert "sg13g2_mux2_1" not in state and "sg13g2_inv_1" not in state
 
 
@@ -153,9 +163,11 @@ def test_clock_is_read():
 
 
 def test_top_is_renamed_once_and_placed_cells_are_golden():
-    text = "module datapath (a);\n  maj3_x1 stage (.A(a));\nendmodule\nmodule maj3_x1_wrapper (a);\nendmodule\n"
+    text = ("module datapath (a);\n  maj3_x1 stage (.A(a));\n  (* keep *) maj3_x1 kept (.A(a));\n"
+            "  ha_x1 #() half (.A(a));\nendmodule\nmodule maj3_x1_wrapper (a);\nendmodule\n")
     copy = gatesim.golden_copy(text, "datapath", "case")
     assert "module rtl_datapath (a);" in copy and "  rtl_maj3_x1 stage (" in copy
+    assert "(* keep *) rtl_maj3_x1 kept (" in copy and "  rtl_ha_x1 #() half (" in copy
     assert "module maj3_x1_wrapper (a);" in copy
     with pytest.raises(gatesim.GatesimError, match="declared 2 times"):
         gatesim.golden_copy(text + "module datapath (b);\nendmodule\n", "datapath", "case")
@@ -191,14 +203,21 @@ def test_missing_cell_model_fails_to_compile(tmp_path, capsys):
 
 @pytest.mark.parametrize("output, message", [
     ("", "no summary line"),
-    ("gatesim cycles 5 registers 5 outputs 2 mismatches 0 unknown 0\n", "ran 5 cycles on 5 registers"),
-    ("gatesim cycles 10 registers 4 outputs 2 mismatches 0 unknown 0\n", "ran 10 cycles on 4 registers"),
-    ("gatesim cycles 10 registers 5 outputs 2 mismatches 0 unknown 0\n" * 2, "no summary line"),
-    ("gatesim cycles 10 registers 5 outputs 2 mismatches none unknown 0\n", "no summary line"),
+    ("gatesim cycles 5 held 1000 registers 5 outputs 2 mismatches 0 unknown 0\n", "ran 5 cycles"),
+    ("gatesim cycles 10 held 999 registers 5 outputs 2 mismatches 0 unknown 0\n", "after 999 held ones"),
+    ("gatesim cycles 10 held 1000 registers 4 outputs 2 mismatches 0 unknown 0\n", "on 4 registers"),
+    ("gatesim cycles 10 held 1000 registers 5 outputs 2 mismatches 0 unknown 0\n" * 2, "no summary line"),
+    ("gatesim cycles 10 held 1000 registers 5 outputs 2 mismatches none unknown 0\n", "no summary line"),
+    ("gatesim cycles 10 registers 5 outputs 2 mismatches 0 unknown 0\n", "no summary line"),
 ])
 def test_garbled_or_short_summary_fails(output, message):
     with pytest.raises(gatesim.GatesimError, match=message):
         gatesim.summary(output, 10, 5, "case")
+
+
+def test_port_widths_in_either_bit_order():
+    text = "module t (a, b, y);\n input [0:7] a;\n input b;\n output [3:0] y;\nendmodule\n"
+    assert [(port.name, port.width) for port in gatesim.ports(text, "case")] == [("a", 8), ("b", 1), ("y", 4)]
 
 
 @pytest.mark.parametrize("width, calls", [(1, 1), (32, 1), (33, 2), (64, 2), (65, 3)])
@@ -221,6 +240,110 @@ def test_routed_block_agrees_with_its_rtl(run):
     assert path.is_file(), f"{path} is written by make blocks before the tests"
     values = {key: value for _, key, value in key_values(path, "result", gatesim.GatesimError)}
     design = run.split("_")[0]
-    assert (values["design"], values["seed"], values["cycles"]) == (design, str(gatesim.SEED), str(gatesim.CYCLES))
+    assert (values["design"], values["seed"], values["held"], values["cycles"]) == (
+        design, str(gatesim.SEED), str(gatesim.HELD), str(gatesim.CYCLES))
     assert int(values["registers"]) == REGISTERS[design]
     assert (values["mismatches"], values["unknown"]) == ("0", "0")
+
+
+@pytest.mark.parametrize("design", sorted(REGISTERS))
+def test_planted_carry_fault_is_seen_in_every_routed_block(tmp_path, design):
+    model = patched_model(tmp_path, REPO / "build/verilog/wadsum.v")
+    results = WORK / f"results/ihp-sg13g2/{design}/wadsum"
+    assert (results / "6_final.v").is_file(), f"{results} is routed by make blocks before the tests"
+    rtl = [REPO / f"block/{design}/{design}.v", *(REPO / f"block/rtl/{name}.v" for name in RTL[design])]
+    figures, _ = gatesim.simulate(results / "6_final.v", rtl, results / "6_final.sdc", KIT_MODEL, [model],
+                                  tmp_path / "sim")
+    assert figures["mismatches"] > 0 and figures["unknown"] == 0
+
+
+# ==============================================================================
+# Registers that a plain name mapping gets wrong
+# ==============================================================================
+
+def run_registers(tmp_path, netlist=CASES / "registers_netlist.v", kit_model=KIT_MODEL):
+    out = tmp_path / "registers.gatesim"
+    code = gatesim.main(["--netlist", str(netlist), "--sdc", str(CASES / "adder1.sdc"),
+                         "--rtl", str(CASES / "registers.v"), "--kit-model", str(kit_model),
+                         "--folder", str(tmp_path / "sim"), "--out", str(out), "--cycles", "200"])
+    return code, (tmp_path / "sim/vvp.log").read_text() if (tmp_path / "sim/vvp.log").exists() else ""
+
+
+def test_set_falling_generate_and_late_clock_registers_agree(tmp_path, capsys):
+    code, log = run_registers(tmp_path)
+    assert code == 0, capsys.readouterr().err
+    flops = gatesim.registers((CASES / "registers_netlist.v").read_text(),
+                              gatesim.state_modules(KIT_MODEL.read_text()), "case")
+    assert [(flop.golden, flop.inverted) for flop in flops] == [
+        ("first", False), ("second", False), ("set_q", True), ("falling", False),
+        ("stage[0].r", False), ("stage[1].r", False)]
+
+
+def test_register_clocked_on_the_wrong_edge_is_seen(tmp_path, capsys):
+    netlist = edited(tmp_path, CASES / "registers_netlist.v", ".CLK(clock_n));", ".CLK(clk));")
+    code, log = run_registers(tmp_path, netlist=netlist)
+    assert code == 1 and "mismatch cycle" in log and " falling " in log
+
+
+def test_zero_delay_race_needs_the_clock_to_q_delay(tmp_path, monkeypatch, capsys):
+    # second's clock arrives three buffers late, so without a delay it takes first's new value
+    monkeypatch.setattr(gatesim, "kit_copy", lambda text: text)
+    code, log = run_registers(tmp_path)
+    assert code == 1 and "mismatch cycle" in log and " second " in log
+
+
+def test_kit_copy_delays_every_flip_flop_output_only():
+    text = gatesim.kit_copy(KIT_MODEL.read_text())
+    assert f"buf #({gatesim.CLOCK_TO_Q}) (Q, int_fwire_IQ);" in text
+    assert f"buf #({gatesim.CLOCK_TO_Q}) (Q_N, int_fwire_IQN);" in text
+    assert f"not #({gatesim.CLOCK_TO_Q}) (int_fwire_r" not in text
+    assert f"#({gatesim.CLOCK_TO_Q})" not in text[text.index("module sg13g2_buf_1 "):
+                                                   text.index("endmodule", text.index("module sg13g2_buf_1 "))]
+
+
+def test_flip_flop_without_an_output_gate_fails():
+    text = KIT_MODEL.read_text().replace("buf (Q, int_fwire_IQ);", "assign Q = int_fwire_IQ;")
+    with pytest.raises(gatesim.GatesimError, match="no buf or not primitive drives an output"):
+        gatesim.kit_copy(text)
+
+
+STATES = "state 0101\nstate 0011\nstate 1100\n"
+
+
+@pytest.mark.parametrize("output, message", [
+    ("state 0101\nstate 1110\nstate 0001\n", "never sets r0 and r2 apart"),
+    ("state 0101\nstate 1010\nstate 0111\n", "never sets r1 and r3 apart"),
+    ("state 0110\nstate 0110\nstate 0110\n", "never moves r0, r1, r2, r3"),
+    ("state 0101\nstate 0x11\nstate 1100\n", "never moves r1"),
+    ("state 0101\nstate 011\nstate 1100\n", "no register state"),
+    ("", "no register state"),
+])
+def test_registers_the_stimulus_leaves_alike_or_still_fail(output, message):
+    flops = [gatesim.Register(f"r{index}$_DFF_P_", f"r{index}") for index in range(4)]
+    with pytest.raises(gatesim.GatesimError, match=message):
+        gatesim.coverage(output, flops, "case")
+
+
+def test_registers_that_each_move_on_their_own_pass():
+    flops = [gatesim.Register(f"r{index}$_DFF_P_", f"r{index}") for index in range(4)]
+    assert gatesim.coverage(STATES, flops, "case") == 3
+
+
+def test_accumulator_bit_fed_from_the_bit_below_is_seen(tmp_path):
+    # acc[19] loaded from acc[18]'s next value is right only while the sum fits 19 bits
+    results = WORK / "results/ihp-sg13g2/mac8/wadsum"
+    assert (results / "6_final.v").is_file(), f"{results} is routed by make blocks before the tests"
+    text = (results / "6_final.v").read_text()
+
+    def data_net(bit):
+        start = text.index(f"\\acc[{bit}]$_")
+        return re.search(r"\.D\(([^)]+)\)", text[start:text.index(";", start)]).group(1)
+
+    start = text.index("\\acc[19]$_")
+    end = text.index(";", start)
+    netlist = tmp_path / "6_final.v"
+    netlist.write_text(text[:start] + text[start:end].replace(f".D({data_net(19)})", f".D({data_net(18)})")
+                       + text[end:])
+    figures, _ = gatesim.simulate(netlist, [REPO / "block/mac8/mac8.v"], results / "6_final.sdc", KIT_MODEL,
+                                  [REPO / "build/verilog/wadsum.v"], tmp_path / "sim")
+    assert figures["mismatches"] > 0

@@ -4,6 +4,7 @@
 
 import itertools
 import json
+import os
 import re
 import shutil
 import subprocess
@@ -730,8 +731,8 @@ def test_module_text(capsys, tmp_path):
     assert "`celldefine\nmodule fa_mirror_x1 (CO, S, A, B, CI);\n  output CO, S;\n  input A, B, CI;\n" in text
     assert ("  reg CO_value, S_value;\n\n  assign CO = CO_value;\n  assign S = S_value;\n"
             "  always @(A or B or CI) #0 begin\n    CO_value = ((A&B)|(A&CI)|(B&CI));\n"
-            "    S_value = (A^B^CI);\n  end\n`ifndef SYNTHESIS\n  initial begin\n    #0;\n"
-            "    CO_value = ((A&B)|(A&CI)|(B&CI));\n    S_value = (A^B^CI);\n  end\n`endif\n") in text
+            "    S_value = (A^B^CI);\n  end\n`ifndef SYNTHESIS\n`ifndef YOSYS\n  initial begin\n    #0;\n"
+            "    CO_value = ((A&B)|(A&CI)|(B&CI));\n    S_value = (A^B^CI);\n  end\n`endif\n`endif\n") in text
     assert f"// {DRIVE}.\n" in text
     assert "`ifdef" not in text and text.endswith("endmodule\n`endcelldefine\n")
     assert "    if (B == 1'b0 && CI == 1'b1) (A => CO) = (" in text
@@ -787,8 +788,8 @@ def test_three_corners_chain(capsys, tmp_path):
     assert code == 0, error
     lines = (tmp_path / "out.v").read_text().splitlines()
     marks = [line for line in lines if line.startswith("`") and not line.startswith("`timescale")]
-    assert marks == ["`celldefine", "`ifndef SYNTHESIS", "`endif", "`ifdef slow_1p08V_125C", "`elsif fast_1p32V_m40C",
-                     "`else", "`endif", "`endcelldefine"]
+    assert marks == ["`celldefine", "`ifndef SYNTHESIS", "`ifndef YOSYS", "`endif", "`endif", "`ifdef slow_1p08V_125C",
+                     "`elsif fast_1p32V_m40C", "`else", "`endif", "`endcelldefine"]
 
 
 # ==============================================================================
@@ -1384,8 +1385,8 @@ def test_time_zero_bench_sees_a_model_that_waits_for_a_change(tmp_path):
     # the model as issue 11 left it computes an output only after an input changes
     assert BUILT_MODEL.is_file(), f"{BUILT_MODEL} is written by make before the tests"
     cell = catalogue.cell("maj3_x1")
-    old = re.sub(r"`ifndef SYNTHESIS\n  initial begin\n    #0;\n(?:    \w+_value = .*\n)+  end\n`endif\n", "",
-                 BUILT_MODEL.read_text())
+    old = re.sub(r"`ifndef SYNTHESIS\n`ifndef YOSYS\n  initial begin\n    #0;\n(?:    \w+_value = .*\n)+  end\n"
+                 r"`endif\n`endif\n", "", BUILT_MODEL.read_text())
     assert old != BUILT_MODEL.read_text()
     (tmp_path / "old.v").write_text(old)
     text, expected = time_zero_bench(cell)
@@ -1398,6 +1399,15 @@ def test_time_zero_bench_sees_a_model_that_waits_for_a_change(tmp_path):
     assert len(found) == len(expected)
     stuck = {label for label, level in found.items() if level == "x"}
     assert stuck == {label for label in expected if label.startswith("held_")}
+
+
+@pytest.mark.parametrize("options", [[], ["-nosynthesis"]], ids=["default", "nosynthesis"])
+def test_yosys_reads_the_built_model(tmp_path, options):
+    # the time-zero block holds a computed initial value, which Yosys rejects
+    assert BUILT_MODEL.is_file(), f"{BUILT_MODEL} is written by make before the tests"
+    result = subprocess.run(["yosys", "-q", "-p", f"read_verilog {' '.join(options)} {BUILT_MODEL}; proc; check -assert"],
+                            capture_output=True, text=True, cwd=tmp_path, env={**os.environ, "TMPDIR": "/tmp"})
+    assert result.returncode == 0, result.stdout + result.stderr
 
 
 OTHER_SENSES = {

@@ -26,11 +26,13 @@ module fa_mirror_x1 (CO, S, A, B, CI);
     S_value = (A^B^CI);
   end
 `ifndef SYNTHESIS
+`ifndef YOSYS
   initial begin
     #0;
     CO_value = ((A&B)|(A&CI)|(B&CI));
     S_value = (A^B^CI);
   end
+`endif
 `endif
 
   specify
@@ -112,10 +114,12 @@ module maj3_x1 (X, A, B, C);
     X_value = ((A&B)|(A&C)|(B&C));
   end
 `ifndef SYNTHESIS
+`ifndef YOSYS
   initial begin
     #0;
     X_value = ((A&B)|(A&C)|(B&C));
   end
+`endif
 `endif
 
   specify
@@ -169,11 +173,13 @@ module ha_x1 (CO, S, A, B);
     S_value = (A^B);
   end
 `ifndef SYNTHESIS
+`ifndef YOSYS
   initial begin
     #0;
     CO_value = (A&B);
     S_value = (A^B);
   end
+`endif
 `endif
 
   specify

@@ -9,7 +9,8 @@ import sys
 from pathlib import Path
 
 from wadsum.files import key_values, read_text, replace_text
-from wadsum.gatesim import CYCLES as GATESIM_CYCLES, SEED as GATESIM_SEED, WARM_UP as GATESIM_WARM_UP
+from wadsum.gatesim import CYCLES as GATESIM_CYCLES, HELD as GATESIM_HELD, RUN as GATESIM_RUN, \
+    SEED as GATESIM_SEED, WARM_UP as GATESIM_WARM_UP
 from wadsum.markdown import table
 
 COMMAND = "make block-report"
@@ -41,8 +42,8 @@ ROWS = (
     ("power_combinational_uw",           "Power at propagated activity, combinational (uW)", "{:.1f}"),
 )
 # Gate-level simulation of the routed netlist against its RTL (wadsum.gatesim)
-GATESIM = ("gatesim.seed", "gatesim.cycles", "gatesim.registers", "gatesim.outputs", "gatesim.mismatches",
-           "gatesim.unknown")
+GATESIM = ("gatesim.seed", "gatesim.held", "gatesim.cycles", "gatesim.registers", "gatesim.outputs",
+           "gatesim.mismatches", "gatesim.unknown")
 NUMBERS = {key for key, _, _ in ROWS if key != "worst_path_ns"} | {"abc_clock_ps"}
 NO_RATIO = {"clock_period_ns", "worst_slack_ns", "buffer_area_um2", "synthesised_instances", "resized", "removed",
             "buffers"}
@@ -107,9 +108,10 @@ def read_figures(path):
                           f"and {figures['gatesim.unknown']} unknown register bits")
     if figures["gatesim.registers"] == 0:
         raise ReportError(f"{path}: the gate-level simulation compared no register")
-    if (figures["gatesim.seed"], figures["gatesim.cycles"]) != (GATESIM_SEED, GATESIM_CYCLES):
-        raise ReportError(f"{path}: the gate-level simulation ran {figures['gatesim.cycles']} cycles with seed "
-                          f"{figures['gatesim.seed']}, not {GATESIM_CYCLES} with seed {GATESIM_SEED}")
+    ran = (figures["gatesim.seed"], figures["gatesim.held"], figures["gatesim.cycles"])
+    if ran != (GATESIM_SEED, GATESIM_HELD, GATESIM_CYCLES):
+        raise ReportError(f"{path}: the gate-level simulation ran {ran[1]} held and {ran[2]} random cycles with "
+                          f"seed {ran[0]}, not {GATESIM_HELD} and {GATESIM_CYCLES} with seed {GATESIM_SEED}")
     if not stages:
         raise ReportError(f"{path}: no stage of the path of least slack")
     figures["stages"] = [(cell, delay) for _, cell, delay in sorted(stages)]
@@ -377,19 +379,22 @@ def render(runs, clocks, antennas):
         "clock to Q but not the clock tree's insertion delay.",
         "",
         "Power is OpenSTA's report with the activity of every pin read from a simulation of the routed "
-        "netlist (wadsum.gatesim). Icarus Verilog runs the netlist's 6_final.v beside the block's RTL for "
-        f"{GATESIM_CYCLES} clock cycles at the block's clock, with seed {GATESIM_SEED}, after "
-        f"{GATESIM_WARM_UP} cycles that are neither compared nor recorded. Every data input takes a "
-        "random value each cycle. That includes mac8's clear, so mac8 clears its accumulator on "
-        "about half of the cycles. Kit cells take the "
-        "platform's Verilog model (platforms/ihp-sg13g2/verilog/sg13g2_stdcell.v) and wadsum cells "
-        "take verilog/wadsum.v. The simulation has no delays, so the activity leaves out glitches, "
-        "and a timed simulation could only add toggles to it. reports/activity_power.md "
-        "compares the method with ngspice on one full adder. Every register and every output bit must "
-        "equal the RTL's on every cycle, with no unknown level, or the run fails. The propagated figure "
-        "beside it is OpenSTA's estimate with every data input toggling on half of the clock cycles and "
-        "that activity carried through the gates without simulation. Through chains of full adders and "
-        "XOR gates that estimate strays far from simulated activity, so it is given for reference only.",
+        "netlist (wadsum.gatesim). Icarus Verilog runs the netlist's 6_final.v beside the block's RTL at "
+        f"the block's clock with seed {GATESIM_SEED}. After {GATESIM_WARM_UP} cycles that are not compared, "
+        f"{GATESIM_HELD} cycles hold the inputs in runs of {GATESIM_RUN}, so that an accumulator climbs "
+        f"to its upper bits, and then {GATESIM_CYCLES} cycles give every data input a random value. The "
+        "activity is recorded over those random cycles alone. They include mac8's clear, so mac8 clears its "
+        "accumulator on about half of them. Kit cells take the platform's Verilog model "
+        "(platforms/ihp-sg13g2/verilog/sg13g2_stdcell.v), with 10 ps from clock to Q so that no register "
+        "races the clock tree, and wadsum cells take verilog/wadsum.v. The simulation has no other delay, "
+        "so the activity leaves out glitches, and a timed simulation could only add toggles to it. "
+        "reports/activity_power.md compares the method with ngspice on one full adder. Every register "
+        "and every output bit must equal the RTL's a quarter period after each clock edge, with no unknown "
+        "level, every register must take both levels, and no two registers may hold the same level on "
+        "every cycle, or the run fails. The propagated figure beside it is OpenSTA's estimate with every "
+        "data input toggling on half of the clock cycles and that activity carried through the gates "
+        "without simulation. Through chains of full adders and XOR gates that estimate strays far from "
+        "simulated activity, so it is given for reference only.",
         "",
         "## 2 Pairs",
         "",
@@ -431,7 +436,8 @@ def render(runs, clocks, antennas):
             "The following table gives the gate-level simulation of each run against its RTL.", ""]
     rows = [(f"{design} {mapping}", *(runs[design, mapping][key] for key in GATESIM))
             for design, mapping in sorted(runs)]
-    out += [table(("Run", "Seed", "Cycles", "Registers", "Output bits", "Mismatches", "Unknown"), rows, left={0}),
+    out += [table(("Run", "Seed", "Held cycles", "Random cycles", "Registers", "Output bits", "Mismatches",
+                   "Unknown"), rows, left={0}),
             "", "Every run agrees with its RTL on every register and output bit, with no unknown level.", ""]
     section += 1
 

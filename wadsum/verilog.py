@@ -585,10 +585,12 @@ def module_lines(cell, corners):
         # change, so the outputs are also computed once at time zero. Yosys
         # rejects a computed initial value, and synthesis tools skip the block.
         "`ifndef SYNTHESIS",
+        "`ifndef YOSYS",
         "  initial begin",
         "    #0;",
         *(f"    {value} = {model.functions[output]};" for output, value in zip(model.outputs, values)),
         "  end",
+        "`endif",
         "`endif",
     ]
 

@@ -10,7 +10,7 @@ The two runs of a pair do not hold the same adders in other cells. ABC and the r
 
 The figures are read by block/figures.tcl from each run's 6_final.odb with its 6_final.spef, at the typical corner (typ_1p20V_25C). Cell area leaves out fill cells. The minimum period is the clock period less the least setup slack, taken only where the path of least slack runs from register to register, since the port delays scale with the clock. The longest register-to-register path runs from the launching register's clock pin, so it holds clock to Q but not the clock tree's insertion delay.
 
-Power is OpenSTA's report with the activity of every pin read from a simulation of the routed netlist (wadsum.gatesim). Icarus Verilog runs the netlist's 6_final.v beside the block's RTL for 2000 clock cycles at the block's clock, with seed 1, after 8 cycles that are neither compared nor recorded. Every data input takes a random value each cycle. That includes mac8's clear, so mac8 clears its accumulator on about half of the cycles. Kit cells take the platform's Verilog model (platforms/ihp-sg13g2/verilog/sg13g2_stdcell.v) and wadsum cells take verilog/wadsum.v. The simulation has no delays, so the activity leaves out glitches, and a timed simulation could only add toggles to it. reports/activity_power.md compares the method with ngspice on one full adder. Every register and every output bit must equal the RTL's on every cycle, with no unknown level, or the run fails. The propagated figure beside it is OpenSTA's estimate with every data input toggling on half of the clock cycles and that activity carried through the gates without simulation. Through chains of full adders and XOR gates that estimate strays far from simulated activity, so it is given for reference only.
+Power is OpenSTA's report with the activity of every pin read from a simulation of the routed netlist (wadsum.gatesim). Icarus Verilog runs the netlist's 6_final.v beside the block's RTL at the block's clock with seed 1. After 8 cycles that are not compared, 1000 cycles hold the inputs in runs of 50, so that an accumulator climbs to its upper bits, and then 2000 cycles give every data input a random value. The activity is recorded over those random cycles alone. They include mac8's clear, so mac8 clears its accumulator on about half of them. Kit cells take the platform's Verilog model (platforms/ihp-sg13g2/verilog/sg13g2_stdcell.v), with 10 ps from clock to Q so that no register races the clock tree, and wadsum cells take verilog/wadsum.v. The simulation has no other delay, so the activity leaves out glitches, and a timed simulation could only add toggles to it. reports/activity_power.md compares the method with ngspice on one full adder. Every register and every output bit must equal the RTL's a quarter period after each clock edge, with no unknown level, every register must take both levels, and no two registers may hold the same level on every cycle, or the run fails. The propagated figure beside it is OpenSTA's estimate with every data input toggling on half of the clock cycles and that activity carried through the gates without simulation. Through chains of full adders and XOR gates that estimate strays far from simulated activity, so it is given for reference only.
 
 ## 2 Pairs
 
@@ -43,8 +43,8 @@ The following table sets the wadsum run of mac8 beside its kit-only run.
 | Routed wire length (um)                          |   10077 |    20541 |         0.49 |
 | Vias                                             |    2879 |     6285 |         0.46 |
 | Longest register-to-register path (ns)           |   3.982 |    3.537 |         1.13 |
-| Power, total (uW)                                |  1615.5 |   2163.9 |         0.75 |
-| Power, combinational cells (uW)                  |   617.4 |   1144.3 |         0.54 |
+| Power, total (uW)                                |  1616.2 |   2164.8 |         0.75 |
+| Power, combinational cells (uW)                  |   617.5 |   1144.8 |         0.54 |
 | Power at propagated activity, total (uW)         |  7043.9 |   9018.0 |         0.78 |
 | Power at propagated activity, combinational (uW) |  5795.6 |   7804.5 |         0.74 |
 
@@ -131,8 +131,8 @@ The following table sets the wadsum run of mul4x4 beside its kit-only run.
 | Routed wire length (um)                          |   1446 |     2451 |         0.59 |
 | Vias                                             |    403 |      779 |         0.52 |
 | Longest register-to-register path (ns)           |  1.746 |    1.467 |         1.19 |
-| Power, total (uW)                                |  848.7 |   1023.4 |         0.83 |
-| Power, combinational cells (uW)                  |  117.4 |    240.2 |         0.49 |
+| Power, total (uW)                                |  847.9 |   1022.3 |         0.83 |
+| Power, combinational cells (uW)                  |  117.1 |    239.5 |         0.49 |
 | Power at propagated activity, total (uW)         | 1065.3 |   1284.2 |         0.83 |
 | Power at propagated activity, combinational (uW) |  303.0 |    480.9 |         0.63 |
 
@@ -181,8 +181,8 @@ The following table sets the wadsum run of ripple8 beside its kit-only run.
 | Routed wire length (um)                          |   1622 |     2175 |         0.75 |
 | Vias                                             |    349 |      604 |         0.58 |
 | Longest register-to-register path (ns)           |  1.578 |    0.919 |         1.72 |
-| Power, total (uW)                                | 1343.7 |   1434.4 |         0.94 |
-| Power, combinational cells (uW)                  |   97.0 |    165.7 |         0.59 |
+| Power, total (uW)                                | 1343.6 |   1434.2 |         0.94 |
+| Power, combinational cells (uW)                  |   97.0 |    165.6 |         0.59 |
 | Power at propagated activity, total (uW)         | 1459.2 |   1602.3 |         0.91 |
 | Power at propagated activity, combinational (uW) |  213.5 |    332.9 |         0.64 |
 
@@ -229,18 +229,18 @@ The following table counts the wadsum instances in each routed block.
 
 The following table gives the gate-level simulation of each run against its RTL.
 
-| Run                   | Seed | Cycles | Registers | Output bits | Mismatches | Unknown |
-|-----------------------|-----:|-------:|----------:|------------:|-----------:|--------:|
-| datapath wadsum       |    1 |   2000 |        34 |          18 |          0 |       0 |
-| mac8 kit              |    1 |   2000 |        37 |          20 |          0 |       0 |
-| mac8 kit_search       |    1 |   2000 |        37 |          20 |          0 |       0 |
-| mac8 wadsum           |    1 |   2000 |        37 |          20 |          0 |       0 |
-| mul4x4 kit            |    1 |   2000 |        16 |           8 |          0 |       0 |
-| mul4x4 wadsum         |    1 |   2000 |        16 |           8 |          0 |       0 |
-| mul4x4 wadsum_search  |    1 |   2000 |        16 |           8 |          0 |       0 |
-| ripple8 kit           |    1 |   2000 |        25 |           9 |          0 |       0 |
-| ripple8 wadsum        |    1 |   2000 |        25 |           9 |          0 |       0 |
-| ripple8 wadsum_search |    1 |   2000 |        25 |           9 |          0 |       0 |
+| Run                   | Seed | Held cycles | Random cycles | Registers | Output bits | Mismatches | Unknown |
+|-----------------------|-----:|------------:|--------------:|----------:|------------:|-----------:|--------:|
+| datapath wadsum       |    1 |        1000 |          2000 |        34 |          18 |          0 |       0 |
+| mac8 kit              |    1 |        1000 |          2000 |        37 |          20 |          0 |       0 |
+| mac8 kit_search       |    1 |        1000 |          2000 |        37 |          20 |          0 |       0 |
+| mac8 wadsum           |    1 |        1000 |          2000 |        37 |          20 |          0 |       0 |
+| mul4x4 kit            |    1 |        1000 |          2000 |        16 |           8 |          0 |       0 |
+| mul4x4 wadsum         |    1 |        1000 |          2000 |        16 |           8 |          0 |       0 |
+| mul4x4 wadsum_search  |    1 |        1000 |          2000 |        16 |           8 |          0 |       0 |
+| ripple8 kit           |    1 |        1000 |          2000 |        25 |           9 |          0 |       0 |
+| ripple8 wadsum        |    1 |        1000 |          2000 |        25 |           9 |          0 |       0 |
+| ripple8 wadsum_search |    1 |        1000 |          2000 |        25 |           9 |          0 |       0 |
 
 Every run agrees with its RTL on every register and output bit, with no unknown level.
 
