@@ -2,22 +2,13 @@
 # test_activity_power.py  zero-delay activity power probe
 # ------------------------------------------------------------------------------
 
-import importlib.util
 import math
-import sys
 from pathlib import Path
 
 import pytest
+from tool_modules import load
 
 REPO = Path(__file__).resolve().parents[1]
-
-
-def load(name, path):
-    spec = importlib.util.spec_from_file_location(name, REPO / path)
-    module = importlib.util.module_from_spec(spec)
-    sys.modules[name] = module
-    spec.loader.exec_module(module)
-    return module
 
 
 probe = load("activity_power", "tools/probes/activity_power.py")

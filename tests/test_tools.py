@@ -2,7 +2,6 @@
 # test_tools.py  sizing and probe measurements
 # ------------------------------------------------------------------------------
 
-import importlib.util
 import os
 import re
 import shutil
@@ -11,16 +10,9 @@ import sys
 from pathlib import Path
 
 import pytest
+from tool_modules import load
 
 REPO = Path(__file__).resolve().parents[1]
-
-
-def load(name, path):
-    spec = importlib.util.spec_from_file_location(name, REPO / path)
-    module = importlib.util.module_from_spec(spec)
-    sys.modules[name] = module
-    spec.loader.exec_module(module)
-    return module
 
 
 # multi_input imports sizing by name, so both share one module
