@@ -570,6 +570,7 @@ def module_lines(cell, corners):
     model = corners[0][1][cell]
     ports = model.outputs + model.inputs
     values = [f"{output}_value" for output in model.outputs]
+    assignments = [f"    {value} = {model.functions[output]};" for output, value in zip(model.outputs, values)]
     lines = [
         "`celldefine",
         f"module {cell} ({', '.join(ports)});",
@@ -579,7 +580,7 @@ def module_lines(cell, corners):
         "",
         *(f"  assign {output} = {value};" for output, value in zip(model.outputs, values)),
         f"  always @({' or '.join(model.inputs)}) #0 begin",
-        *(f"    {value} = {model.functions[output]};" for output, value in zip(model.outputs, values)),
+        *assignments,
         "  end",
         # Inputs set before the always block first waits are never seen as a
         # change, so the outputs are also computed once at time zero. Yosys
@@ -588,7 +589,7 @@ def module_lines(cell, corners):
         "`ifndef YOSYS",
         "  initial begin",
         "    #0;",
-        *(f"    {value} = {model.functions[output]};" for output, value in zip(model.outputs, values)),
+        *assignments,
         "  end",
         "`endif",
         "`endif",

@@ -374,26 +374,16 @@ class Swing:
 
 def read_swings(path, vectors, vdd):
     """{output: Swing} from the wrdata waves of the outputs."""
-    try:
-        rows = Path(path).read_text().split("\n")
-    except OSError as problem:
-        raise ProbeError(f"no waveform {path}: {problem.strerror}") from None
     columns = [f"v({characterise.node(output)})" for output in CELL.outputs]
-    if rows[0].split()[1:] != columns:
-        raise ProbeError(f"{path}: columns {rows[0].split()[1:]} where {columns} were written")
     try:
-        table = [[float(value) for value in row.split()] for row in rows[1:] if row.strip()]
-    except ValueError as problem:
-        raise ProbeError(f"{path}: {problem}") from None
-    if len(table) < 2 or any(len(row) != len(columns) + 1 for row in table):
-        raise ProbeError(f"{path} has rows of the wrong length")
-    if table[-1][0] < window_ns(vectors) * 1e-9 * (1 - 1e-6):
-        raise ProbeError(f"{path} ends at {table[-1][0] * 1e9:.4g} ns, before {window_ns(vectors):g} ns")
+        waves = characterise.read_waves(path, columns, window_ns(vectors))
+    except characterise.CharacteriseError as problem:
+        raise ProbeError(str(problem)) from None
 
-    times, ramp = [row[0] for row in table], characterise.ramp_ns(SLEW_NS)
+    times, ramp = waves["time"], characterise.ramp_ns(SLEW_NS)
     swings = {}
-    for column, output in enumerate(CELL.outputs, start=1):
-        volts = [row[column] for row in table]
+    for column, output in zip(columns, CELL.outputs):
+        volts = waves[column]
         above = [value > vdd / 2 for value in volts]
         dip = 0.0
         for step, (before, after) in enumerate(zip(vectors, vectors[1:]), start=1):
