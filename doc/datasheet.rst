@@ -539,7 +539,12 @@ passes two gates to H and the sum stage and output inverter after it. ha_x1 draw
 from its own supply, so its PDP is 27 % above the kit's xor2 and and2 pair, but its
 inputs take less drive, and with drive it draws 4 % less. Both kit full adders
 glitch through half VDD (kit_fa 46 crossings of S and 36 of CO against 32,
-kit_fa_yosys 38 of S), and the wadsum cells do not.
+kit_fa_yosys 38 of S), and with four sg13g2_inv_1 inputs on each output the wadsum
+cells do not. With a lighter load in the same bench, such as one sg13g2_inv_1 input
+and no wire or 0.001 pF alone, S of fa_mirror_x1 crosses half VDD where it must hold
+low, on 000 to 110, and at 0.001 pF also on 000 to 101, at both corners. Its sum stage
+evaluates the new inputs while con still holds its old level, so S starts towards VDD
+until the carry stage switches con, and a light load follows that pulse.
 
 The matrix of fa_mirror_x1 at typ_1p20V_25C from the same run is given below, in ps
 as CO / S, with '-' where the output holds. Rows are the vector before the

@@ -524,6 +524,7 @@ cell's own supply, and the input buffers have a supply of their own, so the kit
 comparison can also report the charging of each design's inputs. The comparison has two
 kit mappings of the full adder. A separate review read the benches, ran them in its
 own clone, and planted small faults in wadsum/matrix.py. Its cases are listed below.
+Case V9 was found later, in the same bench with lighter loads.
 
 .. list-table::
    :header-rows: 1
@@ -611,6 +612,14 @@ own clone, and planted small faults in wadsum/matrix.py. Its cases are listed be
      - signoff spec, rows fa_mirror_x1_function, maj3_x1_function and
        ha_x1_function.
      - fixed
+   * - V9
+     - S of fa_mirror_x1 crosses half VDD on 000 to 110 with a load lighter than
+       the matrix bench's four sg13g2_inv_1 inputs.
+     - low
+     - None to the circuit. Datasheet section 7 gives the glitch-free and
+       lighter loads.
+     - None.
+     - accepted
 
 The review also ran cases that held. Every output is within 1 % of its rail by
 0.94 ns after a transition at slow_1p08V_125C, so 2 ns steps settle. Replaying the
